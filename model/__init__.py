@@ -1,0 +1,1 @@
+"""Envelope model and waveform measurements for the wasabi-pierce oscillator."""

@@ -1,0 +1,283 @@
+"""Calibration bench: Rn of every code, Rn against amplitude, the detector's levels, and the code that the FSM settles on."""
+
+import math
+import sys
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import circuit, crystal, measure
+
+FLOOR_CODE = 8
+F0 = crystal.F0
+PERIOD = 1 / F0
+
+# Ramp of the code-31 drive, in A of peak current: XIN goes from about 0.25 to 1.0 Vpp
+RAMP_LOW = 60e-6
+RAMP_HIGH = 300e-6
+RAMP_SETTLE = 12e-6
+RAMP_TIME = 120e-6
+RAMP_TOP = 5e-6
+WINDOW_CYCLES = 12
+
+# Check drives around the crossing: two levels a code, each settled before it is read
+LEVEL_TIME = 14e-6
+LEVEL_READ = 3e-6
+LEVELS = (0.93, 1.07)
+
+BODY = """
+.param code=31
+.param f0={f0}
+.param ramp_low={ramp_low}
+.param ramp_high={ramp_high}
+.param drive=0
+.param level1=0
+.param level2=0
+Vdd vdd 0 {{vdd}}
+Ven ensrc 0 {{vdd}}
+Xen ensrc en vdd 0 logic_driver
+Ibias vdd ibias 1u
+{codes}
+Xana vdd 0 en ibias xin xout code4 code3 code2 code1 code0 det clk_out xo_analog
+Cclk clk_out 0 50f
+Xsync det vdd 0 sync_load
+
+* Small-signal port and large-signal drive, both from XOUT into XIN with the crystal removed
+Iac xout xin dc 0 ac 1
+Bramp xout xin I = {{drive}} * pwl(time, 0, 0, 2u, {{ramp_low}}, {t1}, {{ramp_low}}, {t2}, {{ramp_high}}, {t3}, {{ramp_high}}, {t4}, {{ramp_low}}, 1, {{ramp_low}}) * sin(2*pi*{{f0}}*time)
+Blevel xout xin I = {{1 - drive}} * pwl(time, 0, 0, 2u, {{level1}}, {l1}, {{level1}}, {l1b}, {{level2}}, 1, {{level2}}) * sin(2*pi*{{f0}}*time)
+.options method=trap
+"""
+
+
+@dataclass
+class Settling:
+    """What the calibration found at one corner or sample."""
+
+    rn_ac: dict = field(default_factory=dict)
+    load: dict = field(default_factory=dict)
+    headroom: float = math.nan
+    drive: dict = field(default_factory=dict)
+    trip: float = math.nan
+    release: float = math.nan
+    trough: float = math.nan
+    loss: float = math.nan
+    amplitude: dict = field(default_factory=dict)
+    settled_code: int = 31
+    settled_amplitude: float = math.nan
+    scaled_error: float = math.nan
+    volts_per_amp: float = math.nan
+    pin_ratio: float = math.nan
+
+
+def deck_body():
+    t1 = RAMP_SETTLE
+    t2 = t1 + RAMP_TIME
+    t3 = t2 + RAMP_TOP
+    t4 = t3 + RAMP_TIME
+    l1 = 2e-6 + LEVEL_TIME
+    return BODY.format(f0=F0, ramp_low=RAMP_LOW, ramp_high=RAMP_HIGH, codes=circuit.code_sources(),
+                       t1=t1, t2=t2, t3=t3, t4=t4, l1=l1, l1b=l1 + 1e-6)
+
+
+def ac_sweep(session, result):
+    """Small-signal Rn and load capacitance of every code, at f0."""
+    for code in range(31, 0, -1):
+        text = session.send("\n".join([
+            f"alterparam code={code}", "reset", "op",
+            "let headroom = v(vdd) - v(xout)",
+            'echo "headroom = $&headroom"',
+            f"ac lin 3 {F0 * 0.999} {F0 * 1.001}",
+            "let z = v(xin) - v(xout)",
+            "let rn_port = -real(z[1])",
+            "let load_port = -1/(2*pi*real(frequency[1])*imag(z[1]))",
+            'echo "rn_port = $&rn_port"', 'echo "load_port = $&load_port"']))
+        found = circuit.values(text)
+        for key in ("rn_port", "load_port", "headroom"):
+            if key not in found or not math.isfinite(found[key]):
+                raise circuit.SimulationError(f"the AC sweep printed no {key} at code {code}")
+        result.rn_ac[code] = found["rn_port"]
+        result.load[code] = found["load_port"]
+        if code == 31:
+            result.headroom = found["headroom"]
+
+
+def windows(time, xin, xout, current, start, stop):
+    """XIN amplitude (V peak-to-peak), Rn and XOUT's trough over consecutive windows of whole cycles."""
+    span = WINDOW_CYCLES * PERIOD
+    rows = []
+    for begin in np.arange(start, stop - span, span):
+        rn, _ = measure.rn_from_drive(time, xin - xout, current, F0, begin, begin + span)
+        amplitude, _ = measure.fundamental(time, xin, F0, begin, begin + span)
+        inside = (time >= begin) & (time < begin + span)
+        port, _ = measure.fundamental(time, xin - xout, F0, begin, begin + span)
+        rows.append((begin + span / 2, 2 * amplitude, rn, xout[inside].min(), amplitude / port))
+    return np.array(rows)
+
+
+def ramp(session, result):
+    """Code 31 driven by a slow up and down ramp of current: Rn(A), and XIN at DET's edges."""
+    t2 = RAMP_SETTLE + RAMP_TIME
+    t4 = t2 + RAMP_TOP + RAMP_TIME
+    session.send("\n".join([
+        "alterparam code=31", "alterparam drive=1", "reset",
+        f"tran {PERIOD / 40} {t4} 0 {PERIOD / 40}",
+        "wrdata ramp.txt v(xin) v(xout) v(det)"]))
+    time, columns = circuit.table(session.folder / "ramp.txt")
+    xin, xout, det = columns.T
+    envelope = np.interp(time, [0, 2e-6, RAMP_SETTLE, t2, t2 + RAMP_TOP, t4], [0, RAMP_LOW, RAMP_LOW, RAMP_HIGH, RAMP_HIGH, RAMP_LOW])
+    current = envelope * np.sin(2 * np.pi * F0 * time)
+    rows = windows(time, xin, xout, current, RAMP_SETTLE - 6e-6, t4)
+    rising = rows[rows[:, 0] < t2 + RAMP_TOP / 2]
+    result.drive[31] = (rising[:, 1], rising[:, 2])
+    result.volts_per_amp = float(np.median(rows[:, 1] / np.interp(rows[:, 0], time, envelope)))
+    result.pin_ratio = float(np.median(rows[:, 4]))
+
+    # DET edges after the bias settled at the low end of the ramp
+    high = det > 0.5 * circuit.corner()["vdd"]
+    edges = np.flatnonzero(np.diff(high.astype(int)))
+    edges = edges[time[edges] > RAMP_SETTLE]
+    ups = [index for index in edges if high[index + 1] and time[index] < t2 + RAMP_TOP]
+    downs = [index for index in edges if not high[index + 1] and time[index] > t2]
+    if not ups:
+        raise circuit.SimulationError(f"DET never rose on the ramp up to {rows[:, 1].max():.3f} Vpp at code 31")
+    if not downs:
+        raise circuit.SimulationError(f"DET never fell on the ramp down to {rows[-1, 1]:.3f} Vpp at code 31")
+    result.trip = float(np.interp(time[ups[0]], rows[:, 0], rows[:, 1]))
+    result.release = float(np.interp(time[downs[-1]], rows[:, 0], rows[:, 1]))
+    result.trough = float(rows[np.argmin(abs(rows[:, 0] - time[ups[0]])), 3])
+
+
+def device_rn(result, code, amplitudes):
+    """Code 31's Rn(A) scaled to another code. The device part scales with the code's small-signal Rn, the loss does not."""
+    amplitude31, rn31 = result.drive[31]
+    gain = (result.rn_ac[code] + result.loss) / (result.rn_ac[31] + result.loss)
+    return measure.interp_loglog(*sort(amplitude31, rn31 + result.loss), amplitudes) * gain
+
+
+def scaled_rn(result, code, amplitudes):
+    return device_rn(result, code, amplitudes) - result.loss
+
+
+def sort(amplitudes, values):
+    order = np.argsort(amplitudes)
+    amplitudes, values = np.asarray(amplitudes)[order], np.asarray(values)[order]
+    keep = np.concatenate([[True], np.diff(amplitudes) > 0])
+    return amplitudes[keep], values[keep]
+
+
+def loss_estimate(result):
+    """The non-compressing loss on the pins: minus the intercept of small-signal Rn against code in weak inversion."""
+    codes = np.arange(4, 17)
+    slope, intercept = np.polyfit(codes, [result.rn_ac[code] for code in codes], 1)
+    return max(0.0, -intercept)
+
+
+def settled_amplitude(result, code):
+    """The XIN amplitude (Vpp) where the code's large-signal Rn meets Re: inf above the drives' range, nan below it."""
+    if code != 31 and code in result.drive:
+        amplitudes, rn = sort(*result.drive[code])
+        slope, offset = np.polyfit(np.log(amplitudes), np.log(rn), 1)
+        found = math.exp((math.log(crystal.RE) - offset) / slope) if slope < 0 else math.nan
+        if amplitudes[0] / 1.2 < found < amplitudes[-1] * 1.2:
+            return found
+    amplitudes = np.geomspace(result.drive[31][0].min(), result.drive[31][0].max(), 200)
+    device = device_rn(result, code, amplitudes)
+    target = crystal.RE + result.loss
+    if device[-1] > target:
+        return math.inf
+    if device[0] < target:
+        return math.nan
+    return measure.crossing(amplitudes, device, target)
+
+
+def fsm_walk(result):
+    """The code that the FSM holds: step down while DET stays high at the end of a dwell, back up one where it fell."""
+    code = 31
+    while code > FLOOR_CODE:
+        below = code - 1
+        if result.amplitude[below] < result.release:
+            return code
+        code = below
+    return FLOOR_CODE
+
+
+def level_drive(session, result, code, target):
+    """Two drive levels around the predicted crossing at one code."""
+    currents = [level * target / result.volts_per_amp for level in LEVELS]
+    session.send("\n".join([
+        f"alterparam code={code}", "alterparam drive=0",
+        f"alterparam level1={currents[0]}", f"alterparam level2={currents[1]}", "reset",
+        f"tran {PERIOD / 40} {2e-6 + 2 * LEVEL_TIME + 1e-6} 0 {PERIOD / 40}",
+        f"wrdata level{code}.txt v(xin) v(xout)"]))
+    time, columns = circuit.table(session.folder / f"level{code}.txt")
+    xin, xout = columns.T
+    switch = 2e-6 + LEVEL_TIME
+    envelope = np.interp(time, [0, 2e-6, switch, switch + 1e-6, 1], [0, currents[0], currents[0], currents[1], currents[1]])
+    current = envelope * np.sin(2 * np.pi * F0 * time)
+    points = []
+    for end in (switch, switch + 1e-6 + LEVEL_TIME):
+        start = end - LEVEL_READ
+        rn, _ = measure.rn_from_drive(time, xin - xout, current, F0, start, end)
+        amplitude, _ = measure.fundamental(time, xin, F0, start, end)
+        points.append((2 * amplitude, rn))
+    points = np.array(points)
+    result.drive[code] = (points[:, 0], points[:, 1])
+    predicted = scaled_rn(result, code, points[:, 0])
+    return float(np.max(abs(predicted / points[:, 1] - 1)) * 100)
+
+
+def settle(session):
+    """Everything that the calibration bench measures, in one ngspice session."""
+    result = Settling()
+    ac_sweep(session, result)
+    ramp(session, result)
+    result.loss = loss_estimate(result)
+    result.amplitude = {code: settled_amplitude(result, code) for code in range(1, 32)}
+    predicted = fsm_walk(result)
+
+    # Drive the codes around the predicted crossing, then walk again with them
+    errors = {}
+    for code in sorted({max(FLOOR_CODE, predicted - 1), predicted, min(31, predicted + 1)}):
+        target = result.amplitude[code]
+        if math.isfinite(target):
+            errors[code] = level_drive(session, result, code, target)
+            result.amplitude[code] = settled_amplitude(result, code)
+    result.settled_code = fsm_walk(result)
+    result.settled_amplitude = result.amplitude[result.settled_code]
+    result.scaled_error = errors.get(predicted, math.nan)
+    return result
+
+
+def report(result):
+    code = result.settled_code
+    lines = {
+        "rn_settled_ohm": result.rn_ac[code],
+        "amplitude_vpp": result.settled_amplitude,
+        "settled_code": code,
+        "rn_full_code_ohm": result.rn_ac[31],
+        "trip_vpp": result.trip,
+        "release_vpp": result.release,
+        "drain_trough_at_trip_v": result.trough,
+        "dac_headroom_v": result.headroom,
+        "pin_loss_ohm": result.loss,
+        "load_pf": result.load[code] * 1e12,
+        "scaled_code_error_pct": result.scaled_error,
+    }
+    for name, value in lines.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main():
+    try:
+        with circuit.Session("calibration", deck_body()) as session:
+            result = settle(session)
+    except (circuit.SimulationError, ValueError) as error:
+        print(f"calibration failed: {error}", file=sys.stderr)
+        return 1
+    report(result)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,139 @@
+"""Runs ngspice on the macro for the command benches, one session per call."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+FAILURE = re.compile(r"(?mi)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                     r"could not find a valid modelname|no such vector|unable to open")
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """The corner that sign-off asked for, from its environment."""
+    try:
+        return {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
+                "temp": float(os.environ["SIGNOFF_TEMP"]), "seed": os.environ.get("SIGNOFF_SEED", ""),
+                "folder": Path(os.environ["SIGNOFF_DIR"]), "header": os.environ["SIGNOFF_HEADER"],
+                "netlist": os.environ["SIGNOFF_NETLIST"]}
+    except KeyError as missing:
+        raise SimulationError(f"run this through signoff: {missing} is not set") from None
+
+
+def simulate(name, body, timeout=1500):
+    """Write and run one deck in the run folder. Returns ngspice's output and the folder."""
+    here = corner()
+    folder = here["folder"]
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text(name, body))
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or FAILURE.search(log):
+        line = FAILURE.search(log)
+        raise SimulationError(f"{name}: ngspice failed ({line[0].strip() if line else 'exit ' + str(done.returncode)}), see {folder / name}.log")
+    return log, folder
+
+
+def values(log):
+    """The 'name = number' lines that a deck printed, last one winning."""
+    found = {}
+    for line in log.split("\n"):
+        match = VALUE.match(line)
+        if match:
+            found[match[1].lower()] = float(match[2])
+    return found
+
+
+def table(path):
+    """Columns of a wrdata file: time (or frequency) first, then one column a vector."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.size == 0 or not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path} is empty or holds non-numbers")
+    return data[:, 0], data[:, 1::2]
+
+
+def code_sources(code_param="code"):
+    """Sources and drivers for CODE[4:0], set by a deck parameter."""
+    lines = []
+    for bit in range(5):
+        level = f"floor({code_param}/{2 ** bit})-2*floor({code_param}/{2 ** (bit + 1)})"
+        lines.append(f"Vcode{bit} csrc{bit} 0 {{vdd*({level})}}")
+        lines.append(f"Xcode{bit} csrc{bit} code{bit} vdd 0 logic_driver")
+    return "\n".join(lines)
+
+
+def deck_text(name, body):
+    here = corner()
+    return "\n".join([
+        f"* {name} at {here['name']}",
+        f".include {here['header']}",
+        f".include {here['netlist']}",
+        f".include {ROOT}/spice/xo_analog.spice",
+        f".include {ROOT}/benches/drivers.spice",
+        body, ".end", ""])
+
+
+class Session:
+    """One interactive ngspice session: the models load once, and each step is sent as commands."""
+
+    def __init__(self, name, body, timeout=1500):
+        self.folder = corner()["folder"]
+        self.name, self.timeout, self.count = name, timeout, 0
+        (self.folder / f"{name}.sp").write_text(deck_text(name, body))
+        self.log = open(self.folder / f"{name}.log", "w")
+        try:
+            self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", f"{name}.sp"], cwd=self.folder, text=True,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            raise SimulationError("ngspice is not installed") from None
+        self.send("")
+
+    def send(self, commands):
+        """Run the commands and return what ngspice printed for them."""
+        self.count += 1
+        marker = f"end of step {self.count}"
+        self.process.stdin.write(commands + f'\necho "{marker}"\n')
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        else:
+            raise SimulationError(f"{self.name}: ngspice stopped, see {self.folder / self.name}.log")
+        self.log.flush()
+        text = "".join(lines)
+        if FAILURE.search(text):
+            raise SimulationError(f"{self.name}: ngspice failed ({FAILURE.search(text)[0].strip()}), see {self.folder / self.name}.log")
+        return text
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.process.wait(timeout=60)
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *error):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.log.close()

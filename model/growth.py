@@ -1,0 +1,81 @@
+"""Growth bench: the crystal and the macro at full code from a small motional current, against the envelope equation."""
+
+import sys
+
+from . import circuit, crystal, measure
+
+F0 = crystal.F0
+PERIOD = 1 / F0
+SETTLE = 3e-6
+CYCLES = 400
+START_VPP = 2e-3
+
+BODY = """
+.param code=31
+.param kick=0
+.param motional=1
+Vdd vdd 0 {{vdd}}
+Vbench vbench 0 {{vdd}}
+Ven ensrc 0 {{vdd}}
+Xen ensrc en vbench 0 logic_driver
+Ibias vdd ibias 1u
+{codes}
+Xana vdd 0 en ibias xin xout code4 code3 code2 code1 code0 det clk_out xo_analog
+Cclk clk_out 0 50f
+Xsync det vbench 0 sync_load
+
+* Bench crystal. The step in series with the motional arm leaves C1m charged off its rest,
+* which starts the resonator with a set motional current once the bias is at its operating point.
+Rm xin m1 {{10 + (1 - motional)*1e15}}
+Lm m1 m2 11m
+Cm m2 m3 11f
+Vkick m3 xout pwl(0 0 1n {{kick}})
+C0 xin xout {{3p*motional + 1e-20}}
+
+* small-signal port for Rn, used with the crystal taken out
+Iport xout xin dc 0 ac 1
+.options method=trap
+"""
+
+
+def kick_for(amplitude_vpp, load, pin_ratio=2 / 3):
+    """Series step that sets up the resonator for a given XIN amplitude. pin_ratio is XIN's share of the pin voltage."""
+    port = amplitude_vpp / 2 / pin_ratio
+    return port * (crystal.C0 + load) / crystal.C1
+
+
+def main():
+    try:
+        body = BODY.format(codes=circuit.code_sources())
+        with circuit.Session("growth", body) as session:
+            text = session.send("\n".join([
+                "alterparam motional=0", "reset",
+                f"ac lin 3 {F0 * 0.999} {F0 * 1.001}",
+                "let z = v(xin) - v(xout)",
+                "let rn_port = -real(z[1])",
+                "let load_port = -1/(2*pi*real(frequency[1])*imag(z[1]))",
+                'echo "rn_port = $&rn_port"', 'echo "load_port = $&load_port"']))
+            found = circuit.values(text)
+            if "rn_port" not in found or "load_port" not in found:
+                raise circuit.SimulationError("the AC run printed no Rn or load")
+            rn, load = found["rn_port"], found["load_port"]
+            stop = SETTLE + (CYCLES + 2) * PERIOD
+            session.send("\n".join([
+                "alterparam motional=1", f"alterparam kick={kick_for(START_VPP, load)}", "reset",
+                f"tran {PERIOD / 50} {stop} 0 {PERIOD / 50}",
+                "wrdata growth.txt v(xin)"]))
+            time, columns = circuit.table(session.folder / "growth.txt")
+    except (circuit.SimulationError, ValueError) as error:
+        print(f"growth failed: {error}", file=sys.stderr)
+        return 1
+
+    simulated = measure.envelope_rate(time, columns[:, 0], F0, SETTLE, cycles=CYCLES)
+    predicted = crystal.growth_rate(rn, load)
+    print(f"growth_rate_per_s = {simulated:.6g}")
+    print(f"model_rate_per_s = {predicted:.6g}")
+    print(f"growth_error_pct = {abs(simulated / predicted - 1) * 100:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

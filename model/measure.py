@@ -1,0 +1,199 @@
+"""Fundamental, negative-resistance and envelope measurements on simulator waveforms."""
+
+import numpy as np
+
+SAMPLES_PER_CYCLE = 128
+
+
+def _waveform(t, v, name="v"):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.ndim != 1:
+        raise ValueError("time and %s must be one-dimensional" % name)
+    if t.size != v.size:
+        raise ValueError("time has %d points but %s has %d" % (t.size, name, v.size))
+    if t.size < 2:
+        raise ValueError("%s has fewer than two points" % name)
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("time or %s contains NaN or infinity" % name)
+    if np.any(np.diff(t) < 0) or t[-1] <= t[0]:
+        raise ValueError("time is not increasing")
+    return t, v
+
+
+def _frequency(f0):
+    f0 = float(f0)
+    if not np.isfinite(f0) or f0 <= 0:
+        raise ValueError("f0 must be positive, got %r" % f0)
+    return f0
+
+
+def _check_window(t, t_start, t_stop):
+    # allow for the rounding of time points printed by the simulator
+    slack = 1e-9 * (t[-1] - t[0])
+    if not (np.isfinite(t_start) and np.isfinite(t_stop)) or t_stop <= t_start:
+        raise ValueError("window [%g, %g] is empty" % (t_start, t_stop))
+    if t_start < t[0] - slack or t_stop > t[-1] + slack:
+        raise ValueError("window [%g, %g] lies outside the data [%g, %g]"
+                         % (t_start, t_stop, t[0], t[-1]))
+
+
+def _resample(t, v, t_start, cycles, f0):
+    n = cycles * SAMPLES_PER_CYCLE
+    grid = t_start + np.arange(n) / (f0 * SAMPLES_PER_CYCLE)
+    return grid, np.interp(grid, t, v)
+
+
+def _phasor(t, v, f0, t_start, t_stop):
+    t, v = _waveform(t, v)
+    f0 = _frequency(f0)
+    _check_window(t, t_start, t_stop)
+    cycles = int(np.floor((t_stop - t_start) * f0 * (1 + 1e-12)))
+    if cycles < 1:
+        raise ValueError("window holds less than one cycle of %g Hz" % f0)
+    grid, samples = _resample(t, v, t_start, cycles, f0)
+    return 2.0 * np.mean(samples * np.exp(-2j * np.pi * f0 * grid))
+
+
+def fundamental(t, v, f0, t_start, t_stop):
+    """Peak amplitude and phase (rad) of the f0 component of v, as A cos(2 pi f0 t + phase).
+
+    The window is the whole number of cycles from t_start that fits before t_stop.
+    """
+    phasor = _phasor(t, v, f0, t_start, t_stop)
+    return float(np.abs(phasor)), float(np.angle(phasor))
+
+
+def rn_from_drive(t, v, i, f0, t_start, t_stop):
+    """Negative resistance -Re{V1/I1} of a one-port and its voltage amplitude.
+
+    i is the current delivered into the port's positive node, so a passive
+    resistor gives a negative result.
+    """
+    _waveform(t, i, "i")
+    voltage = _phasor(t, v, f0, t_start, t_stop)
+    current = _phasor(t, i, f0, t_start, t_stop)
+    if abs(current) == 0:
+        raise ValueError("drive current has no f0 component")
+    return float(-np.real(voltage / current)), float(np.abs(voltage))
+
+
+def rn_from_ac(freq, z, f0):
+    """-Re{Z(f0)}, interpolated linearly in frequency on an AC sweep."""
+    freq = np.asarray(freq, dtype=float)
+    z = np.asarray(z)
+    if freq.ndim != 1 or z.shape != freq.shape:
+        raise ValueError("frequency and impedance must be one-dimensional and of equal length")
+    if freq.size < 2:
+        raise ValueError("AC sweep has fewer than two points")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(z))):
+        raise ValueError("AC sweep contains NaN or infinity")
+    if np.any(np.diff(freq) <= 0):
+        raise ValueError("frequency is not strictly increasing")
+    f0 = _frequency(f0)
+    if f0 < freq[0] or f0 > freq[-1]:
+        raise ValueError("f0 = %g lies outside the sweep [%g, %g]" % (f0, freq[0], freq[-1]))
+    return float(-np.interp(f0, freq, np.real(z)))
+
+
+def envelope_rate(t, v, f0, t_start, cycles=400):
+    """Growth rate (1/s, negative for decay) of the envelope of v over `cycles` cycles from t_start.
+
+    Each cycle's amplitude is its own fundamental, and ln(amplitude) is fitted
+    against the cycle centre by least squares.
+    """
+    t, v = _waveform(t, v)
+    f0 = _frequency(f0)
+    if int(cycles) != cycles or cycles < 2:
+        raise ValueError("cycles must be an integer of at least 2, got %r" % cycles)
+    cycles = int(cycles)
+    _check_window(t, t_start, t_start + cycles / f0)
+
+    grid, samples = _resample(t, v, t_start, cycles, f0)
+    rotation = np.exp(-2j * np.pi * f0 * grid[:SAMPLES_PER_CYCLE])
+    phasors = 2.0 * (samples.reshape(cycles, SAMPLES_PER_CYCLE) @ rotation) / SAMPLES_PER_CYCLE
+    amplitude = np.abs(phasors)
+    if np.any(amplitude <= 0):
+        raise ValueError("a cycle in the window has no f0 component")
+
+    centre = t_start + (np.arange(cycles) + 0.5) / f0
+    slope, _ = np.polyfit(centre - centre[0], np.log(amplitude), 1)
+    return float(slope)
+
+
+def _loglog_table(amplitudes, values):
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if amplitudes.ndim != 1 or values.shape != amplitudes.shape:
+        raise ValueError("amplitudes and values must be one-dimensional and of equal length")
+    if amplitudes.size < 2:
+        raise ValueError("need at least two points")
+    if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(values))):
+        raise ValueError("table contains NaN or infinity")
+    if np.any(amplitudes <= 0) or np.any(values <= 0):
+        raise ValueError("amplitudes and values must be positive")
+    if np.any(np.diff(amplitudes) <= 0):
+        raise ValueError("amplitudes are not strictly increasing")
+    return np.log(amplitudes), np.log(values)
+
+
+def interp_loglog(amplitudes, values, a, extrapolate=False):
+    """Value at amplitude a, interpolated as ln(value) against ln(amplitude).
+
+    Outside the table it raises, unless extrapolate is set, which extends the end segments.
+    """
+    x, y = _loglog_table(amplitudes, values)
+    a = np.asarray(a, dtype=float)
+    if not np.all(np.isfinite(a)) or np.any(a <= 0):
+        raise ValueError("amplitude must be positive")
+    xa = np.log(a)
+    if not extrapolate and (np.any(xa < x[0] - 1e-12) or np.any(xa > x[-1] + 1e-12)):
+        raise ValueError("amplitude outside the table [%g, %g]" % (np.exp(x[0]), np.exp(x[-1])))
+
+    segment = np.clip(np.searchsorted(x, xa) - 1, 0, x.size - 2)
+    slope = (y[segment + 1] - y[segment]) / (x[segment + 1] - x[segment])
+    result = np.exp(y[segment] + slope * (xa - x[segment]))
+    return float(result) if result.ndim == 0 else result
+
+
+def crossing(amplitudes, rn, target):
+    """Amplitude at which Rn(A), interpolated ln-ln, falls to target."""
+    x, y = _loglog_table(amplitudes, rn)
+    target = float(target)
+    if not np.isfinite(target) or target <= 0:
+        raise ValueError("target must be positive")
+    excess = y - np.log(target)
+
+    # first segment that goes from at or above the target to below it
+    falling = np.nonzero((excess[:-1] >= 0) & (excess[1:] < 0))[0]
+    if falling.size == 0:
+        if excess[-1] == 0:
+            return float(np.exp(x[-1]))
+        raise ValueError("Rn does not fall through %g within the table" % target)
+    k = falling[0]
+    fraction = excess[k] / (excess[k] - excess[k + 1])
+    return float(np.exp(x[k] + fraction * (x[k + 1] - x[k])))
+
+
+def settling_time(t, v, t_from, band=0.02, final_span=5e-6):
+    """Time after t_from at which v last leaves a band of +-band around its final value (mean of the last final_span)."""
+    t, v = _waveform(t, v)
+    if not t[0] <= t_from < t[-1] - final_span:
+        raise ValueError("t_from leaves no time to settle")
+    final = float(np.mean(v[t >= t[-1] - final_span]))
+    if final == 0:
+        raise ValueError("a final value of 0 gives no relative band")
+    outside = np.flatnonzero((abs(v - final) > band * abs(final)) & (t >= t_from))
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= t.size:
+        raise ValueError("the signal is still outside the band at the end")
+    return float(t[last + 1] - t_from)
+
+
+def edge_count(t, v, threshold, t_from):
+    """Number of crossings of threshold, either way, after t_from."""
+    t, v = _waveform(t, v)
+    above = v[t >= t_from] > threshold
+    return int(np.count_nonzero(above[1:] != above[:-1]))

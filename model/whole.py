@@ -1,0 +1,172 @@
+"""Whole bench: the macro on transistors with the crystal, holding the settled code with the FSM co-simulated."""
+
+import subprocess
+import sys
+
+import numpy as np
+
+from . import calibration, circuit, crystal, growth, measure
+
+F0 = crystal.F0
+PERIOD = 1 / F0
+SETTLE = 30e-6
+FIT = 150e-6
+COSIM_FAILURES = ("FATAL", "Unable to open", "mismatched XSPICE", "already run")
+
+BODY = """
+.param hold_code={code}
+.param kick={kick}
+.param flip4={flip4}
+.param flip3={flip3}
+.param flip2={flip2}
+.param flip1={flip1}
+.param flip0={flip0}
+
+* supplies: the macro alone on VDD, bench logic on its own
+Vdd vdd 0 {{vdd}}
+Vbench vbench 0 {{vdd}}
+Ibias vdd ibias 1u
+Ven ensrc 0 {{vdd}}
+Xen ensrc en vbench 0 logic_driver
+Vclk clksrc 0 pulse(0 {{vdd}} 0.5u 1n 1n 0.499u 1u)
+Xclk clksrc clk_aon vbench 0 logic_driver
+
+* FSM, preloaded to HOLD, between bridges; its code lines reach the macro through real gates
+aadc [clk_aon en det] [clk_d en_d det_d] adc_in
+.model adc_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1n fall_delay=1n)
+afsm [clk_d en_d det_d] [code_d4 code_d3 code_d2 code_d1 code_d0 ready_d] fsm
+.model fsm d_cosim simulation="ivlng" sim_args=["fsm.vvp"]
+{bridges}
+.model dac_ready dac_bridge(out_low={{vdd}} out_high=0 out_undef={{vdd/2}} t_rise=1n t_fall=1n)
+adacr [ready_d] [ready_src] dac_ready
+Xready ready_src ready vbench 0 logic_driver
+
+* macro and its loads
+Xana vdd 0 en ibias xin xout code4 code3 code2 code1 code0 det clk_out xo_analog
+Cclk clk_out 0 50f
+
+* bench crystal, started at the settled amplitude by a step in series with its motional arm
+Rm xin m1 10
+Lm m1 m2 11m
+Cm m2 m3 11f
+Vkick m3 xout pwl(0 0 1n {{kick}})
+C0 xin xout 3p
+.options method=trap
+
+.control
+tran {step} {stop} 0 {step}
+wrdata whole.txt v(xin) v(det) v(clk_out) i(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(ready)
+.endc
+"""
+
+
+def bridges(code):
+    lines = []
+    for bit in range(4, -1, -1):
+        flip = (code >> bit) & 1
+        lines.append(f".model dac_bit{bit} dac_bridge(out_low={{vdd*{flip}}} out_high={{vdd*{1 - flip}}} out_undef={{vdd/2}} t_rise=1n t_fall=1n)")
+        lines.append(f"adac{bit} [code_d{bit}] [code_src{bit}] dac_bit{bit}")
+        lines.append(f"Xcode{bit} code_src{bit} code{bit} vbench 0 logic_driver")
+    return "\n".join(lines)
+
+
+def compile_fsm(folder, code):
+    command = ["iverilog", "-g2012", "-s", "fsm_hold", f"-Pfsm_hold.HOLD_CODE={code}", "-o", str(folder / "fsm.vvp"),
+               str(circuit.ROOT / "benches/fsm_hold.sv"), str(circuit.ROOT / "rtl/xo_cal_fsm.sv")]
+    try:
+        done = subprocess.run(command, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise circuit.SimulationError("iverilog is not installed") from None
+    if done.returncode != 0:
+        raise circuit.SimulationError(f"iverilog failed: {done.stderr.strip()[:300]}")
+
+
+def duty_cycle(time, clock, threshold):
+    high = clock > threshold
+    rising = np.flatnonzero(~high[:-1] & high[1:])
+    falling = np.flatnonzero(high[:-1] & ~high[1:])
+    if rising.size < 10 or falling.size < 10:
+        raise circuit.SimulationError(f"CLK_OUT has {rising.size} rising and {falling.size} falling edges in the fit window")
+
+    def crossing(index):
+        return time[index] + (threshold - clock[index]) * (time[index + 1] - time[index]) / (clock[index + 1] - clock[index])
+
+    rises = np.array([crossing(index) for index in rising])
+    falls = np.array([crossing(index) for index in falling])
+    highs = [falls[falls > rise][0] - rise for rise in rises[:-1] if np.any(falls > rise)]
+    periods = np.diff(rises)
+    count = min(len(highs), len(periods))
+    return 100 * np.sum(highs[:count]) / np.sum(periods[:count])
+
+
+def plot(time, xin, det, clock, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(3, 1, figsize=(6.4, 5.2), sharex=False)
+    cycles = int(len(time) and (time[-1] - SETTLE) / PERIOD)
+    edges = SETTLE + np.arange(cycles) * PERIOD
+    peaks = [np.ptp(xin[(time >= start) & (time < start + PERIOD)]) for start in edges]
+    axes[0].plot(edges * 1e6, peaks)
+    axes[0].set_ylabel("XIN (Vpp)")
+    axes[1].plot(time * 1e6, det)
+    axes[1].set_ylabel("DET (V)")
+    window = (time > time[-1] - 0.3e-6)
+    axes[2].plot(time[window] * 1e6, clock[window])
+    axes[2].set_ylabel("CLK_OUT (V)")
+    axes[2].set_xlabel("time (us)")
+    axes[0].set_xlabel("time (us)")
+    axes[1].set_xlabel("time (us)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+def main():
+    try:
+        with circuit.Session("calibration", calibration.deck_body()) as session:
+            result = calibration.settle(session)
+        code, amplitude = result.settled_code, result.settled_amplitude
+        if not np.isfinite(amplitude):
+            raise circuit.SimulationError(f"no settled amplitude at code {code}")
+        folder = circuit.corner()["folder"]
+        compile_fsm(folder, code)
+        flips = {f"flip{bit}": (code >> bit) & 1 for bit in range(5)}
+        stop = SETTLE + FIT
+        body = BODY.format(code=code, kick=growth.kick_for(amplitude, result.load[code], result.pin_ratio), bridges=bridges(code),
+                           step=PERIOD / 40, stop=stop, **flips)
+        log, folder = circuit.simulate("whole", body, timeout=3000)
+        if failed := [word for word in COSIM_FAILURES if word in log]:
+            raise circuit.SimulationError(f"the FSM co-simulation failed ({failed[0]}), see {folder}/whole.log")
+        time, columns = circuit.table(folder / "whole.txt")
+    except (circuit.SimulationError, ValueError) as error:
+        print(f"whole failed: {error}", file=sys.stderr)
+        return 1
+
+    xin, det, clock, supply = columns[:, 0], columns[:, 1], columns[:, 2], columns[:, 3]
+    codes, ready = columns[:, 4:9], columns[:, 9]
+    vdd = circuit.corner()["vdd"]
+    window = time >= SETTLE
+    held = sum(int(round(np.median(codes[window, bit]) / vdd)) << bit for bit in range(5))
+    if held != code or np.median(ready[window]) < vdd / 2:
+        print(f"whole failed: the FSM shows code {held}, READY {np.median(ready[window]):.2f} V, not code {code} held", file=sys.stderr)
+        return 1
+    cycles = int(FIT / PERIOD) - 2
+    rate = measure.envelope_rate(time, xin, F0, SETTLE, cycles=cycles)
+    mean_vpp, _ = measure.fundamental(time, xin, F0, SETTLE, SETTLE + FIT - 2 * PERIOD)
+    current = -np.trapz(supply[window], time[window]) / (time[window][-1] - time[window][0])
+    duty = duty_cycle(time[window], clock[window], vdd / 2)
+    plot(time, xin, det, clock, folder / "whole.png")
+
+    print(f"envelope_rate_per_s = {rate:.6g}")
+    print(f"duty_pct = {duty:.5g}")
+    print(f"idd_ua = {current * 1e6:.5g}")
+    print(f"xin_mean_vpp = {2 * mean_vpp:.5g}")
+    print(f"model_vpp = {amplitude:.5g}")
+    print(f"held_code = {code}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
