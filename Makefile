@@ -4,7 +4,7 @@ CELLS := xo_core gm_dac bias_gen peak_detector hyst_comparator clock_squarer
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all cells schematics rtl test signoff whole rm-search clean
+.PHONY: all cells schematics rtl deps test signoff whole rm-search crossings clean
 
 all: cells rtl
 
@@ -13,6 +13,9 @@ schematics: $(CELLS:%=cells/%.sch)
 
 cells/%.sch: cells/src/%.cell cells/draw_schematic.py
 	$(PYTHON) cells/draw_schematic.py $<
+
+cells/src/gm_dac.cell: cells/src/gm_dac.py
+	$(PYTHON) $< > $@
 
 cells: $(CELLS:%=build/cells/%.spice)
 
@@ -28,11 +31,32 @@ build/rtl/xo_cal_fsm.vvp: rtl/xo_cal_fsm.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s xo_cal_fsm -o $@ $<
 
-test: cells rtl
+# Python packages that the benches and tests import
+deps: build/.deps
+
+build/.deps:
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib
+	@touch $@
+
+test: deps cells rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells rtl
+signoff: deps cells rtl
 	signoff run signoff/wasabi_pierce.toml
+
+# Main job: the whole circuit on transistors at typical, FSM holding the settled code
+whole: deps cells rtl
+	signoff sim signoff/wasabi_pierce.toml whole --corner tt --samples 0
+	cp build/signoff/wasabi_pierce.sim.whole/spec/whole/tt/whole.png doc/whole_tt.png
 
 clean:
 	rm -rf build
+
+# Series-loss search at typical, outside CI: Rm at which the envelope stops growing
+rm-search: deps cells
+	$(PYTHON) -m model.rm_search
+
+# Calibration at the crossings that no corner covers, outside CI
+crossings: deps cells rtl
+	$(PYTHON) -m model.crossing | tee build/crossings.txt

@@ -1,6 +1,5 @@
 Detector chain trip and release on a slowly ramped XIN
 
-.param vdd=1.8
 .param fxo=14.481e6
 .param ramp=100u
 
@@ -59,7 +58,6 @@ meas tran vsupply find v(vddx) at=1u
 let half = vsupply / 2
 meas tran t_trip when v(det)=half rise=1 from=12u
 meas tran t_release when v(det)=half fall=1 from=12u
-meas tran n_rise when v(det)=half rise=2 from=12u
 let t1 = t_trip - 0.5u
 let t2 = t_trip + 0.5u
 let t3 = t_release - 0.5u
@@ -70,12 +68,24 @@ meas tran trip_env find v(env) at=$&t_trip
 meas tran release_env find v(env) at=$&t_release
 let hyst_vpp = trip_vpp - release_vpp
 print hyst_vpp
-meas tran idd_bias_ua avg i(VBG) from=15u to=18u
-meas tran idd_det_ua avg i(VPD) from=15u to=18u
-meas tran idd_cmp_ua avg i(VHC) from=15u to=18u
-let idd_ua = -1e6 * (idd_bias_ua + idd_det_ua + idd_cmp_ua)
-print idd_ua
+meas tran i_bias avg i(VBG) from=15u to=18u
+meas tran i_det avg i(VPD) from=15u to=18u
+meas tran i_cmp avg i(VHC) from=15u to=18u
+let idd_bias_ua = -1e6 * i_bias
+let idd_det_ua = -1e6 * i_det
+let idd_cmp_ua = -1e6 * i_cmp
+let idd_ua = idd_bias_ua + idd_det_ua + idd_cmp_ua
+print idd_bias_ua idd_det_ua idd_cmp_ua idd_ua
 meas tran det_high_early max v(det) from=12u to=18u
+meas tran det_kick integ v(det) from=1u to=12u
+let det_kick_us = 1e6 * det_kick / vsupply
+print det_kick_us
+let late = time gt 12u
+let high = v(det) gt half
+let n = length(high)
+let steps = abs(high[1,n-1] - high[0,n-2]) * late[1,n-1]
+let det_edges = mean(steps) * (n - 1)
+print det_edges
 meas tran vpk_rest avg v(vpk) from=15u to=18u
 meas tran vth_rest avg v(vth) from=15u to=18u
 .endc

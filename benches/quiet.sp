@@ -31,6 +31,7 @@ Cclk clk_out 0 50f
 C0 xin xout 3p
 
 .control
+save v(xin) v(xana.ls) v(xana.xsq.bias) v(clk_out) v(ready) v(en)
 tran 5n 200u 0 20n
 wrdata quiet.txt v(xin) v(xana.ls) v(xana.xsq.bias) v(clk_out) v(ready) v(en)
 .endc

@@ -2,7 +2,7 @@
 
 .param vpp=0.55 xdc=0.25 fxo=14.481meg
 .param rsource=1k csource=4.8p
-.param tenable=0.5u tsettle=6u cycles=60
+.param tenable=0.5u
 * scale the source so that XIN itself has vpp at nominal C1
 .param vsource={vpp/2*sqrt(1+(6.2832*fxo*rsource*csource)**2)}
 
@@ -11,23 +11,33 @@ vss vss 0 0
 ven en 0 pwl(0 0 {tenable} 0 {tenable+1n} {vdd})
 
 * crystal pin
-vsig sig 0 dc {xdc} sin({xdc} {vsource} {fxo} 0 0 0) ac 1
+vsig sig 0 dc {xdc} sin({xdc} {vsource} {fxo} 0 0 0)
 rsig sig xin {rsource}
 xc1 xin vss sky130_fd_pr__cap_mim_m3_1 w=49 l=49
-vpin xin xin_pin 0
 
-xdut vdd vss en xin_pin clk_out clock_squarer
+xdut vdd vss en xin clk_out clock_squarer
 cload clk_out vss 50f
 
+* enabled copy for the input admittance, on its own supply
+vddac vddac 0 {vdd}
+venac enac 0 {vdd}
+vsigac sigac 0 dc {xdc} ac 1
+rsigac sigac xinac {rsource}
+xc1ac xinac vss sky130_fd_pr__cap_mim_m3_1 w=49 l=49
+vpin xinac xinac_pin 0
+xdutac vddac vss enac xinac_pin clkac clock_squarer
+cloadac clkac vss 50f
+
+* 6 us of settling, then 60 cycles
 .ac lin 1 {fxo} {fxo}
-.tran 0.2n {tsettle+(cycles+2)/fxo}
+.tran 0.2n 10.3u
 
 .control
 run
 
 * loss on XIN at the crystal frequency
 setplot ac1
-let yin = i(vpin)/v(xin)
+let yin = i(vpin)/v(xinac)
 let rloss_kohm = 1e-3/real(yin)
 let cin_ff = real(1e15*imag(yin)/(2*pi*frequency))
 print rloss_kohm cin_ff

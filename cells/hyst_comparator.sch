@@ -42,34 +42,34 @@ C {devices/lab_pin.sym} 1420 250 0 0 {name=l25 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} 1380 220 0 1 {name=l26 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 1420 190 0 0 {name=l27 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1420 220 0 0 {name=l28 sig_type=std_logic lab=TAIL}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 220 0 0 {name=MDIOP L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 220 0 0 {name=MDIOP L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 190 0 0 {name=l29 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 2080 220 0 1 {name=l30 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 2120 250 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 220 0 0 {name=l32 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=MDION L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=MDION L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 410 0 0 {name=l33 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} -20 440 0 1 {name=l34 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 440 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 700 440 0 0 {name=MCRP L=2 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 440 0 0 {name=MCRP L=4 W=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 410 0 0 {name=l37 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 680 440 0 1 {name=l38 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} 720 470 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 440 0 0 {name=l40 sig_type=std_logic lab=VSS}
 T {1.8 times the diode sets the hysteresis} 760 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 440 0 0 {name=MCRN L=2 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 440 0 0 {name=MCRN L=4 W=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 410 0 0 {name=l41 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} 1380 440 0 1 {name=l42 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 1420 470 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 440 0 0 {name=l44 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 440 0 0 {name=MOUTREF L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 440 0 0 {name=MOUTREF L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 410 0 0 {name=l45 sig_type=std_logic lab=OUTREF}
 C {devices/lab_pin.sym} 2080 440 0 1 {name=l46 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} 2120 470 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 440 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {copies the latch's two sides, so OUT flips only when the latch does} 2160 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MOUTN L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MOUTN L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l49 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} -20 660 0 1 {name=l50 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 20 690 0 0 {name=l51 sig_type=std_logic lab=VSS}

@@ -59,10 +59,19 @@ C {devices/lab_pin.sym} 1420 410 0 0 {name=l31 sig_type=std_logic lab=L2}
 C {devices/lab_pin.sym} 1380 440 0 1 {name=l32 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 1420 470 0 0 {name=l33 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 440 0 0 {name=l34 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 440 0 0 {name=CLS model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 410 0 0 {name=l35 sig_type=std_logic lab=LS}
-C {devices/lab_pin.sym} 2100 470 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {2 pF, makes LS an AC ground for RBIAS} 2160 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 440 0 0 {name=RLOSS W=0.35 L=75 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2100 410 0 0 {name=l35 sig_type=std_logic lab=XIN}
+C {devices/lab_pin.sym} 2100 470 0 0 {name=l36 sig_type=std_logic lab=LX}
+C {devices/lab_pin.sym} 2080 440 0 1 {name=l37 sig_type=std_logic lab=VSS}
+T {75 kohm, about 2 Re of loss with the others, does not compress} 2160 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 660 0 0 {name=CLOSS model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 630 0 0 {name=l38 sig_type=std_logic lab=LX}
+C {devices/lab_pin.sym} 0 690 0 0 {name=l39 sig_type=std_logic lab=VSS}
+T {1 pF, blocks DC, 11 kohm at f0} 60 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 660 0 0 {name=CLS model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 630 0 0 {name=l40 sig_type=std_logic lab=LS}
+C {devices/lab_pin.sym} 700 690 0 0 {name=l41 sig_type=std_logic lab=VSS}
+T {2 pF, makes LS an AC ground for RBIAS} 760 650 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=EN}

@@ -1,6 +1,7 @@
 """Calibration bench: Rn of every code, Rn against amplitude, the detector's levels, and the code that the FSM settles on."""
 
 import math
+import re
 import sys
 from dataclasses import dataclass, field
 
@@ -8,20 +9,34 @@ import numpy as np
 
 from . import circuit, crystal, measure
 
-FLOOR_CODE = 8
+
+def rtl_parameter(name):
+    """A parameter's default in the FSM's RTL, so that the bench walks the codes exactly as the logic does."""
+    text = (circuit.ROOT / "rtl/xo_cal_fsm.sv").read_text()
+    found = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
+    if not found:
+        raise circuit.SimulationError(f"rtl/xo_cal_fsm.sv has no parameter {name}")
+    return int(found[1])
+
+
+FLOOR_CODE = rtl_parameter("FLOOR_CODE")
 F0 = crystal.F0
 PERIOD = 1 / F0
 
-# Ramp of the code-31 drive, in A of peak current: XIN goes from about 0.25 to 1.0 Vpp
-RAMP_LOW = 60e-6
-RAMP_HIGH = 300e-6
-RAMP_SETTLE = 12e-6
-RAMP_TIME = 120e-6
-RAMP_TOP = 5e-6
+# The drives carry no crystal, so a looser tolerance than the crystal benches' is enough
+STEP = PERIOD / 30
+DRIVE_OPTIONS = "option reltol=1e-3"
+
+# Ramp of the code-31 drive, in A of peak current: XIN goes from about 0.35 to 1.05 Vpp
+RAMP_LOW = 90e-6
+RAMP_HIGH = 290e-6
+RAMP_SETTLE = 10e-6
+RAMP_TIME = 40e-6
+RAMP_TOP = 3e-6
 WINDOW_CYCLES = 12
 
 # Check drives around the crossing: two levels a code, each settled before it is read
-LEVEL_TIME = 14e-6
+LEVEL_TIME = 10e-6
 LEVEL_READ = 3e-6
 LEVELS = (0.93, 1.07)
 
@@ -45,7 +60,7 @@ Xsync det vdd 0 sync_load
 * Small-signal port and large-signal drive, both from XOUT into XIN with the crystal removed
 Iac xout xin dc 0 ac 1
 Bramp xout xin I = {{drive}} * pwl(time, 0, 0, 2u, {{ramp_low}}, {t1}, {{ramp_low}}, {t2}, {{ramp_high}}, {t3}, {{ramp_high}}, {t4}, {{ramp_low}}, 1, {{ramp_low}}) * sin(2*pi*{{f0}}*time)
-Blevel xout xin I = {{1 - drive}} * pwl(time, 0, 0, 2u, {{level1}}, {l1}, {{level1}}, {l1b}, {{level2}}, 1, {{level2}}) * sin(2*pi*{{f0}}*time)
+Blevel xout xin I = (1-{{drive}}) * pwl(time, 0, 0, 2u, {{level1}}, {l1}, {{level1}}, {l1b}, {{level2}}, 1, {{level2}}) * sin(2*pi*{{f0}}*time)
 .options method=trap
 """
 
@@ -96,6 +111,8 @@ def ac_sweep(session, result):
         for key in ("rn_port", "load_port", "headroom"):
             if key not in found or not math.isfinite(found[key]):
                 raise circuit.SimulationError(f"the AC sweep printed no {key} at code {code}")
+        if not 0 < found["headroom"] < circuit.corner()["vdd"]:
+            raise circuit.SimulationError(f"the operating point at code {code} puts XOUT at {found['headroom']:.3g} V below VDD")
         result.rn_ac[code] = found["rn_port"]
         result.load[code] = found["load_port"]
         if code == 31:
@@ -121,7 +138,8 @@ def ramp(session, result):
     t4 = t2 + RAMP_TOP + RAMP_TIME
     session.send("\n".join([
         "alterparam code=31", "alterparam drive=1", "reset",
-        f"tran {PERIOD / 40} {t4} 0 {PERIOD / 40}",
+        "save v(xin) v(xout) v(det)", DRIVE_OPTIONS,
+        f"tran {STEP} {t4} 0 {STEP}",
         "wrdata ramp.txt v(xin) v(xout) v(det)"]))
     time, columns = circuit.table(session.folder / "ramp.txt")
     xin, xout, det = columns.T
@@ -208,7 +226,8 @@ def level_drive(session, result, code, target):
     session.send("\n".join([
         f"alterparam code={code}", "alterparam drive=0",
         f"alterparam level1={currents[0]}", f"alterparam level2={currents[1]}", "reset",
-        f"tran {PERIOD / 40} {2e-6 + 2 * LEVEL_TIME + 1e-6} 0 {PERIOD / 40}",
+        "save v(xin) v(xout)", DRIVE_OPTIONS,
+        f"tran {STEP} {2e-6 + 2 * LEVEL_TIME + 1e-6} 0 {STEP}",
         f"wrdata level{code}.txt v(xin) v(xout)"]))
     time, columns = circuit.table(session.folder / f"level{code}.txt")
     xin, xout = columns.T

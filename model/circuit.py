@@ -137,3 +137,39 @@ class Session:
             self.process.kill()
             self.process.wait()
         self.log.close()
+
+
+def kit_header(process, res, cap, vdd, temp):
+    """The kit's model section for a process corner, with the passive corners swapped in as sign-off does."""
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined"
+    text = (kit / "sky130.lib.spice").read_text()
+    section = re.search(rf"(?ms)^\.lib {process}[ \t]*$(.*?)^\.endl", text)
+    if not section:
+        raise SimulationError(f"the kit has no section {process}")
+    lines = []
+    for line in section[1].split("\n"):
+        words = line.split()
+        if line.startswith(".include"):
+            lines.append(f".include {kit / words[1].strip(chr(34))}")
+        elif line.startswith("."):
+            lines.append(line)
+    body = "\n".join(lines)
+    body = body.replace("parameters_res_nom", f"parameters_res_{res}").replace("parameters_cap_nom", f"parameters_cap_{cap}")
+    body = body.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
+    return body + f"\n.option method=trap\n.temp {temp}\n.param vdd={vdd}\n"
+
+
+def standalone(name, process="tt", res="nom", cap="nom", vdd=1.8, temp=27):
+    """Sign-off's environment for a run outside sign-off, at any crossing of the specification's ranges."""
+    folder = ROOT / "build" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(kit_header(process, res, cap, vdd, temp))
+    cells = sorted((ROOT / "build/cells").glob("*.spice"))
+    if len(cells) < 6:
+        raise SimulationError("the leaves are not netlisted: run make cells")
+    (folder / "cells.spice").write_text("".join(path.read_text() for path in cells))
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    os.environ.update(SIGNOFF_CORNER=name, SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(temp), SIGNOFF_DIR=str(folder),
+                      SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
+                      SPICE_USERINIT_DIR=str(folder))
+    return folder

@@ -62,6 +62,7 @@ def main():
             stop = SETTLE + (CYCLES + 2) * PERIOD
             session.send("\n".join([
                 "alterparam motional=1", f"alterparam kick={kick_for(START_VPP, load)}", "reset",
+                "save v(xin)",
                 f"tran {PERIOD / 50} {stop} 0 {PERIOD / 50}",
                 "wrdata growth.txt v(xin)"]))
             time, columns = circuit.table(session.folder / "growth.txt")

@@ -54,6 +54,7 @@ C0 xin xout 3p
 .options method=trap
 
 .control
+save v(xin) v(det) v(clk_out) i(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(ready)
 tran {step} {stop} 0 {step}
 wrdata whole.txt v(xin) v(det) v(clk_out) i(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(ready)
 .endc
@@ -123,6 +124,24 @@ def plot(time, xin, det, clock, path):
     plt.close(figure)
 
 
+def waveform_figures(time, columns, code, vdd):
+    """Envelope rate, duty cycle, supply current and mean XIN amplitude over the fit window, once the FSM is seen holding."""
+    xin, clock, supply = columns[:, 0], columns[:, 2], columns[:, 3]
+    codes, ready = columns[:, 4:9], columns[:, 9]
+    window = time >= SETTLE
+    held = sum(int(round(np.median(codes[window, bit]) / vdd)) << bit for bit in range(5))
+    if held != code or np.median(ready[window]) < vdd / 2:
+        raise circuit.SimulationError(f"the FSM shows code {held}, READY {np.median(ready[window]):.2f} V, not code {code} held")
+    cycles = int(FIT / PERIOD) - 2
+    rate = measure.envelope_rate(time, xin, F0, SETTLE, cycles=cycles)
+    # peak-to-peak cycle by cycle, since the loaded crystal runs a little off the nominal f0
+    starts = SETTLE + np.arange(cycles) * PERIOD
+    mean = np.mean([np.ptp(xin[(time >= start) & (time < start + PERIOD)]) for start in starts]) / 2
+    current = -np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0])
+    duty = duty_cycle(time[window], clock[window], vdd / 2)
+    return rate, duty, current, 2 * mean
+
+
 def main():
     try:
         with circuit.Session("calibration", calibration.deck_body()) as session:
@@ -135,7 +154,7 @@ def main():
         flips = {f"flip{bit}": (code >> bit) & 1 for bit in range(5)}
         stop = SETTLE + FIT
         body = BODY.format(code=code, kick=growth.kick_for(amplitude, result.load[code], result.pin_ratio), bridges=bridges(code),
-                           step=PERIOD / 40, stop=stop, **flips)
+                           step=PERIOD / 30, stop=stop, **flips)
         log, folder = circuit.simulate("whole", body, timeout=3000)
         if failed := [word for word in COSIM_FAILURES if word in log]:
             raise circuit.SimulationError(f"the FSM co-simulation failed ({failed[0]}), see {folder}/whole.log")
@@ -144,25 +163,18 @@ def main():
         print(f"whole failed: {error}", file=sys.stderr)
         return 1
 
-    xin, det, clock, supply = columns[:, 0], columns[:, 1], columns[:, 2], columns[:, 3]
-    codes, ready = columns[:, 4:9], columns[:, 9]
-    vdd = circuit.corner()["vdd"]
-    window = time >= SETTLE
-    held = sum(int(round(np.median(codes[window, bit]) / vdd)) << bit for bit in range(5))
-    if held != code or np.median(ready[window]) < vdd / 2:
-        print(f"whole failed: the FSM shows code {held}, READY {np.median(ready[window]):.2f} V, not code {code} held", file=sys.stderr)
+    try:
+        figures = waveform_figures(time, columns, code, circuit.corner()["vdd"])
+    except (circuit.SimulationError, ValueError) as error:
+        print(f"whole failed: {error}", file=sys.stderr)
         return 1
-    cycles = int(FIT / PERIOD) - 2
-    rate = measure.envelope_rate(time, xin, F0, SETTLE, cycles=cycles)
-    mean_vpp, _ = measure.fundamental(time, xin, F0, SETTLE, SETTLE + FIT - 2 * PERIOD)
-    current = -np.trapz(supply[window], time[window]) / (time[window][-1] - time[window][0])
-    duty = duty_cycle(time[window], clock[window], vdd / 2)
-    plot(time, xin, det, clock, folder / "whole.png")
+    rate, duty, current, mean_vpp = figures
+    plot(time, columns[:, 0], columns[:, 1], columns[:, 2], folder / "whole.png")
 
     print(f"envelope_rate_per_s = {rate:.6g}")
     print(f"duty_pct = {duty:.5g}")
     print(f"idd_ua = {current * 1e6:.5g}")
-    print(f"xin_mean_vpp = {2 * mean_vpp:.5g}")
+    print(f"xin_mean_vpp = {mean_vpp:.5g}")
     print(f"model_vpp = {amplitude:.5g}")
     print(f"held_code = {code}")
     return 0

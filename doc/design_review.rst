@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was broken by reviewers who saw only the requirements and the plan, and the findings were folded into it before
+any circuit was drawn. The table keeps each finding with its failing case, how bad it was, what was done about it, and the
+bench or run that now covers it. A row whose cover reads "nothing yet" is open work, and it is listed in signoff/pending
+where a locked row depends on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - With RBIAS straight from XOUT, XOUT's DC follows the gate's DC down in class C. At ff, 105 C the drain bottoms out
+       and the amplitude clamps below the trip level, so READY never rises.
+     - Blocking
+     - RBIAS is fed from a level shifter (low-passed XOUT into an LVT NMOS follower with a triode load), so XOUT sits one
+       follower VGS above the gate. C2 is about twice C1. The loop break points LS and RB are separate ports of xo_core.
+     - calibration prints drain_trough_at_trip_v and dac_headroom_v at every corner; core_loop; function rows
+   * - R2
+     - A detector DC-coupled to XIN has no headroom once XIN's DC falls in class C.
+     - Blocking
+     - XIN is coupled into the detector through a MIM capacitor onto VB, and the replica follower sits at VB.
+     - calibration measures trip_vpp and release_vpp with the core driving XIN, at every corner and sample
+   * - R3
+     - A squarer biased by a feedback resistor gives about 40% duty at ss_cold.
+     - Blocking
+     - The first stage is biased at its trip point by a matched replica inverter through res_high_po, with LVT devices.
+     - whole (duty_cycle) at every corner; squarer_loop
+   * - R4
+     - At enable the bias step kicks XIN and the detector, and a 2 us DET pulse raises READY 1 ms early.
+     - Wrong output
+     - The FSM ignores DET for 128 cycles after reset release and wants four high samples in a row. The detector's hold
+       capacitor is equalised while EN is low.
+     - quiet (READY transitions counted in spurious_edges)
+   * - R5
+     - EN resets the code on every wake, so an SoC that wakes for 50 ms never reaches the settled current.
+     - Degrades current
+     - The keep-warm mode will gate the DAC and squarer without resetting the FSM. EN stays the full reset.
+     - nothing yet: the keep-warm mode is not built and is listed in signoff/pending
+   * - R6
+     - The ss corners' high MIM takes a fifth of the margin, so the plan's gm missed rn_full at ss_hot.
+     - Blocking
+     - Full code is sized with the MIM high. FLOOR_CODE comes from the code sweep at ss_hot, and the load capacitance is
+       measured at every corner.
+     - rn_ac and calibration (the AC sweep of all codes) at every corner
+   * - R7
+     - The squarer's feedback resistor loads XIN through the Miller effect, 1.7 Re of loss uncounted.
+     - Reduces margin
+     - Replica bias removes the path. Every Rn figure is taken on xo_analog with all its loads.
+     - rn_ac on xo_analog; calibration prints pin_loss_ohm
+   * - R8
+     - The function rows see the model's error: the envelope moves at -454/s for each Re of error at its start amplitude.
+     - Can fail a healthy core
+     - The drive runs use the same xo_analog as the whole bench, Rn is interpolated as ln Rn against ln V, the codes
+       around the crossing are driven at two levels within 7% of it, and the whole bench prints its mean amplitude
+       beside the model's.
+     - whole (xin_mean_vpp against model_vpp); tests/test_measure.py (interpolation)
+   * - R9
+     - The calibration bench as first planned took 11 minutes a run, over CI's time.
+     - Breaks CI time
+     - One interactive ngspice session a run, one AC sweep over all codes, a single up and down ramp at code 31, and two
+       levels at each of three codes. The drives save only the nodes they read.
+     - CI's own run time
+   * - R10
+     - The Leeson figure in the plan was wrong by 20 dB.
+     - Minor
+     - The estimate will take its noise factor and flicker corner from .noise at the settled code.
+     - nothing yet: phase_noise_1k_dbc is listed in signoff/pending
+   * - R11
+     - Two statements in the plan were wrong (the cost of C3, and start-up at -40 C).
+     - Minor
+     - C3 is an on-chip 1 pF Miller capacitor counted in CL, with C1 and C2 resized. Full code is sized for margin well
+       above 20 Re.
+     - rn_ac at every corner; start_up once the envelope model exists
+   * - D1
+     - A 1024-cycle dwell is shorter than one envelope relaxation time.
+     - Blocking
+     - DWELL_CYCLES is 8192.
+     - rtl/xo_cal_fsm.sv parameter; the FSM's own bench is not built yet
+   * - D2
+     - Without deliberate loss the amplitude and margin rows squeeze each other at 105 C.
+     - Blocking
+     - RBIAS, the detector and the squarer give a loss that does not compress. calibration prints it as pin_loss_ohm.
+     - calibration: rn_settled and amplitude at every corner and sample
+   * - D3
+     - Full code at 15 Re misses the start-up row.
+     - Blocking
+     - Full code is sized well above 20 Re at every corner.
+     - rn_ac; start_up once the envelope model exists
+   * - D4
+     - A row with samples runs at typical only, so one row cannot hold both corners and mismatch.
+     - Blocking
+     - Corner and mismatch rows are separate in the locked limits.
+     - the locked limits
+   * - D5
+     - pfet_01v8's long-channel threshold leaves no room for stacked gate drops at ss_cold.
+     - Blocking
+     - LVT devices in the squarer, the follower and the detector where gate drops stack.
+     - whole (duty_cycle) at ss_cold; calibration at ss_cold
+   * - S1
+     - With fast transistors, 105 C and high resistors the detector's offset resistor pushes the trip level up to the
+       full-code amplitude cap, and READY never rises. No corner has that combination.
+     - Blocking
+     - Trip level must stay below the full-code amplitude there with margin.
+     - detector_block at that crossing, run once outside CI

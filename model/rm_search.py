@@ -1,0 +1,58 @@
+"""Series-loss search at typical: the Rm in series with the crystal at which the 400-cycle envelope stops growing."""
+
+import json
+import sys
+
+from . import circuit, crystal, growth, measure
+
+F0 = crystal.F0
+PERIOD = 1 / F0
+CYCLES = 400
+SETTLE = 3e-6
+STEPS = 8
+
+# Rm goes in series with the whole crystal, C0 included, as on a bench
+BODY = (growth.BODY.replace("Rm xin m1", "Rseries xin xs {{rseries}}\nRm xs m1")
+        .replace("C0 xin xout", "C0 xs xout").replace(".param code=31", ".param code=31\n.param rseries=0"))
+
+
+def rate(session, series, load):
+    session.send("\n".join([
+        "alterparam motional=1", f"alterparam rseries={series}", f"alterparam kick={growth.kick_for(growth.START_VPP, load)}",
+        "reset", "save v(xin)", f"tran {PERIOD / 50} {SETTLE + (CYCLES + 2) * PERIOD} 0 {PERIOD / 50}", "wrdata rm.txt v(xin)"]))
+    time, columns = circuit.table(session.folder / "rm.txt")
+    return measure.envelope_rate(time, columns[:, 0], F0, SETTLE, cycles=CYCLES)
+
+
+def main():
+    folder = circuit.standalone("rm_search")
+    with circuit.Session("rm_search", BODY.format(codes=circuit.code_sources())) as session:
+        text = session.send("\n".join([
+            "alterparam motional=0", "reset", f"ac lin 3 {F0 * 0.999} {F0 * 1.001}",
+            "let z = v(xin) - v(xout)", "let rn_port = -real(z[1])",
+            "let load_port = -1/(2*pi*real(frequency[1])*imag(z[1]))",
+            'echo "rn_port = $&rn_port"', 'echo "load_port = $&load_port"']))
+        found = circuit.values(text)
+        rn_ac, load = found["rn_port"], found["load_port"]
+
+        # bisection on the series loss, between growing and decaying
+        low, high = 0.0, 2 * rn_ac
+        if rate(session, low, load) <= 0 or rate(session, high, load) >= 0:
+            raise circuit.SimulationError("the search range does not bracket the point where growth stops")
+        for _ in range(STEPS):
+            middle = (low + high) / 2
+            if rate(session, middle, load) > 0:
+                low = middle
+            else:
+                high = middle
+    series = (low + high) / 2
+    record = {"corner": "tt", "rm_ohm": round(series, 1), "rn_from_rm_ohm": round(series + crystal.RE, 1),
+              "rn_ac_ohm": round(rn_ac, 1), "resolution_ohm": round(high - low, 1)}
+    (folder / "rm_search.json").write_text(json.dumps(record, indent=1) + "\n")
+    for name, value in record.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
