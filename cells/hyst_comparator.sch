@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 720 410 0 0 {name=l37 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 680 440 0 1 {name=l38 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} 720 470 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 440 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {1.8 times the diode sets the hysteresis} 760 430 0 0 0.2 0.2 {}
+T {1.25 times the diode sets the hysteresis} 760 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 440 0 0 {name=MCRN L=4 W=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 410 0 0 {name=l41 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} 1380 440 0 1 {name=l42 sig_type=std_logic lab=XP}
