@@ -27,8 +27,8 @@ PERIOD = 1 / F0
 STEP = PERIOD / 30
 DRIVE_OPTIONS = "option reltol=1e-3"
 
-# Ramp of the code-31 drive, in A of peak current: XIN goes from about 0.35 to 1.05 Vpp
-RAMP_LOW = 90e-6
+# Ramp of the code-31 drive, in A of peak current: XIN goes from about 0.25 to 1.05 Vpp
+RAMP_LOW = 60e-6
 RAMP_HIGH = 290e-6
 RAMP_SETTLE = 10e-6
 RAMP_TIME = 40e-6
@@ -173,10 +173,6 @@ def device_rn(result, code, amplitudes):
     return measure.interp_loglog(*sort(amplitude31, rn31 + result.loss), amplitudes) * gain
 
 
-def scaled_rn(result, code, amplitudes):
-    return device_rn(result, code, amplitudes) - result.loss
-
-
 def sort(amplitudes, values):
     order = np.argsort(amplitudes)
     amplitudes, values = np.asarray(amplitudes)[order], np.asarray(values)[order]
@@ -192,13 +188,7 @@ def loss_estimate(result):
 
 
 def settled_amplitude(result, code):
-    """The XIN amplitude (Vpp) where the code's large-signal Rn meets Re: inf above the drives' range, nan below it."""
-    if code != 31 and code in result.drive:
-        amplitudes, rn = sort(*result.drive[code])
-        slope, offset = np.polyfit(np.log(amplitudes), np.log(rn), 1)
-        found = math.exp((math.log(crystal.RE) - offset) / slope) if slope < 0 else math.nan
-        if amplitudes[0] / 1.2 < found < amplitudes[-1] * 1.2:
-            return found
+    """The XIN amplitude (Vpp) where code 31's Rn(A), scaled to the code, meets Re: inf above the ramp's range, nan below it."""
     amplitudes = np.geomspace(result.drive[31][0].min(), result.drive[31][0].max(), 200)
     device = device_rn(result, code, amplitudes)
     target = crystal.RE + result.loss
@@ -220,9 +210,9 @@ def fsm_walk(result):
     return FLOOR_CODE
 
 
-def level_drive(session, result, code, target):
-    """Two drive levels around the predicted crossing at one code."""
-    currents = [level * target / result.volts_per_amp for level in LEVELS]
+def level_drive(session, code, target, volts_per_amp):
+    """Two drive levels around a guessed crossing at one code: [(XIN Vpp, Rn), ...]."""
+    currents = [level * target / volts_per_amp for level in LEVELS]
     session.send("\n".join([
         f"alterparam code={code}", "alterparam drive=0",
         f"alterparam level1={currents[0]}", f"alterparam level2={currents[1]}", "reset",
@@ -240,10 +230,47 @@ def level_drive(session, result, code, target):
         rn, _ = measure.rn_from_drive(time, xin - xout, current, F0, start, end)
         amplitude, _ = measure.fundamental(time, xin, F0, start, end)
         points.append((2 * amplitude, rn))
-    points = np.array(points)
-    result.drive[code] = (points[:, 0], points[:, 1])
-    predicted = scaled_rn(result, code, points[:, 0])
-    return float(np.max(abs(predicted / points[:, 1] - 1)) * 100)
+    return points
+
+
+def direct_crossing(points):
+    """The amplitude where driven points cross Re, and whether they bracket it. Where they do not, a next guess."""
+    points = sorted(points)
+    if len(points) < 2 or not np.all(np.isfinite(points)):
+        raise ValueError(f"need two finite drive points, got {points}")
+    amplitudes = np.array([point[0] for point in points])
+    rn = np.array([point[1] for point in points])
+    for index in range(len(points) - 1):
+        if rn[index] >= crystal.RE > rn[index + 1]:
+            if rn[index + 1] > 0:
+                return measure.crossing(amplitudes[index:index + 2], rn[index:index + 2], crystal.RE), True
+            fraction = (rn[index] - crystal.RE) / (rn[index] - rn[index + 1])
+            return float(np.exp(np.log(amplitudes[index]) + fraction * np.log(amplitudes[index + 1] / amplitudes[index]))), True
+    # Extrapolate Rn linearly in ln A from the two points nearest the target, within a factor of 1.5
+    nearest = np.argsort(abs(rn - crystal.RE))[:2]
+    (first, second) = sorted(nearest)
+    guess = None
+    if rn[second] != rn[first] and amplitudes[second] != amplitudes[first]:
+        slope = (rn[second] - rn[first]) / np.log(amplitudes[second] / amplitudes[first])
+        if slope < 0:
+            guess = float(amplitudes[first] * np.exp((crystal.RE - rn[first]) / slope))
+    low, high = amplitudes.min() / 1.5, amplitudes.max() * 1.5
+    if guess is None or not np.isfinite(guess):
+        guess = low if rn.max() < crystal.RE else high
+    return float(np.clip(guess, low, high)), False
+
+
+def drive_code(session, result, code, guess, rounds=4):
+    """Drive a code at levels around its crossing until two of them bracket Re."""
+    points = []
+    for _ in range(rounds):
+        points += level_drive(session, code, guess, result.volts_per_amp)
+        guess, bracketed = direct_crossing(points)
+        if bracketed:
+            result.drive[code] = points
+            result.amplitude[code] = guess
+            return points
+    raise circuit.SimulationError(f"the drives at code {code} never bracketed Re: {points}")
 
 
 def settle(session):
@@ -254,17 +281,22 @@ def settle(session):
     result.loss = loss_estimate(result)
     result.amplitude = {code: settled_amplitude(result, code) for code in range(1, 32)}
     predicted = fsm_walk(result)
+    scaled = dict(result.amplitude)
 
-    # Drive the codes around the predicted crossing, then walk again with them
-    errors = {}
-    for code in sorted({max(FLOOR_CODE, predicted - 1), predicted, min(31, predicted + 1)}):
-        target = result.amplitude[code]
-        if math.isfinite(target):
-            errors[code] = level_drive(session, result, code, target)
-            result.amplitude[code] = settled_amplitude(result, code)
-    result.settled_code = fsm_walk(result)
-    result.settled_amplitude = result.amplitude[result.settled_code]
-    result.scaled_error = errors.get(predicted, math.nan)
+    # Drive the settled code and the one below it, walk again, until both were driven
+    settled = predicted
+    for _ in range(4):
+        wanted = [code for code in (settled, settled - 1) if FLOOR_CODE <= code < 31 and code not in result.drive]
+        if not wanted:
+            break
+        for code in wanted:
+            guess = scaled[code] if math.isfinite(scaled[code]) else result.release
+            drive_code(session, result, code, guess)
+        settled = fsm_walk(result)
+    result.settled_code = settled
+    result.settled_amplitude = result.amplitude[settled]
+    if predicted in result.drive:
+        result.scaled_error = abs(scaled[predicted] / result.amplitude[predicted] - 1) * 100
     return result
 
 
@@ -281,7 +313,7 @@ def report(result):
         "dac_headroom_v": result.headroom,
         "pin_loss_ohm": result.loss,
         "load_pf": result.load[code] * 1e12,
-        "scaled_code_error_pct": result.scaled_error,
+        "scaled_amplitude_error_pct": result.scaled_error,
     }
     for name, value in lines.items():
         print(f"{name} = {value:.6g}")

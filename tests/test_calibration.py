@@ -1,0 +1,64 @@
+"""Known-answer tests of the calibration's crossing search and FSM walk."""
+
+import math
+
+import numpy as np
+import pytest
+
+from model import calibration, crystal
+
+
+def power_law(amplitude):
+    # Rn falling as 1/A through Re at 0.6 Vpp
+    return crystal.RE * 0.6 / amplitude
+
+
+def test_bracketing_points_give_the_exact_crossing():
+    points = [(0.55, power_law(0.55)), (0.65, power_law(0.65))]
+    found, bracketed = calibration.direct_crossing(points)
+    assert bracketed and found == pytest.approx(0.6, rel=1e-9)
+    assert calibration.direct_crossing(points[::-1]) == (found, True)
+
+
+def test_negative_rn_beyond_the_crossing_still_brackets():
+    found, bracketed = calibration.direct_crossing([(0.5, 2 * crystal.RE), (0.7, -crystal.RE)])
+    assert bracketed and 0.5 < found < 0.7
+
+
+def test_guess_moves_towards_the_crossing_from_either_side():
+    below, bracketed = calibration.direct_crossing([(0.3, power_law(0.3)), (0.35, power_law(0.35))])
+    assert not bracketed and below > 0.35
+    above, bracketed = calibration.direct_crossing([(0.8, power_law(0.8)), (0.9, power_law(0.9))])
+    assert not bracketed and above < 0.8
+
+
+def test_garbled_points_fail():
+    with pytest.raises(ValueError):
+        calibration.direct_crossing([(0.5, math.nan), (0.6, 30.0)])
+    with pytest.raises(ValueError):
+        calibration.direct_crossing([(0.5, 30.0)])
+
+
+def walk(amplitudes, release):
+    result = calibration.Settling()
+    result.amplitude = amplitudes
+    result.release = release
+    return calibration.fsm_walk(result)
+
+
+def test_walk_steps_back_up_where_the_detector_released():
+    floor = calibration.FLOOR_CODE
+    amplitudes = {code: 0.02 * code for code in range(1, 32)}
+    # code 25 gives 0.50 Vpp, code 24 gives 0.48: released at 24, so the FSM holds 25
+    assert walk(amplitudes, 0.49) == 25
+    assert walk(amplitudes, 0.02 * floor - 0.001) == floor
+
+
+def test_walk_never_goes_below_the_floor():
+    amplitudes = {code: 1.0 for code in range(1, 32)}
+    assert walk(amplitudes, 0.5) == calibration.FLOOR_CODE
+
+
+def test_floor_comes_from_the_rtl():
+    text = (calibration.circuit.ROOT / "rtl/xo_cal_fsm.sv").read_text()
+    assert f"FLOOR_CODE   = {calibration.FLOOR_CODE}" in text

@@ -13,3 +13,15 @@ The level shifter's load was first one nfet_01v8 of W = 0.42 um and L = 50 um. T
 ## Schematic generator swapped PMOS drain and source
 
 The first version of cells/draw_schematic.py placed the drain label at the top pin of every transistor symbol. The PMOS symbols have their source at the top, so every PMOS came out with drain and source exchanged in the netlist. The generator now knows the pin positions of each symbol, and tests/test_schematics.py checks that every committed schematic is what the generator types out.
+
+## Calibration always ended on the floor code with too much amplitude
+
+With only the bias resistor and the detector and squarer couplings as loss, the first calibration at tt walked all the way down to the floor code (8 then) and settled at 0.97 Vpp, above the 0.9 Vpp limit, while ss_hot at the same floor missed 5 Re. The cause is the spread of Rn per code over the corners. Weak-inversion gm goes as 1/(n UT) and the ss corners also carry the MIM high, so one code is worth 2.5 times more Rn at ff_cold than at ss_hot. A floor that keeps 5 Re at ss_hot then leaves so much margin at the fast and cold corners that the amplitude runs away before the detector releases. A loss that does not compress narrows the ratio between small-signal margin and amplitude. RLOSS (75 kohm through 1 pF from XIN to VSS) now adds about 1.5 Re of loss, the floor code is 12, and the settled amplitude is 0.55 to 0.70 Vpp over the corners run so far.
+
+## Squarer loaded XIN more than its bias resistor suggested
+
+The squarer's first cut looked light on XIN (1.5 to 2.9 Mohm of loss resistance), but that AC operating point had EN low. Enabled, the first stage's gate-drain capacitance times its gain put about 500 kohm on XIN. The first stage is now longer (L = 4.5 um) with a smaller coupling capacitor (100 fF), and the block bench measures the loss on an enabled copy of the cell.
+
+## Detector trip level spread with the resistor corners
+
+A threshold made only by a current in res_high_po spread the trip level from 0.57 to 0.77 Vpp over the corners, half of it from the resistor corners and half from the rectifier's own temperature drift. The replica follower is now an LVT device against a regular main follower, and runs at four times the current density. The threshold step between the two thresholds moves by only 7 mV over the corners and the density step cancels the drift, so the trip level stays within 0.60 to 0.69 Vpp at every corner and at ff, 105 C with the resistors high.
