@@ -154,8 +154,9 @@ def kit_header(process, res, cap, vdd, temp):
         elif line.startswith("."):
             lines.append(line)
     body = "\n".join(lines)
-    body = body.replace("parameters_res_nom", f"parameters_res_{res}").replace("parameters_cap_nom", f"parameters_cap_{cap}")
-    body = body.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
+    if (res, cap) != ("nom", "nom"):
+        body = body.replace("parameters_res_nom", f"parameters_res_{res}").replace("parameters_cap_nom", f"parameters_cap_{cap}")
+        body = body.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
     return body + f"\n.option method=trap\n.temp {temp}\n.param vdd={vdd}\n"
 
 

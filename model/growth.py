@@ -63,7 +63,7 @@ def main():
             session.send("\n".join([
                 "alterparam motional=1", f"alterparam kick={kick_for(START_VPP, load)}", "reset",
                 "save v(xin)",
-                f"tran {PERIOD / 100} {stop} 0 {PERIOD / 100}",
+                f"tran {PERIOD / 150} {stop} 0 {PERIOD / 150}",
                 "wrdata growth.txt v(xin)"]))
             time, columns = circuit.table(session.folder / "growth.txt")
     except (circuit.SimulationError, ValueError) as error:

@@ -19,7 +19,7 @@ BODY = (growth.BODY.replace("Rm xin m1", "Rseries xin xs {{rseries}}\nRm xs m1")
 def rate(session, series, load):
     session.send("\n".join([
         "alterparam motional=1", f"alterparam rseries={series}", f"alterparam kick={growth.kick_for(growth.START_VPP, load)}",
-        "reset", "save v(xin)", f"tran {PERIOD / 100} {SETTLE + (CYCLES + 2) * PERIOD} 0 {PERIOD / 100}", "wrdata rm.txt v(xin)"]))
+        "reset", "save v(xin)", f"tran {PERIOD / 150} {SETTLE + (CYCLES + 2) * PERIOD} 0 {PERIOD / 150}", "wrdata rm.txt v(xin)"]))
     time, columns = circuit.table(session.folder / "rm.txt")
     return measure.envelope_rate(time, columns[:, 0], F0, SETTLE, cycles=CYCLES)
 

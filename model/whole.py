@@ -10,7 +10,7 @@ from . import calibration, circuit, crystal, growth, measure
 F0 = crystal.F0
 PERIOD = 1 / F0
 SETTLE = 30e-6
-# Trap at 30 to 50 points a cycle lost several thousand 1/s of envelope to numerical damping in class C; 100 keeps it near 100 1/s
+# Trap at 50 points a cycle lost 2000 1/s of envelope to numerical damping in class C, and 100 points still 120 1/s; 150 points keep it under 15 1/s
 FIT = 150e-6
 COSIM_FAILURES = ("FATAL", "Unable to open", "mismatched XSPICE", "already run")
 
@@ -155,7 +155,7 @@ def main():
         flips = {f"flip{bit}": (code >> bit) & 1 for bit in range(5)}
         stop = SETTLE + FIT
         body = BODY.format(code=code, kick=growth.kick_for(amplitude, result.load[code], result.pin_ratio), bridges=bridges(code),
-                           step=PERIOD / 100, stop=stop, **flips)
+                           step=PERIOD / 150, stop=stop, **flips)
         log, folder = circuit.simulate("whole", body, timeout=3000)
         if failed := [word for word in COSIM_FAILURES if word in log]:
             raise circuit.SimulationError(f"the FSM co-simulation failed ({failed[0]}), see {folder}/whole.log")

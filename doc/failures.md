@@ -25,3 +25,11 @@ The squarer's first cut looked light on XIN (1.5 to 2.9 Mohm of loss resistance)
 ## Detector trip level spread with the resistor corners
 
 A threshold made only by a current in res_high_po spread the trip level from 0.57 to 0.77 Vpp over the corners, half of it from the resistor corners and half from the rectifier's own temperature drift. The replica follower is now an LVT device against a regular main follower, and runs at four times the current density. The threshold step between the two thresholds moves by only 7 mV over the corners and the density step cancels the drift, so the trip level stays within 0.60 to 0.69 Vpp at every corner and at ff, 105 C with the resistors high.
+
+## Whole-circuit envelope decayed from numerical damping
+
+At ff_cold the first whole-circuit transient decayed at -4500/s while the drive runs gave the settled code an Rn that should have held the amplitude. The bench crystal alone decays correctly with trap integration, but with the core in class C ngspice rejects and cuts many steps, and the crystal's stored energy leaked away numerically. At 50 points a cycle a static-code run from 0.53 Vpp decayed at -1900/s, at 100 points at -119/s, and at 150 and 200 points it grew slowly at +14/s and +10/s. The crystal benches (whole, growth, rm-search) now use 150 points a cycle. The drive runs, which carry no crystal, keep 30 points a cycle.
+
+## Calibration took a scaled guess where the drives did not bracket Re
+
+Code 31's Rn(A), scaled to a lower code by its small-signal Rn, misjudged the settled amplitude by 50 to 500%, because the gain device is in moderate inversion at full code and compresses differently at 12 codes. The first calibration drove two levels around that guess and fell back to the scaled value whenever they did not bracket Re, which put the whole bench's start at 0.70 Vpp at ff_cold against a true 0.53 Vpp. The calibration now drives the settled code and the code below it until two levels bracket Re, and reports the scaled guess's error beside the result.
