@@ -9,7 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 FAILURE = re.compile(r"(?mi)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
-                     r"could not find a valid modelname|no such vector|unable to open")
+                     r"could not find a valid modelname|no such vector|unable to open|source stepping failed")
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan)\s*$")
 
 

@@ -13,15 +13,17 @@ STEPS = 8
 
 # Rm goes in series with the whole crystal, C0 included, as on a bench
 BODY = (growth.BODY.replace("Rm xin m1", "Rseries xin xs {{rseries}}\nRm xs m1")
-        .replace("C0 xin xout", "C0 xs xout").replace(".param code=31", ".param code=31\n.param rseries=0"))
+        .replace("C0 xin xout", "C0 xs xout").replace(".param code=31", ".param code=31\n.param rseries=1"))
 
 
 def rate(session, series, load):
     session.send("\n".join([
-        "alterparam motional=1", f"alterparam rseries={series}", f"alterparam kick={growth.kick_for(growth.START_VPP, load)}",
+        "alterparam motional=1", f"alterparam rseries={max(series, 1.0)}", f"alterparam kick={growth.kick_for(growth.START_VPP, load)}",
         "reset", "save v(xin)", f"tran {PERIOD / 150} {SETTLE + (CYCLES + 2) * PERIOD} 0 {PERIOD / 150}", "wrdata rm.txt v(xin)"]))
     time, columns = circuit.table(session.folder / "rm.txt")
-    return measure.envelope_rate(time, columns[:, 0], F0, SETTLE, cycles=CYCLES)
+    found = measure.envelope_rate(time, columns[:, 0], F0, SETTLE, cycles=CYCLES)
+    print(f"rm {series:.1f} ohm: envelope {found:.1f} 1/s", file=sys.stderr)
+    return found
 
 
 def main():
@@ -36,7 +38,7 @@ def main():
         rn_ac, load = found["rn_port"], found["load_port"]
 
         # bisection on the series loss, between growing and decaying
-        low, high = 0.0, 2 * rn_ac
+        low, high = 1.0, 1.3 * rn_ac
         if rate(session, low, load) <= 0 or rate(session, high, load) >= 0:
             raise circuit.SimulationError("the search range does not bracket the point where growth stops")
         for _ in range(STEPS):

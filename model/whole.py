@@ -113,6 +113,7 @@ def plot(time, xin, det, clock, path):
     axes[0].plot(edges * 1e6, peaks)
     axes[0].set_ylabel("XIN (Vpp)")
     axes[1].plot(time * 1e6, det)
+    axes[1].set_ylim(-0.1, max(1.0, float(det.max())) + 0.1)
     axes[1].set_ylabel("DET (V)")
     window = (time > time[-1] - 0.3e-6)
     axes[2].plot(time[window] * 1e6, clock[window])

@@ -19,26 +19,37 @@ The main figure is the oscillation margin: the negative resistance Rn that the c
 
 ## Results
 
-Figures from the schematic (no block is drawn yet) and from the calibration bench's model of the amplitude. Each names the command that made it. Rows that are still open are listed in signoff/pending, which CI prints.
+Every figure below comes from one run of `.ci/run` on a clean clone of this revision (the `signoff run` inside it, 2026-12-25). No block is drawn yet, so every transistor figure is from the schematic with estimated wire loads. Amplitude is the model's (the calibration bench solves where the driven transistors' large-signal Rn meets Re). Rows that are still open are listed in signoff/pending, which CI prints.
 
-| Row | Limit | tt | Worst corner | Source | Run |
-|---|---|---|---|---|---|
-| rn_full (Rn at code 31) | at least 563 ohm | 1038 ohm | 674 ohm (ss_hot) | schematic | `signoff sim signoff/wasabi_pierce.toml rn_ac --corner X` and calibration |
-| rn_settled (Rn at the settled code) | at least 188 ohm | 368 ohm | 237 ohm (ss_hot) | schematic | calibration, `signoff sim ... calibration --corner X --samples 0` |
-| amplitude (XIN at the settled code) | 0.4 to 0.9 Vpp | 0.57 Vpp | 0.70 Vpp (ff_cold) | model on schematic drives | calibration |
-| model_agreement (growth at code 31) | at most 15% | 3.0% | | schematic against model | `signoff sim ... growth --corner tt` |
-| stability (spurious edges) | 0 | 0 | | schematic | `signoff sim ... quiet --corner tt` |
-| startup (bias settling) | at most 50 us | 4.8 us | | schematic | quiet |
-| core_bias_stability | at least 45 deg | 88 deg | | schematic | `signoff sim ... core_loop --corner tt` |
-| squarer_stability | at least 45 deg | 80 deg | 77 deg (ff_cold) | schematic | `signoff sim ... squarer_loop --corner X` |
+| Row | Limit | tt | Worst (where) | Source |
+|---|---|---|---|---|
+| rn_full: Rn at code 31 | at least 563 ohm | 1002 ohm | 674 ohm (ss_hot) | schematic |
+| rn_settled: Rn at the settled code | at least 188 ohm | 368 ohm | 237 ohm (ss_hot) | schematic |
+| rn_settled_mismatch: 10 samples at tt | at least 188 ohm | | 357 ohm (sample 3) | schematic |
+| amplitude: XIN at the settled code | 0.4 to 0.9 Vpp | 0.545 Vpp | 0.525 to 0.557 Vpp over the corners | model on schematic drives |
+| amplitude_mismatch: 10 samples at tt | 0.4 to 0.9 Vpp | | 0.531 to 0.572 Vpp | model on schematic drives |
+| function: envelope rate, whole circuit holding the settled code | at least -100 /s | +15 /s | -31 /s (ff_hot) | schematic |
+| duty_cycle: CLK_OUT into 50 fF | 45 to 55% | 51.1% | 52.2% (ss_cold) | schematic |
+| supply_current at the settled code | at most 100 uA | 20.1 uA | | schematic |
+| model_agreement: growth at code 31 | at most 15% | 2.1% | 3.6% (ff_cold) | schematic against model |
+| stability: spurious edges, crystal reduced to C0 | 0 | 0 | 0 | schematic |
+| startup: bias settling after enable | at most 50 us | 2.8 us | 5.8 us (ss_hot) | schematic |
+| core_bias_stability: phase margin | at least 45 deg | 88 deg | 87 deg (ss_cold) | schematic |
+| squarer_stability: phase margin | at least 45 deg | 80 deg | 77 deg (ff_cold) | schematic |
+| start_up: enable to READY | at most 2.5 ms | | | not built (envelope model) |
+| phase_noise (stretch) | at most -125 dBc/Hz | | | not built |
 
-The tt, ss_hot and ff_cold figures of calibration come from single `signoff sim` runs of the bench at those corners. The whole-circuit figures (function, duty cycle and supply current) come from the whole bench, which CI runs at every corner.
+The calibration settles on code 12, the FSM's floor code, at every corner and in every mismatch sample, and the detector trips between 0.57 and 0.69 Vpp with the core driving XIN. The whole circuit at typical holds its amplitude with the FSM co-simulated in HOLD (doc/whole_tt.png, from the same run):
+
+![XIN envelope, DET and CLK_OUT at tt](doc/whole_tt.png)
+
+That CI run took 22 minutes 22 seconds on 8 cores, of which `signoff run` took 22 minutes. The whole bench dominates: each corner runs the calibration again and then 180 us of the whole circuit with the crystal at 150 points a cycle.
 
 ## Getting started
 
 The project needs the machine's EDA tools on PATH (ngspice, xschem, Icarus Verilog, make) and the SKY130 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command that judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
-On a fresh machine, the main job (the whole circuit on transistors at typical with its figures and plot, about 8 minutes) is:
+On a fresh machine, the main job (the whole circuit on transistors at typical with its figures and plot, about 15 minutes) is:
 
 ```
 make whole
@@ -60,7 +71,7 @@ Both install the Python packages they import (pytest, numpy, matplotlib) with pi
 | spice/ | xo_analog, the level above the leaves, with estimated wire loads |
 | rtl/ | the calibration FSM |
 | benches/ | ngspice decks and the FSM's co-simulation wrapper |
-| model/ | the command benches (calibration, whole, growth), the measurements and the crystal model |
+| model/ | the command benches (calibration, whole, growth, quiet), the measurements, the crystal model, and the crossing and series-loss runs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest known-answer tests |
-| doc/ | design review, design failures and plots |
+| doc/ | design review, design failures, verification records and plots |
