@@ -48,17 +48,10 @@ BODY = """
 .param drive=0
 .param level1=0
 .param level2=0
-Vdd vdd 0 {{vdd}}
-Ven ensrc 0 {{vdd}}
-Xen ensrc en vdd 0 logic_driver
-Ibias vdd ibias 1u
-{codes}
-Xana vdd 0 en ibias xin xout code4 code3 code2 code1 code0 det clk_out xo_analog
-Cclk clk_out 0 50f
-Xsync det vdd 0 sync_load
+{macro}
 
 * Small-signal port and large-signal drive, both from XOUT into XIN with the crystal removed
-Iac xout xin dc 0 ac 1
+Iport xout xin dc 0 ac 1
 Bramp xout xin I = {{drive}} * pwl(time, 0, 0, 2u, {{ramp_low}}, {t1}, {{ramp_low}}, {t2}, {{ramp_high}}, {t3}, {{ramp_high}}, {t4}, {{ramp_low}}, 1, {{ramp_low}}) * sin(2*pi*{{f0}}*time)
 Blevel xout xin I = (1-{{drive}}) * pwl(time, 0, 0, 2u, {{level1}}, {l1}, {{level1}}, {l1b}, {{level2}}, 1, {{level2}}) * sin(2*pi*{{f0}}*time)
 .options method=trap
@@ -91,30 +84,20 @@ def deck_body():
     t3 = t2 + RAMP_TOP
     t4 = t3 + RAMP_TIME
     l1 = 2e-6 + LEVEL_TIME
-    return BODY.format(f0=F0, ramp_low=RAMP_LOW, ramp_high=RAMP_HIGH, codes=circuit.code_sources(),
+    return BODY.format(f0=F0, ramp_low=RAMP_LOW, ramp_high=RAMP_HIGH, macro=circuit.macro(),
                        t1=t1, t2=t2, t3=t3, t4=t4, l1=l1, l1b=l1 + 1e-6)
 
 
 def ac_sweep(session, result):
-    """Small-signal Rn and load capacitance of every code, at f0."""
+    """Small-signal Rn and load capacitance of every code, at f0, and the DAC's headroom at rest at code 31."""
     for code in range(31, 0, -1):
-        text = session.send("\n".join([
+        found = circuit.values(session.send("\n".join([
             f"alterparam code={code}", "reset", "op",
             "let headroom = v(vdd) - v(xout)",
-            'echo "headroom = $&headroom"',
-            f"ac lin 3 {F0 * 0.999} {F0 * 1.001}",
-            "let z = v(xin) - v(xout)",
-            "let rn_port = -real(z[1])",
-            "let load_port = -1/(2*pi*real(frequency[1])*imag(z[1]))",
-            'echo "rn_port = $&rn_port"', 'echo "load_port = $&load_port"']))
-        found = circuit.values(text)
-        for key in ("rn_port", "load_port", "headroom"):
-            if key not in found or not math.isfinite(found[key]):
-                raise circuit.SimulationError(f"the AC sweep printed no {key} at code {code}")
-        if not 0 < found["headroom"] < circuit.corner()["vdd"]:
-            raise circuit.SimulationError(f"the operating point at code {code} puts XOUT at {found['headroom']:.3g} V below VDD")
-        result.rn_ac[code] = found["rn_port"]
-        result.load[code] = found["load_port"]
+            'echo "headroom = $&headroom"'])))
+        if not 0 < found.get("headroom", math.nan) < circuit.corner()["vdd"]:
+            raise circuit.SimulationError(f"the operating point at code {code} puts XOUT at {found.get('headroom')} V below VDD")
+        result.rn_ac[code], result.load[code] = circuit.port_ac(session)
         if code == 31:
             result.headroom = found["headroom"]
 

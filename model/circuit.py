@@ -1,5 +1,6 @@
 """Runs ngspice on the macro for the command benches, one session per call."""
 
+import math
 import os
 import re
 import subprocess
@@ -74,6 +75,40 @@ def code_sources(code_param="code"):
         lines.append(f"Vcode{bit} csrc{bit} 0 {{vdd*({level})}}")
         lines.append(f"Xcode{bit} csrc{bit} code{bit} vdd 0 logic_driver")
     return "\n".join(lines)
+
+
+MACRO = """
+* supplies: the macro alone on VDD, bench logic on its own
+Vdd vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+Ibias vdd ibias 1u
+Ven ensrc 0 {vdd}
+Xen ensrc en vbench 0 logic_driver
+CODES
+Xana vdd 0 en ibias xin xout code4 code3 code2 code1 code0 det clk_out xo_analog
+Cclk clk_out 0 50f
+Xsync det vbench 0 sync_load
+"""
+
+
+def macro():
+    """The macro with its supply, bias, enable, code lines and loads, as every command bench uses it."""
+    return MACRO.replace("CODES", code_sources())
+
+
+def port_ac(session):
+    """Small-signal Rn and load capacitance at f0 between XIN and XOUT, from the deck's port source Iport."""
+    from .crystal import F0
+    text = session.send("\n".join([
+        f"ac lin 3 {F0 * 0.999} {F0 * 1.001}",
+        "let z = v(xin) - v(xout)",
+        "let rn_port = -real(z[1])",
+        "let load_port = -1/(2*pi*real(frequency[1])*imag(z[1]))",
+        'echo "rn_port = $&rn_port"', 'echo "load_port = $&load_port"']))
+    found = values(text)
+    if not all(math.isfinite(found.get(key, math.nan)) for key in ("rn_port", "load_port")):
+        raise SimulationError("the AC run printed no Rn or load")
+    return found["rn_port"], found["load_port"]
 
 
 def deck_text(name, body):

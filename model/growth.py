@@ -14,15 +14,7 @@ BODY = """
 .param code=31
 .param kick=0
 .param motional=1
-Vdd vdd 0 {{vdd}}
-Vbench vbench 0 {{vdd}}
-Ven ensrc 0 {{vdd}}
-Xen ensrc en vbench 0 logic_driver
-Ibias vdd ibias 1u
-{codes}
-Xana vdd 0 en ibias xin xout code4 code3 code2 code1 code0 det clk_out xo_analog
-Cclk clk_out 0 50f
-Xsync det vbench 0 sync_load
+{macro}
 
 * Bench crystal. The step in series with the motional arm leaves C1m charged off its rest,
 * which starts the resonator with a set motional current once the bias is at its operating point.
@@ -46,19 +38,9 @@ def kick_for(amplitude_vpp, load, pin_ratio=2 / 3):
 
 def main():
     try:
-        body = BODY.format(codes=circuit.code_sources())
-        with circuit.Session("growth", body) as session:
-            text = session.send("\n".join([
-                "alterparam motional=0", "reset",
-                f"ac lin 3 {F0 * 0.999} {F0 * 1.001}",
-                "let z = v(xin) - v(xout)",
-                "let rn_port = -real(z[1])",
-                "let load_port = -1/(2*pi*real(frequency[1])*imag(z[1]))",
-                'echo "rn_port = $&rn_port"', 'echo "load_port = $&load_port"']))
-            found = circuit.values(text)
-            if "rn_port" not in found or "load_port" not in found:
-                raise circuit.SimulationError("the AC run printed no Rn or load")
-            rn, load = found["rn_port"], found["load_port"]
+        with circuit.Session("growth", BODY.format(macro=circuit.macro())) as session:
+            session.send("alterparam motional=0\nreset")
+            rn, load = circuit.port_ac(session)
             stop = SETTLE + (CYCLES + 2) * PERIOD
             session.send("\n".join([
                 "alterparam motional=1", f"alterparam kick={kick_for(START_VPP, load)}", "reset",

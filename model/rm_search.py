@@ -28,14 +28,9 @@ def rate(session, series, load):
 
 def main():
     folder = circuit.standalone("rm_search")
-    with circuit.Session("rm_search", BODY.format(codes=circuit.code_sources())) as session:
-        text = session.send("\n".join([
-            "alterparam motional=0", "reset", f"ac lin 3 {F0 * 0.999} {F0 * 1.001}",
-            "let z = v(xin) - v(xout)", "let rn_port = -real(z[1])",
-            "let load_port = -1/(2*pi*real(frequency[1])*imag(z[1]))",
-            'echo "rn_port = $&rn_port"', 'echo "load_port = $&load_port"']))
-        found = circuit.values(text)
-        rn_ac, load = found["rn_port"], found["load_port"]
+    with circuit.Session("rm_search", BODY.format(macro=circuit.macro())) as session:
+        session.send("alterparam motional=0\nreset")
+        rn_ac, load = circuit.port_ac(session)
 
         # bisection on the series loss, between growing and decaying
         low, high = 1.0, 1.3 * rn_ac
