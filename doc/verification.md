@@ -39,3 +39,13 @@ The two agree to the search's resolution. The record is written to build/rm_sear
 ## Integration check
 
 tests/test_crystal_decay.py runs the bench crystal alone with a 100 ohm total series resistance under trap integration and checks that it decays at R/(2 L1) within 2%. It runs in CI. With the core attached, trap integration at 50 points a cycle still damped the crystal (doc/failures.md), so the crystal benches use 150 points a cycle.
+
+## Open risks
+
+These were seen while designing and are not covered by any row yet.
+
+- The calibration ends on the floor code (12) at every corner, crossing and mismatch sample run so far, so the walk down never stops on the detector's release. The settled margin and amplitude are then set by the floor code and RLOSS rather than by the detector.
+- The comparator's hysteresis shrinks at low input common mode at ff, 105 C (1.7 mV at 0.35 V against 34 mV at 0.55 V, from its block deck). The detector's rest level was raised to keep the common mode at 0.51 to 0.67 V, and no margin study of that has been run.
+- The squarer's duty cycle under mismatch was run only as a scratch deck with the kit's mismatch section (10 seeds at tt and 0.4 Vpp, 49.8 to 53.2%). The duty row is judged at the corners only.
+- With XIN quiet, before the crystal starts, the squarer's later stages sit near their trip points and draw 3 to 39 uA over the corners.
+- The detector's trip margin at ff, 105 C with the resistors high was not run with mismatch.
