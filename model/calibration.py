@@ -107,10 +107,9 @@ def windows(time, xin, xout, current, start, stop):
     span = WINDOW_CYCLES * PERIOD
     rows = []
     for begin in np.arange(start, stop - span, span):
-        rn, _ = measure.rn_from_drive(time, xin - xout, current, F0, begin, begin + span)
+        rn, port = measure.rn_from_drive(time, xin - xout, current, F0, begin, begin + span)
         amplitude, _ = measure.fundamental(time, xin, F0, begin, begin + span)
         inside = (time >= begin) & (time < begin + span)
-        port, _ = measure.fundamental(time, xin - xout, F0, begin, begin + span)
         rows.append((begin + span / 2, 2 * amplitude, rn, xout[inside].min(), amplitude / port))
     return np.array(rows)
 
@@ -187,7 +186,8 @@ def fsm_walk(result):
     code = 31
     while code > FLOOR_CODE:
         below = code - 1
-        if result.amplitude[below] < result.release:
+        # nan means below the drives' range, so the detector has released there
+        if not result.amplitude[below] >= result.release:
             return code
         code = below
     return FLOOR_CODE

@@ -54,6 +54,12 @@ def test_walk_steps_back_up_where_the_detector_released():
     assert walk(amplitudes, 0.02 * floor - 0.001) == floor
 
 
+def test_walk_stops_where_the_amplitude_is_below_the_drives():
+    amplitudes = {code: 1.0 for code in range(1, 32)}
+    amplitudes[20] = math.nan
+    assert walk(amplitudes, 0.5) == 21
+
+
 def test_walk_never_goes_below_the_floor():
     amplitudes = {code: 1.0 for code in range(1, 32)}
     assert walk(amplitudes, 0.5) == calibration.FLOOR_CODE
