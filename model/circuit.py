@@ -61,6 +61,8 @@ def values(log):
 
 def table(path):
     """Columns of a wrdata file: time (or frequency) first, then one column a vector."""
+    if not Path(path).is_file() or Path(path).stat().st_size == 0:
+        raise SimulationError(f"{path} is missing or empty")
     data = np.loadtxt(path, ndmin=2)
     if data.size == 0 or not np.all(np.isfinite(data)):
         raise SimulationError(f"{path} is empty or holds non-numbers")

@@ -1,0 +1,55 @@
+"""Tests of the bench runner's parsers and code lines."""
+
+import math
+import re
+
+import numpy as np
+import pytest
+
+from model import circuit
+
+
+def test_values_take_the_last_number_and_skip_words():
+    log = "rn_port = 12.5\nnote = text\nngspice 3 -> echo\nrn_port = -1.25e+02\nload_port = 3.2E-12\n"
+    found = circuit.values(log)
+    assert found["rn_port"] == -125.0
+    assert found["load_port"] == pytest.approx(3.2e-12)
+    assert "note" not in found
+
+
+def test_table_returns_every_vector(tmp_path):
+    path = tmp_path / "wave.txt"
+    time = np.linspace(0, 1e-6, 5)
+    np.savetxt(path, np.column_stack([time, 2 * time, time, -time]))
+    first, columns = circuit.table(path)
+    assert np.allclose(first, time)
+    assert np.allclose(columns[:, 0], 2 * time) and np.allclose(columns[:, 1], -time)
+
+
+@pytest.mark.parametrize("text", ["", "0 1\n1 nan\n"])
+def test_table_refuses_empty_or_garbled_files(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises((circuit.SimulationError, ValueError)):
+        circuit.table(path)
+
+
+def test_table_refuses_a_missing_file(tmp_path):
+    with pytest.raises(circuit.SimulationError):
+        circuit.table(tmp_path / "absent.txt")
+
+
+def test_code_lines_spell_the_code_in_binary():
+    for code in (0, 1, 12, 19, 31):
+        levels = []
+        for line in circuit.code_sources().split("\n"):
+            if line.startswith("Vcode"):
+                expression = re.search(r"\{vdd\*\((.*)\)\}", line)[1].replace("code", str(code))
+                levels.append(eval(expression, {"floor": math.floor}))
+        assert sum(level << bit for bit, level in enumerate(levels)) == code
+
+
+def test_corner_needs_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(circuit.SimulationError):
+        circuit.corner()
