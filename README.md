@@ -26,9 +26,9 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this revi
 | rn_full: Rn at code 31 | at least 563 ohm | 1002 ohm | 674 ohm (ss_hot) | schematic |
 | rn_settled: Rn at the settled code | at least 188 ohm | 368 ohm | 237 ohm (ss_hot) | schematic |
 | rn_settled_mismatch: 10 samples at tt | at least 188 ohm | | 357 ohm (sample 3) | schematic |
-| amplitude: XIN at the settled code | 0.4 to 0.9 Vpp | 0.545 Vpp | 0.525 to 0.557 Vpp over the corners | model on schematic drives |
-| amplitude_mismatch: 10 samples at tt | 0.4 to 0.9 Vpp | | 0.531 to 0.572 Vpp | model on schematic drives |
-| function: envelope rate, whole circuit holding the settled code | at least -100 /s | +15 /s | -31 /s (ff_hot) | schematic |
+| amplitude: XIN at the settled code | 0.4 to 0.9 Vpp | 0.545 Vpp | 0.524 to 0.557 Vpp over the corners | model on schematic drives |
+| amplitude_mismatch: 10 samples at tt | 0.4 to 0.9 Vpp | | 0.530 to 0.572 Vpp | model on schematic drives |
+| function: envelope rate, whole circuit holding the settled code | at least -100 /s | +15 /s | -30 /s (ff_hot) | schematic |
 | duty_cycle: CLK_OUT into 50 fF | 45 to 55% | 51.1% | 52.2% (ss_cold) | schematic |
 | supply_current at the settled code | at most 100 uA | 20.1 uA | | schematic |
 | model_agreement: growth at code 31 | at most 15% | 2.1% | 3.6% (ff_cold) | schematic against model |
@@ -39,11 +39,11 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this revi
 | start_up: enable to READY | at most 2.5 ms | | | not built (envelope model) |
 | phase_noise (stretch) | at most -125 dBc/Hz | | | not built |
 
-The calibration settles on code 12, the FSM's floor code, at every corner and in every mismatch sample, and the detector trips between 0.57 and 0.69 Vpp with the core driving XIN. The whole circuit at typical holds its amplitude with the FSM co-simulated in HOLD (doc/whole_tt.png, from the same run):
+The calibration settles on code 12, the FSM's floor code, at every corner and in every mismatch sample, and the detector trips between 0.57 and 0.69 Vpp with the core driving XIN (corners and mismatch samples). The whole circuit at typical holds its amplitude with the FSM co-simulated in HOLD (doc/whole_tt.png, from the same run):
 
 ![XIN envelope, DET and CLK_OUT at tt](doc/whole_tt.png)
 
-That CI run took 22 minutes 22 seconds on 8 cores, of which `signoff run` took 22 minutes. The whole bench dominates: each corner runs the calibration again and then 180 us of the whole circuit with the crystal at 150 points a cycle.
+That CI run took 18 minutes 22 seconds on 8 cores, nearly all of it in `signoff run`. The whole bench dominates: each corner runs the calibration again and then 180 us of the whole circuit with the crystal at 150 points a cycle.
 
 ## Getting started
 
