@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .crystal import F0
+
 ROOT = Path(__file__).resolve().parent.parent
 FAILURE = re.compile(r"(?mi)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
                      r"could not find a valid modelname|no such vector|unable to open|source stepping failed")
@@ -100,7 +102,6 @@ def macro():
 
 def port_ac(session):
     """Small-signal Rn and load capacitance at f0 between XIN and XOUT, from the deck's port source Iport."""
-    from .crystal import F0
     text = session.send("\n".join([
         f"ac lin 3 {F0 * 0.999} {F0 * 1.001}",
         "let z = v(xin) - v(xout)",

@@ -101,16 +101,22 @@ def duty_cycle(time, clock, threshold):
     return 100 * np.sum(highs[:count]) / np.sum(periods[:count])
 
 
+def cycle_swings(time, xin, cycles):
+    """XIN's peak-to-peak in each cycle from SETTLE on. Taken cycle by cycle, since the loaded crystal runs a little off f0."""
+    starts = SETTLE + np.arange(cycles) * PERIOD
+    first = np.searchsorted(time, starts)
+    last = np.searchsorted(time, starts + PERIOD)
+    return starts, np.array([np.ptp(xin[begin:end]) for begin, end in zip(first, last)])
+
+
 def plot(time, xin, det, clock, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(3, 1, figsize=(6.4, 5.2), sharex=False)
-    cycles = int(len(time) and (time[-1] - SETTLE) / PERIOD)
-    edges = SETTLE + np.arange(cycles) * PERIOD
-    peaks = [np.ptp(xin[(time >= start) & (time < start + PERIOD)]) for start in edges]
-    axes[0].plot(edges * 1e6, peaks)
+    edges, swings = cycle_swings(time, xin, int((time[-1] - SETTLE) / PERIOD))
+    axes[0].plot(edges * 1e6, swings)
     axes[0].set_ylabel("XIN (Vpp)")
     axes[1].plot(time * 1e6, det)
     axes[1].set_ylim(-0.1, max(1.0, float(det.max())) + 0.1)
@@ -136,12 +142,10 @@ def waveform_figures(time, columns, code, vdd):
         raise circuit.SimulationError(f"the FSM shows code {held}, READY {np.median(ready[window]):.2f} V, not code {code} held")
     cycles = int(FIT / PERIOD) - 2
     rate = measure.envelope_rate(time, xin, F0, SETTLE, cycles=cycles)
-    # peak-to-peak cycle by cycle, since the loaded crystal runs a little off the nominal f0
-    starts = SETTLE + np.arange(cycles) * PERIOD
-    mean = np.mean([np.ptp(xin[(time >= start) & (time < start + PERIOD)]) for start in starts]) / 2
+    mean_vpp = float(np.mean(cycle_swings(time, xin, cycles)[1]))
     current = -np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0])
     duty = duty_cycle(time[window], clock[window], vdd / 2)
-    return rate, duty, current, 2 * mean
+    return rate, duty, current, mean_vpp
 
 
 def main():
