@@ -107,10 +107,10 @@ where a locked row depends on it.
      - With fast transistors, 105 C and high resistors the detector's offset resistor pushes the trip level up to the
        full-code amplitude cap, and READY never rises. No corner has that combination.
      - Blocking
-     - The case did not arise in this design. The gain device rests at 0.47 V at ff_hot, not 0.30 V, and at code 31 the
-       driven core at ff_hot shows 3 Re at 1.0 Vpp and meets Re only near 1.3 Vpp, so the full-code amplitude is
-       not capped near 0.77 Vpp. The
+     - The case did not arise in this design. At code 31 the driven core at ff_hot shows 3 Re at 1.0 Vpp and meets Re
+       only near 1.3 Vpp (calibration ramp, schematic, signoff sim at ff_hot), so the full-code amplitude is not capped
+       near 0.77 Vpp. The
        detector's threshold is set by a threshold-voltage step between an LVT and a regular follower, which moves little
        with the resistor corner. At ff, 1.98 V, 105 C with the resistors high, the trip level with the core driving XIN
-       is 0.677 Vpp, and the calibration settles at code 12 with 0.69 Vpp.
+       is 0.677 Vpp, and the calibration settles at code 12 with 0.69 Vpp (schematic, make crossings).
      - make crossings (model/crossing.py), run once outside CI and recorded in doc/verification.md

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix that went in.
+Each entry is a failure met while designing, with its cause and the fix that went in. The figures come from the schematic, in scratch runs made while designing that are not kept in the repository, except where a bench is named.
 
 ## Bias loop oscillated with the crystal removed
 
