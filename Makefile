@@ -4,19 +4,11 @@ CELLS := xo_core gm_dac bias_gen peak_detector hyst_comparator clock_squarer
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all cells schematics rtl deps test signoff whole rm-search crossings clean
+.PHONY: all cells rtl deps test signoff whole rm-search crossings clean
 
 all: cells rtl
 
-# Schematics are typed out from the device lists, then netlisted by xschem
-schematics: $(CELLS:%=cells/%.sch)
-
-cells/%.sch: cells/src/%.cell cells/draw_schematic.py
-	$(PYTHON) cells/draw_schematic.py $<
-
-cells/src/gm_dac.cell: cells/src/gm_dac.py
-	$(PYTHON) $< > $@
-
+# Leaves are drawn in xschem and netlisted here
 cells: $(CELLS:%=build/cells/%.spice)
 
 build/cells/%.spice: cells/%.sch

@@ -4,159 +4,110 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by draw_schematic.py from src/bias_gen.cell; edit that file, not this one} 0 -260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MENN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {minimum, static logic} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=MENP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 30 0 0 {name=l5 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 680 0 0 1 {name=l6 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 720 -30 0 0 {name=l7 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 720 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MGATEN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -30 0 0 {name=l9 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 1380 0 0 1 {name=l10 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 1420 30 0 0 {name=l11 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1420 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {gate path only, carries no current} 1460 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MGATEP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 30 0 0 {name=l13 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 2080 0 0 1 {name=l14 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 2120 -30 0 0 {name=l15 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 2120 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MVBNOFF L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 190 0 0 {name=l17 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} -20 220 0 1 {name=l18 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 20 250 0 0 {name=l19 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 220 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {every NMOS mirror off while EN is low} 60 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 220 0 0 {name=MVBPOFF L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 250 0 0 {name=l21 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 680 220 0 1 {name=l22 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 720 190 0 0 {name=l23 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 720 220 0 0 {name=l24 sig_type=std_logic lab=VDD}
-T {every PMOS mirror off while EN is low} 760 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 220 0 0 {name=MREFC1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1420 190 0 0 {name=l25 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 1380 220 0 1 {name=l26 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1420 250 0 0 {name=l27 sig_type=std_logic lab=REFC}
-C {devices/lab_pin.sym} 1420 220 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {LVT cascode keeps the lower devices at the same drain voltage as the DAC sink} 1460 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 220 0 0 {name=MREFC2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2120 190 0 0 {name=l29 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 2080 220 0 1 {name=l30 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 2120 250 0 0 {name=l31 sig_type=std_logic lab=REFC}
-C {devices/lab_pin.sym} 2120 220 0 0 {name=l32 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=MREF1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 410 0 0 {name=l33 sig_type=std_logic lab=REFC}
-C {devices/lab_pin.sym} -20 440 0 1 {name=l34 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 20 470 0 0 {name=l35 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 440 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {long L for matching and low output conductance} 60 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 440 0 0 {name=MREF2 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 410 0 0 {name=l37 sig_type=std_logic lab=REFC}
-C {devices/lab_pin.sym} 680 440 0 1 {name=l38 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 720 470 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 440 0 0 {name=l40 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 440 0 0 {name=MREF3 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 410 0 0 {name=l41 sig_type=std_logic lab=REFC}
-C {devices/lab_pin.sym} 1380 440 0 1 {name=l42 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1420 470 0 0 {name=l43 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1420 440 0 0 {name=l44 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 440 0 0 {name=MREF4 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 410 0 0 {name=l45 sig_type=std_logic lab=REFC}
-C {devices/lab_pin.sym} 2080 440 0 1 {name=l46 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 2120 470 0 0 {name=l47 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2120 440 0 0 {name=l48 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 660 0 0 {name=MDACC1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l49 sig_type=std_logic lab=IDAC}
-C {devices/lab_pin.sym} -20 660 0 1 {name=l50 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 20 690 0 0 {name=l51 sig_type=std_logic lab=DACC}
-C {devices/lab_pin.sym} 20 660 0 0 {name=l52 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 660 0 0 {name=MDACC2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 630 0 0 {name=l53 sig_type=std_logic lab=IDAC}
-C {devices/lab_pin.sym} 680 660 0 1 {name=l54 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 720 690 0 0 {name=l55 sig_type=std_logic lab=DACC}
-C {devices/lab_pin.sym} 720 660 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 660 0 0 {name=MDACC3 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1420 630 0 0 {name=l57 sig_type=std_logic lab=IDAC}
-C {devices/lab_pin.sym} 1380 660 0 1 {name=l58 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1420 690 0 0 {name=l59 sig_type=std_logic lab=DACC}
-C {devices/lab_pin.sym} 1420 660 0 0 {name=l60 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 660 0 0 {name=MDACC4 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2120 630 0 0 {name=l61 sig_type=std_logic lab=IDAC}
-C {devices/lab_pin.sym} 2080 660 0 1 {name=l62 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 2120 690 0 0 {name=l63 sig_type=std_logic lab=DACC}
-C {devices/lab_pin.sym} 2120 660 0 0 {name=l64 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=MDAC1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 850 0 0 {name=l65 sig_type=std_logic lab=DACC}
-C {devices/lab_pin.sym} -20 880 0 1 {name=l66 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 20 910 0 0 {name=l67 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 880 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {2 uA into the DAC's PMOS diode} 60 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 880 0 0 {name=MDAC2 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 850 0 0 {name=l69 sig_type=std_logic lab=DACC}
-C {devices/lab_pin.sym} 680 880 0 1 {name=l70 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 720 910 0 0 {name=l71 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 880 0 0 {name=l72 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 880 0 0 {name=MDAC3 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 850 0 0 {name=l73 sig_type=std_logic lab=DACC}
-C {devices/lab_pin.sym} 1380 880 0 1 {name=l74 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1420 910 0 0 {name=l75 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1420 880 0 0 {name=l76 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 880 0 0 {name=MDAC4 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 850 0 0 {name=l77 sig_type=std_logic lab=DACC}
-C {devices/lab_pin.sym} 2080 880 0 1 {name=l78 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 2120 910 0 0 {name=l79 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2120 880 0 0 {name=l80 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MDAC5 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1070 0 0 {name=l81 sig_type=std_logic lab=DACC}
-C {devices/lab_pin.sym} -20 1100 0 1 {name=l82 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 20 1130 0 0 {name=l83 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 1100 0 0 {name=l84 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 700 1100 0 0 {name=MDAC6 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 1070 0 0 {name=l85 sig_type=std_logic lab=DACC}
-C {devices/lab_pin.sym} 680 1100 0 1 {name=l86 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 720 1130 0 0 {name=l87 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 1100 0 0 {name=l88 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1100 0 0 {name=MDAC7 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 1070 0 0 {name=l89 sig_type=std_logic lab=DACC}
-C {devices/lab_pin.sym} 1380 1100 0 1 {name=l90 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1420 1130 0 0 {name=l91 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1420 1100 0 0 {name=l92 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1100 0 0 {name=MDAC8 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 1070 0 0 {name=l93 sig_type=std_logic lab=DACC}
-C {devices/lab_pin.sym} 2080 1100 0 1 {name=l94 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 2120 1130 0 0 {name=l95 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2120 1100 0 0 {name=l96 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=MPSINK1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1290 0 0 {name=l97 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} -20 1320 0 1 {name=l98 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 20 1350 0 0 {name=l99 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 1320 0 0 {name=l100 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 700 1320 0 0 {name=MPSINK2 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 1290 0 0 {name=l101 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 680 1320 0 1 {name=l102 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 720 1350 0 0 {name=l103 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 1320 0 0 {name=l104 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1320 0 0 {name=MPREF1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 1350 0 0 {name=l105 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 1380 1320 0 1 {name=l106 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 1420 1290 0 0 {name=l107 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1420 1320 0 0 {name=l108 sig_type=std_logic lab=VDD}
-T {0.25 uA a unit} 1460 1310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1320 0 0 {name=MPREF2 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 1350 0 0 {name=l109 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 2080 1320 0 1 {name=l110 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 2120 1290 0 0 {name=l111 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2120 1320 0 0 {name=l112 sig_type=std_logic lab=VDD}
-C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
-C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=EN}
-C {devices/iopin.sym} -300 120 0 0 {name=p4 lab=IBIAS}
-C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=IDAC}
-C {devices/iopin.sym} -300 200 0 0 {name=p6 lab=VBN}
-C {devices/iopin.sym} -300 240 0 0 {name=p7 lab=VBP}
+T {bias_gen  NMOS and PMOS bias, DAC reference sink} -60 -640 0 0 0.6 0.6 {}
+T {enable} 0 -550 0 0 0.3 0.3 {}
+T {IBIAS reference, 4 units} 1020 -550 0 0 0.3 0.3 {}
+T {PMOS reference, 0.5 uA} 1420 -550 0 0 0.3 0.3 {}
+T {DAC reference sink, 12 units} 1820 -550 0 0 0.3 0.3 {}
+T {minimum, static logic} 150 245 0 0 0.2 0.2 {}
+T {gate path only,
+carries no current} 440 40 0 0 0.2 0.2 {}
+T {every NMOS mirror off
+while EN is low} 880 240 0 0 0.2 0.2 {}
+T {every PMOS mirror off
+while EN is low} 1740 -280 0 0 0.2 0.2 {}
+T {LVT cascode holds the units at
+the DAC sink's drain voltage} 1140 -60 0 0 0.2 0.2 {}
+T {long L for matching and
+low output conductance} 1140 245 0 0 0.2 0.2 {}
+T {0.25 uA a unit} 1540 -345 0 0 0.2 0.2 {}
+T {3 uA into the DAC's PMOS
+diode, full code sized for
+READY within 1.5 ms} 1940 245 0 0 0.2 0.2 {}
+N -60 -500 120 -500 {lab=VDD}
+N 120 -500 1520 -500 {lab=VDD}
+N 1520 -500 1720 -500 {lab=VDD}
+N 120 -500 120 -410 {lab=VDD}
+N 1520 -500 1520 -410 {lab=VDD}
+N 1720 -500 1720 -410 {lab=VDD}
+N -60 300 120 300 {lab=VSS}
+N 120 300 860 300 {lab=VSS}
+N 860 300 1120 300 {lab=VSS}
+N 1120 300 1520 300 {lab=VSS}
+N 1520 300 1920 300 {lab=VSS}
+N 120 230 120 300 {lab=VSS}
+N 860 230 860 300 {lab=VSS}
+N 1120 230 1120 300 {lab=VSS}
+N 1520 230 1520 300 {lab=VSS}
+N 1920 230 1920 300 {lab=VSS}
+N 120 -350 120 -20 {lab=ENB}
+N 120 -20 120 170 {lab=ENB}
+N 120 -20 180 -20 {lab=ENB}
+N 40 -380 80 -380 {lab=EN}
+N 40 -380 40 -100 {lab=EN}
+N 40 -100 40 200 {lab=EN}
+N 40 200 80 200 {lab=EN}
+N -60 -100 40 -100 {lab=EN}
+N 300 -100 420 -100 {lab=IBIAS}
+N 420 -100 700 -100 {lab=IBIAS}
+N 700 -100 1120 -100 {lab=IBIAS}
+N 420 -100 420 -50 {lab=IBIAS}
+N 700 -100 700 -50 {lab=IBIAS}
+N 1120 -100 1120 10 {lab=IBIAS}
+N 420 10 420 140 {lab=VBN}
+N 700 10 700 140 {lab=VBN}
+N 420 140 700 140 {lab=VBN}
+N 700 140 860 140 {lab=VBN}
+N 860 140 1080 140 {lab=VBN}
+N 860 140 860 170 {lab=VBN}
+N 1080 40 1080 100 {lab=VBN}
+N 1080 100 1080 140 {lab=VBN}
+N 1080 140 1080 200 {lab=VBN}
+N 1080 100 1480 100 {lab=VBN}
+N 1480 100 1480 130 {lab=VBN}
+N 1480 130 1480 200 {lab=VBN}
+N 1480 130 1880 130 {lab=VBN}
+N 1880 40 1880 100 {lab=VBN}
+N 1880 100 1880 130 {lab=VBN}
+N 1880 130 1880 200 {lab=VBN}
+N 1880 100 2300 100 {lab=VBN}
+N 1120 70 1120 140 {lab=REFC}
+N 1120 140 1120 170 {lab=REFC}
+N 1920 70 1920 140 {lab=DACC}
+N 1920 140 1920 170 {lab=DACC}
+N 1920 10 1920 -60 {lab=IDAC}
+N 1920 -60 2300 -60 {lab=IDAC}
+N 1520 -350 1520 -320 {lab=VBP}
+N 1520 -320 1520 -300 {lab=VBP}
+N 1480 -380 1480 -320 {lab=VBP}
+N 1480 -320 1520 -320 {lab=VBP}
+N 1520 -300 1520 170 {lab=VBP}
+N 1520 -300 1720 -300 {lab=VBP}
+N 1720 -350 1720 -300 {lab=VBP}
+N 1720 -300 2300 -300 {lab=VBP}
+C {devices/iopin.sym} -60 -500 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} -60 300 0 1 {name=p2 lab=VSS}
+C {devices/iopin.sym} -60 -100 0 1 {name=p3 lab=EN}
+C {devices/iopin.sym} 300 -100 0 1 {name=p4 lab=IBIAS}
+C {devices/iopin.sym} 2300 -60 0 0 {name=p5 lab=IDAC}
+C {devices/iopin.sym} 2300 100 0 0 {name=p6 lab=VBN}
+C {devices/iopin.sym} 2300 -300 0 0 {name=p7 lab=VBP}
+C {sky130_fd_pr/pfet3_01v8.sym} 100 -380 0 0 {name=MENP L=0.15 W=0.84 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 100 200 0 0 {name=MENN L=0.15 W=0.42 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 -20 0 1 {name=l1 sig_type=std_logic lab=ENB}
+C {sky130_fd_pr/nfet3_01v8.sym} 400 -20 0 0 {name=MGATEN L=0.15 W=0.42 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 -20 0 0 {name=l2 sig_type=std_logic lab=EN}
+C {sky130_fd_pr/pfet3_01v8.sym} 680 -20 2 1 {name=MGATEP L=0.15 W=0.42 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 -20 0 0 {name=l3 sig_type=std_logic lab=ENB}
+C {sky130_fd_pr/nfet3_01v8.sym} 840 200 0 0 {name=MVBNOFF L=0.15 W=0.42 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 200 0 0 {name=l4 sig_type=std_logic lab=ENB}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1100 40 0 0 {name=MREFC[2:1] L=1 W=4 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1100 200 0 0 {name=MREF[4:1] L=4 W=2 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_wire.sym} 1120 140 0 1 {name=l5 sig_type=std_logic lab=REFC}
+C {sky130_fd_pr/pfet3_01v8.sym} 1500 -380 0 0 {name=MPREF[2:1] L=4 W=2 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1500 200 0 0 {name=MPSINK[2:1] L=4 W=2 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1700 -380 0 0 {name=MVBPOFF L=0.15 W=0.42 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1680 -380 0 0 {name=l6 sig_type=std_logic lab=EN}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1900 40 0 0 {name=MDACC[6:1] L=1 W=4 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1900 200 0 0 {name=MDAC[12:1] L=4 W=2 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_wire.sym} 1920 140 0 1 {name=l7 sig_type=std_logic lab=DACC}

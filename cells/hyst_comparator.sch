@@ -4,110 +4,145 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by draw_schematic.py from src/hyst_comparator.cell; edit that file, not this one} 0 -260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MENN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=MENP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 30 0 0 {name=l5 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 680 0 0 1 {name=l6 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 720 -30 0 0 {name=l7 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 720 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MOUTOFF L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -30 0 0 {name=l9 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1380 0 0 1 {name=l10 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 1420 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1420 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {DET low while EN is low} 1460 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MTAIL1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 30 0 0 {name=l13 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 2080 0 0 1 {name=l14 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 2120 -30 0 0 {name=l15 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2120 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=MTAIL2 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 250 0 0 {name=l17 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} -20 220 0 1 {name=l18 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 20 190 0 0 {name=l19 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 220 0 0 {name=l20 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 220 0 0 {name=MINP L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 250 0 0 {name=l21 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 680 220 0 1 {name=l22 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 720 190 0 0 {name=l23 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 720 220 0 0 {name=l24 sig_type=std_logic lab=TAIL}
-T {LVT, inputs sit 0.2 to 0.6 V above VSS} 760 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 220 0 0 {name=MINN L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1420 250 0 0 {name=l25 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 1380 220 0 1 {name=l26 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 1420 190 0 0 {name=l27 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 1420 220 0 0 {name=l28 sig_type=std_logic lab=TAIL}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 220 0 0 {name=MDIOP L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 190 0 0 {name=l29 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 2080 220 0 1 {name=l30 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 2120 250 0 0 {name=l31 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2120 220 0 0 {name=l32 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=MDION L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 410 0 0 {name=l33 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} -20 440 0 1 {name=l34 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 20 470 0 0 {name=l35 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 440 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 700 440 0 0 {name=MCRP L=4 W=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 410 0 0 {name=l37 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 680 440 0 1 {name=l38 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 720 470 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 440 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {1.25 times the diode sets the hysteresis} 760 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 440 0 0 {name=MCRN L=4 W=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 410 0 0 {name=l41 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 1380 440 0 1 {name=l42 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 1420 470 0 0 {name=l43 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1420 440 0 0 {name=l44 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 440 0 0 {name=MOUTREF L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 410 0 0 {name=l45 sig_type=std_logic lab=OUTREF}
-C {devices/lab_pin.sym} 2080 440 0 1 {name=l46 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 2120 470 0 0 {name=l47 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2120 440 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {copies the latch's two sides, so OUT flips only when the latch does} 2160 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MOUTN L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l49 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} -20 660 0 1 {name=l50 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 20 690 0 0 {name=l51 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 660 0 0 {name=l52 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 660 0 0 {name=MOUTMD L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 690 0 0 {name=l53 sig_type=std_logic lab=OUTREF}
-C {devices/lab_pin.sym} 680 660 0 1 {name=l54 sig_type=std_logic lab=OUTREF}
-C {devices/lab_pin.sym} 720 630 0 0 {name=l55 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 720 660 0 0 {name=l56 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 660 0 0 {name=MOUTMO L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1420 690 0 0 {name=l57 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1380 660 0 1 {name=l58 sig_type=std_logic lab=OUTREF}
-C {devices/lab_pin.sym} 1420 630 0 0 {name=l59 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1420 660 0 0 {name=l60 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 660 0 0 {name=MB1N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 630 0 0 {name=l61 sig_type=std_logic lab=OUTB}
-C {devices/lab_pin.sym} 2080 660 0 1 {name=l62 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 2120 690 0 0 {name=l63 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2120 660 0 0 {name=l64 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=MB1P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 910 0 0 {name=l65 sig_type=std_logic lab=OUTB}
-C {devices/lab_pin.sym} -20 880 0 1 {name=l66 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 20 850 0 0 {name=l67 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 880 0 0 {name=l68 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 700 880 0 0 {name=MB2N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 850 0 0 {name=l69 sig_type=std_logic lab=DET}
-C {devices/lab_pin.sym} 680 880 0 1 {name=l70 sig_type=std_logic lab=OUTB}
-C {devices/lab_pin.sym} 720 910 0 0 {name=l71 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 880 0 0 {name=l72 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 880 0 0 {name=MB2P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 910 0 0 {name=l73 sig_type=std_logic lab=DET}
-C {devices/lab_pin.sym} 1380 880 0 1 {name=l74 sig_type=std_logic lab=OUTB}
-C {devices/lab_pin.sym} 1420 850 0 0 {name=l75 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1420 880 0 0 {name=l76 sig_type=std_logic lab=VDD}
-C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
-C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=EN}
-C {devices/iopin.sym} -300 120 0 0 {name=p4 lab=INP}
-C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=INN}
-C {devices/iopin.sym} -300 200 0 0 {name=p6 lab=VBP}
-C {devices/iopin.sym} -300 240 0 0 {name=p7 lab=DET}
+T {hyst_comparator: PMOS-input comparator with a latching load, buffered to DET} -400 -540 0 0 0.6 0.6 {}
+T {0.5 uA} 420 -260 0 0 0.2 0.2 {}
+T {LVT, the inputs sit
+0.2 to 0.6 V above VSS} 236 -116 0 0 0.2 0.2 {}
+T {1.25 times the
+diode sets the
+hysteresis} 452 150 0 0 0.2 0.2 {}
+T {copies both sides of the latch,
+so OUT flips only when
+the latch does} 1092 144 0 0 0.2 0.2 {}
+T {DET low while
+EN is low} 1512 144 0 0 0.2 0.2 {}
+N -400 -400 1860 -400 {}
+N -400 260 1860 260 {}
+N -180 -400 -180 -170 {}
+N -180 -170 -180 -140 {}
+N -220 -140 -240 -140 {}
+N -240 -140 -240 -80 {}
+N -240 -80 -240 -20 {}
+N -240 -20 -220 -20 {}
+N -320 -80 -240 -80 {}
+N -180 -110 -180 -80 {}
+N -180 -80 -180 -50 {}
+N -180 -80 -100 -80 {}
+N -180 -20 -180 10 {}
+N -180 10 -180 260 {}
+N 0 -300 360 -300 {}
+N 400 -400 400 -330 {}
+N 400 -330 400 -300 {}
+N 400 -270 400 -220 {}
+N 220 -220 400 -220 {}
+N 400 -220 780 -220 {}
+N 220 -220 220 -190 {}
+N 780 -220 780 -190 {}
+N 220 -190 220 -160 {}
+N 780 -190 780 -160 {}
+N 60 -160 180 -160 {}
+N 820 -160 940 -160 {}
+N 220 -130 220 0 {}
+N 220 0 220 40 {}
+N 220 40 220 70 {}
+N 780 -130 780 0 {}
+N 780 0 780 40 {}
+N 780 40 780 70 {}
+N 180 100 160 100 {}
+N 160 100 160 40 {}
+N 160 40 220 40 {}
+N 820 100 840 100 {}
+N 840 100 840 40 {}
+N 840 40 780 40 {}
+N 220 0 440 0 {}
+N 440 0 440 70 {}
+N 560 0 780 0 {}
+N 560 0 560 70 {}
+N 480 100 490 100 {}
+N 490 100 490 40 {}
+N 490 40 560 40 {}
+N 520 100 510 100 {}
+N 510 100 510 20 {}
+N 510 20 440 20 {}
+N 220 100 220 130 {}
+N 440 100 440 130 {}
+N 560 100 560 130 {}
+N 780 100 780 130 {}
+N 220 130 220 260 {}
+N 440 130 440 260 {}
+N 560 130 560 260 {}
+N 780 130 780 260 {}
+N 840 100 1040 100 {}
+N 1080 -400 1080 -330 {}
+N 1080 -330 1080 -300 {}
+N 1320 -400 1320 -330 {}
+N 1320 -330 1320 -300 {}
+N 1120 -300 1160 -300 {}
+N 1160 -300 1280 -300 {}
+N 1080 -270 1080 -240 {}
+N 1080 -240 1080 70 {}
+N 1080 -240 1160 -240 {}
+N 1160 -240 1160 -300 {}
+N 1080 100 1080 130 {}
+N 1080 130 1080 260 {}
+N 1320 -270 1320 -80 {}
+N 1320 -80 1320 70 {}
+N 1320 100 1320 130 {}
+N 1320 130 1320 260 {}
+N 1320 -80 1500 -80 {}
+N 1500 -80 1620 -80 {}
+N 1500 -80 1500 70 {}
+N 1500 100 1500 130 {}
+N 1500 130 1500 260 {}
+N 1620 -140 1620 -80 {}
+N 1620 -80 1620 -20 {}
+N 1660 -400 1660 -170 {}
+N 1660 -170 1660 -140 {}
+N 1660 -110 1660 -80 {}
+N 1660 -80 1660 -50 {}
+N 1660 -20 1660 10 {}
+N 1660 10 1660 260 {}
+N 1660 -80 1820 -80 {}
+N 1820 -140 1820 -80 {}
+N 1820 -80 1820 -20 {}
+N 1860 -400 1860 -170 {}
+N 1860 -170 1860 -140 {}
+N 1860 -110 1860 -80 {}
+N 1860 -80 1860 -50 {}
+N 1860 -20 1860 10 {}
+N 1860 10 1860 260 {}
+N 1860 -80 1960 -80 {}
+C {devices/iopin.sym} -400 -400 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} -400 260 0 1 {name=p2 lab=VSS}
+C {devices/ipin.sym} -320 -80 0 0 {name=p3 lab=EN}
+C {devices/ipin.sym} 60 -160 0 0 {name=p4 lab=INP}
+C {devices/ipin.sym} 940 -160 0 1 {name=p5 lab=INN}
+C {devices/ipin.sym} 0 -300 0 0 {name=p6 lab=VBP}
+C {devices/opin.sym} 1960 -80 0 0 {name=p7 lab=DET}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -140 0 0 {name=MENP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -20 0 0 {name=MENN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -100 -80 0 1 {name=l1 sig_type=std_logic lab=ENB}
+C {sky130_fd_pr/pfet_01v8.sym} 380 -300 0 0 {name=MTAIL[1:0] L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_wire.sym} 620 -220 0 0 {name=l2 sig_type=std_logic lab=TAIL}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -160 0 0 {name=MINP L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -160 0 1 {name=MINN L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MDIOP L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 1 {name=MDION L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 460 100 0 1 {name=MCRP L=4 W=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 540 100 0 0 {name=MCRN L=4 W=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_wire.sym} 340 0 0 0 {name=l3 sig_type=std_logic lab=XP}
+C {devices/lab_wire.sym} 700 0 0 0 {name=l4 sig_type=std_logic lab=XN}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -300 0 1 {name=MOUTMD L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -300 0 0 {name=MOUTMO L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_wire.sym} 1080 -120 0 1 {name=l5 sig_type=std_logic lab=OUTREF}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 100 0 0 {name=MOUTREF L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=MOUTN L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 100 0 0 {name=l6 sig_type=std_logic lab=XP}
+C {devices/lab_wire.sym} 1440 -80 0 0 {name=l7 sig_type=std_logic lab=OUT}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 100 0 0 {name=MOUTOFF L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 100 0 0 {name=l8 sig_type=std_logic lab=ENB}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 -140 0 0 {name=MB1P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 -20 0 0 {name=MB1N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_wire.sym} 1760 -80 0 0 {name=l9 sig_type=std_logic lab=OUTB}
+C {sky130_fd_pr/pfet_01v8.sym} 1840 -140 0 0 {name=MB2P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 -20 0 0 {name=MB2N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
