@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import circuit, crystal, measure
+from . import circuit, crystal, envelope, measure
 
 
 def rtl_parameter(name):
@@ -20,6 +20,7 @@ def rtl_parameter(name):
 
 
 FLOOR_CODE = rtl_parameter("FLOOR_CODE")
+BLANK_CYCLES = rtl_parameter("BLANK_CYCLES")
 F0 = crystal.F0
 PERIOD = 1 / F0
 
@@ -39,6 +40,15 @@ WINDOW_CYCLES = 12
 LEVEL_TIME = 10e-6
 LEVEL_READ = 3e-6
 LEVELS = (0.93, 1.07)
+
+# Start-up estimate: 10 uV at XIN, an allowance for the bias to settle after enable (the quiet bench measures
+# under 6 us), then two CLK_AON cycles of synchroniser and four samples of DET high before READY
+START_VPP = 20e-6
+SMALL_VPP = 0.01
+BIAS_SETTLE = 10e-6
+CLK_AON = 1e-6
+SYNC_CYCLES = 2
+TRIP_SAMPLES = 4
 
 BODY = """
 .param code=31
@@ -65,6 +75,7 @@ class Settling:
     rn_ac: dict = field(default_factory=dict)
     load: dict = field(default_factory=dict)
     headroom: float = math.nan
+    threshold: dict = field(default_factory=dict)
     drive: dict = field(default_factory=dict)
     trip: float = math.nan
     release: float = math.nan
@@ -76,6 +87,8 @@ class Settling:
     scaled_error: float = math.nan
     volts_per_amp: float = math.nan
     pin_ratio: float = math.nan
+    full_code: float = math.nan
+    ready_estimate: float = math.nan
 
 
 def deck_body():
@@ -94,9 +107,13 @@ def ac_sweep(session, result):
         found = circuit.values(session.send("\n".join([
             f"alterparam code={code}", "reset", "op",
             "let headroom = v(vdd) - v(xout)",
-            'echo "headroom = $&headroom"'])))
+            "let threshold = v(xana.vth)",
+            'echo "headroom = $&headroom"', 'echo "threshold = $&threshold"'])))
         if not 0 < found.get("headroom", math.nan) < circuit.corner()["vdd"]:
             raise circuit.SimulationError(f"the operating point at code {code} puts XOUT at {found.get('headroom')} V below VDD")
+        if not math.isfinite(found.get("threshold", math.nan)):
+            raise circuit.SimulationError(f"the operating point at code {code} printed no detector threshold")
+        result.threshold[code] = found["threshold"]
         result.rn_ac[code], result.load[code] = circuit.port_ac(session)
         if code == 31:
             result.headroom = found["headroom"]
@@ -173,7 +190,7 @@ def settled_amplitude(result, code):
     """The XIN amplitude (Vpp) where code 31's Rn(A), scaled to the code, meets Re: inf above the ramp's range, nan below it."""
     amplitudes = np.geomspace(result.drive[31][0].min(), result.drive[31][0].max(), 200)
     device = device_rn(result, code, amplitudes)
-    target = crystal.RE + result.loss
+    target = crystal.effective_loss(result.load[code]) + result.loss
     if device[-1] > target:
         return math.inf
     if device[0] < target:
@@ -216,44 +233,55 @@ def level_drive(session, code, target, volts_per_amp):
     return points
 
 
-def direct_crossing(points):
-    """The amplitude where driven points cross Re, and whether they bracket it. Where they do not, a next guess."""
+def direct_crossing(points, target):
+    """The amplitude where driven points cross the loss target, and whether they bracket it. Where they do not, a next guess."""
     points = sorted(points)
     if len(points) < 2 or not np.all(np.isfinite(points)):
         raise ValueError(f"need two finite drive points, got {points}")
     amplitudes = np.array([point[0] for point in points])
     rn = np.array([point[1] for point in points])
     for index in range(len(points) - 1):
-        if rn[index] >= crystal.RE > rn[index + 1]:
+        if rn[index] >= target > rn[index + 1]:
             if rn[index + 1] > 0:
-                return measure.crossing(amplitudes[index:index + 2], rn[index:index + 2], crystal.RE), True
-            fraction = (rn[index] - crystal.RE) / (rn[index] - rn[index + 1])
+                return measure.crossing(amplitudes[index:index + 2], rn[index:index + 2], target), True
+            fraction = (rn[index] - target) / (rn[index] - rn[index + 1])
             return float(np.exp(np.log(amplitudes[index]) + fraction * np.log(amplitudes[index + 1] / amplitudes[index]))), True
     # Extrapolate Rn linearly in ln A from the two points nearest the target, within a factor of 1.5
-    nearest = np.argsort(abs(rn - crystal.RE))[:2]
+    nearest = np.argsort(abs(rn - target))[:2]
     (first, second) = sorted(nearest)
     guess = None
     if rn[second] != rn[first] and amplitudes[second] != amplitudes[first]:
         slope = (rn[second] - rn[first]) / np.log(amplitudes[second] / amplitudes[first])
         if slope < 0:
-            guess = float(amplitudes[first] * np.exp((crystal.RE - rn[first]) / slope))
+            guess = float(amplitudes[first] * np.exp((target - rn[first]) / slope))
     low, high = amplitudes.min() / 1.5, amplitudes.max() * 1.5
     if guess is None or not np.isfinite(guess):
-        guess = low if rn.max() < crystal.RE else high
+        guess = low if rn.max() < target else high
     return float(np.clip(guess, low, high)), False
 
 
 def drive_code(session, result, code, guess, rounds=4):
-    """Drive a code at levels around its crossing until two of them bracket Re."""
+    """Drive a code at levels around its crossing until two of them bracket the corner's Re. Returns the crossing and the points."""
     points = []
+    target = crystal.effective_loss(result.load[code])
     for _ in range(rounds):
         points += level_drive(session, code, guess, result.volts_per_amp)
-        guess, bracketed = direct_crossing(points)
+        guess, bracketed = direct_crossing(points, target)
         if bracketed:
-            result.drive[code] = points
-            result.amplitude[code] = guess
-            return points
-    raise circuit.SimulationError(f"the drives at code {code} never bracketed Re: {points}")
+            return guess, points
+    raise circuit.SimulationError(f"the drives at code {code} never bracketed Re = {target:.4g} ohm: {points}")
+
+
+def ready_estimate(result):
+    """Enable to READY from 10 uV at XIN, integrating the envelope over code 31's Rn(A) up to the trip level.
+
+    The crystal grows from the bias's settling on, while the FSM blanks DET, so the later of the two starts the
+    synchroniser and the four samples that raise READY.
+    """
+    amplitudes, rn = sort(np.concatenate([[SMALL_VPP], result.drive[31][0]]), np.concatenate([[result.rn_ac[31]], result.drive[31][1]]))
+    growth = envelope.time_to_reach(amplitudes, rn, result.load[31], START_VPP, result.trip)
+    blanking = (SYNC_CYCLES + BLANK_CYCLES) * CLK_AON
+    return max(BIAS_SETTLE + growth, blanking) + (SYNC_CYCLES + TRIP_SAMPLES) * CLK_AON
 
 
 def settle(session):
@@ -263,6 +291,11 @@ def settle(session):
     ramp(session, result)
     result.loss = loss_estimate(result)
     result.amplitude = {code: settled_amplitude(result, code) for code in range(1, 32)}
+    result.ready_estimate = ready_estimate(result)
+
+    # Code 31's own settled amplitude, which must clear the trip level
+    guess = result.amplitude[31] if math.isfinite(result.amplitude[31]) else 1.2 * result.drive[31][0].max()
+    result.full_code, _ = drive_code(session, result, 31, guess)
     predicted = fsm_walk(result)
     scaled = dict(result.amplitude)
 
@@ -274,7 +307,7 @@ def settle(session):
             break
         for code in wanted:
             guess = scaled[code] if math.isfinite(scaled[code]) else result.release
-            drive_code(session, result, code, guess)
+            result.amplitude[code], result.drive[code] = drive_code(session, result, code, guess)
         settled = fsm_walk(result)
     result.settled_code = settled
     result.settled_amplitude = result.amplitude[settled]
@@ -283,9 +316,16 @@ def settle(session):
     return result
 
 
-def report(result):
+def trip_ratio(full_code, trip):
+    """Code 31's own settled amplitude over the trip level, both Vpp."""
+    if not (math.isfinite(full_code) and math.isfinite(trip)) or full_code <= 0 or trip <= 0:
+        raise ValueError(f"no trip ratio from a full-code amplitude of {full_code} and a trip level of {trip}")
+    return full_code / trip
+
+
+def figures(result):
     code = result.settled_code
-    lines = {
+    return {
         "rn_settled_ohm": result.rn_ac[code],
         "amplitude_vpp": result.settled_amplitude,
         "settled_code": code,
@@ -297,8 +337,14 @@ def report(result):
         "pin_loss_ohm": result.loss,
         "load_pf": result.load[code] * 1e12,
         "scaled_amplitude_error_pct": result.scaled_error,
+        "full_code_vpp": result.full_code,
+        "full_code_trip_ratio": trip_ratio(result.full_code, result.trip),
+        "ready_estimate_ms": result.ready_estimate * 1e3,
     }
-    for name, value in lines.items():
+
+
+def report(result):
+    for name, value in figures(result).items():
         print(f"{name} = {value:.6g}")
 
 

@@ -197,3 +197,16 @@ def edge_count(t, v, threshold, t_from):
     t, v = _waveform(t, v)
     above = v[t >= t_from] > threshold
     return int(np.count_nonzero(above[1:] != above[:-1]))
+
+
+def frequency(t, v, t_start, t_stop):
+    """Mean frequency of v over [t_start, t_stop], from its rising crossings of its own mean."""
+    t, v = _waveform(t, v)
+    _check_window(t, t_start, t_stop)
+    inside = (t >= t_start) & (t <= t_stop)
+    t, v = t[inside], v[inside] - np.mean(v[inside])
+    rising = np.flatnonzero((v[:-1] < 0) & (v[1:] >= 0))
+    if rising.size < 3:
+        raise ValueError("fewer than three rising crossings in the window")
+    edges = t[rising] - v[rising] * (t[rising + 1] - t[rising]) / (v[rising + 1] - v[rising])
+    return float((edges.size - 1) / (edges[-1] - edges[0]))

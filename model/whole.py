@@ -13,6 +13,9 @@ SETTLE = 30e-6
 # Trap at 50 points a cycle lost 2000 1/s of envelope to numerical damping in class C, and 100 points still 120 1/s; 150 points keep it under 15 1/s
 FIT = 150e-6
 COSIM_FAILURES = ("FATAL", "Unable to open", "mismatched XSPICE", "already run")
+# The walk reaches HOLD from above the trip level, so the detector starts latched high: its hold capacitor
+# is set this far above the reference and then follows XIN's peaks
+DET_PRESET = 0.2
 
 BODY = """
 .param hold_code={code}
@@ -42,9 +45,10 @@ afsm [clk_d en_d det_d] [code_d4 code_d3 code_d2 code_d1 code_d0 ready_d] fsm
 adacr [ready_d] [ready_src] dac_ready
 Xready ready_src ready vbench 0 logic_driver
 
-* macro and its loads
+* macro and its loads, the detector as the walk leaves it
 Xana vdd 0 en ibias xin xout code4 code3 code2 code1 code0 det clk_out xo_analog
 Cclk clk_out 0 50f
+.ic v(xana.vpk)={vpk}
 
 * bench crystal, started at the settled amplitude by a step in series with its motional arm
 Rm xin m1 10
@@ -134,6 +138,8 @@ def plot(time, xin, det, clock, path):
 
 def waveform_figures(time, columns, code, vdd):
     """Envelope rate, duty cycle, supply current and mean XIN amplitude over the fit window, once the FSM is seen holding."""
+    if not np.all(np.isfinite(columns)):
+        raise ValueError("the whole bench's waveforms hold non-numbers")
     xin, clock, supply = columns[:, 0], columns[:, 2], columns[:, 3]
     codes, ready = columns[:, 4:9], columns[:, 9]
     window = time >= SETTLE
@@ -145,7 +151,9 @@ def waveform_figures(time, columns, code, vdd):
     mean_vpp = float(np.mean(cycle_swings(time, xin, cycles)[1]))
     current = -np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0])
     duty = duty_cycle(time[window], clock[window], vdd / 2)
-    return rate, duty, current, mean_vpp
+    frequency = measure.frequency(time, xin, SETTLE, time[-1])
+    det_high = 100 * np.mean(columns[window, 1] > vdd / 2)
+    return rate, duty, current, mean_vpp, frequency, det_high
 
 
 def main():
@@ -160,7 +168,7 @@ def main():
         flips = {f"flip{bit}": (code >> bit) & 1 for bit in range(5)}
         stop = SETTLE + FIT
         body = BODY.format(code=code, kick=growth.kick_for(amplitude, result.load[code], result.pin_ratio), bridges=bridges(code),
-                           step=PERIOD / 150, stop=stop, **flips)
+                           vpk=result.threshold[code] + DET_PRESET, step=PERIOD / 150, stop=stop, **flips)
         log, folder = circuit.simulate("whole", body, timeout=3000)
         if failed := [word for word in COSIM_FAILURES if word in log]:
             raise circuit.SimulationError(f"the FSM co-simulation failed ({failed[0]}), see {folder}/whole.log")
@@ -174,7 +182,7 @@ def main():
     except (circuit.SimulationError, ValueError) as error:
         print(f"whole failed: {error}", file=sys.stderr)
         return 1
-    rate, duty, current, mean_vpp = figures
+    rate, duty, current, mean_vpp, frequency, det_high = figures
     plot(time, columns[:, 0], columns[:, 1], columns[:, 2], folder / "whole.png")
 
     print(f"envelope_rate_per_s = {rate:.6g}")
@@ -183,6 +191,8 @@ def main():
     print(f"xin_mean_vpp = {mean_vpp:.5g}")
     print(f"model_vpp = {amplitude:.5g}")
     print(f"held_code = {code}")
+    print(f"frequency_mhz = {frequency / 1e6:.8g}")
+    print(f"det_high_pct = {det_high:.4g}")
     return 0
 
 

@@ -9,7 +9,7 @@
 module xo_cal_fsm #(
     parameter int DWELL_CYCLES = 8192,
     parameter int BLANK_CYCLES = 128,
-    parameter int FLOOR_CODE   = 12
+    parameter int FLOOR_CODE   = 8
 ) (
     input  logic       clk,
     input  logic       en,

@@ -234,3 +234,20 @@ def test_crossing_rejects_garbled_table():
         measure.crossing(AMPLITUDES, np.array([900.0, np.nan, 300.0, 100.0, 40.0]), 200.0)
     with pytest.raises(ValueError):
         measure.crossing(np.array([]), np.array([]), 200.0)
+
+
+@pytest.mark.parametrize("frequency", [14.481e6, 7.2405e6])
+def test_frequency_of_a_known_sine(frequency):
+    t = np.linspace(0, 100e-6, 300001)
+    v = 0.4 + 0.3 * np.sin(2 * np.pi * frequency * t + 0.7)
+    assert measure.frequency(t, v, 10e-6, 90e-6) == pytest.approx(frequency, rel=1e-6)
+
+
+def test_frequency_needs_crossings_and_clean_data():
+    t = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(ValueError):
+        measure.frequency(t, np.full_like(t, 0.5), 0, 1e-6)
+    v = np.sin(2 * np.pi * 14.481e6 * t)
+    v[500] = np.nan
+    with pytest.raises(ValueError):
+        measure.frequency(t, v, 0, 1e-6)

@@ -44,3 +44,34 @@ def test_figures_refuse_ready_low():
     time, columns = held_columns(12, 0)
     with pytest.raises(circuit.SimulationError):
         whole.waveform_figures(time, columns, 12, 1.8)
+
+
+def running(code, ready):
+    time, columns = held_columns(code, ready)
+    columns[:, 2] = 1.8 * ((time * whole.F0) % 1 < 0.5)
+    return time, columns
+
+
+def test_figures_of_a_held_sine():
+    time, columns = running(12, 1)
+    # DET high for the last quarter of the run, a quarter of the fit window less the settling share
+    high = time >= whole.SETTLE + 0.75 * whole.FIT
+    columns[:, 1] = 1.8 * high
+    rate, duty, current, mean_vpp, frequency, det_high = whole.waveform_figures(time, columns, 12, 1.8)
+    assert abs(rate) < 1.0
+    assert current == pytest.approx(20e-6, rel=1e-6)
+    assert frequency == pytest.approx(whole.F0, rel=1e-5)
+    assert det_high == pytest.approx(25.0, abs=0.2)
+
+
+def test_det_high_then_low_is_not_read_as_low_then_high():
+    time, columns = running(12, 1)
+    columns[:, 1] = 1.8 * (time < whole.SETTLE + 0.75 * whole.FIT)
+    assert whole.waveform_figures(time, columns, 12, 1.8)[5] == pytest.approx(75.0, abs=0.2)
+
+
+def test_garbled_det_fails():
+    time, columns = running(12, 1)
+    columns[5000, 1] = np.nan
+    with pytest.raises(ValueError):
+        whole.waveform_figures(time, columns, 12, 1.8)
