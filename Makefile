@@ -4,9 +4,9 @@ CELLS := xo_core gm_dac bias_gen peak_detector hyst_comparator clock_squarer
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all cells rtl deps test signoff whole rm-search crossings clean
+.PHONY: all cells rtl layout deps test signoff whole rm-search crossings clean
 
-all: cells rtl
+all: cells rtl layout
 
 # Leaves are drawn in xschem and netlisted here
 cells: $(CELLS:%=build/cells/%.spice)
@@ -22,6 +22,17 @@ rtl: build/rtl/xo_cal_fsm.vvp
 build/rtl/xo_cal_fsm.vvp: rtl/xo_cal_fsm.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s xo_cal_fsm -o $@ $<
+
+# Drawn leaves: Magic places the kit's devices and draws the wires
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/xo_core.gds build/layout/gm_dac.gds
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
+	@test -s $@ || { echo "Magic wrote no GDS for $*"; cat build/layout/$*.log; exit 1; }
 
 # Python packages that the benches and tests import
 deps: build/.deps
@@ -46,9 +57,11 @@ clean:
 	rm -rf build
 
 # Series-loss search at typical, outside CI: Rm at which the envelope stops growing
-rm-search: deps cells
+rm-search: deps cells layout
+	signoff extract signoff/wasabi_pierce.toml xo_core gm_dac
 	$(PYTHON) -m model.rm_search
 
 # Calibration at the crossings that no corner covers, outside CI
-crossings: deps cells rtl
+crossings: deps cells rtl layout
+	signoff extract signoff/wasabi_pierce.toml xo_core gm_dac
 	$(PYTHON) -m model.crossing | tee build/crossings.txt

@@ -177,6 +177,9 @@ class Session:
         self.log.close()
 
 
+DRAWN = ("xo_core", "gm_dac")
+
+
 def kit_header(process, res, cap, vdd, temp):
     """The kit's model section for a process corner, with the passive corners swapped in as sign-off does."""
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined"
@@ -203,9 +206,15 @@ def standalone(name, process="tt", res="nom", cap="nom", vdd=1.8, temp=27):
     folder = ROOT / "build" / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(kit_header(process, res, cap, vdd, temp))
+    # The drawn leaves as signoff extracts them, the rest as schematics
     cells = sorted((ROOT / "build/cells").glob("*.spice"))
     if len(cells) < 6:
         raise SimulationError("the leaves are not netlisted: run make cells")
+    for drawn in DRAWN:
+        extracted = ROOT / "build/extracted" / f"{drawn}.spice"
+        if not extracted.is_file():
+            raise SimulationError(f"{extracted} is missing: run signoff extract on the drawn leaves")
+        cells = [extracted if path.stem == drawn else path for path in cells]
     (folder / "cells.spice").write_text("".join(path.read_text() for path in cells))
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     os.environ.update(SIGNOFF_CORNER=name, SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(temp), SIGNOFF_DIR=str(folder),

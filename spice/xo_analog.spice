@@ -1,8 +1,11 @@
-* xo_analog: the six analog leaves with estimated wire loads
+* xo_analog: the six analog leaves with the wire loads between them
 *
-* Wire loads are estimated from the floorplan: the crystal pins run about 150 um on
-* met2 to the core, detector and squarer (0.2 fF/um, 30 fF each), the bias and DET
-* lines about 50 um (10 fF each). They stay here until the blocks are drawn.
+* xo_core and gm_dac are drawn, so their own wiring comes with their extracted
+* netlists. The wires between blocks are estimated from the floorplan: gm_dac
+* (130 x 16 um) abuts xo_core (163 x 95 um) below it, and bias_gen, the detector,
+* the comparator and the squarer stand in a column to the core's right. Each load
+* is the route's length at 0.2 fF/um, about twice what minimum met2 shows the
+* substrate, to cover its neighbours.
 
 .subckt xo_analog VDD VSS EN IBIAS XIN XOUT CODE4 CODE3 CODE2 CODE1 CODE0 DET CLK_OUT
 
@@ -20,10 +23,11 @@ Xcmp VDD VSS EN VPK VTH VBP DET hyst_comparator
 * clock output
 Xsq VDD VSS EN XIN CLK_OUT clock_squarer
 
-* wire loads
-Cw_xin XIN VSS 30f
-Cw_xout XOUT VSS 30f
-Cw_idac IDAC VSS 10f
+* wire loads: XIN 100 um from the core to both couplings, XOUT 30 um across the
+* abutment, IDAC 100 um from bias_gen to the DAC, the rest 50 um within the column
+Cw_xin XIN VSS 20f
+Cw_xout XOUT VSS 6f
+Cw_idac IDAC VSS 20f
 Cw_vbn VBN VSS 10f
 Cw_vbp VBP VSS 10f
 Cw_det DET VSS 10f
