@@ -4,23 +4,8 @@ drc off
 snap internal
 load xo_core
 
-# Drawing helpers (coordinates in um)
-proc um {value} { return [format %.3fum $value] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc via {kind x y {w 0.26} {h 0.26}} {
-    box [um [expr {$x - $w / 2.0}]] [um [expr {$y - $h / 2.0}]] [um [expr {$x + $w / 2.0}]] [um [expr {$y + $h / 2.0}]]
-    sky130::${kind}_draw
-}
-
-proc mcon {x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    sky130::mcon_draw
-}
+set top xo_core
+source layout/draw.tcl
 
 # met1 up to met4 at (x, y), stepping right
 proc stack {x y} {
@@ -43,18 +28,6 @@ proc stack12 {x y} {
     via via1 $x $y
     rect m2 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.75}] [expr {$y + 0.18}]
     via via2 [expr {$x + 0.6}] $y 0.28 0.28
-}
-
-array set generated {}
-proc device {type x y args} {
-    global generated
-    set key "$type $args"
-    if {![info exists generated($key)]} {
-        set generated($key) [magic::gencell_makecell sky130::$type {*}$args]
-    }
-    load xo_core
-    box [um $x] [um $y] [um $x] [um $y]
-    getcell $generated($key) child 0 0
 }
 
 # Magic extracts a snake 2.7 to 3.4 um shorter than the sum of its segments,

@@ -43,7 +43,7 @@ def main():
             else:
                 high = middle
     series = (low + high) / 2
-    record = {"corner": "tt", "rm_ohm": round(series, 1), "rn_from_rm_ohm": round(series + crystal.RE, 1),
+    record = {"corner": "tt", "rm_ohm": round(series, 1), "rn_from_rm_ohm": round(series + crystal.effective_loss(load), 1),
               "rn_ac_ohm": round(rn_ac, 1), "resolution_ohm": round(high - low, 1)}
     (folder / "rm_search.json").write_text(json.dumps(record, indent=1) + "\n")
     for name, value in record.items():
