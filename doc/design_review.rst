@@ -114,3 +114,80 @@ where a locked row depends on it.
        with the resistor corner. At ff, 1.98 V, 105 C with the resistors high, the trip level with the core driving XIN
        is 0.677 Vpp, and the calibration settles at code 12 with 0.69 Vpp (schematic, make crossings).
      - make crossings (model/crossing.py), run once outside CI and recorded in doc/verification.md
+
+Review of the first landed design
+---------------------------------
+
+The whole circuit on schematic transistors was read again as at a design review, with CI rerun on a clean clone and
+the FSM taken through its mode changes in Icarus. These findings came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - Each leaf was a grid of unconnected devices with a label on every pin, typed out by a script, so no topology
+       could be read in xschem.
+     - Serious
+     - The six leaves are drawn in xschem with wires, supplies at top and bottom, signal flow left to right, matched
+       devices side by side and unit devices as instance arrays. Each new netlist was proved equal to the old one with
+       netgen before two sizing changes went in. The generator and its device lists are gone.
+     - LVS of xo_core and gm_dac against their schematics (signoff/xo_core.toml, signoff/gm_dac.toml); the netgen
+       record in doc/verification.md
+   * - W2
+     - With the bench crystal the walk always ends on FLOOR_CODE, so the exit on the detector's release runs on no bench.
+     - Weakens a claim
+     - Not fixed yet. The walk still ends on the floor code at every corner with the bench crystal.
+     - nothing yet: the model's ESR sweep and the FSM bench come with the envelope model (signoff/pending)
+   * - W3
+     - READY is shown only under a forced drive, and code 31's own amplitude was never compared with the trip level.
+     - Can hide a READY that never comes
+     - The calibration drives code 31 until two levels bracket the corner's Re and prints full_code_vpp and its ratio
+       to the trip level.
+     - project rows trip_margin (every corner) and trip_margin_mismatch (10 samples)
+   * - W4
+     - Enable to READY was estimated at 1.9 ms at ss_hot, over the 1.5 ms stretch.
+     - Costs the stretch
+     - The DAC's reference grows from 2 to 3 uA (1 uA a unit, 31 uA at full code) and FLOOR_CODE moves from 12 to 8,
+       which keeps the supply current near 21 uA at tt and the settled margin at 5.9 Re at ss_hot. BLANK_CYCLES
+       stays 128. The finding added the
+       blanking to the growth time, but the DAC runs at full code from the enable edge, so the crystal grows while
+       the FSM blanks DET, and the blanking costs nothing unless the trip comes before it ends.
+     - ready_estimate_ms from the calibration bench at every corner (doc/verification.md); start_up once the model
+       with the FSM exists
+   * - W5
+     - The whole bench started the detector at rest, so DET read low while the FSM held.
+     - Misleads the reader
+     - The detector's hold capacitor starts 0.2 V above its reference, as the walk from above the trip leaves it,
+       and the bench prints det_high_pct over the fit window.
+     - whole (det_high_pct and its plot)
+   * - W6
+     - The function rows bound the envelope rate from below only, so a model amplitude that is too low passes.
+     - Can pass a wrong model
+     - The project row function_bounded holds the rate between -100/s and +100/s.
+     - function_bounded at every corner
+   * - W7
+     - The settled amplitude was solved against a fixed 37.5 ohm while the corner's load puts Re between 34 and 42 ohm.
+     - Biases the amplitude by 3 to 4%
+     - Every crossing is solved against R1 (1 + C0/CL)^2 with the load capacitance measured at that code and corner.
+     - calibration; whole (xin_mean_vpp beside model_vpp)
+   * - W8
+     - EN is the FSM's only reset, and nothing tells the SoC to hold it low through power-up.
+     - Unknown state
+     - Not fixed yet.
+     - nothing yet: the reset test and the datasheet are in signoff/pending
+   * - W9
+     - Lesser points: no frequency figure, the squarer's current with XIN quiet and CLK_OUT before READY, XIN's
+       lowest voltage, the dwell length, the margin crossing, and the squarer's duty under mismatch.
+     - Minor
+     - The whole bench prints frequency_mhz. make crossings runs every block's shortest bench and the calibration at
+       four crossings, the margin crossing included. The squarer's duty has a mismatch row on its block bench. The
+       quiet current, CLK_OUT before READY, XIN's lowest voltage and the dwell length wait for the datasheet and the
+       model.
+     - whole (frequency_mhz); make crossings (doc/verification.md); squarer_duty_mismatch; the rest in
+       signoff/pending

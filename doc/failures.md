@@ -33,3 +33,11 @@ At ff_cold the first whole-circuit transient decayed at -4500/s while the drive 
 ## Calibration took a scaled guess where the drives did not bracket Re
 
 Code 31's Rn(A), scaled to a lower code by its small-signal Rn, misjudged the settled amplitude by 50 to 500%, because the gain device is in moderate inversion at full code and compresses differently at 12 codes. The first calibration drove two levels around that guess and fell back to the scaled value whenever they did not bracket Re, which put the whole bench's start at 0.70 Vpp at ff_cold against a true 0.53 Vpp. The calibration now drives the settled code and the code below it until two levels bracket Re, and reports the scaled guess's error beside the result.
+
+## Snake resistors extracted short
+
+The first layout of xo_core drew RBIAS as twelve segments of 35 um, and Magic extracted 417.3 um instead of 420 um. A four-segment snake of 105 um came out at 102.3 um. Magic reads a snake resistor 2.7 to 3.4 um shorter than the sum of its segments, because the bends count differently from straight body. LVS allows 1%, so RBIAS passed, but RLP and RLOSS (four segments each) did not. layout/xo_core.tcl now sets each segment's length from the wanted total and the measured shortfall, and the extracted lengths are 420.03, 105 and 75 um.
+
+## The start-up estimate first missed the stretch at ss_hot
+
+Integrating the envelope over code 31's measured Rn(A) from 10 uV to the trip level gave 1.53 ms from enable to READY at ss_hot with the first DAC (0.67 uA a unit, 21 uA at full code), just over the 1.5 ms stretch and with nothing left for mismatch. The DAC's reference now sinks 3 uA from twelve units in bias_gen, so one unit is 1 uA and full code is 31 uA. Rn at full code rose by 1.48 times at ss_hot and the estimate fell to 1.02 ms. FLOOR_CODE moved from 12 to 8 so that the settled code keeps the same current and margin.

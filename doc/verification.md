@@ -1,38 +1,85 @@
 # Verification records
 
-These are the runs made outside CI, each with the command that made it. Every figure here is from the schematic of the six leaves in xo_analog (no block is drawn yet), with estimated wire loads. The calibration figures of amplitude are the model's, solved on the schematic's drive runs.
+These are the runs made outside CI, each with the command that made it. xo_core and gm_dac are drawn, and unless a row says otherwise their figures come from the netlists that signoff extracts from the layout (capacitance only). The other four leaves are schematics in xo_analog with the wire loads between blocks estimated from the floorplan. Amplitudes and the start-up estimate are the model's, solved on the transistors' drive runs.
 
-## Evidence for the design review
+## Schematics redrawn
 
-| Finding | Figure | Value | Command |
-|---|---|---|---|
-| R1 | XOUT's trough at the trip amplitude, ff_hot | 0.456 V (at least 0.1 V) | `signoff sim signoff/wasabi_pierce.toml calibration --corner ff_hot,ss_cold --samples 0 --out build/signoff/ev_cal` |
-| R1 | DAC headroom at rest, code 31, ss_cold | 0.327 V (at least 0.3 V) | same run |
-| R6 | Rn at code 31, ss_hot | 674 ohm (at least 563 ohm) | `signoff sim signoff/wasabi_pierce.toml rn_ac --corner ss_hot --out build/signoff/ev_rn` |
+Each leaf was drawn in xschem with wires, netlisted with the Makefile's xschem command, and compared with the netlist of the generated schematic that it replaced:
 
-The same run gave trip and release at ff_hot of 0.593 and 0.423 Vpp and at ss_cold of 0.640 and 0.463 Vpp, measured with the core driving XIN on a slow ramp of drive current at code 31.
+```
+netgen -batch lvs "OLD/CELL.spice CELL" "NEW/CELL.spice CELL" $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl CELL.lvs.txt
+```
+
+| Leaf | netgen's final result |
+|---|---|
+| xo_core | Circuits match uniquely |
+| gm_dac | Circuits match uniquely (15 symmetries among bit 4's units, as in the old netlist against itself) |
+| bias_gen | Circuits match uniquely |
+| peak_detector | Circuits match uniquely |
+| hyst_comparator | Circuits match uniquely |
+| clock_squarer | Circuits match uniquely |
+
+Every device's model, W, L, nf and junction-area expressions were also compared one by one, and an operating point of each new netlist was run in ngspice. Two sizing changes went in after the proof: C1 and C2 of xo_core became 4 and 8 MIM units of 19.5 um (C1's area unchanged, C2's 6% smaller), and the DAC reference sink in bias_gen went from 8 to 12 units.
+
+## Start-up sizing
+
+The calibration bench integrates dV/dt = V (Rn(V) (CL/(C0+CL))^2 - R1) / (2 L1) over code 31's measured Rn(A), from 10 uV at XIN to the trip level, and prints enable to READY as ready_estimate_ms. It allows 10 us for the bias to settle after enable, lets the crystal grow while the FSM blanks DET for BLANK_CYCLES, and adds two CLK_AON cycles of synchroniser and four samples of DET. The model with the RTL in the loop replaces this estimate when it is built.
+
+| Design | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| 21 uA at full code (0.67 uA a unit), FLOOR_CODE 12 | | 1.24 ms | 1.53 ms | | | schematic |
+| 31 uA at full code (1 uA a unit), FLOOR_CODE 8 | 0.85 ms | 0.87 ms | 1.02 ms | 0.77 ms | 0.86 ms | schematic |
+| the same, xo_core and gm_dac drawn | 0.87 ms | 0.89 ms | 1.05 ms | 0.79 ms | 0.88 ms | extracted |
+
+The runs were `signoff sim signoff/wasabi_pierce.toml calibration --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` on each design. The same last run gave the figures below at the settled code 8, which is FLOOR_CODE at every corner.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Rn at code 31 (ohm) | 1350 | 1263 | 933 | 1878 | 1398 |
+| Rn at the settled code (ohm) | 342 | 327 | 221 | 520 | 331 |
+| Settled amplitude (Vpp) | 0.547 | 0.545 | 0.560 | 0.523 | 0.541 |
+| Code 31's own amplitude (Vpp) | 1.62 | 1.63 | 1.51 | 1.61 | 1.52 |
+| Trip and release (Vpp) | 0.629, 0.446 | 0.638, 0.466 | 0.640, 0.425 | 0.616, 0.462 | 0.591, 0.426 |
+| XOUT's trough at the trip amplitude (V) | 0.588 | 0.736 | 0.495 | 0.667 | 0.444 |
+| DAC headroom at rest, code 31 (V) | 0.642 | 0.308 | 0.563 | 0.734 | 0.992 |
+
+The ss_hot corner is the slowest, and it stays near 1.05 ms, inside the 1.5 ms stretch. BLANK_CYCLES stays 128: the trip comes 0.8 ms or more after enable, so the blanking ends long before and costs no time.
+
+## Drawn blocks
+
+`signoff run signoff/xo_core.toml` and `signoff run signoff/gm_dac.toml` take the two layouts through the KLayout deck and Magic's full rules, LVS against the xschem netlists, and their block rows at tt, ss_hot and ff_cold. xo_core is 163.0 by 94.6 um and gm_dac 129.6 by 15.9 um. Drawn wiring took about 10% of the core's Rn at tt (1093 ohm on the schematic against 985 ohm extracted, both at 21 uA, before the DAC grew). The figures of the final design are in the README.
 
 ## Crossings
 
-The calibration bench was run once at three crossings of the specification's ranges that no sign-off corner covers, with `make crossings` (model/crossing.py builds the kit's section with the passive corners swapped, as sign-off does). The results are in build/crossings.txt after the run.
+`make crossings` runs every block's shortest bench and the calibration once at four crossings of the specification's ranges that no sign-off corner covers, from the repository alone (model/crossing.py builds the kit's section with the passive corners swapped, as sign-off does, and takes xo_core and gm_dac from `signoff extract`). The fourth is the margin crossing, where slow devices at 105 C meet low resistors (less loss to compress against) and high capacitors (less Rn per unit of gm). The run writes build/crossings.txt.
 
-| Crossing | Settled code | rn_settled | Amplitude | Trip, release | XOUT trough at trip |
-|---|---|---|---|---|---|
-| ff, 1.62 V, 105 C, resistors and capacitors high | 12 | 244 ohm | 0.572 Vpp | 0.661, 0.470 Vpp | 0.375 V |
-| ff, 1.98 V, 105 C, resistors high, capacitors low | 12 | 388 ohm | 0.695 Vpp | 0.677, 0.479 Vpp | 0.388 V |
-| ss, 1.98 V, -40 C, resistors and capacitors low | 12 | 551 ohm | 0.504 Vpp | 0.595, 0.416 Vpp | 0.789 V |
+| Figure (row's limit) | ff, 1.62 V, 105 C, R and C high | ff, 1.98 V, 105 C, R high, C low | ss, 1.98 V, -40 C, R and C low | ss, 1.62 V, 105 C, R low, C high |
+|---|---|---|---|---|
+| rn_ac: Rn at code 31 (at least 563 ohm) | 941 | 1437 | 1861 | 909 |
+| core_loop: phase margin (at least 45 deg) | 90.3 | 90.6 | 88.6 | 91.7 |
+| gm_dac_codes: full scale, smallest step (uA) | 30.5, 0.98 | 30.9, 0.99 | 30.5, 0.98 | 30.5, 0.98 |
+| squarer_loop: phase margin (at least 45 deg) | 80.0 | 77.3 | 79.7 | 86.2 |
+| squarer_block: duty from edges (45 to 55%) | 51.1 | 50.9 | 50.7 | 51.5 |
+| detector_block: trip and release envelope (Vpp) | 0.631, 0.524 | 0.617, 0.514 | 0.547, 0.442 | 0.541, 0.409 |
+| quiet: settling (at most 50 us), spurious edges (0) | 7.1, 0 | 2.4, 0 | 1.6, 0 | 5.7, 0 |
+| calibration: settled code | 8 | 8 | 8 | 8 |
+| calibration: Rn at the settled code (at least 188 ohm) | 228 | 358 | 510 | 202 |
+| calibration: amplitude (0.4 to 0.9 Vpp) | 0.589 | 0.669 | 0.497 | 0.454 |
+| calibration: trip and release with the core driving XIN (Vpp) | 0.659, 0.473 | 0.675, 0.483 | 0.594, 0.420 | 0.568, 0.363 |
+| calibration: code 31's amplitude over the trip (at least 1.1) | 2.35 | 2.57 | 2.68 | 2.55 |
+| calibration: ready_estimate_ms (stretch 1.5 ms) | 1.05 | 0.88 | 0.78 | 1.04 |
 
-Every crossing reaches READY (DET rises on the code-31 ramp with the core driving XIN) and settles within the amplitude and margin limits. The second row is the case of fast devices, 105 C and high resistors, where the trip level could have moved up to the full-code amplitude. At ff_hot the driven core at code 31 still shows 3 Re at 1.0 Vpp, so the trip level of 0.677 Vpp is reached with room to spare. The block benches of the squarer and the detector were also run at ff, 1.62 V, 105 C with the passives high and at ss, 1.98 V, -40 C with the passives low, with duty between 50.2 and 51.7% and trip at most 0.693 Vpp (the detector's run at ff, 1.98 V, 105 C with the resistors high). Those block runs used copies of the kit's sections in a scratch folder and are not repeatable from the repository; the calibration runs above are (make crossings).
+Every block works and meets its rows at every crossing, so no case was added as a row. The margin crossing is the tightest: the settled code keeps 5.4 Re and 0.454 Vpp, with the release level at 0.363 Vpp. The detector's block bench drives XIN from an ideal envelope, so its levels differ from the calibration's, which are measured with the core driving XIN.
 
 ## Series-loss search
 
-`make rm-search` raises a resistor Rm in series with the whole bench crystal (C0 included) at typical and code 31 until the envelope, fitted over 400 cycles, stops growing. Its Rn = Rm + Re is set beside the AC figure of the same netlist.
+`make rm-search` raises a resistor Rm in series with the whole bench crystal (C0 included) at typical and code 31 until the envelope, fitted over 400 cycles, stops growing. Its Rn = Rm + Re, with Re from the load that the AC port measures, is set beside the AC figure of the same netlist (xo_core and gm_dac extracted).
 
 | Figure | Value |
 |---|---|
-| Rm where the envelope stops growing | 964.6 ohm (bisection to 5.1 ohm) |
-| Rn = Rm + Re | 1002.1 ohm |
-| Rn from the AC port, same netlist | 1002.1 ohm |
+| Rm where the envelope stops growing | 1313.4 ohm (bisection to 6.9 ohm) |
+| Rn = Rm + Re | 1351.9 ohm |
+| Rn from the AC port, same netlist | 1350.3 ohm |
 
 The two agree to the search's resolution. The record is written to build/rm_search/rm_search.json by the run.
 
@@ -44,8 +91,8 @@ tests/test_crystal_decay.py runs the bench crystal alone with a 100 ohm total se
 
 These were seen while designing and are not covered by any row yet.
 
-- The calibration ends on the floor code (12) at every corner, crossing and mismatch sample run so far, so the walk down never stops on the detector's release. The settled margin and amplitude are then set by the floor code and RLOSS rather than by the detector.
+- The calibration ends on the floor code (8) at every corner and crossing run so far, so the walk down never stops on the detector's release. The settled margin and amplitude are then set by the floor code and RLOSS rather than by the detector.
 - The comparator's hysteresis shrinks at low input common mode at ff, 105 C (1.7 mV at 0.35 V against 34 mV at 0.55 V, from its block deck). The detector's rest level was raised to keep the common mode at 0.51 to 0.67 V, and no margin study of that has been run.
-- The squarer's duty cycle under mismatch was run only as a scratch deck with the kit's mismatch section (10 seeds at tt and 0.4 Vpp, 49.8 to 53.2%). The duty row is judged at the corners only.
-- With XIN quiet, before the crystal starts, the squarer's later stages sit near their trip points and draw 3 to 39 uA over the corners.
+- With XIN quiet, before the crystal starts, the squarer's later stages sit near their trip points and draw 3 to 39 uA over the corners (first design, not rerun).
 - The detector's trip margin at ff, 105 C with the resistors high was not run with mismatch.
+- The start-up figure is an estimate that allows a fixed 10 us for the bias and leaves out the detector's own delay. The model with the FSM in the loop replaces it.
