@@ -42,7 +42,7 @@ LEVEL_READ = 3e-6
 LEVELS = (0.93, 1.07)
 
 # Start-up estimate: 10 uV at XIN, an allowance for the bias to settle after enable (the quiet bench measures
-# under 6 us), then two CLK_AON cycles of synchroniser and four samples of DET high before READY
+# under 7 us), then two CLK_AON cycles of synchroniser and four samples of DET high before READY
 START_VPP = 20e-6
 SMALL_VPP = 0.01
 BIAS_SETTLE = 10e-6
