@@ -29,4 +29,3 @@ def time_to_reach(amplitudes, rn, load, start, stop):
         stuck = middle[np.argmax(rate <= 0)]
         raise ValueError(f"the envelope stops growing at {stuck:.3g} Vpp, below {stop:.3g} Vpp")
     return float(np.sum(np.diff(np.log(edges)) / rate))
-
