@@ -59,9 +59,9 @@ clean:
 # Series-loss search at typical, outside CI: Rm at which the envelope stops growing
 rm-search: deps cells layout
 	signoff extract signoff/wasabi_pierce.toml xo_core gm_dac
-	$(PYTHON) -m model.rm_search
+	$(PYTHON) -m benches.rm_search
 
 # Calibration at the crossings that no corner covers, outside CI
 crossings: deps cells rtl layout
 	signoff extract signoff/wasabi_pierce.toml xo_core gm_dac
-	$(PYTHON) -m model.crossing | tee build/crossings.txt
+	$(PYTHON) -m benches.crossing | tee build/crossings.txt

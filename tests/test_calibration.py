@@ -5,7 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from model import calibration, crystal
+from benches import calibration
+from model import crystal
 
 
 def power_law(amplitude):

@@ -6,7 +6,7 @@ import re
 import numpy as np
 import pytest
 
-from model import circuit
+from benches import circuit
 
 
 def test_values_take_the_last_number_and_skip_words():

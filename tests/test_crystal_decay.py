@@ -8,7 +8,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from model import measure
+from benches import measure
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(REPO, "benches", "crystal_decay.sp")

@@ -1,9 +1,10 @@
-"""Known-answer tests for model.measure."""
+"""Known-answer tests for benches.measure and the model's Rn table."""
 
 import numpy as np
 import pytest
 
-from model import measure
+from benches import measure
+from model import envelope
 
 F0 = 14.481e6
 PERIOD = 1 / F0
@@ -179,17 +180,17 @@ def power_law(a):
 
 def test_interp_loglog_exact_on_power_law():
     for a in (0.05, 0.07, 0.3, 0.8):
-        assert measure.interp_loglog(AMPLITUDES, power_law(AMPLITUDES), a) == pytest.approx(power_law(a), rel=1e-12)
-    values = measure.interp_loglog(AMPLITUDES, power_law(AMPLITUDES), np.array([0.06, 0.5]))
+        assert envelope.interp_loglog(AMPLITUDES, power_law(AMPLITUDES), a) == pytest.approx(power_law(a), rel=1e-12)
+    values = envelope.interp_loglog(AMPLITUDES, power_law(AMPLITUDES), np.array([0.06, 0.5]))
     assert values == pytest.approx(power_law(np.array([0.06, 0.5])), rel=1e-12)
 
 
 def test_interp_loglog_extrapolates_only_when_asked():
     with pytest.raises(ValueError):
-        measure.interp_loglog(AMPLITUDES, power_law(AMPLITUDES), 1.0)
+        envelope.interp_loglog(AMPLITUDES, power_law(AMPLITUDES), 1.0)
     with pytest.raises(ValueError):
-        measure.interp_loglog(AMPLITUDES, power_law(AMPLITUDES), 0.01)
-    value = measure.interp_loglog(AMPLITUDES, power_law(AMPLITUDES), 1.6, extrapolate=True)
+        envelope.interp_loglog(AMPLITUDES, power_law(AMPLITUDES), 0.01)
+    value = envelope.interp_loglog(AMPLITUDES, power_law(AMPLITUDES), 1.6, extrapolate=True)
     assert value == pytest.approx(power_law(1.6), rel=1e-12)
 
 
@@ -207,33 +208,33 @@ def test_interp_loglog_rejects_bad_table(case):
     elif case == "single":
         amplitudes, values = amplitudes[:1], values[:1]
     with pytest.raises(ValueError):
-        measure.interp_loglog(amplitudes, values, 0.2)
+        envelope.interp_loglog(amplitudes, values, 0.2)
 
 
 def test_crossing_of_power_law():
     # 900 (A / 0.1)^-1.3 = 37.5 at A = 0.1 * 24^(1/1.3)
     expected = 0.1 * (900.0 / 37.5) ** (1 / 1.3)
     table = np.append(AMPLITUDES, 1.6)
-    assert measure.crossing(table, power_law(table), 37.5) == pytest.approx(expected, rel=1e-12)
-    assert measure.crossing(AMPLITUDES, power_law(AMPLITUDES), 500.0) == \
+    assert envelope.crossing(table, power_law(table), 37.5) == pytest.approx(expected, rel=1e-12)
+    assert envelope.crossing(AMPLITUDES, power_law(AMPLITUDES), 500.0) == \
         pytest.approx(0.1 * (900.0 / 500.0) ** (1 / 1.3), rel=1e-12)
 
 
 def test_crossing_out_of_range_raises():
     with pytest.raises(ValueError):
-        measure.crossing(AMPLITUDES, power_law(AMPLITUDES), 10.0)
+        envelope.crossing(AMPLITUDES, power_law(AMPLITUDES), 10.0)
     with pytest.raises(ValueError):
-        measure.crossing(AMPLITUDES, power_law(AMPLITUDES), 5000.0)
+        envelope.crossing(AMPLITUDES, power_law(AMPLITUDES), 5000.0)
     # rising Rn never falls through the target
     with pytest.raises(ValueError):
-        measure.crossing(AMPLITUDES, power_law(AMPLITUDES)[::-1], 500.0)
+        envelope.crossing(AMPLITUDES, power_law(AMPLITUDES)[::-1], 500.0)
 
 
 def test_crossing_rejects_garbled_table():
     with pytest.raises(ValueError):
-        measure.crossing(AMPLITUDES, np.array([900.0, np.nan, 300.0, 100.0, 40.0]), 200.0)
+        envelope.crossing(AMPLITUDES, np.array([900.0, np.nan, 300.0, 100.0, 40.0]), 200.0)
     with pytest.raises(ValueError):
-        measure.crossing(np.array([]), np.array([]), 200.0)
+        envelope.crossing(np.array([]), np.array([]), 200.0)
 
 
 @pytest.mark.parametrize("frequency", [14.481e6, 7.2405e6])

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from model import measure
+from benches import measure
 
 
 def test_settling_of_an_exponential():

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from model import circuit, whole
+from benches import circuit, whole
 
 
 def clock(duty, periods=40, points=400, vdd=1.8):

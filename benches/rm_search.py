@@ -3,7 +3,9 @@
 import json
 import sys
 
-from . import circuit, crystal, growth, measure
+from model import crystal
+
+from . import circuit, growth, measure
 
 F0 = crystal.F0
 PERIOD = 1 / F0

@@ -2,7 +2,9 @@
 
 import sys
 
-from . import circuit, crystal, measure
+from model import crystal
+
+from . import circuit, measure
 
 F0 = crystal.F0
 PERIOD = 1 / F0

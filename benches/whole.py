@@ -5,7 +5,9 @@ import sys
 
 import numpy as np
 
-from . import calibration, circuit, crystal, growth, measure
+from model import crystal
+
+from . import calibration, circuit, growth, measure
 
 F0 = crystal.F0
 PERIOD = 1 / F0

@@ -7,7 +7,9 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import circuit, crystal, envelope, measure
+from model import crystal, envelope
+
+from . import circuit, measure
 
 
 def rtl_parameter(name):
@@ -169,7 +171,7 @@ def device_rn(result, code, amplitudes):
     """Code 31's Rn(A) scaled to another code. The device part scales with the code's small-signal Rn, the loss does not."""
     amplitude31, rn31 = result.drive[31]
     gain = (result.rn_ac[code] + result.loss) / (result.rn_ac[31] + result.loss)
-    return measure.interp_loglog(*sort(amplitude31, rn31 + result.loss), amplitudes) * gain
+    return envelope.interp_loglog(*sort(amplitude31, rn31 + result.loss), amplitudes) * gain
 
 
 def sort(amplitudes, values):
@@ -195,7 +197,7 @@ def settled_amplitude(result, code):
         return math.inf
     if device[0] < target:
         return math.nan
-    return measure.crossing(amplitudes, device, target)
+    return envelope.crossing(amplitudes, device, target)
 
 
 def fsm_walk(result):
@@ -243,7 +245,7 @@ def direct_crossing(points, target):
     for index in range(len(points) - 1):
         if rn[index] >= target > rn[index + 1]:
             if rn[index + 1] > 0:
-                return measure.crossing(amplitudes[index:index + 2], rn[index:index + 2], target), True
+                return envelope.crossing(amplitudes[index:index + 2], rn[index:index + 2], target), True
             fraction = (rn[index] - target) / (rn[index] - rn[index + 1])
             return float(np.exp(np.log(amplitudes[index]) + fraction * np.log(amplitudes[index + 1] / amplitudes[index]))), True
     # Extrapolate Rn linearly in ln A from the two points nearest the target, within a factor of 1.5

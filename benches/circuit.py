@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .crystal import F0
+from model.crystal import F0
 
 ROOT = Path(__file__).resolve().parent.parent
 FAILURE = re.compile(r"(?mi)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"

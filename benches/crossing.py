@@ -24,7 +24,7 @@ BENCHES = {
     "squarer_loop": None,
     "squarer_block": None,
     "detector_block": None,
-    "quiet": "model.quiet",
+    "quiet": "benches.quiet",
 }
 
 

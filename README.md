@@ -90,8 +90,8 @@ Both install the Python packages they import (pytest, numpy, matplotlib) with pi
 | layout/ | Magic scripts that draw xo_core and gm_dac |
 | spice/ | xo_analog, the level above the leaves, with the wire loads between blocks |
 | rtl/ | the calibration FSM |
-| benches/ | ngspice decks and the FSM's co-simulation wrapper |
-| model/ | the command benches (calibration, whole, growth, quiet), the envelope equation, the measurements, the crystal model, and the crossing and series-loss runs |
+| benches/ | ngspice decks, the command benches (calibration, whole, growth, quiet) with their ngspice runner and measurements, the FSM's co-simulation wrapper, and the crossing and series-loss runs |
+| model/ | the envelope model: its equations, the Rn(V) table and the crystal |
 | signoff/ | the sign-off configurations (the macro, xo_core and gm_dac), the locked limits and the pending list |
 | tests/ | pytest known-answer tests, and the planted faults in tests/faults |
 | doc/ | design review, design failures, verification records and plots |
