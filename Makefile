@@ -39,7 +39,7 @@ deps: build/.deps
 
 build/.deps:
 	@mkdir -p build
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib cocotb
 	@touch $@
 
 test: deps cells rtl
