@@ -4,7 +4,7 @@ CELLS := xo_core gm_dac bias_gen peak_detector hyst_comparator clock_squarer
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all cells rtl layout deps test signoff whole rm-search crossings clean
+.PHONY: all cells rtl layout deps test signoff whole rm-search crossings esr-sweep clean logic flow
 
 all: cells rtl layout
 
@@ -53,6 +53,14 @@ whole: deps cells rtl
 	signoff sim signoff/wasabi_pierce.toml whole --corner tt --samples 0
 	cp build/signoff/wasabi_pierce.sim.whole/spec/whole/tt/whole.png doc/whole_tt.png
 
+# FSM bench against its reference model, and the reset test
+logic: deps
+	$(PYTHON) -m benches.logic
+
+# FSM through the stock OpenROAD flow: routing violations and slack at slow and fast
+flow:
+	$(PYTHON) -m benches.flow
+
 clean:
 	rm -rf build
 
@@ -65,3 +73,8 @@ rm-search: deps cells layout
 crossings: deps cells rtl layout
 	signoff extract signoff/wasabi_pierce.toml xo_core gm_dac
 	$(PYTHON) -m benches.crossing | tee build/crossings.txt
+
+# Calibration on the model at every corner for R1 = 5, 10 and 20 ohm, outside CI
+esr-sweep: deps cells rtl layout
+	signoff extract signoff/wasabi_pierce.toml xo_core gm_dac
+	$(PYTHON) -m benches.esr_sweep | tee build/esr_sweep.txt
