@@ -1,5 +1,6 @@
 """Calibration bench: Rn of every code, Rn against amplitude, the detector's levels, and the code that the FSM settles on."""
 
+import json
 import math
 import re
 import sys
@@ -7,9 +8,10 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from model import crystal, envelope
+from model import crystal, envelope, leeson, loop
+from model.detector import Detector
 
-from . import circuit, measure
+from . import circuit, measure, noise
 
 
 def rtl_parameter(name):
@@ -23,6 +25,7 @@ def rtl_parameter(name):
 
 FLOOR_CODE = rtl_parameter("FLOOR_CODE")
 BLANK_CYCLES = rtl_parameter("BLANK_CYCLES")
+DWELL_CYCLES = rtl_parameter("DWELL_CYCLES")
 F0 = crystal.F0
 PERIOD = 1 / F0
 
@@ -30,11 +33,11 @@ PERIOD = 1 / F0
 STEP = PERIOD / 30
 DRIVE_OPTIONS = "option reltol=1e-3"
 
-# Ramp of the code-31 drive, in A of peak current: XIN goes from about 0.25 to 1.05 Vpp
+# Ramp of the code-31 drive, in A of peak current: XIN goes from about 0.25 to 1.6 Vpp, past code 31's own amplitude
 RAMP_LOW = 60e-6
-RAMP_HIGH = 290e-6
+RAMP_HIGH = 480e-6
 RAMP_SETTLE = 10e-6
-RAMP_TIME = 40e-6
+RAMP_TIME = 60e-6
 RAMP_TOP = 3e-6
 WINDOW_CYCLES = 12
 
@@ -43,14 +46,25 @@ LEVEL_TIME = 10e-6
 LEVEL_READ = 3e-6
 LEVELS = (0.93, 1.07)
 
-# Start-up estimate: 10 uV at XIN, an allowance for the bias to settle after enable (the quiet bench measures
-# under 7 us), then two CLK_AON cycles of synchroniser and four samples of DET high before READY
+# Start-up: 10 uV at XIN from the enable edge on, the bias measured from an enable step at code 31
 START_VPP = 20e-6
 SMALL_VPP = 0.01
-BIAS_SETTLE = 10e-6
+ENABLE_AT = 2e-6
+ENABLE_TIME = 40e-6
+ENABLE_STEP = 10e-9
 CLK_AON = 1e-6
 SYNC_CYCLES = 2
 TRIP_SAMPLES = 4
+
+# Detector delays: XIN stepped 15% past the trip and the release levels
+OVERDRIVE = 0.15
+
+# Phase noise: Leeson's estimate at this offset
+NOISE_OFFSET = 1e3
+
+# Walk of the RTL on the model: boost for at most 20 ms, then every dwell, and one dwell in HOLD
+BOOST_LIMIT_CYCLES = 20000
+WALK_ROUNDS = 6
 
 BODY = """
 .param code=31
@@ -60,6 +74,7 @@ BODY = """
 .param drive=0
 .param level1=0
 .param level2=0
+.param enstep=0
 {macro}
 
 * Small-signal port and large-signal drive, both from XOUT into XIN with the crystal removed
@@ -74,23 +89,38 @@ Blevel xout xin I = (1-{{drive}}) * pwl(time, 0, 0, 2u, {{level1}}, {l1}, {{leve
 class Settling:
     """What the calibration found at one corner or sample."""
 
+    r1: float = crystal.R1
     rn_ac: dict = field(default_factory=dict)
     load: dict = field(default_factory=dict)
     headroom: float = math.nan
     threshold: dict = field(default_factory=dict)
+    supply: dict = field(default_factory=dict)
+    xin_trough: tuple = ()
     drive: dict = field(default_factory=dict)
     trip: float = math.nan
     release: float = math.nan
     trough: float = math.nan
     loss: float = math.nan
-    amplitude: dict = field(default_factory=dict)
-    settled_code: int = 31
-    settled_amplitude: float = math.nan
-    scaled_error: float = math.nan
     volts_per_amp: float = math.nan
     pin_ratio: float = math.nan
-    full_code: float = math.nan
+    bias_settle: float = math.nan
+    rise_delay: float = math.nan
+    fall_delay: float = math.nan
+    direct: dict = field(default_factory=dict)
+    scaled: dict = field(default_factory=dict)
+    walk: dict = field(default_factory=dict)
+    trace: object = None
+    core: object = None
+    noise: object = None
     ready_estimate: float = math.nan
+
+    @property
+    def settled_code(self):
+        return self.walk["hold_code"]
+
+    @property
+    def settled_amplitude(self):
+        return self.direct[self.settled_code]
 
 
 def deck_body():
@@ -99,7 +129,13 @@ def deck_body():
     t3 = t2 + RAMP_TOP
     t4 = t3 + RAMP_TIME
     l1 = 2e-6 + LEVEL_TIME
-    return BODY.format(f0=F0, ramp_low=RAMP_LOW, ramp_high=RAMP_HIGH, macro=circuit.macro(),
+    # EN steps up at ENABLE_AT when enstep is 1, and stays high otherwise
+    enable = f"Ven ensrc 0 pwl(0 {{vdd*(1-enstep)}} {ENABLE_AT} {{vdd*(1-enstep)}} {ENABLE_AT + 20e-9} {{vdd}})"
+    macro = circuit.macro()
+    if "Ven ensrc 0 {vdd}" not in macro:
+        raise circuit.SimulationError("the macro's enable source is not where the calibration expects it")
+    macro = macro.replace("Ven ensrc 0 {vdd}", enable)
+    return BODY.format(f0=F0, ramp_low=RAMP_LOW, ramp_high=RAMP_HIGH, macro=macro,
                        t1=t1, t2=t2, t3=t3, t4=t4, l1=l1, l1b=l1 + 1e-6)
 
 
@@ -109,27 +145,31 @@ def ac_sweep(session, result):
         found = circuit.values(session.send("\n".join([
             f"alterparam code={code}", "reset", "op",
             "let headroom = v(vdd) - v(xout)",
-            "let threshold = v(xana.vth)",
-            'echo "headroom = $&headroom"', 'echo "threshold = $&threshold"'])))
+            "let threshold = v(xana.vth)", "let supply = -i(vdd)",
+            'echo "headroom = $&headroom"', 'echo "threshold = $&threshold"', 'echo "supply = $&supply"'])))
         if not 0 < found.get("headroom", math.nan) < circuit.corner()["vdd"]:
             raise circuit.SimulationError(f"the operating point at code {code} puts XOUT at {found.get('headroom')} V below VDD")
         if not math.isfinite(found.get("threshold", math.nan)):
             raise circuit.SimulationError(f"the operating point at code {code} printed no detector threshold")
+        if not 0 < found.get("supply", math.nan) < 1e-3:
+            raise circuit.SimulationError(f"the operating point at code {code} draws {found.get('supply')} A from VDD")
         result.threshold[code] = found["threshold"]
+        result.supply[code] = found["supply"]
         result.rn_ac[code], result.load[code] = circuit.port_ac(session)
         if code == 31:
             result.headroom = found["headroom"]
 
 
 def windows(time, xin, xout, current, start, stop):
-    """XIN amplitude (V peak-to-peak), Rn and XOUT's trough over consecutive windows of whole cycles."""
+    """XIN amplitude (V peak-to-peak), Rn, XOUT's trough, XIN over the pins' voltage and XIN's trough over
+    consecutive windows of whole cycles."""
     span = WINDOW_CYCLES * PERIOD
     rows = []
     for begin in np.arange(start, stop - span, span):
         rn, port = measure.rn_from_drive(time, xin - xout, current, F0, begin, begin + span)
         amplitude, _ = measure.fundamental(time, xin, F0, begin, begin + span)
         inside = (time >= begin) & (time < begin + span)
-        rows.append((begin + span / 2, 2 * amplitude, rn, xout[inside].min(), amplitude / port))
+        rows.append((begin + span / 2, 2 * amplitude, rn, xout[inside].min(), amplitude / port, xin[inside].min()))
     return np.array(rows)
 
 
@@ -149,6 +189,7 @@ def ramp(session, result):
     rows = windows(time, xin, xout, current, RAMP_SETTLE - 6e-6, t4)
     rising = rows[rows[:, 0] < t2 + RAMP_TOP / 2]
     result.drive[31] = (rising[:, 1], rising[:, 2])
+    result.xin_trough = (rising[:, 1], rising[:, 5])
     result.volts_per_amp = float(np.median(rows[:, 1] / np.interp(rows[:, 0], time, envelope)))
     result.pin_ratio = float(np.median(rows[:, 4]))
 
@@ -186,30 +227,6 @@ def loss_estimate(result):
     codes = np.arange(4, 17)
     slope, intercept = np.polyfit(codes, [result.rn_ac[code] for code in codes], 1)
     return max(0.0, -intercept)
-
-
-def settled_amplitude(result, code):
-    """The XIN amplitude (Vpp) where code 31's Rn(A), scaled to the code, meets Re: inf above the ramp's range, nan below it."""
-    amplitudes = np.geomspace(result.drive[31][0].min(), result.drive[31][0].max(), 200)
-    device = device_rn(result, code, amplitudes)
-    target = crystal.effective_loss(result.load[code]) + result.loss
-    if device[-1] > target:
-        return math.inf
-    if device[0] < target:
-        return math.nan
-    return envelope.crossing(amplitudes, device, target)
-
-
-def fsm_walk(result):
-    """The code that the FSM holds: step down while DET stays high at the end of a dwell, back up one where it fell."""
-    code = 31
-    while code > FLOOR_CODE:
-        below = code - 1
-        # nan means below the drives' range, so the detector has released there
-        if not result.amplitude[below] >= result.release:
-            return code
-        code = below
-    return FLOOR_CODE
 
 
 def level_drive(session, code, target, volts_per_amp):
@@ -265,7 +282,7 @@ def direct_crossing(points, target):
 def drive_code(session, result, code, guess, rounds=4):
     """Drive a code at levels around its crossing until two of them bracket the corner's Re. Returns the crossing and the points."""
     points = []
-    target = crystal.effective_loss(result.load[code])
+    target = crystal.effective_loss(result.load[code], result.r1)
     for _ in range(rounds):
         points += level_drive(session, code, guess, result.volts_per_amp)
         guess, bracketed = direct_crossing(points, target)
@@ -275,47 +292,139 @@ def drive_code(session, result, code, guess, rounds=4):
 
 
 def ready_estimate(result):
-    """Enable to READY from 10 uV at XIN, integrating the envelope over code 31's Rn(A) up to the trip level.
+    """Enable to READY from 10 uV at XIN in closed form, integrating the envelope over code 31's Rn(A) up to the trip
+    level: a check on the walk.
 
     The crystal grows from the bias's settling on, while the FSM blanks DET, so the later of the two starts the
     synchroniser and the four samples that raise READY.
     """
     amplitudes, rn = sort(np.concatenate([[SMALL_VPP], result.drive[31][0]]), np.concatenate([[result.rn_ac[31]], result.drive[31][1]]))
+    # up to where the net Rn falls through zero, far above the trip level
+    spent = np.flatnonzero(rn <= 0)
+    if spent.size:
+        amplitudes, rn = amplitudes[:spent[0]], rn[:spent[0]]
     growth = envelope.time_to_reach(amplitudes, rn, result.load[31], START_VPP, result.trip)
     blanking = (SYNC_CYCLES + BLANK_CYCLES) * CLK_AON
-    return max(BIAS_SETTLE + growth, blanking) + (SYNC_CYCLES + TRIP_SAMPLES) * CLK_AON
+    return max(result.bias_settle + growth, blanking) + (SYNC_CYCLES + TRIP_SAMPLES) * CLK_AON
 
 
-def settle(session):
-    """Everything that the calibration bench measures, in one ngspice session."""
+def bias_settle(session, result):
+    """Enable to the core's bias within 2%, XIN and the level shifter's output, at code 31."""
+    session.send("\n".join([
+        "alterparam code=31", "alterparam drive=0", "alterparam level1=0", "alterparam level2=0", "alterparam enstep=1", "reset",
+        "save v(xin) v(xana.ls)", f"tran {ENABLE_STEP} {ENABLE_TIME} 0 {ENABLE_STEP}",
+        "wrdata enable.txt v(xin) v(xana.ls)", "alterparam enstep=0", "reset"]))
+    time, columns = circuit.table(session.folder / "enable.txt")
+    result.bias_settle = max(measure.settling_time(time, column, ENABLE_AT) for column in columns.T)
+
+
+def detector_delay(session, result):
+    """DET's delay after XIN steps past the trip level from below the release, and back."""
+    vdd = circuit.corner()["vdd"]
+    below, above = result.release * (1 - OVERDRIVE), result.trip * (1 + OVERDRIVE)
+    delays = []
+    for name, first, second in (("rise", below, above), ("fall", above, below)):
+        currents = [level / result.volts_per_amp for level in (first, second)]
+        session.send("\n".join([
+            "alterparam code=31", "alterparam drive=0",
+            f"alterparam level1={currents[0]}", f"alterparam level2={currents[1]}", "reset",
+            "save v(xin) v(det)", DRIVE_OPTIONS,
+            f"tran {STEP} {2e-6 + 2 * LEVEL_TIME + 1e-6} 0 {STEP}",
+            f"wrdata {name}.txt v(xin) v(det)"]))
+        time, columns = circuit.table(session.folder / f"{name}.txt")
+        xin, det = columns.T
+        switch = 2e-6 + LEVEL_TIME + 0.5e-6
+        amplitude, _ = measure.fundamental(time, xin, F0, switch + LEVEL_TIME - LEVEL_READ, switch + LEVEL_TIME - 0.5e-6)
+        if not (2 * amplitude > result.trip if name == "rise" else 2 * amplitude < result.release):
+            raise circuit.SimulationError(f"the {name} step reached {2 * amplitude:.3f} Vpp, not past the detector's level")
+        high = det > vdd / 2
+        before = high[(time > switch - LEVEL_READ) & (time < switch)]
+        if before.size == 0 or np.any(before == (name == "rise")):
+            raise circuit.SimulationError(f"DET was not settled {'low' if name == 'rise' else 'high'} before the {name} step")
+        edges = np.flatnonzero((high[1:] != high[:-1]) & (time[1:] > switch))
+        if edges.size == 0:
+            raise circuit.SimulationError(f"DET did not {name} within {LEVEL_TIME * 1e6:.0f} us of the step")
+        delays.append(float(time[edges[0] + 1] - switch))
+    result.rise_delay, result.fall_delay = delays
+
+
+def scaled_core(result):
+    """Every code's device Rn(V) from code 31's ramp, scaled by the small-signal Rn, with the AC value at 10 mVpp.
+    A code that was driven on its own is scaled to pass through its driven crossing, and the codes between follow."""
+    amplitudes, _ = sort(*result.drive[31])
+    table = np.concatenate([[SMALL_VPP], amplitudes])
+
+    # each driven code's scale, interpolated between driven codes and held beyond them
+    driven = sorted(result.direct)
+    scales = [(crystal.effective_loss(result.load[code], result.r1) + result.loss) / device_rn(result, code, result.direct[code])
+              for code in driven]
+    device, loads = {}, {}
+    for code in range(1, 32):
+        large = device_rn(result, code, amplitudes) * (np.interp(code, driven, scales) if driven else 1.0)
+        device[code] = np.concatenate([[result.rn_ac[code] + result.loss], large])
+        loads[code] = result.load[code]
+    return envelope.Core(table, device, result.loss, loads, result.r1)
+
+
+def walk(result, folder, name="walk"):
+    """The RTL's walk on the model from EN rising, with DET from the measured levels and delays."""
+    detector = Detector(result.trip, result.release, result.rise_delay, result.fall_delay)
+    limit = BLANK_CYCLES + BOOST_LIMIT_CYCLES + 32 * DWELL_CYCLES
+    found, trace = loop.run(result.core, detector, folder, START_VPP, result.bias_settle, DWELL_CYCLES, limit, name=name)
+    if found["ready_s"] is None:
+        raise circuit.SimulationError(f"READY never rose in {found['cycles']} cycles of the walk on the model")
+    if found["hold_code"] is None:
+        raise circuit.SimulationError(f"the walk on the model did not reach HOLD in {found['cycles']} cycles")
+    return found, trace
+
+
+def measure_core(session):
+    """What the calibration measures on the transistors whatever the crystal: Rn of every code, code 31's Rn(A), the
+    detector and the bias."""
     result = Settling()
     ac_sweep(session, result)
     ramp(session, result)
     result.loss = loss_estimate(result)
-    result.amplitude = {code: settled_amplitude(result, code) for code in range(1, 32)}
+
+    # At the fast corners the drain bottoms out near the ramp's top and the core's own Rn falls through zero,
+    # far above any code's settled amplitude. The table ends before that.
+    amplitudes, rn = result.drive[31]
+    spent = np.flatnonzero(rn + result.loss <= 0)
+    if spent.size:
+        result.drive[31] = (amplitudes[:spent[0]], rn[:spent[0]])
+    bias_settle(session, result)
+    detector_delay(session, result)
+    return result
+
+
+def calibrate(session, result, folder, r1=crystal.R1, name="walk"):
+    """The walk on the model for a crystal of series loss r1. Codes near where it holds are driven on their own, and
+    the walk is rerun until the codes it turns on were all driven."""
+    result.r1 = r1
+    result.direct, result.scaled = {}, {}
     result.ready_estimate = ready_estimate(result)
 
     # Code 31's own settled amplitude, which must clear the trip level
-    guess = result.amplitude[31] if math.isfinite(result.amplitude[31]) else 1.2 * result.drive[31][0].max()
-    result.full_code, _ = drive_code(session, result, 31, guess)
-    predicted = fsm_walk(result)
-    scaled = dict(result.amplitude)
+    result.core = scaled_core(result)
+    guess = result.core.settled(31)
+    if not math.isfinite(guess):
+        guess = 1.2 * result.drive[31][0].max()
+    result.direct[31], _ = drive_code(session, result, 31, guess)
 
-    # Drive the settled code and the one below it, walk again, until both were driven
-    settled = predicted
-    for _ in range(4):
-        wanted = [code for code in (settled, settled - 1) if FLOOR_CODE <= code < 31 and code not in result.drive]
+    for _ in range(WALK_ROUNDS):
+        result.core = scaled_core(result)
+        result.walk, result.trace = walk(result, folder, name)
+        hold = result.walk["hold_code"]
+        wanted = [code for code in (hold, hold - 1) if FLOOR_CODE <= code < 31 and code not in result.direct]
         if not wanted:
-            break
+            return result
         for code in wanted:
-            guess = scaled[code] if math.isfinite(scaled[code]) else result.release
-            result.amplitude[code], result.drive[code] = drive_code(session, result, code, guess)
-        settled = fsm_walk(result)
-    result.settled_code = settled
-    result.settled_amplitude = result.amplitude[settled]
-    if predicted in result.drive:
-        result.scaled_error = abs(scaled[predicted] / result.amplitude[predicted] - 1) * 100
-    return result
+            guess = result.core.settled(code)
+            result.scaled[code] = guess
+            if not math.isfinite(guess):
+                guess = result.release
+            result.direct[code], _ = drive_code(session, result, code, guess)
+    raise circuit.SimulationError(f"the walk still turned on codes that were not driven after {WALK_ROUNDS} rounds")
 
 
 def trip_ratio(full_code, trip):
@@ -325,23 +434,74 @@ def trip_ratio(full_code, trip):
     return full_code / trip
 
 
+def settle(session, r1=crystal.R1):
+    """Everything that the calibration bench measures and the walk on the model, in one ngspice session."""
+    result = measure_core(session)
+    calibrate(session, result, session.folder, r1)
+    result.noise = noise.port_noise(session, result.settled_code)
+    return result
+
+
+def phase_noise(result):
+    """Leeson's estimate at the settled code: noise factor and flicker corner from .noise, the power in the resonator
+    from the settled amplitude, the loaded Q from the loss on the pins."""
+    code = result.settled_code
+    load, temperature = result.load[code], circuit.corner()["temp"] + 273.15
+    current = leeson.motional_current(result.settled_amplitude, result.pin_ratio, load)
+    power = leeson.signal_power(current, result.r1)
+    loaded_q = leeson.loaded_q(result.loss, load, resistance=result.r1)
+    factor = leeson.noise_factor(result.noise.current_density, result.rn_ac[code], load, temperature, resistance=result.r1)
+    level = leeson.phase_noise(NOISE_OFFSET, F0, loaded_q, power, factor, result.noise.flicker_corner, temperature)
+    return {"phase_noise_1k_dbc": level, "noise_factor": factor, "flicker_corner_khz": result.noise.flicker_corner / 1e3,
+            "resonator_power_uw": power * 1e6, "loaded_q": loaded_q}
+
+
+def walk_codes(result):
+    """The codes that the walk dwelt on, from full code down to where it held."""
+    return sorted({code for _, code in result.walk["codes"]}, reverse=True)
+
+
+def xin_lowest(result):
+    """XIN's lowest voltage in the walk: its trough on the code-31 ramp at the walk's largest amplitude."""
+    largest = float(np.max(result.trace[:, 1]))
+    amplitudes, troughs = sort(*result.xin_trough)
+    if not amplitudes[0] <= largest <= amplitudes[-1]:
+        raise ValueError(f"the walk's largest amplitude {largest:.3f} Vpp lies outside the ramp's range")
+    return float(np.interp(largest, amplitudes, troughs))
+
+
 def figures(result):
     code = result.settled_code
+    relaxation = {step: result.core.relaxation_time(step) for step in walk_codes(result)}
+    scaled = result.scaled.get(code, math.nan)
     return {
+        "ready_ms": result.walk["ready_s"] * 1e3,
+        "ready_estimate_ms": result.ready_estimate * 1e3,
+        "settled_code": code,
+        "walk_exit_release": int(result.walk["exit"] == "release"),
         "rn_settled_ohm": result.rn_ac[code],
         "amplitude_vpp": result.settled_amplitude,
-        "settled_code": code,
+        "model_hold_vpp": result.walk["final_vpp"],
+        "relaxation_ms": relaxation[code] * 1e3,
+        "relaxation_walk_max_ms": max(relaxation.values()) * 1e3,
+        "dwell_relaxations": DWELL_CYCLES * CLK_AON / max(relaxation.values()),
         "rn_full_code_ohm": result.rn_ac[31],
         "trip_vpp": result.trip,
         "release_vpp": result.release,
+        "det_rise_delay_us": result.rise_delay * 1e6,
+        "det_fall_delay_us": result.fall_delay * 1e6,
+        "bias_settle_us": result.bias_settle * 1e6,
         "drain_trough_at_trip_v": result.trough,
         "dac_headroom_v": result.headroom,
         "pin_loss_ohm": result.loss,
         "load_pf": result.load[code] * 1e12,
-        "scaled_amplitude_error_pct": result.scaled_error,
-        "full_code_vpp": result.full_code,
-        "full_code_trip_ratio": trip_ratio(result.full_code, result.trip),
-        "ready_estimate_ms": result.ready_estimate * 1e3,
+        "scaled_amplitude_error_pct": abs(scaled / result.direct[code] - 1) * 100 if code != 31 else math.nan,
+        "full_code_vpp": result.direct[31],
+        "full_code_trip_ratio": trip_ratio(result.direct[31], result.trip),
+        "idd_boost_quiet_ua": result.supply[31] * 1e6,
+        "xin_lowest_v": xin_lowest(result),
+        "idd_settled_quiet_ua": result.supply[code] * 1e6,
+        **phase_noise(result),
     }
 
 
@@ -350,14 +510,32 @@ def report(result):
         print(f"{name} = {value:.6g}")
 
 
+def record(result, folder):
+    """The run's curves for the datasheet's plots: Rn of every code, Rn against amplitude, and the walk."""
+    amplitudes = np.geomspace(SMALL_VPP, result.core.amplitudes[-1], 80)
+    curves = {
+        "rn_ac": {code: result.rn_ac[code] for code in sorted(result.rn_ac)},
+        "amplitudes": amplitudes.tolist(),
+        "rn_of_amplitude": {code: result.core.rn(code, amplitudes).tolist() for code in (31, 24, 16, result.settled_code)},
+        "ramp": [values.tolist() for values in result.drive[31]],
+        "direct": result.direct,
+        "loss_target": {code: crystal.effective_loss(result.load[code], result.r1) for code in result.direct},
+        "walk": result.walk,
+        "trip": result.trip,
+        "release": result.release,
+    }
+    (folder / "calibration.json").write_text(json.dumps(curves))
+
+
 def main():
     try:
         with circuit.Session("calibration", deck_body()) as session:
             result = settle(session)
-    except (circuit.SimulationError, ValueError) as error:
+    except (circuit.SimulationError, loop.WalkError, ValueError) as error:
         print(f"calibration failed: {error}", file=sys.stderr)
         return 1
     report(result)
+    record(result, circuit.corner()["folder"])
     return 0
 
 

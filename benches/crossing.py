@@ -70,7 +70,7 @@ def run_crossing(name):
         with circuit.Session("calibration", calibration.deck_body()) as session:
             result = calibration.settle(session)
         lines += [f"calibration.{key} = {value:.6g}" for key, value in calibration.figures(result).items()]
-    except (circuit.SimulationError, ValueError) as error:
+    except (circuit.SimulationError, calibration.loop.WalkError, ValueError) as error:
         lines.append(f"calibration failed: {error}")
     return "\n".join(lines)
 

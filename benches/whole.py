@@ -175,7 +175,7 @@ def main():
         if failed := [word for word in COSIM_FAILURES if word in log]:
             raise circuit.SimulationError(f"the FSM co-simulation failed ({failed[0]}), see {folder}/whole.log")
         time, columns = circuit.table(folder / "whole.txt")
-    except (circuit.SimulationError, ValueError) as error:
+    except (circuit.SimulationError, calibration.loop.WalkError, ValueError) as error:
         print(f"whole failed: {error}", file=sys.stderr)
         return 1
 

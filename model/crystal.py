@@ -12,11 +12,11 @@ F0 = 1 / (2 * math.pi * math.sqrt(L1 * C1 * (C0 + CL) / (C1 + C0 + CL)))
 RE = R1 * (1 + C0 / CL) ** 2
 
 
-def effective_loss(load):
+def effective_loss(load, r1=R1):
     """Re = R1 (1 + C0/CL)^2 for the load capacitance that the core shows."""
-    return R1 * (1 + C0 / load) ** 2
+    return r1 * (1 + C0 / load) ** 2
 
 
-def growth_rate(rn, load):
+def growth_rate(rn, load, r1=R1):
     """dV/dt = V (Rn (CL/(C0+CL))^2 - R1) / (2 L1), as a rate in 1/s."""
-    return (rn * (load / (C0 + load)) ** 2 - R1) / (2 * L1)
+    return (rn * (load / (C0 + load)) ** 2 - r1) / (2 * L1)

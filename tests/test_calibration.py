@@ -40,32 +40,6 @@ def test_garbled_points_fail():
         calibration.direct_crossing([(0.5, 30.0)], crystal.RE)
 
 
-def walk(amplitudes, release):
-    result = calibration.Settling()
-    result.amplitude = amplitudes
-    result.release = release
-    return calibration.fsm_walk(result)
-
-
-def test_walk_steps_back_up_where_the_detector_released():
-    floor = calibration.FLOOR_CODE
-    amplitudes = {code: 0.02 * code for code in range(1, 32)}
-    # code 25 gives 0.50 Vpp, code 24 gives 0.48: released at 24, so the FSM holds 25
-    assert walk(amplitudes, 0.49) == 25
-    assert walk(amplitudes, 0.02 * floor - 0.001) == floor
-
-
-def test_walk_stops_where_the_amplitude_is_below_the_drives():
-    amplitudes = {code: 1.0 for code in range(1, 32)}
-    amplitudes[20] = math.nan
-    assert walk(amplitudes, 0.5) == 21
-
-
-def test_walk_never_goes_below_the_floor():
-    amplitudes = {code: 1.0 for code in range(1, 32)}
-    assert walk(amplitudes, 0.5) == calibration.FLOOR_CODE
-
-
 def test_floor_comes_from_the_rtl():
     text = (calibration.circuit.ROOT / "rtl/xo_cal_fsm.sv").read_text()
     assert f"FLOOR_CODE   = {calibration.FLOOR_CODE}" in text
@@ -87,3 +61,46 @@ def test_trip_ratio_puts_the_full_code_amplitude_over_the_trip():
 def test_trip_ratio_refuses_garbled_levels(full_code, trip):
     with pytest.raises(ValueError):
         calibration.trip_ratio(full_code, trip)
+
+
+def synthetic_settling():
+    """Code 31's ramp as a power law, small-signal Rn proportional to code, one load everywhere."""
+    result = calibration.Settling()
+    result.loss = 50.0
+    result.rn_ac = {code: 40.0 * code for code in range(1, 32)}
+    result.load = {code: crystal.CL for code in range(1, 32)}
+    amplitudes = np.geomspace(0.25, 2.0, 30)
+    result.drive[31] = (amplitudes, (result.rn_ac[31] + result.loss) * 0.3 / amplitudes - result.loss)
+    return result
+
+
+def test_scaled_core_passes_through_every_driven_crossing():
+    result = synthetic_settling()
+    result.direct = {31: 1.1, 12: 0.5}
+    core = calibration.scaled_core(result)
+    assert core.settled(31) == pytest.approx(1.1, rel=2e-3)
+    assert core.settled(12) == pytest.approx(0.5, rel=2e-3)
+
+    # halfway between the driven codes the scale is the mean of theirs
+    plain = calibration.device_rn(result, 20, 0.7)
+    scales = [(crystal.effective_loss(crystal.CL) + result.loss) / calibration.device_rn(result, code, result.direct[code])
+              for code in (12, 31)]
+    expected = plain * (scales[0] + (scales[1] - scales[0]) * 8 / 19)
+    assert core.rn(20, 0.7) + result.loss == pytest.approx(expected, rel=1e-6)
+
+
+def test_scaled_core_follows_the_series_loss():
+    result = synthetic_settling()
+    result.direct = {31: 1.1}
+    result.r1 = 20.0
+    assert calibration.scaled_core(result).settled(31) == pytest.approx(1.1, rel=2e-3)
+
+
+def test_xin_lowest_reads_the_trough_at_the_largest_amplitude():
+    result = calibration.Settling()
+    result.xin_trough = (np.array([1.5, 0.5]), np.array([-0.3, 0.1]))
+    result.trace = np.array([[0.0, 2e-5, 0, 0, 31], [1e-3, 1.0, 1, 1, 30], [2e-3, 0.6, 1, 1, 29]])
+    assert calibration.xin_lowest(result) == pytest.approx(-0.1)
+    result.trace[1, 1] = 1.8
+    with pytest.raises(ValueError):
+        calibration.xin_lowest(result)

@@ -1,0 +1,123 @@
+"""Leeson's phase-noise estimate for the crystal oscillator, from figures of the circuit at its settled code.
+
+L(fm) = 10 log10[(F k T / (2 Ps)) (1 + (f0 / (2 QL fm))^2) (1 + fc / fm)] in dBc/Hz, single sideband, after
+Leeson's "A simple model of feedback oscillator noise spectrum" (Proc. IEEE, 1966). We take F as the sustaining
+circuit's noise factor with the crystal's own R1 as its source, and Ps as the power dissipated in R1. With that
+pair the formula equals the linear time-invariant result for a crystal loaded to half its Q, and otherwise reads
+high by (Q0 / (2 QL))^2, so it is a pessimistic estimate whenever the pins load the crystal by more than R1.
+"""
+
+import math
+
+import numpy as np
+
+from . import crystal
+
+BOLTZMANN = 1.380649e-23
+
+
+def _positive(name, value, zero_allowed=False):
+    if value is None:
+        raise ValueError(f"{name} is missing")
+    value = float(value)
+    if not math.isfinite(value) or value < 0 or (value == 0 and not zero_allowed):
+        raise ValueError(f"{name} must be {'non-negative' if zero_allowed else 'positive'} and finite, got {value}")
+    return value
+
+
+def phase_noise(offset, f0, loaded_q, signal_power, noise_factor, flicker_corner, temperature):
+    """L(fm) in dBc/Hz at an offset fm (Hz). Temperature in kelvin, the same as in the noise factor.
+
+    A flicker corner of zero means no flicker.
+    """
+    fm = _positive("offset", offset)
+    f0 = _positive("f0", f0)
+    ql = _positive("loaded Q", loaded_q)
+    ps = _positive("signal power", signal_power)
+    f = _positive("noise factor", noise_factor)
+    fc = _positive("flicker corner", flicker_corner, zero_allowed=True)
+    kt = BOLTZMANN * _positive("temperature", temperature)
+    if f < 1:
+        raise ValueError(f"a noise factor below 1 is not physical, got {f}")
+
+    floor = f * kt / (2 * ps)
+    resonator = 1 + (f0 / (2 * ql * fm)) ** 2
+    flicker = 1 + fc / fm
+    return 10 * math.log10(floor * resonator * flicker)
+
+
+def motional_current(xin_vpp, pin_ratio, load, shunt=crystal.C0, frequency=crystal.F0):
+    """Motional current amplitude (A) from the XIN amplitude (V peak-to-peak).
+
+    The pin voltage is XIN's amplitude over pin_ratio (XIN over XIN - XOUT). The motional arm's current closes
+    through C0 and the circuit's load capacitance in parallel, Rn and the pins' loss being small beside their
+    reactance, so Im = 2 pi f (C0 + CL) Vpins.
+    """
+    pins = _positive("XIN amplitude", xin_vpp) / 2 / _positive("pin ratio", pin_ratio)
+    capacitance = _positive("C0", shunt) + _positive("load capacitance", load)
+    return 2 * math.pi * _positive("frequency", frequency) * capacitance * pins
+
+
+def signal_power(current, resistance=crystal.R1):
+    """Ps = Im^2 R / 2, the power dissipated in the crystal's motional resistance."""
+    return _positive("motional current", current) ** 2 * _positive("resistance", resistance) / 2
+
+
+def referred_loss(pin_loss, load, shunt=crystal.C0):
+    """A series loss on the pins seen in the motional arm: R (CL / (C0 + CL))^2, as in the growth rate."""
+    load = _positive("load capacitance", load)
+    return _positive("pin loss", pin_loss, zero_allowed=True) * (load / (_positive("C0", shunt) + load)) ** 2
+
+
+def loaded_q(pin_loss, load, shunt=crystal.C0, inductance=crystal.L1, resistance=crystal.R1, frequency=crystal.F0):
+    """QL = 2 pi f0 L1 / (R1 + the non-compressing pin loss referred into the motional arm)."""
+    total = _positive("R1", resistance) + referred_loss(pin_loss, load, shunt)
+    return 2 * math.pi * _positive("frequency", frequency) * _positive("L1", inductance) / total
+
+
+def series_noise(current_density, rn, load, shunt=crystal.C0, frequency=crystal.F0):
+    """The pins' noise current density (A/sqrt(Hz)) as a series voltage density (V/sqrt(Hz)) in the motional arm.
+
+    The current source across the pins sees the circuit's port (-Rn in series with CL) in parallel with C0.
+    """
+    omega = 2 * math.pi * _positive("frequency", frequency)
+    port = -_positive("Rn", rn) - 1j / (omega * _positive("load capacitance", load))
+    across = -1j / (omega * _positive("C0", shunt))
+    return _positive("noise current density", current_density) * abs(port * across / (port + across))
+
+
+def noise_factor(current_density, rn, load, temperature, shunt=crystal.C0, resistance=crystal.R1,
+                 frequency=crystal.F0):
+    """F = 1 + en^2 / (4 k T R1), en the circuit's noise referred into the motional arm. Temperature in kelvin."""
+    en = series_noise(current_density, rn, load, shunt, frequency)
+    thermal = 4 * BOLTZMANN * _positive("temperature", temperature) * _positive("R1", resistance)
+    return 1 + en ** 2 / thermal
+
+
+def flicker_corner(frequencies, density):
+    """Where a power density spectrum (any unit per Hz) rises to twice its white floor, in Hz.
+
+    The floor is the density at the highest frequency, so the sweep must end well inside the white region.
+    The crossing is interpolated as ln(density) against ln(frequency).
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequencies.ndim != 1 or density.shape != frequencies.shape or frequencies.size < 2:
+        raise ValueError("need at least two frequencies and as many densities")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(density))):
+        raise ValueError("spectrum contains NaN or infinity")
+    if np.any(frequencies <= 0) or np.any(density <= 0):
+        raise ValueError("frequencies and densities must be positive")
+    order = np.argsort(frequencies)
+    frequencies, density = frequencies[order], density[order]
+    if np.any(np.diff(frequencies) <= 0):
+        raise ValueError("frequencies repeat")
+
+    target = 2 * density[-1]
+    above = np.flatnonzero(density >= target)
+    if above.size == 0:
+        raise ValueError(f"the spectrum stays within twice its floor down to {frequencies[0]:g} Hz")
+    last = above[-1]
+    x, y = np.log(frequencies[last:last + 2]), np.log(density[last:last + 2])
+    fraction = (y[0] - math.log(target)) / (y[0] - y[1])
+    return float(math.exp(x[0] + fraction * (x[1] - x[0])))

@@ -1,0 +1,94 @@
+"""Known-answer tests of the Leeson estimate and its inputs."""
+
+import math
+
+import numpy as np
+import pytest
+
+from model import leeson
+
+# kT at 300 K is 4.141947e-21 J. With F = 1 and Ps = 1 mW, F k T / (2 Ps) = 2.0709735e-18, or -176.8383 dBc/Hz
+FLOOR_DB = -176.8383
+ARGS = dict(f0=10e6, loaded_q=1e9, signal_power=1e-3, noise_factor=1.0, flicker_corner=0.0, temperature=300.0)
+
+
+def estimate(**changes):
+    return leeson.phase_noise(**{"offset": 1e3, **ARGS, **changes})
+
+
+def test_white_floor():
+    assert estimate() == pytest.approx(FLOOR_DB, abs=1e-3)
+
+
+def test_double_power_is_three_db_lower():
+    assert estimate(signal_power=2e-3) == pytest.approx(FLOOR_DB - 3.0103, abs=1e-3)
+    assert estimate(noise_factor=2.0) == pytest.approx(FLOOR_DB + 3.0103, abs=1e-3)
+
+
+def test_resonator_term():
+    # QL = 1e5: f0 / (2 QL fm) = 0.05, so the floor rises by 10 log10(1.0025) = 0.0108 dB
+    assert estimate(loaded_q=1e5) == pytest.approx(-176.8274, abs=1e-3)
+    # QL = 5000 puts the half bandwidth at exactly 1 kHz: twice the floor
+    assert estimate(loaded_q=5000) == pytest.approx(FLOOR_DB + 3.0103, abs=1e-3)
+
+
+def test_flicker_term_uses_the_corner_over_the_offset():
+    # fc = 10 kHz at fm = 1 kHz gives 1 + 10, where swapped they would give 1 + 0.1
+    assert estimate(flicker_corner=10e3) == pytest.approx(FLOOR_DB + 10.4139, abs=1e-3)
+    assert estimate(flicker_corner=10e3, loaded_q=5000) == pytest.approx(-163.4140, abs=1e-3)
+
+
+def test_motional_current_from_peak_to_peak():
+    # 1 Vpp at XIN over a ratio of 0.5 is 1 V peak across the pins; 2 pF at 1e9 rad/s carries 2 mA
+    current = leeson.motional_current(1.0, 0.5, 1e-12, shunt=1e-12, frequency=1e9 / (2 * math.pi))
+    assert current == pytest.approx(2e-3, rel=1e-12)
+    assert leeson.signal_power(2e-3, resistance=10.0) == pytest.approx(20e-6, rel=1e-12)
+
+
+def test_loaded_q_refers_the_pin_loss_into_the_arm():
+    # CL = C0 refers 40 ohm on the pins as 10 ohm, so R1 + 10 = 20 ohm against 1000 ohm of reactance
+    args = dict(load=1e-12, shunt=1e-12, inductance=1e-6, resistance=10.0, frequency=1e9 / (2 * math.pi))
+    assert leeson.loaded_q(40.0, **args) == pytest.approx(50.0, rel=1e-12)
+    assert leeson.loaded_q(0.0, **args) == pytest.approx(100.0, rel=1e-12)
+
+
+def test_noise_factor_of_a_known_current():
+    # With Rn negligible, CL and C0 of 1 kohm each leave 500 ohm, so 1 pA/sqrt(Hz) makes en^2 = 2.5e-19 V^2/Hz.
+    # Against 4 k T R1 = 1.6567788e-19 at 300 K and 10 ohm, F = 2.50895
+    factor = leeson.noise_factor(1e-12, 1e-3, 1e-12, 300.0, shunt=1e-12, resistance=10.0, frequency=1e9 / (2 * math.pi))
+    assert factor == pytest.approx(2.50895, rel=1e-5)
+
+
+def test_flicker_corner_of_a_synthetic_spectrum():
+    frequencies = np.geomspace(1.0, 1e9, 181)
+    a, b = 3e-20, 1e-24
+    assert leeson.flicker_corner(frequencies, a / frequencies + b) == pytest.approx(a / b, rel=1e-2)
+    assert leeson.flicker_corner(frequencies[::-1], (a / frequencies + b)[::-1]) == pytest.approx(a / b, rel=1e-2)
+
+
+def test_flat_spectrum_has_no_corner():
+    with pytest.raises(ValueError):
+        leeson.flicker_corner(np.geomspace(1.0, 1e9, 10), np.full(10, 1e-24))
+
+
+@pytest.mark.parametrize("name, value", [
+    ("offset", 0.0), ("offset", -1e3), ("f0", math.nan), ("loaded_q", None), ("signal_power", -1e-3),
+    ("signal_power", math.inf), ("noise_factor", 0.5), ("flicker_corner", -1.0), ("temperature", 0.0)])
+def test_bad_inputs_fail(name, value):
+    with pytest.raises(ValueError):
+        estimate(**{name: value})
+
+
+@pytest.mark.parametrize("call", [
+    lambda: leeson.motional_current(math.nan, 0.6, 3e-12),
+    lambda: leeson.motional_current(0.5, 0.0, 3e-12),
+    lambda: leeson.signal_power(None),
+    lambda: leeson.loaded_q(-5.0, 3e-12),
+    lambda: leeson.loaded_q(50.0, None),
+    lambda: leeson.noise_factor(1e-12, -300.0, 3e-12, 300.0),
+    lambda: leeson.noise_factor(0.0, 300.0, 3e-12, 300.0),
+    lambda: leeson.flicker_corner([1.0, 10.0], [1e-24, math.nan]),
+    lambda: leeson.flicker_corner([1.0, -10.0], [2e-24, 1e-24])])
+def test_bad_circuit_figures_fail(call):
+    with pytest.raises(ValueError):
+        call()

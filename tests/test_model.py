@@ -1,0 +1,145 @@
+"""Known-answer tests of the envelope model, its detector and the walk with the FSM's RTL in the loop."""
+
+import math
+
+import numpy as np
+import pytest
+
+from model import crystal, envelope, loop
+from model.detector import Detector
+
+CODES = range(1, 32)
+LOAD = crystal.CL
+K2 = (LOAD / (crystal.C0 + LOAD)) ** 2
+TABLE = np.geomspace(1e-3, 3.0, 60)
+
+
+def flat_core(rn, loss=0.0):
+    return envelope.Core(TABLE, {code: np.full(TABLE.size, rn) for code in CODES}, loss, {code: LOAD for code in CODES})
+
+
+def settling_core(settled, loss, slope=1.0, r1=crystal.R1, most=math.inf):
+    """Device Rn (L + R1/k^2) (A_k/V)^slope, so that code k settles at exactly A_k = settled(k), and at most a given
+    Rn at small amplitudes."""
+    device = {code: np.minimum((loss + r1 / K2) * (settled(code) / TABLE) ** slope, most) for code in CODES}
+    return envelope.Core(TABLE, device, loss, {code: LOAD for code in CODES}, r1)
+
+
+def test_linear_core_grows_as_the_closed_form():
+    core = flat_core(500.0)
+    amplitude = 20e-6
+    for _ in range(300):
+        amplitude = core.step(31, amplitude, 1e-6)
+    expected = 20e-6 * math.exp(crystal.growth_rate(500.0, LOAD) * 300e-6)
+    assert amplitude == pytest.approx(expected, rel=1e-6)
+
+
+def test_loss_slows_a_linear_core_by_its_share():
+    assert flat_core(500.0, loss=100.0).rate(31, 0.1) == pytest.approx(crystal.growth_rate(400.0, LOAD), rel=1e-12)
+
+
+def test_settled_amplitude_and_relaxation_time_of_a_power_law():
+    # (Rn - L) k^2 = R1 at A_k, and d rate / d ln V = -s (L k^2 + R1) / (2 L1) there
+    for slope, loss in ((1.0, 0.0), (1.0, 56.0), (2.0, 56.0)):
+        core = settling_core(lambda code: 0.02 * code, loss, slope)
+        assert core.settled(20) == pytest.approx(0.4, rel=1e-4)
+        expected = 2 * crystal.L1 / (slope * (loss * K2 + crystal.R1))
+        assert core.relaxation_time(20) == pytest.approx(expected, rel=1e-3)
+
+
+def test_series_loss_moves_the_settled_amplitude():
+    core = settling_core(lambda code: 0.02 * code, 56.0, r1=20.0)
+    assert core.settled(20) == pytest.approx(0.4, rel=1e-4)
+    assert core.relaxation_time(20) == pytest.approx(2 * crystal.L1 / (56.0 * K2 + 20.0), rel=1e-3)
+
+
+def test_core_that_never_starts_or_never_stops():
+    assert math.isnan(flat_core(20.0).settled(31))
+    assert math.isinf(flat_core(500.0).settled(31))
+    with pytest.raises(ValueError):
+        flat_core(500.0).relaxation_time(31)
+
+
+@pytest.mark.parametrize("garble", ["nan", "negative", "missing code", "negative loss", "short"])
+def test_garbled_core_fails(garble):
+    device = {code: np.full(TABLE.size, 500.0) for code in CODES}
+    load = {code: LOAD for code in CODES}
+    loss, amplitudes = 0.0, TABLE
+    if garble == "nan":
+        device[12][5] = math.nan
+    elif garble == "negative":
+        device[12][5] = -1.0
+    elif garble == "missing code":
+        del device[12]
+    elif garble == "negative loss":
+        loss = -5.0
+    else:
+        amplitudes = TABLE[:1]
+        device = {code: values[:1] for code, values in device.items()}
+    with pytest.raises(ValueError):
+        envelope.Core(amplitudes, device, loss, load)
+
+
+def test_detector_hysteresis_and_delays():
+    detector = Detector(0.6, 0.45, 2e-6, 3e-6)
+    steps = np.arange(1, 40)
+    times = steps * 1e-6
+    amplitude = np.where(steps < 10, 0.5, np.where(steps < 20, 0.65, np.where(steps < 30, 0.5, 0.4)))
+    det = [detector.update(a, t) for a, t in zip(amplitude, times)]
+    rise = times[det.index(True)]
+    fall = times[len(det) - det[::-1].index(True)]
+    # above the trip from 10 us, high 2 us later; between the levels it holds; below the release from 30 us, low 3 us later
+    assert rise == pytest.approx(12e-6)
+    assert fall == pytest.approx(33e-6)
+
+
+@pytest.mark.parametrize("levels", [(0.45, 0.6, 1e-6, 1e-6), (0.6, 0.6, 1e-6, 1e-6), (0.6, 0.45, -1e-6, 1e-6), (math.nan, 0.45, 0, 0)])
+def test_garbled_detector_fails(levels):
+    with pytest.raises(ValueError):
+        Detector(*levels)
+
+
+DWELL = 4096
+BLANK = 128
+FLOOR = 8
+
+
+def run_walk(tmp_path, release, name):
+    # a loss of 200 ohm makes the envelope relax in about 0.35 ms, so a short dwell settles it, and 2 kohm of
+    # small-signal Rn grows it by 2% a clock cycle, as fast as a real core
+    core = settling_core(lambda code: 0.05 * code, 200.0, most=2000.0)
+    detector = Detector(0.6, release, 1e-6, 1e-6)
+    found, trace = loop.run(core, detector, tmp_path, 20e-6, 5e-6, DWELL, BLANK + 5000 + 32 * DWELL,
+                            parameters={"DWELL_CYCLES": DWELL, "BLANK_CYCLES": BLANK, "FLOOR_CODE": FLOOR}, name=name)
+    return core, found, trace
+
+
+def test_walk_holds_above_the_code_where_the_detector_released(tmp_path):
+    # code 10 settles at 0.50 Vpp, code 9 at 0.45 Vpp, below the release at 0.47
+    core, found, trace = run_walk(tmp_path, 0.47, "release")
+    assert found["hold_code"] == 10
+    assert found["exit"] == "release"
+    assert [code for _, code in found["codes"]] == list(range(31, 8, -1)) + [10]
+    # the codes step once a dwell after READY
+    steps = np.diff([time for time, _ in found["codes"][1:-1]])
+    assert np.all(abs(steps - DWELL * 1e-6) < 1.5e-6)
+    assert found["final_vpp"] == pytest.approx(0.5, rel=0.02)
+
+    # READY: growth to the trip after the bias, the synchroniser, then four samples of DET
+    below = TABLE < 1.0
+    growth = envelope.time_to_reach(TABLE[below], core.device[31][below] - core.loss, LOAD, 20e-6, 0.6)
+    expected = max(5e-6 + growth + 1e-6, (BLANK + 2) * 1e-6) + 6e-6
+    assert found["ready_s"] == pytest.approx(expected, abs=3e-6)
+
+
+def test_walk_ends_on_the_floor_when_the_detector_never_releases(tmp_path):
+    _, found, _ = run_walk(tmp_path, 0.3, "floor")
+    assert found["hold_code"] == FLOOR
+    assert found["exit"] == "floor"
+    assert found["final_vpp"] == pytest.approx(0.05 * FLOOR, rel=0.02)
+
+
+def test_walk_without_its_rtl_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "RTL", tmp_path / "missing.sv")
+    with pytest.raises(loop.WalkError):
+        run_walk(tmp_path, 0.47, "missing")
