@@ -209,10 +209,11 @@ def ramp(session, result):
 
 
 def device_rn(result, code, amplitudes):
-    """Code 31's Rn(A) scaled to another code. The device part scales with the code's small-signal Rn, the loss does not."""
+    """Code 31's Rn(A) scaled to another code. The device part scales with the code's small-signal Rn, the loss does not.
+    Above the ramp's top it follows the last segment, as the model does."""
     amplitude31, rn31 = result.drive[31]
     gain = (result.rn_ac[code] + result.loss) / (result.rn_ac[31] + result.loss)
-    return envelope.interp_loglog(*sort(amplitude31, rn31 + result.loss), amplitudes) * gain
+    return envelope.interp_loglog(*sort(amplitude31, rn31 + result.loss), amplitudes, extrapolate=True) * gain
 
 
 def sort(amplitudes, values):

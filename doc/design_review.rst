@@ -70,14 +70,16 @@ where a locked row depends on it.
    * - R10
      - The Leeson figure in the plan was wrong by 20 dB.
      - Minor
-     - The estimate will take its noise factor and flicker corner from .noise at the settled code.
-     - nothing yet: phase_noise_1k_dbc is listed in signoff/pending
+     - The estimate takes its noise factor and the gain device's flicker corner from .noise at the settled code,
+       the power in the resonator from the settled amplitude, and the loaded Q from the loss on the pins. It gives
+       -101 to -107 dBc/Hz, because the gain device's flicker corner (160 to 650 kHz) dominates at 1 kHz.
+     - phase_noise (stretch) at every corner; the miss is listed in signoff/pending
    * - R11
      - Two statements in the plan were wrong (the cost of C3, and start-up at -40 C).
      - Minor
      - C3 is an on-chip 1 pF Miller capacitor counted in CL, with C1 and C2 resized. Full code is sized for margin well
        above 20 Re.
-     - rn_ac at every corner; start_up once the envelope model exists
+     - rn_ac at every corner; start_up on the envelope model at every corner
    * - D1
      - A 1024-cycle dwell is shorter than one envelope relaxation time.
      - Blocking
@@ -158,8 +160,9 @@ the FSM taken through its mode changes in Icarus. These findings came out of it.
        stays 128. The finding added the
        blanking to the growth time, but the DAC runs at full code from the enable edge, so the crystal grows while
        the FSM blanks DET, and the blanking costs nothing unless the trip comes before it ends.
-     - ready_estimate_ms from the calibration bench at every corner (doc/verification.md); start_up once the model
-       with the FSM exists
+     - start_up and start_up_stretch on the envelope model with the FSM's RTL in the loop, at every corner and
+       mismatch sample (worst 1.15 ms at ss_hot on the schematic run); ready_estimate_ms beside it as a closed-form
+       check
    * - W5
      - The whole bench started the detector at rest, so DET read low while the FSM held.
      - Misleads the reader
@@ -179,15 +182,20 @@ the FSM taken through its mode changes in Icarus. These findings came out of it.
    * - W8
      - EN is the FSM's only reset, and nothing tells the SoC to hold it low through power-up.
      - Unknown state
-     - Not fixed yet.
-     - nothing yet: the reset test and the datasheet are in signoff/pending
+     - The datasheet states that EN must be low until VDD and CLK_AON run. The reset test powers the FSM up with EN
+       low in Icarus, releases it and counts X or Z bits on CODE and READY at every edge after.
+     - logic_reset (logic.unknown_outputs); doc/datasheet.md
    * - W9
      - Lesser points: no frequency figure, the squarer's current with XIN quiet and CLK_OUT before READY, XIN's
        lowest voltage, the dwell length, the margin crossing, and the squarer's duty under mismatch.
      - Minor
      - The whole bench prints frequency_mhz. make crossings runs every block's shortest bench and the calibration at
        four crossings, the margin crossing included. The squarer's duty has a mismatch row on its block bench. The
-       quiet current, CLK_OUT before READY, XIN's lowest voltage and the dwell length wait for the datasheet and the
-       model.
-     - whole (frequency_mhz); make crossings (doc/verification.md); squarer_duty_mismatch; the rest in
-       signoff/pending
+       calibration prints the supply current at rest at full code and at the settled code, and XIN's lowest voltage
+       in the walk, and the datasheet gives them with the rule that CLK_OUT is valid only while READY is high. The
+       model measures the relaxation time at every code of the walk. The longest, 1.37 ms at ss_cold, needs more
+       than 4096 cycles for three of them, so DWELL_CYCLES stays 8192 (about six relaxation times at ss_cold and
+       eight at tt).
+     - whole (frequency_mhz); make crossings (doc/verification.md); squarer_duty_mismatch; calibration
+       (idd_boost_quiet_ua, idd_settled_quiet_ua, xin_lowest_v, relaxation_walk_max_ms, dwell_relaxations);
+       doc/datasheet.md

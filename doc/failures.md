@@ -41,3 +41,11 @@ The first layout of xo_core drew RBIAS as twelve segments of 35 um, and Magic ex
 ## The start-up estimate first missed the stretch at ss_hot
 
 Integrating the envelope over code 31's measured Rn(A) from 10 uV to the trip level gave 1.53 ms from enable to READY at ss_hot with the first DAC (0.67 uA a unit, 21 uA at full code), just over the 1.5 ms stretch and with nothing left for mismatch. The DAC's reference now sinks 3 uA from twelve units in bias_gen, so one unit is 1 uA and full code is 31 uA. Rn at full code rose by 1.48 times at ss_hot and the estimate fell to 1.02 ms. FLOOR_CODE moved from 12 to 8 so that the settled code keeps the same current and margin.
+
+## Code 31's Rn table went through zero at the fast corners
+
+The envelope model needs code 31's Rn(A) up to its own settled amplitude (about 1.6 Vpp), so the calibration's ramp now reaches 480 uA of drive. At ff_hot the first run stopped with "amplitudes and values must be positive". Above about 1.2 Vpp XOUT's trough reaches VSS, the gain device leaves saturation for part of each cycle, and the measured Rn falls through zero at 1.87 Vpp. A table that is interpolated as ln Rn against ln A cannot hold that. Every code settles well below it, so the table now ends at the first point where the device's Rn (the measured Rn plus the loss on the pins) is no longer positive, and the closed-form start-up check stops where the net Rn does.
+
+## The walk on the model kept landing on codes that were not driven
+
+Scaling code 31's Rn(A) to a low code by its small-signal Rn misjudges the settled amplitude by 20 to 75%. When the walk ended on the detector's release (first seen with the detector-offset fault, and in the ESR sweep at 20 ohm), each round drove the code where the walk held and the one below, corrected only those two, and the next walk held one code further on. Four rounds ran out at tt. Each driven code's correction is now interpolated between driven codes and held beyond them, so a round of drives also moves the codes around the hold, and six rounds are allowed. With that, the faulty detector's walk at tt held on code 21 with six codes driven in all (31, 21, 20, 19, 17 and 16).
