@@ -2,7 +2,6 @@
 
 import json
 import math
-import re
 import sys
 from dataclasses import dataclass, field
 
@@ -14,18 +13,11 @@ from model.detector import Detector
 from . import circuit, measure, noise
 
 
-def rtl_parameter(name):
-    """A parameter's default in the FSM's RTL, so that the bench walks the codes exactly as the logic does."""
-    text = (circuit.ROOT / "rtl/xo_cal_fsm.sv").read_text()
-    found = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
-    if not found:
-        raise circuit.SimulationError(f"rtl/xo_cal_fsm.sv has no parameter {name}")
-    return int(found[1])
-
-
-FLOOR_CODE = rtl_parameter("FLOOR_CODE")
-BLANK_CYCLES = rtl_parameter("BLANK_CYCLES")
-DWELL_CYCLES = rtl_parameter("DWELL_CYCLES")
+# the walk's parameters as the RTL has them
+PARAMETERS = loop.rtl_parameters()
+FLOOR_CODE = PARAMETERS["FLOOR_CODE"]
+BLANK_CYCLES = PARAMETERS["BLANK_CYCLES"]
+DWELL_CYCLES = PARAMETERS["DWELL_CYCLES"]
 F0 = crystal.F0
 PERIOD = 1 / F0
 
@@ -230,17 +222,23 @@ def loss_estimate(result):
     return max(0.0, -intercept)
 
 
-def level_drive(session, code, target, volts_per_amp):
-    """Two drive levels around a guessed crossing at one code: [(XIN Vpp, Rn), ...]."""
-    currents = [level * target / volts_per_amp for level in LEVELS]
+def two_levels(session, code, currents, name, nodes):
+    """One code driven at one peak current (A) and then another, each held LEVEL_TIME: the time and the nodes."""
+    vectors = " ".join(f"v({node})" for node in nodes)
     session.send("\n".join([
         f"alterparam code={code}", "alterparam drive=0",
         f"alterparam level1={currents[0]}", f"alterparam level2={currents[1]}", "reset",
-        "save v(xin) v(xout)", DRIVE_OPTIONS,
+        f"save {vectors}", DRIVE_OPTIONS,
         f"tran {STEP} {2e-6 + 2 * LEVEL_TIME + 1e-6} 0 {STEP}",
-        f"wrdata level{code}.txt v(xin) v(xout)"]))
-    time, columns = circuit.table(session.folder / f"level{code}.txt")
-    xin, xout = columns.T
+        f"wrdata {name}.txt {vectors}"]))
+    time, columns = circuit.table(session.folder / f"{name}.txt")
+    return time, columns.T
+
+
+def level_drive(session, code, target, volts_per_amp):
+    """Two drive levels around a guessed crossing at one code: [(XIN Vpp, Rn), ...]."""
+    currents = [level * target / volts_per_amp for level in LEVELS]
+    time, (xin, xout) = two_levels(session, code, currents, f"level{code}", ("xin", "xout"))
     switch = 2e-6 + LEVEL_TIME
     envelope = np.interp(time, [0, 2e-6, switch, switch + 1e-6, 1], [0, currents[0], currents[0], currents[1], currents[1]])
     current = envelope * np.sin(2 * np.pi * F0 * time)
@@ -326,14 +324,7 @@ def detector_delay(session, result):
     delays = []
     for name, first, second in (("rise", below, above), ("fall", above, below)):
         currents = [level / result.volts_per_amp for level in (first, second)]
-        session.send("\n".join([
-            "alterparam code=31", "alterparam drive=0",
-            f"alterparam level1={currents[0]}", f"alterparam level2={currents[1]}", "reset",
-            "save v(xin) v(det)", DRIVE_OPTIONS,
-            f"tran {STEP} {2e-6 + 2 * LEVEL_TIME + 1e-6} 0 {STEP}",
-            f"wrdata {name}.txt v(xin) v(det)"]))
-        time, columns = circuit.table(session.folder / f"{name}.txt")
-        xin, det = columns.T
+        time, (xin, det) = two_levels(session, 31, currents, name, ("xin", "det"))
         switch = 2e-6 + LEVEL_TIME + 0.5e-6
         amplitude, _ = measure.fundamental(time, xin, F0, switch + LEVEL_TIME - LEVEL_READ, switch + LEVEL_TIME - 0.5e-6)
         if not (2 * amplitude > result.trip if name == "rise" else 2 * amplitude < result.release):

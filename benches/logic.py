@@ -2,9 +2,10 @@
 
 import json
 import os
-import re
 import sys
 from pathlib import Path
+
+from model.loop import rtl_parameters
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "rtl/xo_cal_fsm.sv"
@@ -22,16 +23,6 @@ BUILDS = {
 
 class BenchError(RuntimeError):
     pass
-
-
-def rtl_parameters(text):
-    found = {}
-    for name in ("DWELL_CYCLES", "BLANK_CYCLES", "FLOOR_CODE"):
-        match = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
-        if not match:
-            raise BenchError(f"{SOURCE.name} has no parameter {name}")
-        found[name] = int(match[1])
-    return found
 
 
 def unknown_bits(value, width):

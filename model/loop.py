@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +14,18 @@ CLOCK_PERIOD = 1e-6
 
 class WalkError(RuntimeError):
     pass
+
+
+def rtl_parameters(text=None):
+    """The defaults of the FSM's three parameters, from its source (the RTL file unless a text is given)."""
+    text = RTL.read_text() if text is None else text
+    found = {}
+    for name in ("DWELL_CYCLES", "BLANK_CYCLES", "FLOOR_CODE"):
+        match = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
+        if not match:
+            raise ValueError(f"{RTL.name} has no parameter {name}")
+        found[name] = int(match[1])
+    return found
 
 
 def run(core, detector, folder, start_vpp, bias_settle, hold_cycles, limit_cycles, parameters=None, name="walk"):
