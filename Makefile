@@ -4,7 +4,7 @@ CELLS := xo_core gm_dac bias_gen peak_detector hyst_comparator clock_squarer
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all cells rtl layout deps test signoff whole rm-search crossings esr-sweep clean logic flow
+.PHONY: all cells rtl layout deps test signoff whole rm-search crossings esr-sweep plots clean logic flow
 
 all: cells rtl layout
 
@@ -78,3 +78,8 @@ crossings: deps cells rtl layout
 esr-sweep: deps cells rtl layout
 	signoff extract signoff/wasabi_pierce.toml xo_core gm_dac
 	$(PYTHON) -m benches.esr_sweep | tee build/esr_sweep.txt
+
+# The datasheet's plots, drawn from a finished sign-off run of the macro
+RUN ?= build/signoff/wasabi_pierce
+plots: deps
+	$(PYTHON) -m benches.plots $(RUN)

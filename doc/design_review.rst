@@ -71,8 +71,8 @@ where a locked row depends on it.
      - The Leeson figure in the plan was wrong by 20 dB.
      - Minor
      - The estimate takes its noise factor and the gain device's flicker corner from .noise at the settled code,
-       the power in the resonator from the settled amplitude, and the loaded Q from the loss on the pins. It gives
-       -101 to -107 dBc/Hz, because the gain device's flicker corner (160 to 650 kHz) dominates at 1 kHz.
+       the power in the resonator from the settled amplitude, and the loaded Q from the loss on the pins. In the CI run it
+       gives -101 to -107 dBc/Hz, because the gain device's flicker corner (157 to 352 kHz) dominates at 1 kHz.
      - phase_noise (stretch) at every corner; the miss is listed in signoff/pending
    * - R11
      - Two statements in the plan were wrong (the cost of C3, and start-up at -40 C).
@@ -115,7 +115,7 @@ where a locked row depends on it.
        detector's threshold is set by a threshold-voltage step between an LVT and a regular follower, which moves little
        with the resistor corner. At ff, 1.98 V, 105 C with the resistors high, the trip level with the core driving XIN
        is 0.677 Vpp, and the calibration settles at code 12 with 0.69 Vpp (schematic, make crossings).
-     - make crossings (model/crossing.py), run once outside CI and recorded in doc/verification.md
+     - make crossings (benches/crossing.py), run once outside CI and recorded in doc/verification.md
 
 Review of the first landed design
 ---------------------------------
@@ -144,8 +144,12 @@ the FSM taken through its mode changes in Icarus. These findings came out of it.
    * - W2
      - With the bench crystal the walk always ends on FLOOR_CODE, so the exit on the detector's release runs on no bench.
      - Weakens a claim
-     - Not fixed yet. The walk still ends on the floor code at every corner with the bench crystal.
-     - nothing yet: the model's ESR sweep and the FSM bench come with the envelope model (signoff/pending)
+     - The calibration now walks the FSM's RTL on the envelope model and prints which exit ended the walk. make
+       esr-sweep runs it at every corner for R1 = 5, 10 and 20 ohm. With 5 and 10 ohm the walk ends on the floor, and
+       with 20 ohm it ends on the detector's release at code 9 or 10 at every corner, with 0.46 to 0.51 Vpp and 4.0
+       to 7.5 times that crystal's own Re. The FSM bench has a directed case for each exit.
+     - calibration (walk_exit_release) at every corner and sample; make esr-sweep (doc/verification.md,
+       doc/datasheet.md); logic_bench; the detector-offset fault, whose walk ends on the release
    * - W3
      - READY is shown only under a forced drive, and code 31's own amplitude was never compared with the trip level.
      - Can hide a READY that never comes
@@ -161,7 +165,7 @@ the FSM taken through its mode changes in Icarus. These findings came out of it.
        blanking to the growth time, but the DAC runs at full code from the enable edge, so the crystal grows while
        the FSM blanks DET, and the blanking costs nothing unless the trip comes before it ends.
      - start_up and start_up_stretch on the envelope model with the FSM's RTL in the loop, at every corner and
-       mismatch sample (worst 1.15 ms at ss_hot on the schematic run); ready_estimate_ms beside it as a closed-form
+       mismatch sample (worst 1.15 ms at ss_hot in the CI run); ready_estimate_ms beside it as a closed-form
        check
    * - W5
      - The whole bench started the detector at rest, so DET read low while the FSM held.

@@ -25,48 +25,37 @@ xo_core and gm_dac are drawn in Magic (layout/), and every bench simulates their
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this revision's code (the `signoff run` inside it, 2026-12-25). In the macro's rows, xo_core and gm_dac are their extracted layouts (capacitance only) and the other four leaves are schematics with estimated wire loads ("extracted + schematic"). Amplitude and the start-up estimate are the model's, solved on those transistors' drive runs. Rows that are still open are listed in signoff/pending, which CI prints.
+Every figure below comes from one run of `.ci/run` on a clean clone of this revision's code (the `signoff run` inside it, 2026-12-25), which ended in SIGNOFF PASS for all three configurations. In the macro's rows, xo_core and gm_dac are their extracted layouts (capacitance only) and the other four leaves are schematics with estimated wire loads ("extracted"). "Model" rows come from the envelope model, fed in the same run by those transistors' drive runs, with the FSM's RTL in the loop in Icarus. [doc/datasheet.md](doc/datasheet.md) gives every figure with its corner, the figures at each corner, the crystal ESR sweep and the plots.
 
 | Row | Limit | tt | Worst (where) | Source |
 |---|---|---|---|---|
-| rn_full: Rn at code 31 | at least 563 ohm | 1350 ohm | 933 ohm (ss_hot) | extracted + schematic |
-| rn_settled: Rn at the settled code | at least 188 ohm | 342 ohm | 221 ohm (ss_hot) | extracted + schematic |
-| rn_settled_mismatch: 10 samples at tt | at least 188 ohm | | 331 ohm (sample 3) | extracted + schematic |
-| amplitude: XIN at the settled code | 0.4 to 0.9 Vpp | 0.547 Vpp | 0.523 to 0.560 Vpp over the corners | model on extracted + schematic drives |
-| amplitude_mismatch: 10 samples at tt | 0.4 to 0.9 Vpp | | 0.532 to 0.570 Vpp | model on extracted + schematic drives |
-| function: envelope rate, whole circuit holding the settled code | at least -100 /s | -21 /s | -27 /s (ss_cold) | extracted + schematic |
-| duty_cycle: CLK_OUT into 50 fF | 45 to 55% | 51.1% | 52.2% (ss_cold) | extracted + schematic |
-| supply_current at the settled code | at most 100 uA | 21.3 uA | | extracted + schematic |
-| model_agreement: growth at code 31 | at most 15% | 3.6% | 5.6% (ff_cold) | extracted + schematic against model |
-| stability: spurious edges, crystal reduced to C0 | 0 | 0 | 0 | extracted + schematic |
-| startup: bias settling after enable | at most 50 us | 4.3 us | 6.9 us (ss_hot) | extracted + schematic |
-| core_bias_stability: phase margin | at least 45 deg | 89 deg | 88 deg (ss_cold) | extracted + schematic |
-| squarer_stability: phase margin | at least 45 deg | 80 deg | 77 deg (ff_cold) | schematic |
-| start_up: enable to READY | at most 2.5 ms | | | not built (envelope model with the FSM) |
-| phase_noise (stretch) | at most -125 dBc/Hz | | | not built |
+| rn_full: Rn at code 31 | at least 563 ohm | 1350 ohm | 933 ohm (ss_hot) | extracted |
+| rn_settled: Rn at the settled code | at least 188 ohm | 342 ohm | 221 ohm (ss_hot); 331 ohm in mismatch | extracted |
+| amplitude: XIN at the settled code | 0.4 to 0.9 Vpp | 0.546 Vpp | 0.524 to 0.560 Vpp; 0.530 to 0.569 in mismatch | model |
+| start_up: enable to READY from 10 uV | at most 2.5 ms (stretch 1.5 ms) | 0.92 ms | 1.15 ms (ss_hot) | model |
+| phase_noise (stretch): Leeson estimate at 1 kHz | at most -125 dBc/Hz | -104.6 dBc/Hz | -101.4 dBc/Hz (ff_cold), not met | model |
+| function: envelope rate holding the settled code | at least -100 /s | -10 /s | -19 /s (ss_cold) | extracted |
+| duty_cycle: CLK_OUT into 50 fF | 45 to 55% | 51.1% | 52.2% (ss_cold) | extracted |
+| supply_current at the settled code | at most 100 uA | 21.3 uA | | extracted |
+| model_agreement: growth at code 31 | at most 15% | 3.6% | 5.6% (ff_cold) | extracted against model |
+| stability, startup, core_bias_stability, squarer_stability | 0 edges, 50 us, 45 deg, 45 deg | 0, 4.3 us, 89 deg, 80 deg | 0, 6.9 us, 88 deg, 77 deg | extracted (squarer loop: schematic) |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | RTL in Icarus |
+| flow: violations, setup and hold slack | 0, at least 0 ns | 0, 0.737 ns, 0.246 ns | | OpenROAD flow, slow and fast |
+| trip_margin (project): code 31's amplitude over the trip | at least 1.1 | 2.53 | 2.38 (ss_hot) | model |
 
-The project's own rows and the drawn blocks' configurations:
+The calibration settles on code 8, the FSM's floor, at every corner and in every mismatch sample with the bench crystal; with a 20 ohm crystal it ends on the detector's release at code 9 or 10 (`make esr-sweep`). The four planted faults are caught: a range typo in bias_gen that starves the DAC (rn_full falls to 132 ohm), a typo in the DAC's column order (LVS), the dwell's floor compare written as >= in the FSM (8972 failures in the FSM bench), and the detector's offset resistor typed 370 um long, which moves the walk's exit so that the amplitude settles at 1.22 to 1.41 Vpp. The phase-noise stretch goal is missed by 18 to 24 dB because the gain device's flicker corner sets Leeson's estimate at 1 kHz; signoff/pending lists it.
 
-| Row | Limit | tt | Worst (where) | Source |
-|---|---|---|---|---|
-| trip_margin: code 31's own amplitude over the trip level | at least 1.1 | 2.57 | 2.35 (ss_hot) | model on extracted + schematic drives |
-| trip_margin_mismatch: 10 samples at tt | at least 1.1 | | 2.56 (sample 3) | model on extracted + schematic drives |
-| function_bounded: envelope rate from both sides | -100 to +100 /s | -21 /s | -27 /s (ss_cold) | extracted + schematic |
-| squarer_duty_mismatch: squarer alone, 10 samples | 45 to 55% | | 50.2 to 51.7% | schematic |
-| xo_core rn_core: the core alone at 31 uA | at least 563 ohm | 1401 ohm | 957 ohm (ss_hot) | extracted |
-| gm_dac full_scale, min_step | at least 28 uA, 0.1 uA | 30.5 uA, 0.98 uA | 30.5 uA, 0.98 uA (ss_hot) | extracted |
+![Start-up and walk on the model at ss_hot](doc/startup.png)
 
-Both drawn blocks pass signoff's DRC (KLayout and Magic's full rules) and LVS. The three planted faults that exist so far are caught: a range typo in bias_gen that starves the DAC (rn_full falls to 132 ohm), and a typo in the DAC's column order that puts two units on the wrong code line (LVS).
-
-The calibration settles on code 8, the FSM's floor code, at every corner and in every mismatch sample. With the core driving XIN the detector trips between 0.56 and 0.64 Vpp over the corners and mismatch samples, and releases between 0.43 and 0.47 Vpp at the corners. The calibration bench's start-up estimate (ready_estimate_ms, the envelope equation over code 31's Rn(A), not yet the model with the FSM) gives 0.87 ms at tt and 1.05 ms at ss_hot, the slowest corner. The whole circuit holds its amplitude with the FSM co-simulated in HOLD and DET high throughout, and runs at 14.4783 to 14.4797 MHz over the corners. The plot below is from `make whole` on the same revision:
+The plot above is the model's start-up at ss_hot, the slowest corner. The whole circuit holds its amplitude with the FSM co-simulated in HOLD and runs at 14.47826 to 14.47969 MHz over the corners; the plot below is from `make whole` on this revision, which printed the same figures at tt as the CI run:
 
 ![XIN envelope, DET and CLK_OUT at tt](doc/whole_tt.png)
 
-That CI run took about 27 minutes on 8 cores, of which signoff reported 1538 s for the macro's spec check. The whole bench dominates: each corner runs the calibration again and then 180 us of the whole circuit with the crystal at 150 points a cycle.
+That CI run took 50 minutes on 8 cores: signoff reported 1925 s for the macro's rows and 1045 s for its planted faults. The whole bench and the calibration dominate: each runs the calibration's drives and walk at every corner, and the whole bench then runs 180 us of the whole circuit with the crystal at 150 points a cycle.
 
 ## Getting started
 
-The project needs the machine's EDA tools on PATH (ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, make) and the SKY130 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command that judges every row of the specification, the drawn blocks' DRC and LVS, and the planted faults. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending.
+The project needs the machine's EDA tools on PATH (ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD, make), OpenROAD-flow-scripts under `$FLOW_HOME` and the SKY130 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command that judges every row of the specification, the drawn blocks' DRC and LVS, and the planted faults. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 On a fresh machine, the main job (the whole circuit on transistors at typical with its figures and plot, about 15 minutes) is:
 
@@ -80,7 +69,7 @@ and the tests pass with:
 make test
 ```
 
-Both install the Python packages they import (pytest, numpy, matplotlib) with pip. CI runs `.ci/run`, which builds everything from source (the xschem netlists, the FSM and both layouts), runs `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending. `make crossings` and `make rm-search` run outside CI, and their results are in doc/verification.md.
+Both install the Python packages they import (pytest, numpy, matplotlib, cocotb) with pip. CI runs `.ci/run`, which builds everything from source (the xschem netlists, the FSM and both layouts), runs `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending. `make logic` and `make flow` run the FSM's bench and its flow alone. `make esr-sweep`, `make crossings` and `make rm-search` run outside CI, and their results are in doc/verification.md; `make plots RUN=<run folder>` draws the datasheet's plots from a finished sign-off run.
 
 ## Layout of the repository
 
@@ -90,8 +79,9 @@ Both install the Python packages they import (pytest, numpy, matplotlib) with pi
 | layout/ | Magic scripts that draw xo_core and gm_dac |
 | spice/ | xo_analog, the level above the leaves, with the wire loads between blocks |
 | rtl/ | the calibration FSM |
-| benches/ | ngspice decks, the command benches (calibration, whole, growth, quiet) with their ngspice runner and measurements, the FSM's co-simulation wrapper, and the crossing and series-loss runs |
-| model/ | the envelope model: its equations, the Rn(V) table and the crystal |
+| flow/ | the FSM's configuration and constraints for the stock OpenROAD flow |
+| benches/ | ngspice decks, the command benches (calibration, whole, growth, quiet, logic, flow) with their ngspice runner and measurements, the FSM's reference model and cocotb checks, the co-simulation wrapper, the ESR, crossing and series-loss runs, and the plots |
+| model/ | the envelope model: its equations, the Rn(V) table, the detector, the crystal, Leeson's equation, and the walk that runs the FSM's RTL under cocotb |
 | signoff/ | the sign-off configurations (the macro, xo_core and gm_dac), the locked limits and the pending list |
 | tests/ | pytest known-answer tests, and the planted faults in tests/faults |
-| doc/ | design review, design failures, verification records and plots |
+| doc/ | the datasheet, design review, design failures, verification records and plots |
