@@ -36,7 +36,7 @@ When EN rises, the bias settles in a few microseconds and the DAC drives the gai
 
 CLK_OUT is not gated by READY. Before the crystal has grown, the squarer amplifies whatever is on XIN, and runt pulses can reach the SoC, so CLK_OUT must be used only while READY is high.
 
-XIN swings below VSS while the code is high, because the amplitude at the first codes of the walk reaches about 1.6 Vpp while the gate's DC level falls with the amplitude. A pad's ESD diode to VSS would clamp that swing and load the crystal during the first codes of the walk. At the settled code the trough comes down to about VSS.
+XIN swings below VSS while the code is high, because the amplitude at the first codes of the walk reaches about 1.6 Vpp while the gate's DC level falls with the amplitude. A pad's ESD diode to VSS would clamp that swing and load the crystal during the first codes of the walk. At the settled code the trough comes down to about VSS (0.002 V at tt and 0.055 V at ff_cold, read from the calibration's drive of code 8 just above its settled amplitude in `signoff sim` runs of this revision's calibration).
 
 ## Characteristics
 
