@@ -51,7 +51,7 @@ The plot above is the model's start-up at ss_hot, the slowest corner. The whole 
 
 ![XIN envelope, DET and CLK_OUT at tt](doc/whole_tt.png)
 
-That CI run took 45 minutes on 8 cores: signoff reported 1676 s for the macro's rows and 999 s for its planted faults. An earlier run of the same code before a refactor of the calibration's drives gave the same figures in 50 minutes. The whole bench and the calibration dominate: each runs the calibration's drives and walk at every corner, and the whole bench then runs 180 us of the whole circuit with the crystal at 150 points a cycle.
+That CI run took 45 minutes on 8 cores: signoff reported 1676 s for the macro's rows and 999 s for its planted faults. An earlier run, made before the calibration's drives were refactored, gave the same figures in 50 minutes. The whole bench and the calibration dominate: each runs the calibration's drives and walk at every corner, and the whole bench then runs 180 us of the whole circuit with the crystal at 150 points a cycle.
 
 ## Getting started
 
