@@ -36,6 +36,7 @@ WINDOW_CYCLES = 12
 # Check drives around the crossing: two levels a code, each settled before it is read
 LEVEL_TIME = 10e-6
 LEVEL_READ = 3e-6
+LEVEL_SWITCH = 2e-6 + LEVEL_TIME
 LEVELS = (0.93, 1.07)
 
 # Start-up: 10 uV at XIN from the enable edge on, the bias measured from an enable step at code 31
@@ -120,7 +121,7 @@ def deck_body():
     t2 = t1 + RAMP_TIME
     t3 = t2 + RAMP_TOP
     t4 = t3 + RAMP_TIME
-    l1 = 2e-6 + LEVEL_TIME
+    l1 = LEVEL_SWITCH
     # EN steps up at ENABLE_AT when enstep is 1, and stays high otherwise
     enable = f"Ven ensrc 0 pwl(0 {{vdd*(1-enstep)}} {ENABLE_AT} {{vdd*(1-enstep)}} {ENABLE_AT + 20e-9} {{vdd}})"
     macro = circuit.macro()
@@ -208,6 +209,12 @@ def device_rn(result, code, amplitudes):
     return envelope.interp_loglog(*sort(amplitude31, rn31 + result.loss), amplitudes, extrapolate=True) * gain
 
 
+def positive_run(values):
+    """How many values lead the table before the first one that is no longer positive."""
+    spent = np.flatnonzero(np.asarray(values) <= 0)
+    return int(spent[0]) if spent.size else len(values)
+
+
 def sort(amplitudes, values):
     order = np.argsort(amplitudes)
     amplitudes, values = np.asarray(amplitudes)[order], np.asarray(values)[order]
@@ -229,7 +236,7 @@ def two_levels(session, code, currents, name, nodes):
         f"alterparam code={code}", "alterparam drive=0",
         f"alterparam level1={currents[0]}", f"alterparam level2={currents[1]}", "reset",
         f"save {vectors}", DRIVE_OPTIONS,
-        f"tran {STEP} {2e-6 + 2 * LEVEL_TIME + 1e-6} 0 {STEP}",
+        f"tran {STEP} {LEVEL_SWITCH + 1e-6 + LEVEL_TIME} 0 {STEP}",
         f"wrdata {name}.txt {vectors}"]))
     time, columns = circuit.table(session.folder / f"{name}.txt")
     return time, columns.T
@@ -239,7 +246,7 @@ def level_drive(session, code, target, volts_per_amp):
     """Two drive levels around a guessed crossing at one code: [(XIN Vpp, Rn), ...]."""
     currents = [level * target / volts_per_amp for level in LEVELS]
     time, (xin, xout) = two_levels(session, code, currents, f"level{code}", ("xin", "xout"))
-    switch = 2e-6 + LEVEL_TIME
+    switch = LEVEL_SWITCH
     envelope = np.interp(time, [0, 2e-6, switch, switch + 1e-6, 1], [0, currents[0], currents[0], currents[1], currents[1]])
     current = envelope * np.sin(2 * np.pi * F0 * time)
     points = []
@@ -299,9 +306,8 @@ def ready_estimate(result):
     """
     amplitudes, rn = sort(np.concatenate([[SMALL_VPP], result.drive[31][0]]), np.concatenate([[result.rn_ac[31]], result.drive[31][1]]))
     # up to where the net Rn falls through zero, far above the trip level
-    spent = np.flatnonzero(rn <= 0)
-    if spent.size:
-        amplitudes, rn = amplitudes[:spent[0]], rn[:spent[0]]
+    end = positive_run(rn)
+    amplitudes, rn = amplitudes[:end], rn[:end]
     growth = envelope.time_to_reach(amplitudes, rn, result.load[31], START_VPP, result.trip)
     blanking = (SYNC_CYCLES + BLANK_CYCLES) * CLK_AON
     return max(result.bias_settle + growth, blanking) + (SYNC_CYCLES + TRIP_SAMPLES) * CLK_AON
@@ -325,7 +331,7 @@ def detector_delay(session, result):
     for name, first, second in (("rise", below, above), ("fall", above, below)):
         currents = [level / result.volts_per_amp for level in (first, second)]
         time, (xin, det) = two_levels(session, 31, currents, name, ("xin", "det"))
-        switch = 2e-6 + LEVEL_TIME + 0.5e-6
+        switch = LEVEL_SWITCH + 0.5e-6
         amplitude, _ = measure.fundamental(time, xin, F0, switch + LEVEL_TIME - LEVEL_READ, switch + LEVEL_TIME - 0.5e-6)
         if not (2 * amplitude > result.trip if name == "rise" else 2 * amplitude < result.release):
             raise circuit.SimulationError(f"the {name} step reached {2 * amplitude:.3f} Vpp, not past the detector's level")
@@ -381,9 +387,8 @@ def measure_core(session):
     # At the fast corners the drain bottoms out near the ramp's top and the core's own Rn falls through zero,
     # far above any code's settled amplitude. The table ends before that.
     amplitudes, rn = result.drive[31]
-    spent = np.flatnonzero(rn + result.loss <= 0)
-    if spent.size:
-        result.drive[31] = (amplitudes[:spent[0]], rn[:spent[0]])
+    end = positive_run(rn + result.loss)
+    result.drive[31] = (amplitudes[:end], rn[:end])
     bias_settle(session, result)
     detector_delay(session, result)
     return result
@@ -523,11 +528,11 @@ def main():
     try:
         with circuit.Session("calibration", deck_body()) as session:
             result = settle(session)
+        report(result)
+        record(result, circuit.corner()["folder"])
     except (circuit.SimulationError, loop.WalkError, ValueError) as error:
         print(f"calibration failed: {error}", file=sys.stderr)
         return 1
-    report(result)
-    record(result, circuit.corner()["folder"])
     return 0
 
 
