@@ -11,9 +11,12 @@ from . import calibration, circuit, growth, measure
 
 F0 = crystal.F0
 PERIOD = 1 / F0
-SETTLE = 30e-6
+# Fit window. The CI run of 2026-12-25, which ran 30 to 180 us at every corner, gave over 20 to 80 us the same
+# envelope rate within 2.5 1/s, and the same duty, current, amplitude and frequency within 0.1%, with DET high throughout
+SETTLE = 20e-6
+FIT = 60e-6
 # Trap at 50 points a cycle lost 2000 1/s of envelope to numerical damping in class C, and 100 points still 120 1/s; 150 points keep it under 15 1/s
-FIT = 150e-6
+POINTS = 150
 COSIM_FAILURES = ("FATAL", "Unable to open", "mismatched XSPICE", "already run")
 # The walk reaches HOLD from above the trip level, so the detector starts latched high: its hold capacitor
 # is set this far above the reference and then follows XIN's peaks
@@ -170,7 +173,7 @@ def main():
         flips = {f"flip{bit}": (code >> bit) & 1 for bit in range(5)}
         stop = SETTLE + FIT
         body = BODY.format(code=code, kick=growth.kick_for(amplitude, result.load[code], result.pin_ratio), bridges=bridges(code),
-                           vpk=result.threshold[code] + DET_PRESET, step=PERIOD / 150, stop=stop, **flips)
+                           vpk=result.threshold[code] + DET_PRESET, step=PERIOD / POINTS, stop=stop, **flips)
         log, folder = circuit.simulate("whole", body, timeout=3000)
         if failed := [word for word in COSIM_FAILURES if word in log]:
             raise circuit.SimulationError(f"the FSM co-simulation failed ({failed[0]}), see {folder}/whole.log")
