@@ -34,7 +34,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this revi
 | amplitude: XIN at the settled code | 0.4 to 0.9 Vpp | 0.546 Vpp | 0.524 to 0.560 Vpp; 0.530 to 0.569 in mismatch | model |
 | start_up: enable to READY from 10 uV | at most 2.5 ms (stretch 1.5 ms) | 0.92 ms | 1.15 ms (ss_hot) | model |
 | phase_noise (stretch): Leeson estimate at 1 kHz | at most -125 dBc/Hz | -104.6 dBc/Hz | -101.4 dBc/Hz (ff_cold), not met | model |
-| function: envelope rate holding the settled code | at least -100 /s | -10 /s | -19 /s (ss_cold) | extracted |
+| function: envelope rate holding the settled code | at least -100 /s | -11 /s | -19 /s (ss_cold) | extracted |
 | duty_cycle: CLK_OUT into 50 fF | 45 to 55% | 51.1% | 52.2% (ss_cold) | extracted |
 | supply_current at the settled code | at most 100 uA | 21.3 uA | | extracted |
 | model_agreement: growth at code 31 | at most 15% | 3.6% | 5.6% (ff_cold) | extracted against model |
@@ -47,17 +47,17 @@ The calibration settles on code 8, the FSM's floor, at every corner and in every
 
 ![Start-up and walk on the model at ss_hot](doc/startup.png)
 
-The plot above is the model's start-up at ss_hot, the slowest corner. The whole circuit holds its amplitude with the FSM co-simulated in HOLD and runs at 14.47826 to 14.47969 MHz over the corners; the plot below is from `make whole` on this revision, which printed the same figures at tt as the CI run:
+The plot above is the model's start-up at ss_hot, the slowest corner. The whole circuit holds its amplitude with the FSM co-simulated in HOLD and runs at 14.47828 to 14.47969 MHz over the corners; the plot below is from `make whole` on this revision, which printed the same figures at tt as the CI run:
 
 ![XIN envelope, DET and CLK_OUT at tt](doc/whole_tt.png)
 
-That CI run took 45 minutes on 8 cores: signoff reported 1676 s for the macro's rows and 999 s for its planted faults. An earlier run, made before the calibration's drives were refactored, gave the same figures in 50 minutes. The whole bench and the calibration dominate: each runs the calibration's drives and walk at every corner, and the whole bench then runs 180 us of the whole circuit with the crystal at 150 points a cycle.
+That CI run took 38 minutes on 8 cores: signoff reported 1268 s for the macro's rows and 971 s for its planted faults. The calibration dominates: it runs at every corner and mismatch sample, the whole bench runs it again at every corner before 80 us of the whole circuit with the crystal at 150 points a cycle, and the detector fault reruns it at every corner. ff_cold is the slowest corner (the whole bench took 14 minutes there), because the squarer makes ngspice cut its steps and iterate more there. The submission before this one failed CI when the whole bench, then 180 us long, passed its 25-minute time-out at ff_cold on the CI machine; doc/failures.md tells how it was shortened.
 
 ## Getting started
 
 The project needs the machine's EDA tools on PATH (ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD, make), OpenROAD-flow-scripts under `$FLOW_HOME` and the SKY130 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command that judges every row of the specification, the drawn blocks' DRC and LVS, and the planted faults. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
-On a fresh machine, the main job (the whole circuit on transistors at typical with its figures and plot, about 15 minutes) is:
+On a fresh machine, the main job (the whole circuit on transistors at typical with its figures and plot, about 8 minutes) is:
 
 ```
 make whole

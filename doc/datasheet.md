@@ -58,7 +58,7 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C), f
 | XIN amplitude, mismatch | 0.4 to 0.9 Vpp | | 0.530 and 0.569 Vpp | samples 3, 4 | model |
 | Enable to READY, from 10 uV at XIN | at most 2.5 ms (stretch 1.5 ms) | 0.92 ms | 1.15 ms | ss_hot | model |
 | Phase noise at 1 kHz, Leeson estimate | stretch: at most -125 dBc/Hz | -104.6 dBc/Hz | -101.4 dBc/Hz | ff_cold | model |
-| XIN envelope rate holding the settled code | -100 to +100 /s | -10.4 /s | -18.7 /s | ss_cold | extracted |
+| XIN envelope rate holding the settled code | -100 to +100 /s | -10.8 /s | -18.6 /s | ss_cold | extracted |
 | CLK_OUT duty cycle into 50 fF | 45 to 55% | 51.1% | 52.2% | ss_cold | extracted |
 | CLK_OUT duty cycle, squarer alone, mismatch | 45 to 55% | | 50.2 and 51.7% | samples 9, 6 | schematic |
 | Supply current, holding the settled code | at most 100 uA at tt | 21.3 uA | 27.2 uA | ff_hot | extracted |
@@ -80,7 +80,7 @@ The supply current limit applies at tt; the other corners are given for the inte
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Oscillation frequency (MHz) | 14.478954 | 14.478276 | 14.478261 | 14.479687 | 14.479674 | extracted |
+| Oscillation frequency (MHz) | 14.478956 | 14.478277 | 14.478279 | 14.479687 | 14.479676 | extracted |
 | Load capacitance at the settled code (pF) | 3.45 | 3.85 | 3.84 | 3.07 | 3.09 | extracted |
 | Settled code | 8 | 8 | 8 | 8 | 8 | model |
 | Enable to READY (ms) | 0.92 | 0.99 | 1.15 | 0.80 | 0.90 | model |
@@ -92,7 +92,7 @@ The supply current limit applies at tt; the other corners are given for the inte
 | Supply current holding the settled code (uA) | 21.3 | 18.0 | 19.1 | 25.7 | 27.2 | extracted |
 | Envelope relaxation time, longest in the walk (ms) | 0.96 | 1.37 | 1.06 | 1.08 | 0.88 | model |
 
-The crystal is pulled by the load's spread over the corners, by -48 to +51 ppm from tt, and the macro has no trim. The current during boost is that of code 31: with XIN quiet the macro draws 41 to 78 uA, of which the squarer's later stages take a large part while they sit near their trip points. Once the crystal runs, the squarer switches rail to rail and the total at the settled code falls to 18 to 27 uA. The dwell (8192 CLK_AON cycles) lasts about six of the longest relaxation times at ss_cold and more at the other corners, so DET at the end of a dwell reflects the new code. A dwell of 4096 cycles would fall just short of three at ss_cold.
+The crystal is pulled by the load's spread over the corners, by -47 to +50 ppm from tt, and the macro has no trim. The current during boost is that of code 31: with XIN quiet the macro draws 41 to 78 uA, of which the squarer's later stages take a large part while they sit near their trip points. Once the crystal runs, the squarer switches rail to rail and the total at the settled code falls to 18 to 27 uA. The dwell (8192 CLK_AON cycles) lasts about six of the longest relaxation times at ss_cold and more at the other corners, so DET at the end of a dwell reflects the new code. A dwell of 4096 cycles would fall just short of three at ss_cold.
 
 ### Crystal ESR
 

@@ -52,4 +52,4 @@ Scaling code 31's Rn(A) to a low code by its small-signal Rn misjudges the settl
 
 ## The whole bench timed out in CI at ff_cold
 
-The CI run of the submission after issue 7 failed: at ff_cold the whole bench had not finished after its 25-minute time-out, so function, duty_cycle and function_bounded had no value there. On this machine the same bench had taken 21 minutes at ff_cold under CI's load (9 for the calibration it runs first, 12 for 180 us of the whole circuit) against 15 at the other corners. The squarer is what makes ff_cold slow: in a 10 us drive at ff_cold the macro took 7.6 Newton iterations a time point and rejected 17% of its steps; with the squarer taken out of a diagnostic copy it took 2.7 and rejected almost none, 4.6 times faster. Its last two inverters switch in tens of picoseconds at every edge of the clock. The whole bench now fits over 20 to 80 us instead of 30 to 180 us, which the waveforms of the earlier CI run showed to give the same envelope rate within 2.5 1/s and the same duty, current, amplitude and frequency within 0.1% at every corner, and its time-out is 40 minutes. At ff_cold alone it now takes 13.7 minutes and printed -17.34 1/s, as that check predicted. .ci/run prints the machine's core count.
+The CI run of the submission after issue 7 failed: at ff_cold the whole bench had not finished after its 25-minute time-out, so function, duty_cycle and function_bounded had no value there. On this machine the same bench had taken 21 minutes at ff_cold under CI's load (9 for the calibration it runs first, 12 for 180 us of the whole circuit) against 15 at the other corners. The squarer is what makes ff_cold slow: in a 10 us drive at ff_cold the macro took 7.6 Newton iterations a time point and rejected 17% of its steps; with the squarer taken out of a diagnostic copy it took 2.7 and rejected almost none, 4.6 times faster. With it, the code-31 ramp at ff_cold took steps down to 16 ps in every 10 us of its run, where the forced step is 2.3 ns. The whole bench now fits over 20 to 80 us instead of 30 to 180 us, which the waveforms of the earlier CI run showed to give the same envelope rate within 2.5 1/s and the same duty, current, amplitude and frequency within 0.1% at every corner, and its time-out is 40 minutes. At ff_cold alone it now takes 13.7 minutes and printed -17.34 1/s, as that check predicted. .ci/run prints the machine's core count.
