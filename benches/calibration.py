@@ -85,6 +85,7 @@ class Settling:
     r1: float = crystal.R1
     rn_ac: dict = field(default_factory=dict)
     load: dict = field(default_factory=dict)
+    gain_current: dict = field(default_factory=dict)
     headroom: float = math.nan
     threshold: dict = field(default_factory=dict)
     supply: dict = field(default_factory=dict)
@@ -105,6 +106,7 @@ class Settling:
     trace: object = None
     core: object = None
     noise: object = None
+    gain_noise: object = None
     ready_estimate: float = math.nan
 
     @property
@@ -125,11 +127,15 @@ def deck_body():
     # EN steps up at ENABLE_AT when enstep is 1, and stays high otherwise
     enable = f"Ven ensrc 0 pwl(0 {{vdd*(1-enstep)}} {ENABLE_AT} {{vdd*(1-enstep)}} {ENABLE_AT + 20e-9} {{vdd}})"
     macro = circuit.macro()
-    if "Ven ensrc 0 {vdd}" not in macro:
-        raise circuit.SimulationError("the macro's enable source is not where the calibration expects it")
-    macro = macro.replace("Ven ensrc 0 {vdd}", enable)
+    if "Ven ensrc 0 {vdd}" not in macro or " xo_analog\n" not in macro:
+        raise circuit.SimulationError("the macro's enable source or instance is not where the calibration expects it")
+    macro = macro.replace("Ven ensrc 0 {vdd}", enable).replace(" xo_analog\n", f" {noise.PROBED}\n")
+
+    # the gain current's probe, and the gain device alone for its own flicker
+    analog = (circuit.ROOT / "spice/xo_analog.spice").read_text()
+    extra = "\n".join([noise.probed(analog), noise.gain_replica(circuit.corner()["netlist"]), noise.REPLICA])
     return BODY.format(f0=F0, ramp_low=RAMP_LOW, ramp_high=RAMP_HIGH, macro=macro,
-                       t1=t1, t2=t2, t3=t3, t4=t4, l1=l1, l1b=l1 + 1e-6)
+                       t1=t1, t2=t2, t3=t3, t4=t4, l1=l1, l1b=l1 + 1e-6) + extra
 
 
 def ac_sweep(session, result):
@@ -138,14 +144,18 @@ def ac_sweep(session, result):
         found = circuit.values(session.send("\n".join([
             f"alterparam code={code}", "reset", "op",
             "let headroom = v(vdd) - v(xout)",
-            "let threshold = v(xana.vth)", "let supply = -i(vdd)",
-            'echo "headroom = $&headroom"', 'echo "threshold = $&threshold"', 'echo "supply = $&supply"'])))
+            "let threshold = v(xana.vth)", "let supply = -i(vdd)", f"let gain = v({noise.PROBE_NODE})",
+            'echo "headroom = $&headroom"', 'echo "threshold = $&threshold"', 'echo "supply = $&supply"',
+            'echo "gain = $&gain"'])))
         if not 0 < found.get("headroom", math.nan) < circuit.corner()["vdd"]:
             raise circuit.SimulationError(f"the operating point at code {code} puts XOUT at {found.get('headroom')} V below VDD")
         if not math.isfinite(found.get("threshold", math.nan)):
             raise circuit.SimulationError(f"the operating point at code {code} printed no detector threshold")
         if not 0 < found.get("supply", math.nan) < 1e-3:
             raise circuit.SimulationError(f"the operating point at code {code} draws {found.get('supply')} A from VDD")
+        if not 0 < found.get("gain", math.nan) < 1e-3:
+            raise circuit.SimulationError(f"the DAC delivers {found.get('gain')} A at code {code}")
+        result.gain_current[code] = found["gain"]
         result.threshold[code] = found["threshold"]
         result.supply[code] = found["supply"]
         result.rn_ac[code], result.load[code] = circuit.port_ac(session)
@@ -436,21 +446,62 @@ def settle(session, r1=crystal.R1):
     result = measure_core(session)
     calibrate(session, result, session.folder, r1)
     result.noise = noise.port_noise(session, result.settled_code)
+    result.gain_noise = noise.gain_current(session, result.settled_code, NOISE_OFFSET)
     return result
 
 
+def pushing(result, code):
+    """df/d(ln I) at a code from the AC load at the codes on either side and the DAC's current there."""
+    sides = [step for step in (code - 1, code, code + 1) if step in result.load]
+    if len(sides) < 2:
+        raise ValueError(f"no neighbouring codes of code {code} in the AC sweep")
+    return leeson.pushing([leeson.loaded_frequency(result.load[step]) for step in sides], [result.gain_current[step] for step in sides])
+
+
 def phase_noise(result):
-    """Leeson's estimate at the settled code: noise factor and flicker corner from .noise, the power in the resonator
-    from the settled amplitude, the loaded Q from the loss on the pins."""
+    """Leeson's estimate at the settled code, from this oscillator's figures: the regenerative white FM with the pins'
+    noise factor against R1 and the power in R1, and the flicker FM of the gain current. The older estimate with the
+    gain device's own corner is given beside it."""
     code = result.settled_code
     load, temperature = result.load[code], circuit.corner()["temp"] + 273.15
     current = leeson.motional_current(result.settled_amplitude, result.pin_ratio, load)
     power = leeson.signal_power(current, result.r1)
-    loaded_q = leeson.loaded_q(result.loss, load, resistance=result.r1)
     factor = leeson.noise_factor(result.noise.current_density, result.rn_ac[code], load, temperature, resistance=result.r1)
-    level = leeson.phase_noise(NOISE_OFFSET, F0, loaded_q, power, factor, result.noise.flicker_corner, temperature)
-    return {"phase_noise_1k_dbc": level, "noise_factor": factor, "flicker_corner_khz": result.noise.flicker_corner / 1e3,
-            "resonator_power_uw": power * 1e6, "loaded_q": loaded_q}
+    quality = leeson.unloaded_q(resistance=result.r1)
+    gain = result.gain_noise
+    slope = pushing(result, code)
+    if slope == 0:
+        raise ValueError(f"the frequency does not move with the gain current at code {code}")
+    white = leeson.white_fm(NOISE_OFFSET, F0, quality, power, factor, temperature)
+    flicker = leeson.flicker_fm(NOISE_OFFSET, slope, gain.relative)
+    corner = leeson.fm_corner(NOISE_OFFSET, white, flicker)
+
+    # IBIAS's relative noise at 1 kHz that would raise the estimate by 1 dB
+    allowed = (10 ** 0.1 - 1) * (white + flicker)
+    ibias_limit = math.sqrt(allowed * 2 * NOISE_OFFSET ** 2) / abs(slope * gain.ibias_transfer)
+
+    loaded_q = leeson.loaded_q(result.loss, load, resistance=result.r1)
+    device = leeson.phase_noise(NOISE_OFFSET, F0, loaded_q, power, factor, result.noise.flicker_corner, temperature)
+    return {
+        "phase_noise_1k_dbc": leeson.regenerative(NOISE_OFFSET, white, corner),
+        "white_fm_1k_dbc": 10 * math.log10(white),
+        "flicker_fm_1k_dbc": 10 * math.log10(flicker) if flicker > 0 else -math.inf,
+        "noise_factor": factor,
+        "resonator_power_uw": power * 1e6,
+        "crystal_q": quality,
+        "gain_current_ua": gain.current * 1e6,
+        "gain_noise_rel_1k_per_hz": gain.relative,
+        "gain_noise_flicker_pct": gain.flicker_share * 100,
+        **{f"gain_noise_{role}_pct": share * 100 for role, share in sorted(gain.shares.items())},
+        "df_dlni_hz": slope,
+        "fm_corner_khz": corner / 1e3,
+        "gain_device_flicker_in_loop_db": 20 * math.log10(max(gain.closed_loop_flicker, 1e-300) / gain.own_flicker),
+        "ibias_transfer": gain.ibias_transfer,
+        "ibias_noise_limit_pa_rthz": ibias_limit * gain.ibias * 1e12,
+        "phase_noise_device_fc_1k_dbc": device,
+        "device_flicker_corner_khz": result.noise.flicker_corner / 1e3,
+        "loaded_q": loaded_q,
+    }
 
 
 def walk_codes(result):

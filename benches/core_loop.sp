@@ -47,8 +47,9 @@ foreach setting 31 16 8
   let loop_phase = 180/pi*cph(loop)
   meas ac unity_gain_hz when loop_db=0
   meas ac phase_at_unity find loop_phase when loop_db=0
+  meas ac loop_gain_1k_db find loop_db at=1e3
   let phase_margin_deg = 180 + phase_at_unity
-  print phase_margin_deg
+  print phase_margin_deg loop_gain_1k_db
 end
 .endc
 .end

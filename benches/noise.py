@@ -111,3 +111,180 @@ def port_noise(session, code):
         raise circuit.SimulationError(f"the gain device shows no thermal noise at code {code}")
     result.flicker_corner = leeson.flicker_corner(frequency, 1 + flicker_power / thermal_power)
     return result
+
+
+# Gain current: a 0 V probe in series with the DAC's output, read as a voltage through a 1 V/A CCVS
+PROBED = "xo_analog_probed"
+PROBE_NODE = "xana.hprobe"
+REPLICA = """
+* The gain device alone at the macro's operating point, for its own flicker
+Vrep_gate rep_gate 0 0
+Vrep_drain rep_drain 0 0
+Xrep rep_drain rep_gate 0 gain_replica
+Hrep rep_current 0 Vrep_drain 1
+"""
+
+
+@dataclass
+class GainNoise:
+    """The gain current's noise at one offset: what the DAC delivers to the gain device and where it comes from."""
+
+    current: float = math.nan  # A
+    relative: float = math.nan  # S_I / I^2 per Hz
+    flicker_share: float = math.nan  # of S_I
+    shares: dict = field(default_factory=dict)  # of S_I, by source
+    closed_loop_flicker: float = math.nan  # the gain device's own flicker in the gain current, A/sqrt(Hz)
+    own_flicker: float = math.nan  # the gain device's drain current flicker alone at its operating point, A/sqrt(Hz)
+    ibias: float = math.nan  # A
+    ibias_transfer: float = math.nan  # relative: (dI / I) / (dIbias / Ibias)
+
+
+def probed(analog):
+    """xo_analog as the calibration simulates it: the same circuit with a probe between the DAC and XOUT."""
+    text, count = re.subn(r"(?m)^(Xdac\s.*)\sXOUT(\s+gm_dac\s*)$",
+                          r"\1 DAC_OUT\2\nVdac_probe DAC_OUT XOUT 0\nHprobe HPROBE VSS Vdac_probe 1", analog)
+    text, named = re.subn(r"(?mi)^\.subckt\s+xo_analog\s", f".subckt {PROBED} ", text)
+    if count != 1 or named != 1:
+        raise circuit.SimulationError("xo_analog has no single DAC output on XOUT to probe")
+    return text
+
+
+def subckt_devices(netlist, name):
+    """(instance, nodes, model) of each device line of one subcircuit in a netlist."""
+    text = Path(netlist).read_text().replace("\n+", " ")
+    found = re.search(rf"(?msi)^\.subckt\s+{name}\s.*?^\.ends", text)
+    if not found:
+        raise circuit.SimulationError(f"{netlist} holds no {name}")
+    devices = []
+    for line in found[0].split("\n")[1:]:
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "xX" and "fet" in words[5]:
+            devices.append((words[0].lower(), [word.lower() for word in words[1:5]], words[5], words[6:]))
+    return devices
+
+
+def gain_replica(netlist):
+    """A subcircuit of the gain device's fingers alone, drain, gate and source pinned out."""
+    lines = [".subckt gain_replica d g s"]
+    for instance, (drain, gate, source, body), model, rest in subckt_devices(netlist, "xo_core"):
+        if gate == "xin" and "xout" in (drain, source):
+            pins = {"xout": "d", "xin": "g", "vss": "s"}
+            lines.append(" ".join([instance, pins[drain], "g", pins[source], "s", model, *rest]))
+    if len(lines) == 1:
+        raise circuit.SimulationError(f"no gain device in xo_core of {netlist}")
+    return "\n".join(lines + [".ends"])
+
+
+def roles(netlist):
+    """The part of the bias chain that each device of gm_dac and xo_core belongs to, by block and instance: the DAC's
+    reference diode, its units and its switches, and the gain device's fingers."""
+    found = {}
+    for instance, (drain, gate, _, _), _, _ in subckt_devices(netlist, "gm_dac"):
+        if gate == "iref":
+            found["xdac", instance] = "dac_reference" if drain == "iref" else "dac_units"
+        else:
+            found["xdac", instance] = "dac_switches"
+    for instance, (drain, gate, source, _), _, _ in subckt_devices(netlist, "xo_core"):
+        if gate == "xin" and "xout" in (drain, source):
+            found["xcore", instance] = "gain_device"
+    return found
+
+
+def raw_point(path):
+    """Every vector of a one-point ASCII raw file, by name."""
+    text = Path(path).read_text() if Path(path).is_file() else ""
+    if "\nVariables:" not in text or "\nValues:" not in text:
+        raise circuit.SimulationError(f"{path} is not an ASCII raw file")
+    head, values = text.split("\nValues:")
+    names = [line.split()[1] for line in head.split("\nVariables:")[1].split("\n") if len(line.split()) >= 2]
+    numbers = [float(word) for word in values.split()[1:]]
+    if len(numbers) != len(names) or not all(math.isfinite(number) for number in numbers):
+        raise circuit.SimulationError(f"{path} holds {len(numbers)} finite values for {len(names)} vectors")
+    return dict(zip(names, numbers))
+
+
+def source_role(name, parts):
+    """Which part of the bias chain a noise generator's vector belongs to, from its instance path."""
+    path = name.replace("onoise_r.", "onoise.r.").split(".")
+    if len(path) < 5 or path[2] != "xana":
+        return "other"
+    block, instance = path[3], path[4]
+    if block == "xbias":
+        return "bias_gen"
+    if block == "xdac":
+        return parts.get((block, instance), "dac_switches")
+    if block == "xcore":
+        return parts.get((block, instance), "core")
+    return "other"
+
+
+def contributions(table, parts):
+    """Output noise power (per Hz) by part, and the flicker part of each, from one noise point's vectors.
+    A device's total is the vector that its generators' names extend."""
+    names = [name for name in table if name.startswith(("onoise.", "onoise_"))]
+    leaves = [name for name in names if name != "onoise_spectrum"
+              and not any(other.startswith((name + ".", name + "_")) for other in names)]
+    power, flicker = {}, {}
+    for name in leaves:
+        role = source_role(name, parts)
+        power[role] = power.get(role, 0.0) + table[name] ** 2
+        if name.endswith("1overf"):
+            flicker[role] = flicker.get(role, 0.0) + table[name] ** 2
+    total = table.get("onoise_spectrum", math.nan) ** 2
+    if not total > 0 or abs(sum(power.values()) / total - 1) > 1e-3:
+        raise circuit.SimulationError(f"the noise generators add up to {sum(power.values()):.4g} against a total of {total:.4g}")
+    return power, flicker, total
+
+
+def point(session, output, offset, name):
+    """One .noise point at an offset with every generator, written out and read back."""
+    session.send(f"noise v({output}) iport lin 1 {offset} {offset} 1")
+    plots = PLOT.findall(session.send("setplot"))
+    if not plots:
+        raise circuit.SimulationError("the noise run left no spectral density plot")
+    plot = max(plots, key=lambda found: int(found[5:]))
+    session.send(f"setplot {plot}\nset filetype=ascii\nwrite {name}.raw")
+    return raw_point(session.folder / f"{name}.raw")
+
+
+def gain_current(session, code, offset):
+    """The gain current's noise at an offset, at one code, with its sources, the gain device's own flicker in the
+    closed circuit and alone, and how IBIAS's relative noise reaches it."""
+    parts = roles(circuit.corner()["netlist"])
+    found = circuit.values(session.send("\n".join([
+        f"alterparam code={code}", "reset", "op",
+        f"let gain_current = v({PROBE_NODE})", "let gate = v(xin)", "let drain = v(xout)",
+        'echo "gain_current = $&gain_current"', 'echo "gate = $&gate"', 'echo "drain = $&drain"'])))
+    if not 0 < found.get("gain_current", math.nan) < 1e-3:
+        raise circuit.SimulationError(f"the DAC delivers {found.get('gain_current')} A at code {code}")
+    result = GainNoise(current=found["gain_current"])
+
+    # closed circuit
+    power, flicker, total = contributions(point(session, PROBE_NODE, offset, f"gain_noise_{code}"), parts)
+    result.relative = total / result.current ** 2
+    result.flicker_share = sum(flicker.values()) / total
+    result.shares = {role: value / total for role, value in power.items()}
+    result.closed_loop_flicker = math.sqrt(flicker.get("gain_device", 0.0))
+
+    # the gain device alone, pinned at the same gate and drain voltages
+    replica = circuit.values(session.send("\n".join([
+        f"alter vrep_gate dc = {found['gate']}", f"alter vrep_drain dc = {found['drain']}", "op",
+        "let replica = -i(vrep_drain)", 'echo "replica = $&replica"'])))
+    if abs(replica.get("replica", math.nan) / result.current - 1) > 0.05:
+        raise circuit.SimulationError(f"the gain device alone draws {replica.get('replica')} A against {result.current} A in the macro")
+    alone = point(session, "rep_current", offset, f"gain_alone_{code}")
+    result.own_flicker = math.sqrt(sum(value ** 2 for name, value in alone.items() if name.endswith("1overf") and ".xrep." in name))
+    if not result.own_flicker > 0:
+        raise circuit.SimulationError("the gain device alone shows no flicker")
+
+    # IBIAS's relative noise into the gain current
+    transfer = circuit.values(session.send("\n".join([
+        "alter iport acmag = 0", "alter ibias acmag = 1", f"ac lin 1 {offset} {offset}",
+        f"let transfer = mag(v({PROBE_NODE}))", "let ibias = @ibias[dc]",
+        'echo "transfer = $&transfer"', 'echo "ibias = $&ibias"',
+        "alter iport acmag = 1", "alter ibias acmag = 0"])))
+    result.ibias = transfer.get("ibias", math.nan)
+    result.ibias_transfer = transfer.get("transfer", math.nan) * result.ibias / result.current
+    if not result.ibias_transfer > 0:
+        raise circuit.SimulationError("no transfer from IBIAS to the gain current")
+    return result

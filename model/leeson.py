@@ -1,10 +1,29 @@
 """Leeson's phase-noise estimate for the crystal oscillator, from figures of the circuit at its settled code.
 
-L(fm) = 10 log10[(F k T / (2 Ps)) (1 + (f0 / (2 QL fm))^2) (1 + fc / fm)] in dBc/Hz, single sideband, after
-Leeson's "A simple model of feedback oscillator noise spectrum" (Proc. IEEE, 1966). We take F as the sustaining
-circuit's noise factor with the crystal's own R1 as its source, and Ps as the power dissipated in R1. With that
-pair the formula equals the linear time-invariant result for a crystal loaded to half its Q, and otherwise reads
-high by (Q0 / (2 QL))^2, so it is a pessimistic estimate whenever the pins load the crystal by more than R1.
+The form that the calibration reports is the regenerative term with flicker FM on top, L(fm) = L_white(fm) (1 + fc / fm),
+derived for this circuit as follows. The crystal's motional arm (R1, L1, C1) closes through the circuit's port, and at
+the settled amplitude the large-signal Rn cancels the loss in that loop, so near f0 the loop's impedance is only the
+arm's detuning, j 4 pi L1 fm. A series noise voltage en^2 (V^2/Hz) in the loop, with R1's own 4 k T R1 and the
+circuit's noise referred into the arm, then drives a current en / (4 pi L1 fm). Half of its power is phase
+modulation, so against a motional current of amplitude Im
+
+    L_white(fm) = en^2 / ((4 pi L1 fm)^2 Im^2) = (2 F k T / Ps) (f0 / (2 Q fm))^2
+
+with F = en^2 / (4 k T R1), Ps = Im^2 R1 / 2 the power dissipated in R1, and Q = 2 pi f0 L1 / R1 the crystal's own Q.
+That is four times Leeson's (F k T / 2 Ps) (f0 / 2 Q fm)^2, whose Ps is the power at the amplifier's input, and the
+loss on the pins enters through F, not through a loaded Q. Leeson's floor term is left out, because the circuit's own
+noise across the pins is not shaped by the crystal and meets the carrier there, not across R1.
+
+Flicker reaches the phase through the frequency's dependence on the gain current I, which the DAC sets. With that
+current's relative noise S_I / I^2 and the slope df / d(ln I), the frequency noise is (df / d ln I)^2 S_I / I^2, and
+
+    L_flicker(fm) = (df / d ln I)^2 (S_I / I^2)(fm) / (2 fm^2)
+
+Flicker current noise falls as 1 / fm, so L_flicker falls as 1 / fm^3 and crosses L_white at fc = fm L_flicker / L_white.
+
+The older form, L(fm) = (F k T / (2 Ps)) (1 + (f0 / (2 QL fm))^2) (1 + fc / fm) with the gain device's own flicker
+corner for fc (Leeson's "A simple model of feedback oscillator noise spectrum", Proc. IEEE, 1966), is kept beside it
+for comparison.
 """
 
 import math
@@ -26,7 +45,7 @@ def _positive(name, value, zero_allowed=False):
 
 
 def phase_noise(offset, f0, loaded_q, signal_power, noise_factor, flicker_corner, temperature):
-    """L(fm) in dBc/Hz at an offset fm (Hz). Temperature in kelvin, the same as in the noise factor.
+    """The older form's L(fm) in dBc/Hz at an offset fm (Hz). Temperature in kelvin, the same as in the noise factor.
 
     A flicker corner of zero means no flicker.
     """
@@ -121,3 +140,58 @@ def flicker_corner(frequencies, density):
     x, y = np.log(frequencies[last:last + 2]), np.log(density[last:last + 2])
     fraction = (y[0] - math.log(target)) / (y[0] - y[1])
     return float(math.exp(x[0] + fraction * (x[1] - x[0])))
+
+
+def white_fm(offset, f0, quality, signal_power, noise_factor, temperature):
+    """L_white(fm) = (2 F k T / Ps) (f0 / (2 Q fm))^2, as a ratio per Hz. Ps in R1, F against R1, Q the crystal's own."""
+    fm = _positive("offset", offset)
+    q = _positive("Q", quality)
+    f = _positive("noise factor", noise_factor)
+    if f < 1:
+        raise ValueError(f"a noise factor below 1 is not physical, got {f}")
+    kt = BOLTZMANN * _positive("temperature", temperature)
+    return 2 * f * kt / _positive("signal power", signal_power) * (_positive("f0", f0) / (2 * q * fm)) ** 2
+
+
+def flicker_fm(offset, pushing, relative_noise):
+    """L_flicker(fm) = (df / d ln I)^2 (S_I / I^2) / (2 fm^2), as a ratio per Hz. pushing in Hz, S_I / I^2 per Hz at fm."""
+    if pushing is None or not math.isfinite(float(pushing)):
+        raise ValueError(f"df/d(ln I) must be finite, got {pushing}")
+    fm = _positive("offset", offset)
+    return float(pushing) ** 2 * _positive("S_I / I^2", relative_noise, zero_allowed=True) / (2 * fm ** 2)
+
+
+def fm_corner(offset, white, flicker):
+    """fc where a 1/fm^3 flicker FM meets a 1/fm^2 white FM, from both at one offset."""
+    return _positive("offset", offset) * _positive("flicker FM", flicker, zero_allowed=True) / _positive("white FM", white)
+
+
+def regenerative(offset, white, corner):
+    """L(fm) = L_white(fm) (1 + fc / fm) in dBc/Hz."""
+    return 10 * math.log10(_positive("white FM", white) * (1 + _positive("corner", corner, zero_allowed=True) / _positive("offset", offset)))
+
+
+def unloaded_q(inductance=crystal.L1, resistance=crystal.R1, frequency=crystal.F0):
+    """Q = 2 pi f0 L1 / R1."""
+    return 2 * math.pi * _positive("frequency", frequency) * _positive("L1", inductance) / _positive("R1", resistance)
+
+
+def pushing(frequencies, currents):
+    """df / d(ln I) in Hz from two or more (frequency, current) points, by a least-squares line in ln I."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if frequencies.ndim != 1 or frequencies.shape != currents.shape or frequencies.size < 2:
+        raise ValueError("need at least two frequencies and as many currents")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(currents))) or np.any(currents <= 0):
+        raise ValueError("frequencies must be finite and currents positive")
+    logs = np.log(currents)
+    if np.ptp(logs) == 0:
+        raise ValueError("the currents are all equal")
+    return float(np.polyfit(logs, frequencies, 1)[0])
+
+
+def loaded_frequency(load, inductance=crystal.L1, motional=crystal.C1, shunt=crystal.C0):
+    """The crystal's frequency against a load capacitance: the arm's L1 with C1 in series with C0 + CL."""
+    total = _positive("C0", shunt) + _positive("load capacitance", load)
+    series = _positive("C1", motional) * total / (motional + total)
+    return 1 / (2 * math.pi * math.sqrt(_positive("L1", inductance) * series))

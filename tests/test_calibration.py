@@ -104,3 +104,23 @@ def test_xin_lowest_reads_the_trough_at_the_largest_amplitude():
     result.trace[1, 1] = 1.8
     with pytest.raises(ValueError):
         calibration.xin_lowest(result)
+
+
+def test_pushing_from_the_load_at_the_neighbouring_codes():
+    # the load falls by 10 fF for each unit of ln I, and at 3.2 pF the crystal moves by -2068.3 Hz/pF, so +20.683 Hz
+    result = calibration.Settling()
+    for code in (7, 8, 9):
+        current = code * 1e-6
+        result.gain_current[code] = current
+        result.load[code] = 3.2e-12 - 10e-15 * math.log(current / 8e-6)
+    assert calibration.pushing(result, 8) == pytest.approx(20.683, rel=2e-3)
+    for code in (7, 8, 9):
+        result.load[code] = 6.4e-12 - result.load[code]
+    assert calibration.pushing(result, 8) == pytest.approx(-20.683, rel=2e-3)
+
+
+def test_pushing_needs_a_neighbouring_code():
+    result = calibration.Settling()
+    result.load[8], result.gain_current[8] = 3.2e-12, 8e-6
+    with pytest.raises(ValueError):
+        calibration.pushing(result, 8)

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from model import leeson
+from model import crystal, leeson
 
 # kT at 300 K is 4.141947e-21 J. With F = 1 and Ps = 1 mW, F k T / (2 Ps) = 2.0709735e-18, or -176.8383 dBc/Hz
 FLOOR_DB = -176.8383
@@ -90,5 +90,85 @@ def test_bad_inputs_fail(name, value):
     lambda: leeson.flicker_corner([1.0, 10.0], [1e-24, math.nan]),
     lambda: leeson.flicker_corner([1.0, -10.0], [2e-24, 1e-24])])
 def test_bad_circuit_figures_fail(call):
+    with pytest.raises(ValueError):
+        call()
+
+
+# The regenerative form. With F = 1, Ps = 1 mW at 300 K, 2 F k T / Ps = 8.283894e-18 (-170.8177 dB);
+# f0 = 10 MHz, Q = 1e5 and fm = 1 kHz give (f0 / (2 Q fm))^2 = 0.0025 (-26.0206 dB)
+WHITE = dict(f0=10e6, quality=1e5, signal_power=1e-3, noise_factor=1.0, temperature=300.0)
+
+
+def white(**changes):
+    return leeson.white_fm(**{"offset": 1e3, **WHITE, **changes})
+
+
+def test_white_fm_of_known_figures():
+    assert 10 * math.log10(white()) == pytest.approx(-196.8383, abs=1e-3)
+    # Q = 5000 puts f0 / (2 Q) at the offset itself
+    assert 10 * math.log10(white(quality=5000)) == pytest.approx(-170.8177, abs=1e-3)
+    # twice the offset is 6 dB lower, twice the noise factor 3 dB higher
+    assert 10 * math.log10(white(offset=2e3)) == pytest.approx(-196.8383 - 6.0206, abs=1e-3)
+    assert 10 * math.log10(white(noise_factor=2.0)) == pytest.approx(-196.8383 + 3.0103, abs=1e-3)
+
+
+def test_white_fm_is_four_times_leesons_power_form():
+    # the same figures in the older form without its floor and flicker, with QL = Q
+    older = leeson.phase_noise(1e3, 10e6, 1e5, 1e-3, 1.0, 0.0, 300.0)
+    floorless = 10 * math.log10(10 ** (older / 10) - 4.141947e-21 / 2e-3)
+    assert 10 * math.log10(white()) - floorless == pytest.approx(10 * math.log10(4), abs=1e-3)
+
+
+def test_flicker_fm_of_known_figures():
+    # 100 Hz per unit of ln I and S_I / I^2 = 1e-11 /Hz at 1 kHz: 1e4 * 1e-11 / 2e6 = 5e-14 (-133.0103 dB)
+    assert 10 * math.log10(leeson.flicker_fm(1e3, 100.0, 1e-11)) == pytest.approx(-133.0103, abs=1e-3)
+    # the sign of the slope does not matter, twice the slope is 6 dB
+    assert leeson.flicker_fm(1e3, -100.0, 1e-11) == pytest.approx(5e-14)
+    assert leeson.flicker_fm(1e3, 200.0, 1e-11) == pytest.approx(2e-13)
+
+
+def test_corner_and_total():
+    # flicker ten times the white term at 1 kHz puts the corner at 10 kHz, and the sum is 11 times the white term
+    corner = leeson.fm_corner(1e3, 1e-15, 1e-14)
+    assert corner == pytest.approx(10e3)
+    assert leeson.regenerative(1e3, 1e-15, corner) == pytest.approx(-150 + 10.4139, abs=1e-3)
+    assert leeson.fm_corner(1e3, 1e-14, 1e-15) == pytest.approx(100.0)
+    assert leeson.regenerative(1e3, 1e-15, 0.0) == pytest.approx(-150.0)
+
+
+def test_crystal_q_and_frequency_against_the_load():
+    assert leeson.unloaded_q() == pytest.approx(2 * math.pi * crystal.F0 * 11e-3 / 10.0, rel=1e-12)
+    assert leeson.unloaded_q(resistance=20.0) == pytest.approx(leeson.unloaded_q() / 2, rel=1e-12)
+    assert leeson.loaded_frequency(3.2e-12) == pytest.approx(crystal.F0, rel=1e-12)
+    # 1 uH with 1 pF in series with 1 pF: 0.5 pF, 225.0791 MHz
+    assert leeson.loaded_frequency(0.5e-12, inductance=1e-6, motional=1e-12, shunt=0.5e-12) == pytest.approx(225.0791e6, rel=1e-6)
+    assert leeson.loaded_frequency(3.3e-12) < leeson.loaded_frequency(3.2e-12)
+
+
+def test_pushing_of_known_points():
+    currents = np.array([7e-6, 8e-6, 9e-6])
+    frequencies = 14.48e6 + 100.0 * np.log(currents / 8e-6)
+    assert leeson.pushing(frequencies, currents) == pytest.approx(100.0, rel=1e-9)
+    assert leeson.pushing(frequencies[::-1], currents[::-1]) == pytest.approx(100.0, rel=1e-9)
+    falling = 14.48e6 - 100.0 * np.log(currents / 8e-6)
+    assert leeson.pushing(falling, currents) == pytest.approx(-100.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: leeson.white_fm(0.0, 10e6, 1e5, 1e-3, 1.0, 300.0),
+    lambda: leeson.white_fm(1e3, 10e6, None, 1e-3, 1.0, 300.0),
+    lambda: leeson.white_fm(1e3, 10e6, 1e5, 1e-3, 0.5, 300.0),
+    lambda: leeson.white_fm(1e3, 10e6, 1e5, math.nan, 1.0, 300.0),
+    lambda: leeson.flicker_fm(1e3, math.nan, 1e-11),
+    lambda: leeson.flicker_fm(1e3, None, 1e-11),
+    lambda: leeson.flicker_fm(1e3, 100.0, -1e-11),
+    lambda: leeson.fm_corner(1e3, 0.0, 1e-14),
+    lambda: leeson.regenerative(1e3, -1e-15, 1e3),
+    lambda: leeson.pushing([14.48e6, 14.48e6], [8e-6, 8e-6]),
+    lambda: leeson.pushing([14.48e6], [8e-6]),
+    lambda: leeson.pushing([14.48e6, math.nan], [8e-6, 9e-6]),
+    lambda: leeson.pushing([14.48e6, 14.49e6], [8e-6, -9e-6]),
+    lambda: leeson.loaded_frequency(0.0)])
+def test_bad_regenerative_inputs_fail(call):
     with pytest.raises(ValueError):
         call()
