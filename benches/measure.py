@@ -156,3 +156,45 @@ def frequency(t, v, t_start, t_stop):
         raise ValueError("fewer than three rising crossings in the window")
     edges = t[rising] - v[rising] * (t[rising + 1] - t[rising]) / (v[rising + 1] - v[rising])
     return float((edges.size - 1) / (edges[-1] - edges[0]))
+
+
+def _time(t):
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 2:
+        raise ValueError("time must be one-dimensional with at least two points")
+    if not np.all(np.isfinite(t)):
+        raise ValueError("time contains NaN or infinity")
+    if np.any(np.diff(t) < 0) or t[-1] <= t[0]:
+        raise ValueError("time is not increasing")
+    return t
+
+
+def _steps(t, t_start, t_stop):
+    t = _time(t)
+    _check_window(t, t_start, t_stop)
+    inside = t[(t >= t_start) & (t <= t_stop)]
+    if inside.size < 2:
+        raise ValueError("window [%g, %g] holds fewer than two time points" % (t_start, t_stop))
+    return np.diff(inside)
+
+
+def trap_phase_loss(t, f, t_start, t_stop):
+    """Phase (rad) that trap loses on an oscillation at f over the steps h_i that it took in [t_start, t_stop].
+
+    Trap turns a lossless LC by 2 atan(w h / 2) a step instead of w h, so the loss is sum(w h_i - 2 atan(w h_i / 2)).
+    """
+    h = _steps(t, t_start, t_stop)
+    w = 2 * np.pi * _frequency(f)
+    return float(np.sum(w * h - 2 * np.arctan(w * h / 2)))
+
+
+def trap_corrected_frequency(t, measured, t_start, t_stop):
+    """The frequency f that trap, on the time points t, read as `measured` over [t_start, t_stop].
+
+    The oscillation turned by w T less the loss, so f = measured / (1 - loss / (w T)). The loss is taken at the
+    measured frequency, which errs by 2 (loss / (w T))^2 in relative terms, under 0.1 ppm at 150 points a cycle.
+    """
+    measured = _frequency(measured)
+    span = float(np.sum(_steps(t, t_start, t_stop)))
+    loss = trap_phase_loss(t, measured, t_start, t_stop)
+    return measured / (1 - loss / (2 * np.pi * measured * span))
