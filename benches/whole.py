@@ -64,6 +64,11 @@ C0 xin xout 3p
 .options method=trap
 
 .control
+if $?interp
+echo "interpolated = 1"
+else
+echo "interpolated = 0"
+end
 save v(xin) v(det) v(clk_out) i(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(ready)
 tran {step} {stop} 0 {step}
 wrdata whole.txt v(xin) v(det) v(clk_out) i(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(ready)
@@ -161,43 +166,72 @@ def waveform_figures(time, columns, code, vdd):
     return rate, duty, current, mean_vpp, frequency, det_high
 
 
+def frequencies(time, xin):
+    """XIN's frequency as read over the fit window, and corrected for trap's dispersion on the steps that it took."""
+    raw = measure.frequency(time, xin, SETTLE, time[-1])
+    return raw, measure.trap_corrected_frequency(time, raw, SETTLE, time[-1])
+
+
+def calibrate(offset=0):
+    """The calibration at the environment's corner, with the code to hold (the settled code plus offset) driven on
+    its own if the walk left it undriven."""
+    with circuit.Session("calibration", calibration.deck_body()) as session:
+        result = calibration.settle(session)
+        code = result.settled_code + offset
+        if not 1 <= code <= 31:
+            raise circuit.SimulationError(f"code {code} is outside the DAC")
+        if code not in result.direct:
+            guess = result.core.settled(code)
+            result.direct[code], _ = calibration.drive_code(session, result, code, guess if np.isfinite(guess) else result.release)
+    amplitude = result.direct[code]
+    if not np.isfinite(amplitude):
+        raise circuit.SimulationError(f"no settled amplitude at code {code}")
+    return result, code, amplitude
+
+
+def transient(result, code, amplitude):
+    """The whole circuit holding a code, started at that code's amplitude. Returns the time points and columns."""
+    folder = circuit.corner()["folder"]
+    compile_fsm(folder, code)
+    flips = {f"flip{bit}": (code >> bit) & 1 for bit in range(5)}
+    body = BODY.format(code=code, kick=growth.kick_for(amplitude, result.load[code], result.pin_ratio), bridges=bridges(code),
+                       vpk=result.threshold[code] + DET_PRESET, step=PERIOD / POINTS, stop=SETTLE + FIT, **flips)
+    log, folder = circuit.simulate("whole", body, timeout=3000)
+    if failed := [word for word in COSIM_FAILURES if word in log]:
+        raise circuit.SimulationError(f"the FSM co-simulation failed ({failed[0]}), see {folder}/whole.log")
+    # The trap correction needs every step that ngspice took, which wrdata writes only while output is not interpolated
+    if circuit.values(log).get("interpolated") != 0 or "Interpolated" in log:
+        raise circuit.SimulationError(f"the output is interpolated or the deck did not say, see {folder}/whole.log")
+    time, columns = circuit.table(folder / "whole.txt")
+    return time, columns
+
+
+def run(offset=0):
+    """The whole bench at the environment's corner and supply, holding the settled code plus offset."""
+    result, code, amplitude = calibrate(offset)
+    time, columns = transient(result, code, amplitude)
+    rate, duty, current, mean_vpp, raw, det_high = waveform_figures(time, columns, code, circuit.corner()["vdd"])
+    _, frequency = frequencies(time, columns[:, 0])
+    plot(time, columns[:, 0], columns[:, 1], columns[:, 2], circuit.corner()["folder"] / "whole.png")
+    return {"envelope_rate_per_s": rate, "duty_pct": duty, "idd_ua": current * 1e6, "xin_mean_vpp": mean_vpp,
+            "model_vpp": amplitude, "held_code": code, "frequency_mhz": frequency / 1e6, "frequency_raw_mhz": raw / 1e6,
+            "trap_correction_ppm": (frequency / raw - 1) * 1e6, "frequency_offset_ppm": (frequency / F0 - 1) * 1e6,
+            "det_high_pct": det_high}
+
+
+FORMATS = {"envelope_rate_per_s": ".6g", "duty_pct": ".5g", "idd_ua": ".5g", "xin_mean_vpp": ".5g", "model_vpp": ".5g",
+           "held_code": "d", "frequency_mhz": ".8g", "frequency_raw_mhz": ".8g", "trap_correction_ppm": ".4g",
+           "frequency_offset_ppm": ".4g", "det_high_pct": ".4g"}
+
+
 def main():
     try:
-        with circuit.Session("calibration", calibration.deck_body()) as session:
-            result = calibration.settle(session)
-        code, amplitude = result.settled_code, result.settled_amplitude
-        if not np.isfinite(amplitude):
-            raise circuit.SimulationError(f"no settled amplitude at code {code}")
-        folder = circuit.corner()["folder"]
-        compile_fsm(folder, code)
-        flips = {f"flip{bit}": (code >> bit) & 1 for bit in range(5)}
-        stop = SETTLE + FIT
-        body = BODY.format(code=code, kick=growth.kick_for(amplitude, result.load[code], result.pin_ratio), bridges=bridges(code),
-                           vpk=result.threshold[code] + DET_PRESET, step=PERIOD / POINTS, stop=stop, **flips)
-        log, folder = circuit.simulate("whole", body, timeout=3000)
-        if failed := [word for word in COSIM_FAILURES if word in log]:
-            raise circuit.SimulationError(f"the FSM co-simulation failed ({failed[0]}), see {folder}/whole.log")
-        time, columns = circuit.table(folder / "whole.txt")
+        figures = run()
     except (circuit.SimulationError, calibration.loop.WalkError, ValueError) as error:
         print(f"whole failed: {error}", file=sys.stderr)
         return 1
-
-    try:
-        figures = waveform_figures(time, columns, code, circuit.corner()["vdd"])
-    except (circuit.SimulationError, ValueError) as error:
-        print(f"whole failed: {error}", file=sys.stderr)
-        return 1
-    rate, duty, current, mean_vpp, frequency, det_high = figures
-    plot(time, columns[:, 0], columns[:, 1], columns[:, 2], folder / "whole.png")
-
-    print(f"envelope_rate_per_s = {rate:.6g}")
-    print(f"duty_pct = {duty:.5g}")
-    print(f"idd_ua = {current * 1e6:.5g}")
-    print(f"xin_mean_vpp = {mean_vpp:.5g}")
-    print(f"model_vpp = {amplitude:.5g}")
-    print(f"held_code = {code}")
-    print(f"frequency_mhz = {frequency / 1e6:.8g}")
-    print(f"det_high_pct = {det_high:.4g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:{FORMATS[name]}}")
     return 0
 
 
