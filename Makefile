@@ -42,14 +42,14 @@ build/.deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib cocotb
 	@touch $@
 
-test: deps cells rtl
+test: deps cells rtl layout
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps cells rtl
+signoff: deps cells rtl layout
 	signoff run signoff/wasabi_pierce.toml
 
 # Main job: the whole circuit on transistors at typical, FSM holding the settled code
-whole: deps cells rtl
+whole: deps cells rtl layout
 	signoff sim signoff/wasabi_pierce.toml whole --corner tt --samples 0
 	cp build/signoff/wasabi_pierce.sim.whole/spec/whole/tt/whole.png doc/whole_tt.png
 
@@ -72,12 +72,12 @@ rm-search: deps cells layout
 # Calibration at the crossings that no corner covers, outside CI
 crossings: deps cells rtl layout
 	signoff extract signoff/wasabi_pierce.toml xo_core gm_dac
-	$(PYTHON) -m benches.crossing | tee build/crossings.txt
+	set -o pipefail; $(PYTHON) -m benches.crossing | tee build/crossings.txt
 
 # Calibration on the model at every corner for R1 = 5, 10 and 20 ohm, outside CI
 esr-sweep: deps cells rtl layout
 	signoff extract signoff/wasabi_pierce.toml xo_core gm_dac
-	$(PYTHON) -m benches.esr_sweep | tee build/esr_sweep.txt
+	set -o pipefail; $(PYTHON) -m benches.esr_sweep | tee build/esr_sweep.txt
 
 # The datasheet's plots, drawn from a finished sign-off run of the macro
 RUN ?= build/signoff/wasabi_pierce
