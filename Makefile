@@ -4,7 +4,7 @@ CELLS := xo_core gm_dac bias_gen peak_detector hyst_comparator clock_squarer
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all cells rtl layout deps test signoff whole rm-search crossings esr-sweep plots clean logic flow
+.PHONY: all cells rtl layout deps test signoff whole rm-search crossings esr-sweep pushing plots clean logic flow
 
 all: cells rtl layout
 
@@ -78,6 +78,11 @@ crossings: deps cells rtl layout
 esr-sweep: deps cells rtl layout
 	signoff extract signoff/wasabi_pierce.toml xo_core gm_dac
 	set -o pipefail; $(PYTHON) -m benches.esr_sweep | tee build/esr_sweep.txt
+
+# The whole circuit at tt and 27 C at 1.62, 1.8 and 1.98 V, and at the settled code plus one, outside CI
+pushing: deps cells rtl layout
+	signoff extract signoff/wasabi_pierce.toml xo_core gm_dac
+	$(PYTHON) -m benches.pushing
 
 # The datasheet's plots, drawn from a finished sign-off run of the macro
 RUN ?= build/signoff/wasabi_pierce
