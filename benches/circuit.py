@@ -216,7 +216,8 @@ def standalone(name, process="tt", res="nom", cap="nom", vdd=1.8, temp=27):
             raise SimulationError(f"{extracted} is missing: run signoff extract on the drawn leaves")
         cells = [extracted if path.stem == drawn else path for path in cells]
     (folder / "cells.spice").write_text("".join(path.read_text() for path in cells))
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    # numdgt as signoff sets it, so that wrdata prints time to 1e-14 s at 100 us for the trap correction
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n")
     os.environ.update(SIGNOFF_CORNER=name, SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(temp), SIGNOFF_DIR=str(folder),
                       SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
                       SPICE_USERINIT_DIR=str(folder))

@@ -23,7 +23,7 @@ def test_lc_tank_at_the_bench_step(tmp_path):
     if ngspice is None:
         pytest.fail("ngspice is not on PATH")
 
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n")
     step, stop = whole.PERIOD / whole.POINTS, whole.SETTLE + whole.FIT
     run = subprocess.run([ngspice, "-b", "-D", f"step={step:.9e}", "-D", f"stop={stop:.9e}", DECK],
                          cwd=tmp_path, capture_output=True, text=True, timeout=120)
