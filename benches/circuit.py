@@ -15,6 +15,9 @@ FAILURE = re.compile(r"(?mi)^\s*(error\b|fatal\b)|timestep too small|simulation\
                      r"could not find a valid modelname|no such vector|unable to open|source stepping failed")
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan)\s*$")
 
+# IBIAS into the macro, A. Sign-off always runs at 1 uA; only standalone() moves it, for runs outside sign-off
+IBIAS = 1e-6
+
 
 class SimulationError(RuntimeError):
     pass
@@ -85,7 +88,7 @@ MACRO = """
 * supplies: the macro alone on VDD, bench logic on its own
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
-Ibias vdd ibias 1u
+Ibias vdd ibias BIAS_CURRENT
 Ven ensrc 0 {vdd}
 Xen ensrc en vbench 0 logic_driver
 CODES
@@ -97,7 +100,7 @@ Xsync det vbench 0 sync_load
 
 def macro():
     """The macro with its supply, bias, enable, code lines and loads, as every command bench uses it."""
-    return MACRO.replace("CODES", code_sources())
+    return MACRO.replace("CODES", code_sources()).replace("BIAS_CURRENT", f"{IBIAS:.6g}")
 
 
 def port_ac(session):
@@ -201,8 +204,12 @@ def kit_header(process, res, cap, vdd, temp):
     return body + f"\n.option method=trap\n.temp {temp}\n.param vdd={vdd}\n"
 
 
-def standalone(name, process="tt", res="nom", cap="nom", vdd=1.8, temp=27):
-    """Sign-off's environment for a run outside sign-off, at any crossing of the specification's ranges."""
+def standalone(name, process="tt", res="nom", cap="nom", vdd=1.8, temp=27, ibias=1e-6):
+    """Sign-off's environment for a run outside sign-off, at any crossing of the specification's ranges and IBIAS (A)."""
+    global IBIAS
+    if not 0.5e-6 <= ibias <= 2e-6:
+        raise SimulationError(f"IBIAS of {ibias} A is outside the bench's 0.5 to 2 uA")
+    IBIAS = ibias
     folder = ROOT / "build" / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(kit_header(process, res, cap, vdd, temp))

@@ -34,7 +34,7 @@ BODY = """
 * supplies: the macro alone on VDD, bench logic on its own
 Vdd vdd 0 {{vdd}}
 Vbench vbench 0 {{vdd}}
-Ibias vdd ibias 1u
+Ibias vdd ibias {ibias}
 Ven ensrc 0 {{vdd}}
 Xen ensrc en vbench 0 logic_driver
 Vclk clksrc 0 pulse(0 {{vdd}} 0.5u 1n 1n 0.499u 1u)
@@ -173,7 +173,7 @@ def main():
         flips = {f"flip{bit}": (code >> bit) & 1 for bit in range(5)}
         stop = SETTLE + FIT
         body = BODY.format(code=code, kick=growth.kick_for(amplitude, result.load[code], result.pin_ratio), bridges=bridges(code),
-                           vpk=result.threshold[code] + DET_PRESET, step=PERIOD / POINTS, stop=stop, **flips)
+                           vpk=result.threshold[code] + DET_PRESET, ibias=f"{circuit.IBIAS:.6g}", step=PERIOD / POINTS, stop=stop, **flips)
         log, folder = circuit.simulate("whole", body, timeout=3000)
         if failed := [word for word in COSIM_FAILURES if word in log]:
             raise circuit.SimulationError(f"the FSM co-simulation failed ({failed[0]}), see {folder}/whole.log")

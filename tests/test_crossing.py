@@ -1,0 +1,39 @@
+"""Tests of the crossings' IBIAS setting."""
+
+import pytest
+
+from benches import circuit, crossing
+
+
+def bias_lines(text):
+    return [line for line in text.split("\n") if line.lower().startswith("ibias")]
+
+
+def test_deck_copy_moves_every_bias_source(tmp_path):
+    deck = crossing.deck_copy("detector_block", tmp_path, 0.8e-6)
+    lines = bias_lines(deck.read_text())
+    assert len(lines) == 2 and all(line.endswith(" 8e-07") for line in lines)
+
+
+def test_deck_copy_keeps_one_microamp_by_default(tmp_path):
+    deck = crossing.deck_copy("rn_ac", tmp_path)
+    assert bias_lines(deck.read_text()) == ["Ibias vdd ibias 1e-06"]
+
+
+def test_deck_copy_refuses_a_bias_source_it_cannot_move(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches/odd.sp").write_text("title\nIbias vdd ibias 1u\nIbias2 vdd ibias2 {iref}\n.end\n")
+    monkeypatch.setattr(circuit, "ROOT", tmp_path)
+    with pytest.raises(circuit.SimulationError):
+        crossing.deck_copy("odd", tmp_path, 1.2e-6)
+
+
+def test_macro_carries_the_bias_current(monkeypatch):
+    assert "Ibias vdd ibias 1e-06\n" in circuit.macro()
+    monkeypatch.setattr(circuit, "IBIAS", 1.2e-6)
+    assert "Ibias vdd ibias 1.2e-06\n" in circuit.macro()
+
+
+def test_standalone_refuses_a_bias_current_out_of_range():
+    with pytest.raises(circuit.SimulationError):
+        circuit.standalone("unused", ibias=1.2)
