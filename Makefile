@@ -4,7 +4,7 @@ CELLS := xo_core gm_dac bias_gen peak_detector hyst_comparator clock_squarer
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all cells rtl layout deps test signoff whole rm-search crossings esr-sweep pushing plots clean logic flow
+.PHONY: all cells rtl layout deps test signoff whole rm-search crossings esr-sweep pushing plots clean logic flow layout-plots
 
 all: cells rtl layout
 
@@ -88,3 +88,10 @@ pushing: deps cells rtl layout
 RUN ?= build/signoff/wasabi_pierce
 plots: deps
 	$(PYTHON) -m benches.plots $(RUN)
+
+# The datasheet's layout pictures (doc/*_layout.png), drawn by KLayout with the kit's layer colours
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout-plots: layout
+	for cell in xo_core gm_dac; do \
+	  $(KLAYOUT_PYTHON) layout/snapshot.py build/layout/$$cell.gds doc/$${cell}_layout.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp || exit 1; \
+	done

@@ -232,11 +232,25 @@ def sort(amplitudes, values):
     return amplitudes[keep], values[keep]
 
 
+LOSS_CODES = range(1, 17)
+
+
 def loss_estimate(result):
-    """The non-compressing loss on the pins: minus the intercept of small-signal Rn against code in weak inversion."""
-    codes = np.arange(4, 17)
-    slope, intercept = np.polyfit(codes, [result.rn_ac[code] for code in codes], 1)
-    return max(0.0, -intercept)
+    """The non-compressing loss on the pins: minus Rn at code 0, where the device carries no current, from a quadratic
+    in code fitted to the small-signal Rn of codes 1 to 16. The quadratic takes in the bend as the device leaves weak
+    inversion at the fast corners and with IBIAS high, where a straight line through codes 4 to 16 read a third of the
+    loss or less."""
+    codes = np.array(LOSS_CODES)
+    missing = [code for code in codes if code not in result.rn_ac]
+    if missing:
+        raise ValueError(f"no small-signal Rn at codes {missing}")
+    values = np.array([result.rn_ac[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("the small-signal Rn holds non-numbers")
+    intercept = float(np.polyfit(codes, values, 2)[-1])
+    if intercept > 0:
+        raise ValueError(f"Rn extrapolates to {intercept:.4g} ohm at code 0, where the device carries no current")
+    return -intercept
 
 
 def two_levels(session, code, currents, name, nodes):
@@ -546,9 +560,7 @@ def figures(result):
         "scaled_amplitude_error_pct": abs(scaled / result.direct[code] - 1) * 100 if code != 31 else math.nan,
         "full_code_vpp": result.direct[31],
         "full_code_trip_ratio": trip_ratio(result.direct[31], result.trip),
-        "idd_boost_quiet_ua": result.supply[31] * 1e6,
         "xin_lowest_v": xin_lowest(result),
-        "idd_settled_quiet_ua": result.supply[code] * 1e6,
         **phase_noise(result),
     }
 

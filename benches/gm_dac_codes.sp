@@ -1,4 +1,4 @@
-DC transfer of gm_dac alone, every code with OUT 0.4 V below VDD
+DC transfer of gm_dac alone, every code with OUT 0.30 V below VDD
 .include drivers.spice
 
 .param iref=3u
@@ -24,8 +24,8 @@ Xc0 c0src code0 vdd 0 logic_driver
 
 Xdac vdd 0 iref code4 code3 code2 code1 code0 out gm_dac
 
-* OUT 0.4 V below VDD, the DAC current read through Vout
-Vout vdd out 0.4
+* OUT 0.30 V below VDD, the headroom that the macro leaves at ss_cold at code 31, the DAC current read through Vout
+Vout vdd out 0.30
 
 .control
 set prev = 0

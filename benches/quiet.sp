@@ -1,15 +1,27 @@
-Power-up and enable with the crystal's motional arm removed, FSM co-simulated from reset
+Enable from rest with the crystal's motional arm removed, FSM co-simulated from reset, and a second macro held at the settled code
 .include ../spice/xo_analog.spice
 .include drivers.spice
 
-* supplies ramp up together, EN follows 2 us later
-Vdd vdd 0 pwl(0 0 1u {vdd})
-Vbench vbench 0 pwl(0 0 1u {vdd})
-Ibias vdd ibias 1u
-Ven ensrc 0 pwl(0 0 2u 0 2.001u {vdd})
+* the code that the calibration settles on with the bench crystal; benches.quiet checks it against the RTL's floor
+.param settled_code=8
+
+* supplies up from the start, so that the operating point is the rest state with EN low: after a ramp, leakage
+* charges XIN and the squarer's bias for milliseconds, and the current with EN low would still be falling at 20 us
+Vdd vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+Ven ensrc 0 pwl(0 0 20u 0 20.001u {vdd})
 Xen ensrc en vbench 0 logic_driver
 Vclk clksrc 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
 Xclk clksrc clk_aon vbench 0 logic_driver
+
+* IBIAS from a PMOS mirror on a supply of its own, as an SoC's bias output: VDD's current is then the macro's alone,
+* and with EN low the mirror's output saturates at its rail instead of forcing the pin above VDD, as an ideal source
+* would. Long, wide devices keep the two outputs within a few percent of the reference. 2 pF of SoC wire on each pin.
+Vref vref 0 {vdd}
+Ibias pref 0 1u
+XMref pref pref vref vref sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 m=1
+XMout ibias pref vref vref sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 m=1
+Cibias ibias 0 2p
 
 * FSM from reset, between bridges
 aadc [clk_aon en det] [clk_d en_d det_d] adc_in
@@ -30,9 +42,28 @@ Xana vdd 0 en ibias xin xout code4 code3 code2 code1 code0 det clk_out xo_analog
 Cclk clk_out 0 50f
 C0 xin xout 3p
 
+* second macro on its own supply, its code lines driven to the settled code
+Vset vset 0 {vdd}
+XMout_set ibias_set pref vref vref sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 m=1
+Cibias_set ibias_set 0 2p
+Xen_set ensrc en_set vbench 0 logic_driver
+Vset4 ssrc4 0 {vdd*(floor(settled_code/16)-2*floor(settled_code/32))}
+Vset3 ssrc3 0 {vdd*(floor(settled_code/8)-2*floor(settled_code/16))}
+Vset2 ssrc2 0 {vdd*(floor(settled_code/4)-2*floor(settled_code/8))}
+Vset1 ssrc1 0 {vdd*(floor(settled_code/2)-2*floor(settled_code/4))}
+Vset0 ssrc0 0 {vdd*(settled_code-2*floor(settled_code/2))}
+Xset4 ssrc4 scode4 vbench 0 logic_driver
+Xset3 ssrc3 scode3 vbench 0 logic_driver
+Xset2 ssrc2 scode2 vbench 0 logic_driver
+Xset1 ssrc1 scode1 vbench 0 logic_driver
+Xset0 ssrc0 scode0 vbench 0 logic_driver
+Xana_set vset 0 en_set ibias_set xin_set xout_set scode4 scode3 scode2 scode1 scode0 det_set clk_set xo_analog
+Cclk_set clk_set 0 50f
+C0_set xin_set xout_set 3p
+
 .control
-save v(xin) v(xana.ls) v(xana.xsq.bias) v(clk_out) v(ready) v(en)
-tran 5n 200u 0 20n
-wrdata quiet.txt v(xin) v(xana.ls) v(xana.xsq.bias) v(clk_out) v(ready) v(en)
+save v(xin) v(xana.ls) v(xana.xsq.bias) v(clk_out) v(ready) v(en) i(vdd) i(vset) v(code4) v(code3) v(code2) v(code1) v(code0) v(scode4) v(scode3) v(scode2) v(scode1) v(scode0)
+tran 5n 220u 0 20n
+wrdata quiet.txt v(xin) v(xana.ls) v(xana.xsq.bias) v(clk_out) v(ready) v(en) i(vdd) i(vset) v(code4) v(code3) v(code2) v(code1) v(code0) v(scode4) v(scode3) v(scode2) v(scode1) v(scode0)
 .endc
 .end

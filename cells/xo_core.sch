@@ -7,9 +7,10 @@ E {}
 T {xo_core  Pierce oscillator core} -300 -480 0 0 0.6 0.6 {}
 T {about 400 kohm, 0.35 Re of
 loss from an AC ground} -40 -110 0 0 0.2 0.2 {}
-T {3.3 pF on XIN with the gate,
-detector and squarer loads,
-four units matched to C2} 20 170 0 0 0.2 0.2 {}
+T {2.9 pF on XIN with the gate,
+detector and squarer loads, four
+units matched to C2, sized for a
+3.2 pF load at tt} 20 170 0 0 0.2 0.2 {}
 T {75 kohm, about 2 Re of loss
 with the others, no compression} 420 40 0 0 0.2 0.2 {}
 T {1 pF, blocks DC,
@@ -97,13 +98,13 @@ C {devices/iopin.sym} 2420 100 0 0 {name=p6 lab=LS}
 C {devices/iopin.sym} -300 -200 0 1 {name=p7 lab=RB}
 C {sky130_fd_pr/res_high_po.sym} -160 -90 0 0 {name=RBIAS W=0.35 L=420 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -180 -90 0 0 {name=l1 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 120 0 0 {name=C1[3:0] model=cap_mim_m3_1 W=19.5 L=19.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 120 0 0 {name=C1[3:0] model=cap_mim_m3_1 W=18.3 L=18.3 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 300 60 0 0 {name=RLOSS W=0.35 L=75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 280 60 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 160 0 0 {name=CLOSS model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -80 2 1 {name=C3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 900 0 0 0 {name=MGAIN L=0.5 W=160 nf=32 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 120 0 0 {name=C2[7:0] model=cap_mim_m3_1 W=19.5 L=19.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 120 0 0 {name=C2[7:0] model=cap_mim_m3_1 W=18.3 L=18.3 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1520 -70 0 0 {name=RLP W=0.35 L=105 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 -70 0 0 {name=l4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 90 0 0 {name=CLP model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}

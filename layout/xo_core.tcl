@@ -103,8 +103,8 @@ set cls_x [expr {$clp_x + 8.93 + 3.0 + 16.93}]
 set cls_y [mim $cls_x 32]
 
 # Load capacitor array, C1 units (A, on XIN) among C2 units (B, on XOUT)
-set unit 19.5
-set pitch 22.0
+set unit 18.3
+set pitch [expr {$unit + 2.5}]
 set array_x 12.0
 set array_y 60.0
 set columns {B A B B A B}
@@ -113,18 +113,20 @@ for {set column 0} {$column < 6} {incr column} {
         device sky130_fd_pr__cap_mim_m3_1 [expr {$array_x + $column * $pitch}] [expr {$array_y + $row * $pitch}] w $unit l $unit
     }
 }
-set c3_x [expr {$array_x + 5 * $pitch + 25.5}]
+set c3_x [expr {$array_x + 5 * $pitch + $unit / 2.0 + 15.75}]
 set c3_y [expr {$array_y + $pitch / 2.0}]
 device sky130_fd_pr__cap_mim_m3_1 $c3_x $c3_y w 22 l 22
 load xo_core
 
-# Top plate half height of a unit on met4
+# Half height of a unit's met4 top plate, and half sizes of its met3 bottom plate
 set plate_y [expr {$unit / 2.0 - 0.195}]
+set sheet_x [expr {$unit / 2.0 + 0.93}]
+set sheet_y [expr {$unit / 2.0 + 0.2}]
 set xout_bus [list [expr {$array_y - $plate_y - 3.0}] [expr {$array_y - $plate_y - 1.5}]]
 set xin_bus [list [expr {$array_y + $pitch + $plate_y + 1.5}] [expr {$array_y + $pitch + $plate_y + 3.0}]]
 
 # Array bottom plates as one VSS sheet
-rect m3 [expr {$array_x - 10.68}] [expr {$array_y - 9.95}] [expr {$array_x + 5 * $pitch + 10.68}] [expr {$array_y + $pitch + 9.95}]
+rect m3 [expr {$array_x - $sheet_x}] [expr {$array_y - $sheet_y}] [expr {$array_x + 5 * $pitch + $sheet_x}] [expr {$array_y + $pitch + $sheet_y}]
 
 # Column straps on met4, B columns down to the XOUT bus and A columns up to the XIN bus
 for {set column 0} {$column < 6} {incr column} {
@@ -288,7 +290,7 @@ rect m4 [expr {$cls_left - 0.5}] [expr {$ls_top - 0.75}] [expr {$cls_left + 2.0}
 # Bottom plates of the single capacitors, strapped to the array sheet and the VSS bus
 foreach {x size} [list $closs_x 22 $clp_x 16 $cls_x 32] {
     set top [expr {$cap_y + $size + 0.4}]
-    rect m3 [expr {$x - 1.0}] [expr {$top - 0.5}] [expr {$x + 1.0}] [expr {$array_y - 9.5}]
+    rect m3 [expr {$x - 1.0}] [expr {$top - 0.5}] [expr {$x + 1.0}] [expr {$array_y - $sheet_y + 0.45}]
 }
 rect m3 [expr {$closs_x - 1.0}] 0.3 [expr {$closs_x + 1.0}] [expr {$cap_y + 0.5}]
 stack12 [expr {$closs_x - 0.3}] 0.7

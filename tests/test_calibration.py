@@ -124,3 +124,33 @@ def test_pushing_needs_a_neighbouring_code():
     result.load[8], result.gain_current[8] = 3.2e-12, 8e-6
     with pytest.raises(ValueError):
         calibration.pushing(result, 8)
+
+
+def settling_with_rn(rn_of_code):
+    result = calibration.Settling()
+    result.rn_ac = {code: rn_of_code(code) for code in range(1, 32)}
+    return result
+
+
+def test_loss_is_minus_rn_at_code_zero_on_a_straight_line():
+    assert calibration.loss_estimate(settling_with_rn(lambda code: 100.0 * code - 60.0)) == pytest.approx(60.0, rel=1e-9)
+
+
+def test_loss_follows_the_bend_out_of_weak_inversion():
+    # Rn steps shrink with the code, as at ff_cold with IBIAS high; a line through codes 4 to 16 would read no loss
+    bent = settling_with_rn(lambda code: 120.0 * code - 1.5 * code ** 2 - 118.0)
+    assert calibration.loss_estimate(bent) == pytest.approx(118.0, rel=1e-9)
+    assert calibration.loss_estimate(bent) > 118.0 / 2
+
+
+def test_loss_estimate_refuses_garbled_tables():
+    with pytest.raises(ValueError):
+        calibration.loss_estimate(settling_with_rn(lambda code: 100.0 * code + 20.0))
+    gap = settling_with_rn(lambda code: 100.0 * code - 60.0)
+    del gap.rn_ac[5]
+    with pytest.raises(ValueError):
+        calibration.loss_estimate(gap)
+    bad = settling_with_rn(lambda code: 100.0 * code - 60.0)
+    bad.rn_ac[3] = math.nan
+    with pytest.raises(ValueError):
+        calibration.loss_estimate(bad)

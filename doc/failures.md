@@ -53,3 +53,31 @@ Scaling code 31's Rn(A) to a low code by its small-signal Rn misjudges the settl
 ## The whole bench timed out in CI at ff_cold
 
 The CI run of the submission after issue 7 failed: at ff_cold the whole bench had not finished after its 25-minute time-out, so function, duty_cycle and function_bounded had no value there. On this machine the same bench had taken 21 minutes at ff_cold under CI's load (9 for the calibration it runs first, 12 for 180 us of the whole circuit) against 15 at the other corners. The squarer is what makes ff_cold slow: in a 10 us drive at ff_cold the macro took 7.6 Newton iterations a time point and rejected 17% of its steps; with the squarer taken out of a diagnostic copy it took 2.7 and rejected almost none, 4.6 times faster. With it, the code-31 ramp at ff_cold took steps down to 16 ps in every 10 us of its run, where the forced step is 2.3 ns. The whole bench now fits over 20 to 80 us instead of 30 to 180 us, which the waveforms of the earlier CI run showed to give the same envelope rate within 2.5 1/s and the same duty, current, amplitude and frequency within 0.1% at every corner, and its time-out is 40 minutes. At ff_cold alone it now takes 13.7 minutes and printed -17.34 1/s, as that check predicted. .ci/run prints the machine's core count.
+
+## The README's main command stopped on a fresh clone
+
+`make whole` on a fresh clone stopped at once with "there is no file build/layout/xo_core.gds": the macro's configuration had gained layout keys for xo_core and gm_dac, and the benches read their extracted netlists, but the whole, test and signoff targets did not build the layouts. CI hid it by running `make all` first. Those targets now depend on layout, and tests/test_makefile.py dry-runs each README target from a clean tree and fails if it does not build every file that the configuration points at; a copy of the Makefile with whole's layout prerequisite taken out must fail that test.
+
+## The settled margin fell below 5 Re at ss_hot with IBIAS 15% low
+
+With the bench crystal the walk ends on FLOOR_CODE at every corner, so the settled Rn is open-loop in IBIAS. At ss_hot with IBIAS at 0.85 uA the calibration gave rn_settled 181 ohm, below 188. The load resize below (C1 and C2 from 19.5 to 18.3 um units) raised Rn per unit of gm, because Rn of a Pierce core goes as gm / (w^2 C1 C2): at tt rn_settled rose from 342 to 399 ohm. With FLOOR_CODE kept at 8, `python3 -m benches.crossing ss_hot_ibias_low` (ss, resistors and capacitors high, 1.62 V, 105 C, IBIAS 0.8 uA) gave rn_settled 196.5 ohm.
+
+## The load at tt was 3.45 pF, not 3.2 pF
+
+C1 and C2 were sized for the crystal's 3.2 pF from the MIM units alone. The gain device's gate and drain, the detector's and squarer's couplings, the wiring of the drawn array and C3 add to them, and the calibration's AC port read 3.45 pF at the settled code at tt, which pulls the crystal by some 60 ppm. The units went from 19.5 to 18.3 um (4 on XIN and 8 on XOUT, ratio kept), and the port now reads 3.18 pF at tt (`signoff sim signoff/wasabi_pierce.toml calibration --corner tt --samples 0`). xo_core's layout follows the unit size, and its DRC and LVS pass (`signoff run signoff/xo_core.toml`).
+
+## The whole bench read the frequency 173 ppm low
+
+The whole bench's frequency at tt was 173 ppm below the crystal's nominal. Trap integration at 150 points a cycle lengthens a lossless LC's period by (w h)^2 / 12, 146 ppm at that step; the rest is the crystal pulled by the load of 3.45 pF (above). The bench now corrects its reading for the step it forces, and tests/test_trap_correction.py checks the correction on an ideal LC tank simulated at the bench's step.
+
+## The current with EN low kept falling, and an ideal IBIAS source forced the pin above VDD
+
+The first enable bench with a current reading ramped the supplies and read VDD's current with EN low 10 to 20 us later. It fell from 34 to 22 nA over that window, because leakage charges XIN and the squarer's bias node for milliseconds after a ramp. With EN low, the ideal 1 uA source on IBIAS also drove the pin to 2.35 V, 0.55 V above VDD, where the gate switch's PMOS conducts into VBN. The bench now starts at its operating point with EN low (the rest state), and IBIAS comes from a PMOS mirror on a supply of its own, as an SoC's bias output, which saturates at its rail. The reading then holds within 10% over the window and gives 2.2 nA at tt.
+
+## The calibration stopped at ff_cold with IBIAS at 1.2 uA
+
+The first crossing run with IBIAS at 1.2 uA at ff_cold (1.98 V, -40 C, resistors and capacitors low) stopped with "amplitudes and values must be positive". The loss on the pins was estimated as minus the intercept of a straight line through the small-signal Rn of codes 4 to 16. With 1.2 uA the gain device leaves weak inversion as the code rises, Rn's steps shrink from 118 ohm a code at code 1 to about 90 ohm at code 16, and the line's intercept gave 4.9 ohm of loss where code 1's net Rn was -7.1 ohm, so code 1's device Rn came out negative and the envelope model refused its table. Even at 1 uA the line read 37 ohm at ff_cold against 121 ohm from a quadratic. The estimate is now minus Rn at code 0 from a quadratic in code fitted to codes 1 to 16 (tests/test_calibration.py has a straight line, a bent line that the old fit reads as no loss, and garbled tables), and the crossing ran through.
+
+## The phase-noise stretch missed at ff_cold by 3.1 dB
+
+With the estimate taken from this oscillator's physics, the flicker FM of the gain current sets the figure at 1 kHz, and at ff_cold it gave -121.9 dBc/Hz against the -125 dBc/Hz stretch (`signoff sim signoff/wasabi_pierce.toml calibration --corner ss_cold,ss_hot,ff_cold,ff_hot --samples 0`). .noise of the gain current put 66% of its S_I / I^2 in IBIAS's diode in bias_gen (four units of W = 2, L = 4 um at 1 uA) and 22% in the DAC reference sink's twelve units. Four times the units on every VBN mirror (16 in the diode, 48 in the sink, the detector's sinks four wide) gave -124.8 dBc/Hz: the diode moved into weak inversion, where gm / I is higher, and its share fell only 2.3 times. Doubling L to 8 um on the same devices gave -127.0 dBc/Hz at ff_cold and -132.6 dBc/Hz at tt. doc/verification.md has the three runs.
