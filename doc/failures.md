@@ -80,4 +80,4 @@ The first crossing run with IBIAS at 1.2 uA at ff_cold (1.98 V, -40 C, resistors
 
 ## The phase-noise stretch missed at ff_cold by 3.1 dB
 
-With the estimate taken from this oscillator's physics, the flicker FM of the gain current sets the figure at 1 kHz, and at ff_cold it gave -121.9 dBc/Hz against the -125 dBc/Hz stretch (`signoff sim signoff/wasabi_pierce.toml calibration --corner ss_cold,ss_hot,ff_cold,ff_hot --samples 0`). .noise of the gain current put 66% of its S_I / I^2 in IBIAS's diode in bias_gen (four units of W = 2, L = 4 um at 1 uA) and 22% in the DAC reference sink's twelve units. Four times the units on every VBN mirror (16 in the diode, 48 in the sink, the detector's sinks four wide) gave -124.8 dBc/Hz: the diode moved into weak inversion, where gm / I is higher, and its share fell only 2.3 times. Doubling L to 8 um on the same devices gave -127.0 dBc/Hz at ff_cold and -132.6 dBc/Hz at tt. doc/verification.md has the three runs.
+With the estimate taken from this oscillator's physics, the flicker FM of the gain current sets the figure at 1 kHz, and at ff_cold it gave -121.9 dBc/Hz against the -125 dBc/Hz stretch (`signoff sim signoff/wasabi_pierce.toml calibration --corner ss_cold,ss_hot,ff_cold,ff_hot --samples 0`). .noise of the gain current put 66% of its S_I / I^2 in IBIAS's diode in bias_gen (four units of W = 2, L = 4 um at 1 uA) and 22% in the DAC reference sink's twelve units. Four times the units on every VBN mirror (16 in the diode, 48 in the sink, the detector's sinks four wide) gave -124.8 dBc/Hz: the diode moved into weak inversion, where gm / I is higher, and its share fell only 2.3 times. Doubling L to 8 um on the same devices gave -127.0 dBc/Hz at ff_cold, but -124.85 dBc/Hz at ff_cold with IBIAS at 1.2 uA; L = 16 um gives -128.5 dBc/Hz at ff_cold, -126.5 dBc/Hz there with 1.2 uA, and -133.9 dBc/Hz at tt. doc/verification.md has the runs.
