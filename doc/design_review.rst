@@ -195,11 +195,60 @@ the FSM taken through its mode changes in Icarus. These findings came out of it.
      - Minor
      - The whole bench prints frequency_mhz. make crossings runs every block's shortest bench and the calibration at
        four crossings, the margin crossing included. The squarer's duty has a mismatch row on its block bench. The
-       calibration prints the supply current at rest at full code and at the settled code, and XIN's lowest voltage
-       in the walk, and the datasheet gives them with the rule that CLK_OUT is valid only while READY is high. The
+       quiet bench gives the supply current at rest at full code and at the settled code (from its transient since
+       X5), the calibration XIN's lowest voltage in the walk, and the datasheet gives them with the rule that CLK_OUT
+       is valid only while READY is high. The
        model measures the relaxation time at every code of the walk. The longest, 1.37 ms at ss_cold, needs more
        than 4096 cycles for three of them, so DWELL_CYCLES stays 8192 (about six relaxation times at ss_cold and
        eight at tt).
-     - whole (frequency_mhz); make crossings (doc/verification.md); squarer_duty_mismatch; calibration
-       (idd_boost_quiet_ua, idd_settled_quiet_ua, xin_lowest_v, relaxation_walk_max_ms, dwell_relaxations);
-       doc/datasheet.md
+     - whole (frequency_mhz); make crossings (doc/verification.md); squarer_duty_mismatch; quiet
+       (idd_boost_quiet_ua, idd_settled_quiet_ua); calibration (xin_lowest_v, relaxation_walk_max_ms,
+       dwell_relaxations); doc/datasheet.md
+   * - X1
+     - The settled margin rests on IBIAS being exactly 1 uA: at ss_hot with IBIAS at 0.85 uA the calibration gave
+       rn_settled 181 ohm, below 188.
+     - Can fail in the SoC
+     - C1 and C2 shrank for the 3.2 pF load (X4), which raised Rn per unit of gm, and FLOOR_CODE stays 8. With
+       IBIAS at 0.8 uA at ss_hot (resistors and capacitors high, 1.62 V, 105 C) the calibration gives rn_settled
+       196.6 ohm, and with 1.2 uA at ff_cold (low, 1.98 V, -40 C) the amplitude is 0.645 Vpp; the trip ratio is
+       2.31 and 2.62. The datasheet states the IBIAS range and the noise density that IBIAS must stay under.
+     - make crossings (ss_hot_ibias_low, ff_cold_ibias_high; doc/verification.md); doc/datasheet.md
+   * - X2
+     - XIN swings 0.67 to 0.79 V below VSS for about 0.1 s after every enable, where a pad's ESD diode would clamp
+       it and inject into the substrate.
+     - Reliability
+     - Not fixed here: the jump to a start code on the trip is FSM and model work that the next issue covers.
+     - nothing yet; the calibration prints xin_lowest_v at every corner
+   * - X3
+     - The phase-noise estimate took Leeson's floor referred to R1 and the gain device's own flicker corner for fc,
+       while the bias loop holds the gain current to the DAC's.
+     - Wrong figure
+     - The estimate is Leeson's regenerative term with F and Q derived for this core, times (1 + fc / fm), with fc
+       where the flicker FM of the gain current (S_I / I^2 from .noise, df/d(ln I) from the load at neighbouring
+       codes) meets it. The runs show the loop's 35 dB at 1 kHz, the gain device's flicker 59 dB down in the gain
+       current, and bias_gen's IBIAS diode and DAC sink as the main sources. Three recorded attempts on the bias
+       chain's gate area brought ff_cold from -121.9 to -124.8, -127.0 and -128.5 dBc/Hz, and -126.5 dBc/Hz with IBIAS at 1.2 uA.
+     - phase_noise (stretch) at every corner, with every input printed; tests/test_leeson.py and tests/test_noise.py;
+       core_loop (loop_gain_1k_db); doc/verification.md
+   * - X4
+     - The whole bench read the frequency 173 ppm low, 146 ppm of it trap's dispersion at T/150, and the load at tt
+       was about 3.45 pF.
+     - Misleads the PLL's budget
+     - The whole bench corrects its reading for the step it forces (known answer on an ideal LC tank at the bench's
+       step), and prints the offset from the crystal's nominal. C1 and C2 went from 19.5 to 18.3 um units, for
+       3.18 pF at tt; xo_core's layout follows with DRC and LVS clean. make pushing gives the supply pushing.
+     - whole (frequency_mhz, frequency_offset_ppm) at every corner; tests/test_trap_correction.py; calibration
+       (load_pf); xo_core's DRC and LVS; make pushing (doc/verification.md); doc/datasheet.md
+   * - X5
+     - Lesser points: CODE is not an output and CLK_OUT is not gated; the quiet currents came from an operating point;
+       no current with EN low, no behaviour with CLK_AON stopped, no supply pushing; IBIAS's wire not in the enable
+       bench; the DAC's compliance tested at 0.4 V, not the 0.31 V left at ss_cold.
+     - Minor
+     - The quiet bench takes the boost and settled currents from its transient (a second macro held at the settled
+       code), reads the current with EN low from rest, and carries 2 pF on IBIAS from an SoC-like mirror. The
+       datasheet states the CLK_AON behaviour that the FSM bench's clock-stop cases check, and the supply pushing.
+       gm_dac's bench runs at 0.30 V of headroom and at ss_cold. The CLK_OUT gate and the CODE outputs are not
+       built here: the next issue covers them.
+     - quiet (idd_en_low_na, idd_boost_quiet_ua, idd_settled_quiet_ua, startup with 2 pF on IBIAS); logic_bench
+       (clock_stop and reset_without_clock cases); gm_dac's full_scale and min_step at ss_cold; for the CLK_OUT gate
+       and CODE, nothing yet

@@ -1,6 +1,6 @@
 # wasabi-pierce datasheet
 
-wasabi-pierce is a 14.5 MHz Pierce crystal oscillator macro for SKY130 that gives an SoC the reference clock for its PLL. It needs a crystal between XIN and XOUT, a 1 uA bias current, a 1.8 V supply and a 1 MHz always-on clock, and it delivers a rail-to-rail CLK_OUT and a READY flag. At enable it runs its gain device at full current for the fastest start, and once the amplitude is up it calibrates itself: a 1 MHz FSM walks the gm code down to the lowest current that keeps the amplitude above the detector's release level, never below a floor code that keeps five times the crystal's loss in negative resistance. It then holds that code until EN falls.
+wasabi-pierce is a 14.5 MHz Pierce crystal oscillator macro for SKY130 that gives an SoC the reference clock for its PLL. It needs a crystal between XIN and XOUT, a bias current of 0.8 to 1.2 uA (1 uA nominal), a 1.8 V supply and a 1 MHz always-on clock, and it delivers a rail-to-rail CLK_OUT and a READY flag. At enable it runs its gain device at full current for the fastest start, and once the amplitude is up it calibrates itself: a 1 MHz FSM walks the gm code down to the lowest current that keeps the amplitude above the detector's release level, never below a floor code that keeps five times the crystal's loss in negative resistance. It then holds that code until EN falls.
 
 ## Pins
 
@@ -9,7 +9,7 @@ wasabi-pierce is a 14.5 MHz Pierce crystal oscillator macro for SKY130 that give
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | |
 | EN | input | enable, and the FSM's only reset (asynchronous, synchronised inside). Low resets the code to 31 and READY to 0, equalises the detector and turns the bias off |
-| IBIAS | input | 1 uA reference current into the macro, from VDD's side |
+| IBIAS | input | 0.8 to 1.2 uA reference current into the macro, from VDD's side. While EN is low the macro takes none of it, and a source that keeps running pulls the pin to its own rail |
 | CLK_AON | input | 1 MHz always-on clock for the FSM |
 | XIN, XOUT | analog | crystal pins; XIN is the gain device's gate, XOUT its drain |
 | CLK_OUT | output | rail-to-rail clock at the crystal's frequency, into 50 fF |
@@ -24,7 +24,8 @@ CODE[4:0] (the DAC's code) and DET (the detector's output) run between the analo
 | Supply | 1.62 to 1.98 V |
 | Temperature | -40 to 105 C |
 | Process | SKY130 tt, ss and ff, with the resistor and MIM corners that go with them |
-| Bias current IBIAS | 1 uA |
+| Bias current IBIAS | 0.8 to 1.2 uA (1 uA nominal) |
+| IBIAS current noise at 1 kHz | at most 0.96 pA/sqrt(Hz), for the phase-noise figure (see Phase noise) |
 | CLK_AON | 1 MHz |
 | Crystal | C1 = 11 fF, L1 = 11 mH, R1 = 10 ohm, C0 = 3.0 pF, for a load of 3.2 pF; the calibration was run for R1 from 5 to 20 ohm |
 
@@ -34,9 +35,13 @@ EN must be low until VDD and CLK_AON run. EN is the FSM's only reset, so an SoC 
 
 When EN rises, the bias settles in a few microseconds and the DAC drives the gain device at full code (31, about 31 uA). The FSM ignores DET for its first 128 CLK_AON cycles, because the bias step itself briefly trips the detector, and the crystal grows during that time. Once DET has been seen high on four consecutive samples, READY rises. The FSM then steps the code down by one every 8192 cycles (8.2 ms). When DET is low at the end of a dwell it steps back up one code and holds there; when it reaches the floor code (8) with DET still high it holds the floor. The walk from 31 to 8 takes 23 dwells, about 0.19 s.
 
+If CLK_AON stops, the FSM stops where it is: CODE, READY and the walk's state hold, and the analog part goes on running at the held code (at code 31, with the boost current, if the clock stops before the walk begins). When the clock comes back the walk carries on from where it stopped. EN low still resets the FSM without a clock (code 31, READY low, bias off), and after EN rises the FSM stays in reset until CLK_AON has given two rising edges. The FSM bench checks this against the reference model with the clock held high and held low in each phase (clock_stop cases) and with EN pulsed low while the clock is stopped (reset_without_clock cases).
+
+With EN low the macro draws 2.5 nA from VDD at tt, 21 nA at ss_hot and 713 nA at ff_hot, all leakage: the quiet bench's mean over 10 to 19.5 us of a transient that starts at rest with EN low. IBIAS's source then sees only leakage: 32 pA at tt at that bench's operating point, with the pin at 1.80 V.
+
 CLK_OUT is not gated by READY. Before the crystal has grown, the squarer amplifies whatever is on XIN, and runt pulses can reach the SoC, so CLK_OUT must be used only while READY is high.
 
-XIN swings below VSS while the code is high, because the amplitude at the first codes of the walk reaches about 1.6 Vpp while the gate's DC level falls with the amplitude. A pad's ESD diode to VSS would clamp that swing and load the crystal during the first codes of the walk. At the settled code the trough comes down to about VSS (0.002 V at tt and 0.055 V at ff_cold, read from the calibration's drive of code 8 just above its settled amplitude in `signoff sim` runs of this revision's calibration).
+XIN swings below VSS while the code is high, because the amplitude at the first codes of the walk reaches about 1.6 Vpp while the gate's DC level falls with the amplitude. A pad's ESD diode to VSS would clamp that swing and load the crystal during the first codes of the walk. At the settled code the trough comes down to about VSS: interpolated to the settled amplitude between the calibration's two drives of code 8 in the CI run, +0.03 V at tt, +0.09 V at ff_cold and -0.03 V at ss_hot.
 
 ## Characteristics
 
@@ -51,48 +56,68 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C), f
 
 | Parameter | Limit | Typical (tt) | Worst | At | Source |
 |---|---|---|---|---|---|
-| Rn at full code (31) | at least 563 ohm | 1350 ohm | 933 ohm | ss_hot | extracted |
-| Rn at the settled code | at least 188 ohm | 342 ohm | 221 ohm | ss_hot | extracted |
-| Rn at the settled code, mismatch | at least 188 ohm | | 331 ohm | sample 3 | extracted |
-| XIN amplitude at the settled code | 0.4 to 0.9 Vpp | 0.546 Vpp | 0.524 and 0.560 Vpp | ff_cold, ss_hot | model |
-| XIN amplitude, mismatch | 0.4 to 0.9 Vpp | | 0.530 and 0.569 Vpp | samples 3, 4 | model |
-| Enable to READY, from 10 uV at XIN | at most 2.5 ms (stretch 1.5 ms) | 0.92 ms | 1.15 ms | ss_hot | model |
-| Phase noise at 1 kHz, Leeson estimate | stretch: at most -125 dBc/Hz | -104.6 dBc/Hz | -101.4 dBc/Hz | ff_cold | model |
-| XIN envelope rate holding the settled code | -100 to +100 /s | -10.8 /s | -18.6 /s | ss_cold | extracted |
-| CLK_OUT duty cycle into 50 fF | 45 to 55% | 51.1% | 52.2% | ss_cold | extracted |
+| Rn at full code (31) | at least 563 ohm | 1533 ohm | 1073 ohm | ss_hot | extracted |
+| Rn at the settled code | at least 188 ohm | 399 ohm | 259 ohm | ss_hot | extracted |
+| Rn at the settled code, mismatch | at least 188 ohm | | 393 ohm | sample 6 | extracted |
+| XIN amplitude at the settled code | 0.4 to 0.9 Vpp | 0.563 Vpp | 0.533 and 0.581 Vpp | ff_cold, ss_hot | model |
+| XIN amplitude, mismatch | 0.4 to 0.9 Vpp | | 0.555 and 0.586 Vpp | samples 6, 4 | model |
+| Enable to READY, from 10 uV at XIN | at most 2.5 ms (stretch 1.5 ms) | 0.88 ms | 1.05 ms | ss_hot | model |
+| Phase noise at 1 kHz, Leeson's form from this oscillator | stretch: at most -125 dBc/Hz | -133.9 dBc/Hz | -128.5 dBc/Hz | ff_cold | model |
+| XIN envelope rate holding the settled code | -100 to +100 /s | -14.2 /s | -23.9 /s | ff_hot | extracted |
+| CLK_OUT duty cycle into 50 fF | 45 to 55% | 51.1% | 52.1% | ss_cold | extracted |
 | CLK_OUT duty cycle, squarer alone, mismatch | 45 to 55% | | 50.2 and 51.7% | samples 9, 6 | schematic |
-| Supply current, holding the settled code | at most 100 uA at tt | 21.3 uA | 27.2 uA | ff_hot | extracted |
-| Model growth rate against a transistor transient at full code | at most 15% | 3.6% | 5.6% | ff_cold | extracted and model |
+| Supply current, holding the settled code | at most 100 uA at tt | 21.2 uA | 27.0 uA | ff_hot | extracted |
+| Model growth rate against a transistor transient at full code | at most 15% | 4.1% | 6.1% | ff_cold | extracted and model |
 | CLK_OUT and READY edges with the crystal reduced to C0 | 0 | 0 | 0 | every corner | extracted |
-| Bias settling after enable, to 2% | at most 50 us | 4.3 us | 6.9 us | ss_hot | extracted |
-| Phase margin of the core's bias loop | at least 45 deg | 89 deg | 88 deg | ss_cold | extracted |
+| Bias settling after enable, to 2%, with 2 pF on IBIAS | at most 50 us | 5.6 us | 8.8 us | ss_cold | extracted |
+| Phase margin of the core's bias loop | at least 45 deg | 89 deg | 89 deg | ss_cold | extracted |
 | Phase margin of the squarer's bias loop | at least 45 deg | 80 deg | 77 deg | ff_cold | schematic |
-| Code 31's own amplitude over the trip level | at least 1.1 | 2.53 | 2.38 | ss_hot | model |
-| The same, mismatch | at least 1.1 | | 2.54 | sample 3 | model |
+| Code 31's own amplitude over the trip level | at least 1.1 | 2.54 | 2.48 | ss_hot | model |
+| The same, mismatch | at least 1.1 | | 2.38 | sample 5 | model |
 | FSM against its reference model | 0 failures | 0 | | 53 cases | RTL |
 | X or Z on CODE and READY after reset | 0 | 0 | | | RTL |
 | Routing violations of the FSM | 0 | 0 | | | flow |
 | FSM setup and hold slack, 5% derates | at least 0 ns | | 0.737 and 0.246 ns | slow, fast | flow |
 
-The supply current limit applies at tt; the other corners are given for the integrator. The only row that is not met is the phase-noise stretch goal (see below).
+The supply current limit applies at tt; the other corners are given for the integrator. Every row is met, the two stretch goals included.
 
 ### Figures at each corner
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Oscillation frequency (MHz) | 14.478956 | 14.478277 | 14.478279 | 14.479687 | 14.479676 | extracted |
-| Load capacitance at the settled code (pF) | 3.45 | 3.85 | 3.84 | 3.07 | 3.09 | extracted |
+| Oscillation frequency, corrected for the integration step (MHz) | 14.481501 | 14.480815 | 14.480808 | 14.482240 | 14.482220 | extracted |
+| Offset from the crystal's nominal at 3.2 pF (ppm) | +2.8 | -44.6 | -45.1 | +53.8 | +52.5 | extracted |
+| Load capacitance at the settled code (pF) | 3.18 | 3.55 | 3.55 | 2.83 | 2.86 | extracted |
 | Settled code | 8 | 8 | 8 | 8 | 8 | model |
-| Enable to READY (ms) | 0.92 | 0.99 | 1.15 | 0.80 | 0.90 | model |
-| Trip and release levels (Vpp) | 0.637, 0.437 | 0.645, 0.458 | 0.649, 0.416 | 0.623, 0.454 | 0.599, 0.417 | extracted |
-| Code 31's own amplitude (Vpp) | 1.61 | 1.65 | 1.54 | 1.60 | 1.52 | model |
-| XIN's lowest voltage in the walk (V) | -0.75 | -0.79 | -0.70 | -0.74 | -0.67 | extracted |
-| Supply current at rest, XIN quiet, code 31 (uA) | 48 | 41 | 44 | 58 | 78 | extracted |
-| Supply current at rest, XIN quiet, settled code (uA) | 26 | 18 | 21 | 35 | 55 | extracted |
-| Supply current holding the settled code (uA) | 21.3 | 18.0 | 19.1 | 25.7 | 27.2 | extracted |
-| Envelope relaxation time, longest in the walk (ms) | 0.96 | 1.37 | 1.06 | 1.08 | 0.88 | model |
+| Enable to READY (ms) | 0.88 | 0.90 | 1.05 | 0.81 | 0.88 | model |
+| Trip and release levels (Vpp) | 0.639, 0.431 | 0.649, 0.454 | 0.648, 0.406 | 0.625, 0.450 | 0.596, 0.412 | extracted |
+| Code 31's own amplitude (Vpp) | 1.63 | 1.69 | 1.61 | 1.60 | 1.52 | model |
+| XIN's lowest voltage in the walk (V) | -0.73 | -0.78 | -0.73 | -0.72 | -0.66 | extracted |
+| Phase noise at 1 kHz (dBc/Hz) | -133.9 | -133.1 | -139.5 | -128.5 | -134.7 | model |
+| Supply current with EN low (nA) | 2.5 | 0.35 | 21 | 1.0 | 713 | extracted |
+| Supply current at rest, XIN quiet, code 31 (uA) | 47 | 40 | 43 | 57 | 77 | extracted |
+| Supply current at rest, XIN quiet, settled code (uA) | 24 | 17 | 20 | 34 | 53 | extracted |
+| Supply current holding the settled code (uA) | 21.2 | 18.0 | 19.0 | 25.6 | 27.0 | extracted |
+| Envelope relaxation time, longest in the walk (ms) | 0.75 | 0.90 | 0.91 | 0.65 | 0.71 | model |
 
-The crystal is pulled by the load's spread over the corners, by -47 to +50 ppm from tt, and the macro has no trim. The current during boost is that of code 31: with XIN quiet the macro draws 41 to 78 uA, of which the squarer's later stages take a large part while they sit near their trip points. Once the crystal runs, the squarer switches rail to rail and the total at the settled code falls to 18 to 27 uA. The dwell (8192 CLK_AON cycles) lasts about six of the longest relaxation times at ss_cold and more at the other corners, so DET at the end of a dwell reflects the new code. A dwell of 4096 cycles would fall just short of three at ss_cold.
+The crystal's nominal is its series arm with C0 and a 3.2 pF load, 14.481461 MHz. The whole bench integrates at 150 points a cycle, where trap lowers an LC's frequency by about 140 ppm, and its reading is corrected for the steps it took (doc/verification.md). The load spreads from 2.83 to 3.55 pF over the corners and pulls the crystal from -45 to +54 ppm, and the macro has no trim. The supply pushing at tt over 1.62 to 1.98 V is +0.05 ppm/V: the corrected frequencies at 1.62, 1.8 and 1.98 V agree within 1 Hz (`make pushing` on this revision, doc/verification.md).
+
+The currents at rest and with EN low come from the quiet bench's transient: the first macro's VDD current over 170 to 220 us at code 31, a second macro's with its code lines driven to the settled code over the same window, and the first macro's over 10 to 19.5 us with EN low, from a start at rest. With EN low the current is leakage, and it grows steeply with temperature at the fast corner (713 nA at ff_hot). The current during boost is that of code 31: with XIN quiet the macro draws 40 to 77 uA, of which the squarer's later stages take a large part while they sit near their trip points. Once the crystal runs, the squarer switches rail to rail and the total at the settled code falls to 18 to 27 uA. The dwell (8192 CLK_AON cycles) lasts about nine of the longest relaxation times at ss_hot and ss_cold and more at the other corners, so DET at the end of a dwell reflects the new code.
+
+### IBIAS range
+
+With the bench crystal the walk ends on the floor code, so the settled margin scales with IBIAS. The macro holds its rows for IBIAS from 0.8 to 1.2 uA. `make crossings` runs the calibration and every block's shortest bench at the two ends of that range, each at the corner where it bites (a run on this revision after its CI run; doc/verification.md has every block's figures at all six crossings):
+
+| Figure (row's limit) | 0.8 uA: ss, 1.62 V, 105 C, R and C high | 1.2 uA: ff, 1.98 V, -40 C, R and C low |
+|---|---|---|
+| Rn at the settled code (at least 188 ohm) | 196.6 ohm | 734.9 ohm |
+| XIN amplitude (0.4 to 0.9 Vpp) | 0.454 Vpp | 0.645 Vpp |
+| Code 31's amplitude over the trip level (at least 1.1) | 2.31 | 2.62 |
+| Enable to READY (at most 2.5 ms, stretch 1.5 ms) | 1.30 ms | 0.75 ms |
+| Phase noise at 1 kHz (stretch -125 dBc/Hz) | -141.6 dBc/Hz | -126.5 dBc/Hz |
+| Bias settling after enable (at most 50 us) | 5.7 us | 2.8 us |
+
+Both ends settle on code 8. IBIAS's current noise must stay below the limit under Operating conditions for the phase-noise figure.
 
 ### Crystal ESR
 
@@ -108,7 +133,19 @@ Over 5 to 20 ohm the calibration holds the amplitude within 0.46 to 0.68 Vpp and
 
 ### Phase noise
 
-The phase noise is a Leeson estimate, not a periodic noise analysis: L(fm) = 10 log10[(F k T / (2 Ps)) (1 + (f0 / (2 QL fm))^2) (1 + fc / fm)], single sideband. F is the noise factor of the circuit across the pins (every device and poly resistor, from .noise at the settled code with the crystal removed) against the crystal's own R1, Ps the power dissipated in R1 at the settled amplitude (0.26 to 0.37 uW), QL the crystal's Q loaded by the loss on the pins (34000 to 63000), and fc the gain device's own flicker corner (157 to 352 kHz). At 1 kHz the flicker term dominates, and the estimate is -101 to -107 dBc/Hz over the corners, 18 to 24 dB short of the -125 dBc/Hz stretch goal. The same figures without the flicker term give -127 to -130 dBc/Hz. Taking the device's flicker corner for Leeson's fc is the pessimistic convention.
+The phase noise is an estimate in Leeson's form with its inputs taken from this oscillator (model/leeson.py writes the derivation out), not a periodic noise analysis. Single sideband at an offset fm:
+
+L(fm) = L_white(fm) (1 + fc / fm), with L_white(fm) = (2 F k T / Ps) (f0 / (2 Q fm))^2
+
+- F, the noise factor of the circuit across the pins referred into the crystal's motional arm, against R1: every device and poly resistor from .noise at the settled code with the crystal removed (17.6 to 34.9 over the corners, 25.0 at tt).
+- Ps, the power dissipated in R1 at the settled amplitude (0.26 to 0.37 uW), and Q = 2 pi f0 L1 / R1, the crystal's own (100000); the loss on the pins enters through F.
+- fc, where the flicker FM of the gain current, (df/d(ln I))^2 (S_I / I^2) / (2 fm^2), meets L_white. S_I / I^2 is the relative noise of the current that the DAC delivers to the gain device at 1 kHz, from .noise in the closed circuit (3.0e-12 to 3.6e-12 per Hz, 3.3e-12 at tt); df/d(ln I) is the frequency's slope against the log of that current, from the load at the neighbouring codes (76 to 273 Hz, 151 at tt). fc is 3.3 to 29.6 kHz (11.0 kHz at tt).
+
+The gain device's own flicker does not set fc: the bias loop holds its current to the DAC's with 34 to 36 dB of gain at 1 kHz at the settled code, and its flicker reaches the gain current 55 to 62 dB below its own. What modulates the frequency is the bias chain's current noise: at tt, bias_gen's IBIAS diode and DAC sink give 45% of S_I / I^2, gm_dac's reference diode 40% and its active units 15%. bias_gen's VBN mirrors carry 16 units of W = 2, L = 16 um in the diode and 48 in the DAC sink for that reason (doc/verification.md has the three attempts that got there from -121.9 dBc/Hz at ff_cold). At 1 kHz the flicker FM is 5 to 15 dB above L_white, and the estimate is -139.5 to -128.5 dBc/Hz over the corners (-133.6 to -134.1 dBc/Hz in the ten mismatch samples at tt), within the -125 dBc/Hz stretch goal. With IBIAS at 1.2 uA at ff_cold it is -126.5 dBc/Hz, and at the other crossings of `make crossings` -141.6 to -128.6 dBc/Hz. df/d(ln I) from the whole circuit's frequency at codes 8 and 9 at tt (`make pushing`) is 3.0 times below the AC figure, so the flicker term may read up to 9.7 dB high.
+
+The same circuit with the older convention, Leeson's floor term referred to R1 and the gain device's own flicker corner (157 to 351 kHz) for fc, would read -106.9 to -100.8 dBc/Hz (calibration.phase_noise_device_fc_1k_dbc): that figure compares the circuit's noise with the carrier across R1 rather than across the pins, and takes a flicker that the bias loop suppresses.
+
+IBIAS's own noise adds to S_I / I^2 one for one (ibias_transfer 1.00). For the estimate to rise by at most 1 dB at every corner, IBIAS's current noise at 1 kHz must stay below 0.96 pA/sqrt(Hz) at 1 uA (calibration.ibias_noise_limit_pa_rthz, 0.96 to 1.01 over the corners), about 1e-6 of the current per sqrt(Hz).
 
 ## Plots
 
@@ -128,7 +165,7 @@ The plots are drawn by `make plots RUN=<run folder>` (benches/plots.py) from the
 
 ## Layout
 
-xo_core (163 x 95 um) and gm_dac (130 x 16 um) are drawn in Magic and pass DRC (KLayout and Magic) and LVS in the same CI run. The other four leaves and the FSM are not drawn yet; the FSM has been placed and routed alone by the stock flow.
+xo_core (156 x 93 um) and gm_dac (130 x 16 um) are drawn in Magic and pass DRC (KLayout and Magic) and LVS in the same CI run. The pictures are drawn from the built GDS by `make layout-plots` (layout/snapshot.py, KLayout with the kit's layer colours). The other four leaves and the FSM are not drawn yet; the FSM has been placed and routed alone by the stock flow.
 
 | xo_core | gm_dac |
 |---|---|

@@ -72,7 +72,7 @@ The whole bench's frequency at tt was 173 ppm below the crystal's nominal. Trap 
 
 ## The current with EN low kept falling, and an ideal IBIAS source forced the pin above VDD
 
-The first enable bench with a current reading ramped the supplies and read VDD's current with EN low 10 to 20 us later. It fell from 34 to 22 nA over that window, because leakage charges XIN and the squarer's bias node for milliseconds after a ramp. With EN low, the ideal 1 uA source on IBIAS also drove the pin to 2.35 V, 0.55 V above VDD, where the gate switch's PMOS conducts into VBN. The bench now starts at its operating point with EN low (the rest state), and IBIAS comes from a PMOS mirror on a supply of its own, as an SoC's bias output, which saturates at its rail. The reading then holds within 10% over the window and gives 2.2 nA at tt.
+The first enable bench with a current reading ramped the supplies and read VDD's current with EN low 10 to 20 us later. It fell from 34 to 22 nA over that window, because leakage charges XIN and the squarer's bias node for milliseconds after a ramp. With EN low, the ideal 1 uA source on IBIAS also drove the pin to 2.35 V, 0.55 V above VDD, where the gate switch's PMOS conducts into VBN. The bench now starts at its operating point with EN low (the rest state), and IBIAS comes from a PMOS mirror on a supply of its own, as an SoC's bias output, which saturates at its rail. The reading then holds within 10% over the window and gives 2.5 nA at tt in the CI run.
 
 ## The calibration stopped at ff_cold with IBIAS at 1.2 uA
 

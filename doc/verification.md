@@ -19,7 +19,7 @@ netgen -batch lvs "OLD/CELL.spice CELL" "NEW/CELL.spice CELL" $PDK_ROOT/sky130A/
 | hyst_comparator | Circuits match uniquely |
 | clock_squarer | Circuits match uniquely |
 
-Every device's model, W, L, nf and junction-area expressions were also compared one by one, and an operating point of each new netlist was run in ngspice. Two sizing changes went in after the proof: C1 and C2 of xo_core became 4 and 8 MIM units of 19.5 um (C1's area unchanged, C2's 6% smaller), and the DAC reference sink in bias_gen went from 8 to 12 units.
+Every device's model, W, L, nf and junction-area expressions were also compared one by one, and an operating point of each new netlist was run in ngspice. Two sizing changes went in after the proof: C1 and C2 of xo_core became 4 and 8 MIM units of 19.5 um (C1's area unchanged, C2's 6% smaller), and the DAC reference sink in bias_gen went from 8 to 12 units. Later, the units became 18.3 um for a 3.2 pF load, and bias_gen's VBN mirrors and the detector's sinks grew to four times the units at L = 8 um (phase noise, below).
 
 ## Start-up sizing
 
@@ -43,33 +43,40 @@ The runs were `signoff sim signoff/wasabi_pierce.toml calibration --corner tt,ss
 | XOUT's trough at the trip amplitude (V) | 0.588 | 0.736 | 0.495 | 0.667 | 0.444 |
 | DAC headroom at rest, code 31 (V) | 0.642 | 0.308 | 0.563 | 0.734 | 0.992 |
 
-The ss_hot corner is the slowest, and it stays near 1.05 ms, inside the 1.5 ms stretch. BLANK_CYCLES stays 128: the trip comes 0.8 ms or more after enable, so the blanking ends long before and costs no time.
+These two tables are from the design of that time, before C1 and C2 were resized for the 3.2 pF load and before the bias chain grew against flicker FM; the present design's figures are in the datasheet, from its CI run. The ss_hot corner is the slowest, and it stayed near 1.05 ms, inside the 1.5 ms stretch. BLANK_CYCLES stays 128: the trip comes 0.8 ms or more after enable, so the blanking ends long before and costs no time.
 
 ## Drawn blocks
 
-`signoff run signoff/xo_core.toml` and `signoff run signoff/gm_dac.toml` take the two layouts through the KLayout deck and Magic's full rules, LVS against the xschem netlists, and their block rows at tt, ss_hot and ff_cold. xo_core is 163.0 by 94.6 um and gm_dac 129.6 by 15.9 um. Drawn wiring took about 10% of the core's Rn at tt (1093 ohm on the schematic against 985 ohm extracted, both at 21 uA, before the DAC grew). The figures of the final design are in the README.
+`signoff run signoff/xo_core.toml` and `signoff run signoff/gm_dac.toml` take the two layouts through the KLayout deck and Magic's full rules, LVS against the xschem netlists, and their block rows at tt, ss_hot and ff_cold. xo_core is 156.4 by 92.8 um since its C1 and C2 units went from 19.5 to 18.3 um (163.0 by 94.6 um before), and gm_dac 129.6 by 15.9 um. gm_dac's block rows now also run at ss_cold with OUT 0.30 V below VDD, the headroom that the macro leaves it at code 31 at ss_cold (dac_headroom_v 0.308 V): `signoff run signoff/gm_dac.toml` gave SIGNOFF PASS with 29.74 uA at full scale and a smallest step of 0.959 uA there, the worst of its four corners. Drawn wiring took about 10% of the core's Rn at tt (1093 ohm on the schematic against 985 ohm extracted, both at 21 uA, before the DAC grew). The figures of the final design are in the README.
 
 ## Crossings
 
-`make crossings` runs every block's shortest bench and the calibration once at four crossings of the specification's ranges that no sign-off corner covers, from the repository alone (benches/crossing.py, model/crossing.py when the run was made, builds the kit's section with the passive corners swapped, as sign-off does, and takes xo_core and gm_dac from `signoff extract`). The fourth is the margin crossing, where slow devices at 105 C meet low resistors (less loss to compress against) and high capacitors (less Rn per unit of gm). The run writes build/crossings.txt.
+`make crossings` runs every block's shortest bench and the calibration once at six crossings of the specification's ranges that no sign-off corner covers, from the repository alone (benches/crossing.py builds the kit's section with the passive corners swapped, as sign-off does, sets every IBIAS source of the decks to the crossing's current, and takes xo_core and gm_dac from `signoff extract`). The fourth is the margin crossing, where slow devices at 105 C meet low resistors (less loss to compress against) and high capacitors (less Rn per unit of gm). The last two are the ends of the IBIAS range, each at the corner where it bites: 0.8 uA where the margin is least, and 1.2 uA where the amplitude and df/d(ln I) are largest. The run below is on this revision's design (2026-12-25, after the CI run named in the datasheet), and wrote build/crossings.txt.
 
-| Figure (row's limit) | ff, 1.62 V, 105 C, R and C high | ff, 1.98 V, 105 C, R high, C low | ss, 1.98 V, -40 C, R and C low | ss, 1.62 V, 105 C, R low, C high |
-|---|---|---|---|---|
-| rn_ac: Rn at code 31 (at least 563 ohm) | 941 | 1437 | 1861 | 909 |
-| core_loop: phase margin (at least 45 deg) | 90.3 | 90.6 | 88.6 | 91.7 |
-| gm_dac_codes: full scale, smallest step (uA) | 30.5, 0.98 | 30.9, 0.99 | 30.5, 0.98 | 30.5, 0.98 |
-| squarer_loop: phase margin (at least 45 deg) | 80.0 | 77.3 | 79.7 | 86.2 |
-| squarer_block: duty from edges (45 to 55%) | 51.1 | 50.9 | 50.7 | 51.5 |
-| detector_block: trip and release envelope (Vpp) | 0.631, 0.524 | 0.617, 0.514 | 0.547, 0.442 | 0.541, 0.409 |
-| quiet: settling (at most 50 us), spurious edges (0) | 7.1, 0 | 2.4, 0 | 1.6, 0 | 5.7, 0 |
-| calibration: settled code | 8 | 8 | 8 | 8 |
-| calibration: Rn at the settled code (at least 188 ohm) | 228 | 358 | 510 | 202 |
-| calibration: amplitude (0.4 to 0.9 Vpp) | 0.589 | 0.669 | 0.497 | 0.454 |
-| calibration: trip and release with the core driving XIN (Vpp) | 0.659, 0.473 | 0.675, 0.483 | 0.594, 0.420 | 0.568, 0.363 |
-| calibration: code 31's amplitude over the trip (at least 1.1) | 2.35 | 2.57 | 2.68 | 2.55 |
-| calibration: ready_estimate_ms (stretch 1.5 ms) | 1.05 | 0.88 | 0.78 | 1.04 |
+| Figure (row's limit) | ff, 1.62 V, 105 C, R and C high | ff, 1.98 V, 105 C, R high, C low | ss, 1.98 V, -40 C, R and C low | ss, 1.62 V, 105 C, R low, C high | ss, 1.62 V, 105 C, R and C high, IBIAS 0.8 uA | ff, 1.98 V, -40 C, R and C low, IBIAS 1.2 uA |
+|---|---|---|---|---|---|---|
+| rn_ac: Rn at code 31 (at least 563 ohm) | 1082 | 1633 | 2074 | 1043 | 872 | 2365 |
+| core_loop: phase margin (at least 45 deg) | 90.6 | 90.9 | 88.9 | 92.2 | 90.7 | 89.0 |
+| core_loop: loop gain at 1 kHz (dB) | 33.0 | 33.4 | 37.2 | 35.5 | 33.9 | 36.2 |
+| gm_dac_codes: full scale, smallest step (uA) | 30.4, 0.98 | 30.7, 0.99 | 30.3, 0.98 | 30.3, 0.98 | 30.3, 0.98 | 30.4, 0.98 |
+| squarer_loop: phase margin (at least 45 deg) | 80.0 | 77.3 | 79.7 | 86.2 | 83.1 | 77.3 |
+| squarer_block: duty from edges (45 to 55%) | 51.1 | 50.9 | 50.7 | 51.5 | 51.5 | 50.3 |
+| detector_block: trip and release envelope (Vpp) | 0.625, 0.520 | 0.610, 0.508 | 0.545, 0.441 | 0.537, 0.407 | 0.553, 0.422 | 0.605, 0.519 |
+| quiet: settling with 2 pF on IBIAS (at most 50 us), spurious edges (0) | 7.5, 0 | 8.7, 0 | 5.0, 0 | 4.8, 0 | 5.7, 0 | 2.8, 0 |
+| quiet: supply current with EN low (nA) | 392 | 722 | 0.526 | 21.5 | 21.5 | 1 |
+| quiet: supply current with XIN quiet at code 31 and at the settled code (uA) | 52.9, 29.9 | 77.1, 53.7 | 47.9, 25.1 | 42.5, 19.7 | 35.4, 17.1 | 64.2, 36.7 |
+| calibration: settled code | 8 | 8 | 8 | 8 | 8 | 8 |
+| calibration: Rn at the settled code (at least 188 ohm) | 267.1 | 417.4 | 593.3 | 236.9 | 196.6 | 734.9 |
+| calibration: amplitude (0.4 to 0.9 Vpp) | 0.616 | 0.687 | 0.505 | 0.470 | 0.454 | 0.645 |
+| calibration: trip and release with the core driving XIN (Vpp) | 0.667, 0.455 | 0.681, 0.462 | 0.603, 0.408 | 0.577, 0.347 | 0.601, 0.351 | 0.664, 0.493 |
+| calibration: code 31's amplitude over the trip (at least 1.1) | 2.41 | 2.48 | 2.62 | 2.53 | 2.31 | 2.62 |
+| calibration: ready_ms (stretch 1.5 ms) | 1.02 | 0.89 | 0.81 | 1.04 | 1.30 | 0.75 |
+| calibration: load (pF) | 3.55 | 2.85 | 2.83 | 3.56 | 3.56 | 2.80 |
+| calibration: phase noise at 1 kHz (stretch -125 dBc/Hz) | -139.4 | -135.5 | -128.6 | -138.5 | -141.6 | -126.5 |
 
-Every block works and meets its rows at every crossing, so no case was added as a row. The margin crossing is the tightest: the settled code keeps 5.4 Re and 0.454 Vpp, with the release level at 0.363 Vpp. The detector's block bench drives XIN from an ideal envelope, so its levels differ from the calibration's, which are measured with the core driving XIN.
+Every block works and meets its rows at every crossing, so no case was added as a row. With IBIAS at 0.8 uA at ss_hot the settled code keeps 196.6 ohm (5.2 times the specification's Re of 37.5 ohm) at 0.454 Vpp, and READY comes at 1.30 ms, the latest of any run; with 1.2 uA at ff_cold the amplitude is 0.645 Vpp and the phase noise -126.5 dBc/Hz, the closest to the stretch. The margin crossing keeps 236.9 ohm and 0.470 Vpp, with the release level at 0.347 Vpp. The detector's block bench drives XIN from an ideal envelope, so its levels differ from the calibration's, which are measured with the core driving XIN. The current with EN low is leakage: 392 and 722 nA at the two ff, 105 C crossings.
+
+The first run of the two IBIAS crossings, before the loss estimate became a quadratic (doc/failures.md), stopped at ff_cold with 1.2 uA; the ss_hot end gave 196.5 ohm then.
 
 ## Series-loss search
 
@@ -89,19 +96,20 @@ The calibration bench measures on the transistors, in one ngspice session: Rn an
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Enable to READY, model with the RTL (ms) | 0.919 | 0.994 | 1.148 | 0.798 | 0.898 |
-| Closed-form estimate (ms) | 0.870 | 0.884 | 1.044 | 0.781 | 0.876 |
-| Bias settling after enable (us) | 3.2 | 4.2 | 3.9 | 2.4 | 2.3 |
-| DET's delay, rising and falling (us) | 1.36, 2.24 | 1.43, 2.31 | 1.61, 2.85 | 1.08, 1.74 | 1.27, 1.99 |
-| Relaxation time at the settled code (ms) | 0.96 | 1.37 | 1.03 | 1.08 | 0.88 |
-| Longest relaxation time in the walk (ms) | 0.96 | 1.37 | 1.06 | 1.08 | 0.88 |
+| Enable to READY, model with the RTL (ms) | 0.875 | 0.897 | 1.051 | 0.807 | 0.884 |
+| Closed-form estimate (ms) | 0.856 | 0.866 | 0.995 | 0.797 | 0.863 |
+| Bias settling after enable (us) | 7.7 | 9.4 | 8.2 | 7.2 | 6.7 |
+| DET's delay, rising and falling (us) | 1.36, 2.24 | 1.42, 2.31 | 1.63, 2.88 | 1.08, 1.73 | 1.28, 1.96 |
+| Relaxation time at the settled code (ms) | 0.75 | 0.90 | 0.88 | 0.65 | 0.71 |
+| Longest relaxation time in the walk (ms) | 0.75 | 0.90 | 0.91 | 0.65 | 0.71 |
+| Loss on the pins, from the quadratic in code (ohm) | 89.7 | 59.3 | 64.8 | 121.0 | 113.6 |
 | Exit of the walk | floor | floor | floor | floor | floor |
 
-At the corners the model's time to READY is 2 to 12% longer than the closed form. The two differ in the detector's delay and in code 31's table, which the model scales to pass through code 31's driven crossing; how the difference splits between them was not measured. In the ten mismatch samples READY comes at 0.855 to 0.922 ms and the longest relaxation time is 1.05 ms. Three relaxation times at ss_cold are 4.11 ms, just over 4096 cycles, so DWELL_CYCLES stays 8192. The model's own amplitude after one dwell in HOLD equals the driven crossing at the held code to four digits at every corner, which checks that the table passes through its driven points.
+At the corners the model's time to READY is 1 to 6% longer than the closed form. The two differ in the detector's delay and in code 31's table, which the model scales to pass through code 31's driven crossing; how the difference splits between them was not measured. In the ten mismatch samples READY comes at 0.824 to 0.914 ms and the longest relaxation time is 0.82 ms. The relaxation times are shorter than in the run before this revision (1.37 ms at ss_cold then), because the loss on the pins is now taken from a quadratic in code, which reads 1.7 to 3.5 times the loss that the straight line read, and so gives more of Rn to the part that does not compress; three of the longest, 2.7 ms at ss_hot, now fit in 4096 cycles. DWELL_CYCLES stays 8192 here, because the next issue reworks the walk. The model's own amplitude after one dwell in HOLD equals the driven crossing at the held code to four digits at every corner, which checks that the table passes through its driven points.
 
 tests/test_model.py holds the model's known answers: a core of constant Rn against the closed-form exponential, the settled amplitude and relaxation time of a power-law Rn(V) with and without loss and for R1 = 20 ohm, the detector's hysteresis and delays, two walks of the RTL whose codes are known (one ends on the release at code 10, one on the floor), and garbled tables, detector levels and a missing RTL, which must fail.
 
-The planted detector fault (tests/faults/detector_offset_resistor.patch) moves the trip and release levels up by about 0.8 Vpp. In the CI run the walk then ended on the release at every corner, with 1.22 to 1.41 Vpp of amplitude, and the fault was caught by the amplitude row.
+The planted detector fault (tests/faults/detector_offset_resistor.patch) moves the trip and release levels up by about 0.8 Vpp. In the CI run of this revision the walk then ended on the release at every corner, with 1.19 to 1.34 Vpp of amplitude, and the fault was caught by the amplitude row.
 
 ## Crystal ESR sweep
 
@@ -126,6 +134,44 @@ The planted detector fault (tests/faults/detector_offset_resistor.patch) moves t
 | ff_hot | 20 | 9 | release | 0.475 | 382 | 77.8 | 4.90 | 0.923 |
 
 With 5 and 10 ohm the walk ends on the floor code, and with 20 ohm it ends on the detector's release one or two codes above it, at every corner. The amplitude stays within 0.46 to 0.68 Vpp and Rn at the settled code at 221 ohm or more over the whole range. Measured against each crystal's own Re, the margin is 7 times or more up to 10 ohm and falls to 4.0 times at ss_hot with 20 ohm, where the walk trades margin for amplitude as designed.
+
+## Phase noise from the oscillator's physics
+
+The calibration's phase_noise_1k_dbc is Leeson's form with its inputs taken from this oscillator, as model/leeson.py derives it: the regenerative term L_white = (2 F k T / Ps) (f0 / 2 Q fm)^2, with F the pins' noise referred into the motional arm against R1, Ps the power in R1 and Q the crystal's own 2 pi f0 L1 / R1 (the loss on the pins enters through F), times (1 + fc / fm). fc is where the flicker FM, L_flicker = (df/d(ln I))^2 (S_I / I^2) / (2 fm^2), meets L_white. Leeson's floor term, referred to R1, is left out. The runs below show why the gain current's noise, not the gain device's own flicker corner, sets fc.
+
+**The bias loop's gain at 1 kHz.** `signoff sim signoff/wasabi_pierce.toml core_loop --corner tt --samples 0` (core_loop.sp now measures loop_gain_1k_db): at codes 31, 16 and 8 the loop has 35.5, 35.4 and 35.3 dB of gain at 1 kHz, with unity gain at 75.0, 73.9 and 72.1 kHz. The gain device's DC current is the DAC's, because XOUT has no other DC path, and the loop moves the gate to hold it.
+
+**The gain device's flicker in the closed circuit.** The calibration runs .noise of the gain current (a probe in series with the DAC's output) at 1 kHz at the settled code, and the same device alone with its gate and drain pinned at the macro's voltages. At tt the gain device's flicker reaches the gain current 59.4 dB below its own flicker alone (gain_device_flicker_in_loop_db), and it is 0.0002% of the gain current's noise: its flicker moves XIN's and XOUT's DC levels, not the current. Its raw corner (device_flicker_corner_khz, 157 to 351 kHz) is therefore not Leeson's fc.
+
+**S_I / I^2 of the gain current and its sources.** The same .noise point splits the gain current's noise by source. At tt, code 8 (7.95 uA), with the final bias chain (attempt 3 below), S_I / I^2 is 3.3e-12 per Hz at 1 kHz, 76% of it flicker: bias_gen's mirrors 45%, the DAC's reference diode 40%, its active units 15%, its switches 0.2%, the gain device and the rest of the core under 0.001%. Before the attempts it was 1.4e-11 per Hz at tt, 87% of it in bias_gen. IBIAS itself is an ideal source in the benches; ibias_transfer (1.00) is how its relative noise reaches the gain current, and the datasheet's IBIAS noise limit comes from it.
+
+**df/d(ln I) at the settled code.** From the AC load at codes 7, 8 and 9 and the DAC's current there (small signal), the calibration gives 151 Hz at tt, 76 Hz at ss_hot and 273 Hz at ff_cold. From the whole bench's corrected frequency at the settled code and the code above it (large signal, where the integration's error cancels), `make pushing` gave 50 Hz at tt (78 Hz from the raw readings): code 9 ran 6 Hz above code 8 (14.481507 against 14.481501 MHz). The large-signal figure is 3.0 times below the AC one. Between the two whole-circuit runs the amplitude also rose from 0.573 to 0.646 Vpp, which the AC load at a fixed operating point leaves out, and a 1 kHz modulation of the current moves the amplitude only in part, because the envelope relaxes in about 0.75 ms at tt. The calibration keeps the AC figure, so its flicker FM may read up to 9.7 dB high at tt.
+
+### Attempts on the stretch at ff_cold
+
+The first estimate of this form met the stretch at tt, ss_cold, ss_hot and ff_hot and missed it at ff_cold, where df/d(ln I) is largest. The attempts, each run with `signoff sim signoff/wasabi_pierce.toml calibration --corner CORNERS --samples 0`:
+
+| Run | Change | S_I / I^2 at ff_cold (1/Hz) | ff_cold (dBc/Hz) | tt (dBc/Hz) | ss_hot (dBc/Hz) |
+|---|---|---|---|---|---|
+| before (loss on the pins still from a straight line, which does not enter the estimate) | IBIAS's diode 4 units of W = 2, L = 4 um; DAC sink 12 units | 1.71e-11 | -121.9 | -128.0 | -134.7 |
+| attempt 1 | every VBN mirror four times the units: diode 16, sink 48, PMOS reference sink 8, detector sinks four wide | 8.7e-12 | -124.8 | -130.6 | -137.0 |
+| attempt 2 | the same devices at L = 8 um | 5.2e-12 | -127.0 | -132.6 | -138.6 |
+| attempt 3 | the same devices at L = 16 um | 3.6e-12 | -128.5 | -133.9 | -139.5 |
+
+Before the change, .noise put 66% of the gain current's S_I / I^2 at ff_cold in IBIAS's diode and 22% in the DAC sink. Four times the units moved the diode into weak inversion, where gm / I is higher, and its share fell 2.3 times rather than four. Doubling L, and doubling it again, raised the gate area at a lower gm / I; bias_gen's share at ff_cold fell from 88% to 61% and then 44%. Attempt 2 met the stretch at the three corners that it ran (ss_cold and ff_hot had met it from attempt 1 on, at -129.3 and -132.1 dBc/Hz), but `python3 -m benches.crossing ff_cold_ibias_high` gave -124.85 dBc/Hz with IBIAS at 1.2 uA, where df/d(ln I) is larger still, so attempt 3 went on. The DAC's own reference and units in gm_dac (now over half of S_I / I^2) were not touched, because gm_dac is drawn. Attempt 3 is the design: the bias settles in 7.7 us at tt after enable (limit 50 us), and the trip level at tt is 0.639 Vpp against 0.641 Vpp before the change. The amplitude and the loss on the pins were not tried: the settled code is the floor, which the margin at ss_hot with IBIAS at 0.8 uA fixes, and df/d(ln I) rises with the code (161, 273 and 401 Hz at codes 6, 8 and 10 at ff_cold from the AC load), so more amplitude from a higher code raises the flicker FM by more than it lowers the white term; the loss on the pins only enters the white term, 15 dB or more below the flicker FM at ff_cold in every run.
+
+## Frequency and supply pushing
+
+The whole bench reads the frequency from its transient at 150 points a cycle and corrects it for trap's dispersion over the steps that the run took (frequency_mhz, with frequency_raw_mhz and trap_correction_ppm beside it); tests/test_trap_correction.py runs an ideal LC tank at the bench's step and checks the corrected frequency against 1 / (2 pi sqrt(L C)). frequency_offset_ppm is the corrected frequency against the crystal's nominal, its series arm with C0 and the 3.2 pF load. `make pushing` (benches/pushing.py) ran the whole circuit at tt and 27 C at three supplies and at the settled code plus one, on this revision's design, and wrote build/pushing.txt:
+
+| Run | Held code | Frequency (MHz) | Raw (MHz) | Trap correction (ppm) | Offset from nominal (ppm) | XIN (Vpp) | Supply current (uA) |
+|---|---|---|---|---|---|---|---|
+| 1.62 V | 8 | 14.481501 | 14.479474 | 140.0 | +2.78 | 0.569 | 19.2 |
+| 1.80 V | 8 | 14.481501 | 14.479472 | 140.2 | +2.82 | 0.573 | 21.2 |
+| 1.98 V | 8 | 14.481501 | 14.479468 | 140.4 | +2.80 | 0.577 | 23.7 |
+| 1.80 V, code 9 | 9 | 14.481507 | 14.479481 | 139.9 | +3.23 | 0.646 | 22.1 |
+
+The supply pushing over 1.62 to 1.98 V is +0.05 ppm/V from the corrected frequencies, which agree within 1 Hz (0.07 ppm), and -1.14 ppm/V from the raw ones, whose trap correction moves by 0.4 ppm over the range. Before the correction and the resize, the bench read 173 ppm below nominal at tt with a 3.45 pF load; now the offset at tt is +2.8 ppm with 3.18 pF.
 
 ## Integration check
 
