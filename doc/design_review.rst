@@ -145,9 +145,10 @@ the FSM taken through its mode changes in Icarus. These findings came out of it.
      - With the bench crystal the walk always ends on FLOOR_CODE, so the exit on the detector's release runs on no bench.
      - Weakens a claim
      - The calibration now walks the FSM's RTL on the envelope model and prints which exit ended the walk. make
-       esr-sweep runs it at every corner for R1 = 5, 10 and 20 ohm. With 5 and 10 ohm the walk ends on the floor, and
-       with 20 ohm it ends on the detector's release at code 9 or 10 at every corner, with 0.46 to 0.51 Vpp and 4.0
-       to 7.5 times that crystal's own Re. The FSM bench has a directed case for each exit.
+       esr-sweep runs it at every corner for R1 = 5, 10 and 20 ohm. With 5 and 10 ohm the walk ends on the floor.
+       With 20 ohm it ended on the detector's release at every corner before issue 11; since C1 and C2 shrank it ends
+       on the release at code 9 at ss_cold and ff_cold and on the floor elsewhere, with 0.42 to 0.48 Vpp and 3.8 to
+       8.0 times that crystal's own Re. The FSM bench has a directed case for each exit.
      - calibration (walk_exit_release) at every corner and sample; make esr-sweep (doc/verification.md,
        doc/datasheet.md); logic_bench; the detector-offset fault, whose walk ends on the release
    * - W3

@@ -121,15 +121,15 @@ Both ends settle on code 8. IBIAS's current noise must stay below the limit unde
 
 ### Crystal ESR
 
-`make esr-sweep` ran the calibration on the model at every corner for crystals of R1 = 5, 10 and 20 ohm (2026-12-25, same revision, extracted netlists; doc/verification.md has every row). With 5 and 10 ohm the walk ends on the floor code; with 20 ohm it ends on the detector's release at code 9 or 10.
+`make esr-sweep` ran the calibration on the model at every corner for crystals of R1 = 5, 10 and 20 ohm (on this revision after its CI run, extracted netlists; doc/verification.md has every row). With 5 and 10 ohm the walk ends on the floor code; with 20 ohm it ends on the detector's release at code 9 at ss_cold and ff_cold and on the floor at the other corners.
 
 | R1 (ohm) | Settled code | XIN (Vpp) | Rn at the settled code (ohm) | Rn over that crystal's Re | Enable to READY (ms) |
 |---|---|---|---|---|---|
-| 5 | 8 | 0.60 to 0.68 | 221 to 520 | 14.0 to 26.6 | 0.80 to 1.10 |
-| 10 | 8 | 0.52 to 0.56 | 221 to 520 | 7.0 to 13.3 | 0.80 to 1.13 |
-| 20 | 9 or 10 | 0.46 to 0.51 | 255 to 591 | 4.0 to 7.5 | 0.82 to 1.21 |
+| 5 | 8 | 0.60 to 0.70 | 259 to 605 | 15.3 to 28.5 | 0.80 to 1.03 |
+| 10 | 8 | 0.53 to 0.58 | 259 to 605 | 7.6 to 14.3 | 0.81 to 1.05 |
+| 20 | 8 or 9 | 0.42 to 0.48 | 259 to 686 | 3.8 to 8.0 | 0.84 to 1.13 |
 
-Over 5 to 20 ohm the calibration holds the amplitude within 0.46 to 0.68 Vpp and Rn at 221 ohm or more. Five times the crystal's own Re holds up to 10 ohm at every corner; with 20 ohm the margin at ss_hot is 4.0 times, because the walk stops where the amplitude reaches the release level.
+Over 5 to 20 ohm the calibration holds the amplitude within 0.42 to 0.70 Vpp and Rn at 259 ohm or more. Five times the crystal's own Re holds up to 10 ohm at every corner; with 20 ohm the margin at ss_hot is 3.8 times, and at tt and ff_hot 5.3 and 4.6 times, because the floor code's margin is fixed in ohms while the crystal's Re doubles.
 
 ### Phase noise
 

@@ -113,27 +113,27 @@ The planted detector fault (tests/faults/detector_offset_resistor.patch) moves t
 
 ## Crystal ESR sweep
 
-`make esr-sweep` runs the calibration on the model at every corner, once for each crystal series loss R1 = 5, 10 and 20 ohm (C0, L1, C1 and the load as the bench crystal). Each corner measures its transistors once in one ngspice session (the AC sweep, code 31's ramp, the detector's levels and delays, the bias's settling), then walks the FSM's RTL on the model for each R1 and drives the codes where the walk holds against that crystal's own Re. The run below is from this revision's code on 2026-12-25, with xo_core and gm_dac from `signoff extract`. ss_cold stopped at 5 ohm in the first run, because code 31's own amplitude (above 1.75 Vpp) lay past its ramp table, and was rerun alone after the drives were allowed to follow the table's last segment; the other corners never left the table, so the change does not touch their rows.
+`make esr-sweep` runs the calibration on the model at every corner, once for each crystal series loss R1 = 5, 10 and 20 ohm (C0, L1, C1 and the load as the bench crystal). Each corner measures its transistors once in one ngspice session (the AC sweep, code 31's ramp, the detector's levels and delays, the bias's settling), then walks the FSM's RTL on the model for each R1 and drives the codes where the walk holds against that crystal's own Re. The run below is on this revision's design (2026-12-25, after its CI run), with xo_core and gm_dac from `signoff extract`, and wrote build/esr_sweep.txt.
 
 | Corner | R1 (ohm) | Code | Exit | XIN (Vpp) | Rn (ohm) | Re (ohm) | Rn/Re | READY (ms) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 5 | 8 | floor | 0.643 | 342 | 17.5 | 19.56 | 0.898 |
-| tt | 10 | 8 | floor | 0.546 | 342 | 35.0 | 9.78 | 0.919 |
-| tt | 20 | 9 | release | 0.469 | 391 | 70.1 | 5.58 | 0.954 |
-| ss_cold | 5 | 8 | floor | 0.656 | 327 | 15.8 | 20.61 | 0.965 |
-| ss_cold | 10 | 8 | floor | 0.545 | 327 | 31.7 | 10.31 | 0.994 |
-| ss_cold | 20 | 10 | release | 0.509 | 413 | 63.7 | 6.48 | 1.005 |
-| ss_hot | 5 | 8 | floor | 0.675 | 221 | 15.8 | 13.97 | 1.098 |
-| ss_hot | 10 | 8 | floor | 0.561 | 221 | 31.7 | 6.99 | 1.129 |
-| ss_hot | 20 | 9 | release | 0.458 | 255 | 63.5 | 4.01 | 1.210 |
-| ff_cold | 5 | 8 | floor | 0.598 | 520 | 19.6 | 26.60 | 0.804 |
-| ff_cold | 10 | 8 | floor | 0.523 | 520 | 39.1 | 13.30 | 0.796 |
-| ff_cold | 20 | 9 | release | 0.465 | 591 | 78.5 | 7.53 | 0.824 |
-| ff_hot | 5 | 8 | floor | 0.625 | 331 | 19.4 | 17.03 | 0.881 |
-| ff_hot | 10 | 8 | floor | 0.541 | 331 | 38.8 | 8.51 | 0.891 |
-| ff_hot | 20 | 9 | release | 0.475 | 382 | 77.8 | 4.90 | 0.923 |
+| tt | 5 | 8 | floor | 0.655 | 399 | 18.9 | 21.18 | 0.849 |
+| tt | 10 | 8 | floor | 0.563 | 399 | 37.7 | 10.59 | 0.875 |
+| tt | 20 | 8 | floor | 0.432 | 399 | 75.4 | 5.29 | 0.920 |
+| ss_cold | 5 | 8 | floor | 0.669 | 382 | 17.0 | 22.42 | 0.888 |
+| ss_cold | 10 | 8 | floor | 0.564 | 382 | 34.0 | 11.21 | 0.897 |
+| ss_cold | 20 | 9 | release | 0.479 | 432 | 68.3 | 6.32 | 0.958 |
+| ss_hot | 5 | 8 | floor | 0.697 | 259 | 17.0 | 15.25 | 1.033 |
+| ss_hot | 10 | 8 | floor | 0.581 | 259 | 34.0 | 7.63 | 1.051 |
+| ss_hot | 20 | 8 | floor | 0.424 | 259 | 68.0 | 3.81 | 1.125 |
+| ff_cold | 5 | 8 | floor | 0.602 | 605 | 21.2 | 28.50 | 0.799 |
+| ff_cold | 10 | 8 | floor | 0.533 | 605 | 42.5 | 14.25 | 0.805 |
+| ff_cold | 20 | 9 | release | 0.481 | 686 | 85.4 | 8.04 | 0.838 |
+| ff_hot | 5 | 8 | floor | 0.642 | 385 | 21.0 | 18.33 | 0.879 |
+| ff_hot | 10 | 8 | floor | 0.557 | 385 | 42.0 | 9.17 | 0.882 |
+| ff_hot | 20 | 8 | floor | 0.434 | 385 | 84.1 | 4.58 | 0.911 |
 
-With 5 and 10 ohm the walk ends on the floor code, and with 20 ohm it ends on the detector's release one or two codes above it, at every corner. The amplitude stays within 0.46 to 0.68 Vpp and Rn at the settled code at 221 ohm or more over the whole range. Measured against each crystal's own Re, the margin is 7 times or more up to 10 ohm and falls to 4.0 times at ss_hot with 20 ohm, where the walk trades margin for amplitude as designed.
+With 5 and 10 ohm the walk ends on the floor code at every corner. With 20 ohm it ends on the detector's release at code 9 at ss_cold and ff_cold, and on the floor at tt, ss_hot and ff_hot, where code 8's own amplitude (0.424 to 0.434 Vpp) still sits just above the release level (0.406 to 0.431 Vpp). The amplitude stays within 0.42 to 0.70 Vpp and Rn at the settled code at 259 ohm or more over the whole range. Measured against each crystal's own Re, the margin is 7.6 times or more up to 10 ohm and falls to 3.8 times at ss_hot with 20 ohm. In the run before this revision the 20 ohm walks ended on the release at every corner, at 0.46 to 0.51 Vpp; the smaller C1 and C2 raised each code's Rn, so code 8 now holds 20 ohm at three corners with less amplitude.
 
 ## Phase noise from the oscillator's physics
 
@@ -181,7 +181,7 @@ tests/test_crystal_decay.py runs the bench crystal alone with a 100 ohm total se
 
 These were seen while designing and are not covered by any row yet.
 
-- With the bench crystal the calibration ends on the floor code (8) at every corner and sample, so the settled margin and amplitude are set by the floor code and RLOSS rather than by the detector. The release exit is exercised by the ESR sweep at 20 ohm and by the detector-offset fault.
+- With the bench crystal the calibration ends on the floor code (8) at every corner and sample, so the settled margin and amplitude are set by the floor code and RLOSS rather than by the detector. The release exit is exercised by the ESR sweep at 20 ohm (at ss_cold and ff_cold) and by the detector-offset fault. With 20 ohm at ss_hot the floor keeps only 3.8 times that crystal's own Re.
 - The comparator's hysteresis shrinks at low input common mode at ff, 105 C (1.7 mV at 0.35 V against 34 mV at 0.55 V, from its block deck). The detector's rest level was raised to keep the common mode at 0.51 to 0.67 V, and no margin study of that has been run.
 - With XIN quiet, before the crystal starts, the squarer's later stages sit near their trip points and draw 3 to 39 uA over the corners (first design, not rerun).
 - The detector's trip margin at ff, 105 C with the resistors high was not run with mismatch.
