@@ -166,12 +166,6 @@ def waveform_figures(time, columns, code, vdd):
     return rate, duty, current, mean_vpp, frequency, det_high
 
 
-def frequencies(time, xin):
-    """XIN's frequency as read over the fit window, and corrected for trap's dispersion on the steps that it took."""
-    raw = measure.frequency(time, xin, SETTLE, time[-1])
-    return raw, measure.trap_corrected_frequency(time, raw, SETTLE, time[-1])
-
-
 def calibrate(offset=0):
     """The calibration at the environment's corner, with the code to hold (the settled code plus offset) driven on
     its own if the walk left it undriven."""
@@ -212,7 +206,8 @@ def run(offset=0):
     result, code, amplitude = calibrate(offset)
     time, columns = transient(result, code, amplitude)
     rate, duty, current, mean_vpp, raw, det_high = waveform_figures(time, columns, code, circuit.corner()["vdd"])
-    _, frequency = frequencies(time, columns[:, 0])
+    # the frequency read over the fit window, corrected for trap's dispersion on the steps that it took
+    frequency = measure.trap_corrected_frequency(time, raw, SETTLE, time[-1])
     plot(time, columns[:, 0], columns[:, 1], columns[:, 2], circuit.corner()["folder"] / "whole.png")
     return {"envelope_rate_per_s": rate, "duty_pct": duty, "idd_ua": current * 1e6, "xin_mean_vpp": mean_vpp,
             "model_vpp": amplitude, "held_code": code, "frequency_mhz": frequency / 1e6, "frequency_raw_mhz": raw / 1e6,
