@@ -17,7 +17,10 @@ T {0.2 pF, counted
 in the core's C1} 150 0 0 0 0.2 0.2 {}
 T {regular Vt against the LVT replica gives
 a flat 0.11 V offset, a quarter of the
-replica's density cancels rectifier drift} 870 -140 0 0 0.2 0.2 {}
+replica's current cancels rectifier drift;
+the replica 2.5 wide adds n UT ln 2.5,
+which holds the release above 0.4 Vpp
+with IBIAS 0.8 uA and resistors low} 870 -140 0 0 0.2 0.2 {}
 T {four units in series,
 a quarter of the
 replica's current, each
@@ -146,7 +149,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 960 80 0 0 {name=CHOLD model=cap_mim_m3_1 W=22
 C {sky130_fd_pr/nfet_01v8.sym} 1180 80 0 0 {name=MEQ L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 80 0 0 {name=l7 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 1310 80 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -40 0 0 {name=MREP L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -40 0 0 {name=MREP L=2 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -40 0 0 {name=l9 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 1530 -40 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 180 0 0 {name=MRSINK L=16 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

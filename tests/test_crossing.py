@@ -37,3 +37,48 @@ def test_macro_carries_the_bias_current(monkeypatch):
 def test_standalone_refuses_a_bias_current_out_of_range():
     with pytest.raises(circuit.SimulationError):
         circuit.standalone("unused", ibias=1.2)
+
+
+def screened_grid(overrides=None):
+    """Every candidate of the screen with middling figures, and the given ones changed."""
+    entries = []
+    for candidate in crossing.screen_grid():
+        figures = {"rn_floor_ohm": 300.0, "floor_margin": 3.0, "detector_offset_v": 0.2, "pin_loss_ohm": 90.0}
+        figures.update((overrides or {}).get(candidate, {}))
+        entries.append((crossing.candidate_name(*candidate), candidate, figures))
+    return entries
+
+
+def test_choose_picks_the_worst_candidate_for_each_row():
+    low_hot = ("ss", "low", "high", 1.62, 105, 0.8e-6)
+    low_cold = ("ss", "low", "high", 1.62, -40, 0.8e-6)
+    high_hot = ("ff", "high", "low", 1.98, 105, 1.2e-6)
+    chosen = crossing.choose(screened_grid({
+        low_hot: {"rn_floor_ohm": 170.0, "floor_margin": 2.0},
+        low_cold: {"detector_offset_v": 0.1},
+        high_hot: {"floor_margin": 6.0, "detector_offset_v": 0.3},
+    }))
+    assert len(chosen[crossing.candidate_name(*low_hot)][1]) == 2
+    assert crossing.choose(screened_grid({low_hot: {"rn_floor_ohm": 170.0}}))
+    assert len(chosen[crossing.candidate_name(*high_hot)][1]) == 2
+    assert chosen[crossing.candidate_name(*low_cold)][1][0].startswith("lowest detector offset")
+
+
+def test_choose_takes_the_least_of_two_in_either_order():
+    first = ("ss", "low", "high", 1.62, 105, 0.8e-6)
+    second = ("ff", "high", "high", 1.98, 105, 0.8e-6)
+    entries = screened_grid({first: {"rn_floor_ohm": 180.0}, second: {"rn_floor_ohm": 170.0}})
+    for order in (entries, list(reversed(entries))):
+        chosen = crossing.choose(order)
+        assert any(reason.startswith("least Rn") for reason in chosen[crossing.candidate_name(*second)][1])
+        assert crossing.candidate_name(*first) not in chosen or not any(
+            reason.startswith("least Rn") for reason in chosen[crossing.candidate_name(*first)][1])
+
+
+def test_choose_refuses_a_failed_or_missing_candidate():
+    entries = screened_grid()
+    entries[5] = (entries[5][0], entries[5][1], "failed: ngspice stopped")
+    with pytest.raises(ValueError):
+        crossing.choose(entries)
+    with pytest.raises(ValueError):
+        crossing.choose(screened_grid()[1:])
