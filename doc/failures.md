@@ -81,3 +81,7 @@ The first crossing run with IBIAS at 1.2 uA at ff_cold (1.98 V, -40 C, resistors
 ## The phase-noise stretch missed at ff_cold by 3.1 dB
 
 With the estimate taken from this oscillator's physics, the flicker FM of the gain current sets the figure at 1 kHz, and at ff_cold it gave -121.9 dBc/Hz against the -125 dBc/Hz stretch (`signoff sim signoff/wasabi_pierce.toml calibration --corner ss_cold,ss_hot,ff_cold,ff_hot --samples 0`). .noise of the gain current put 66% of its S_I / I^2 in IBIAS's diode in bias_gen (four units of W = 2, L = 4 um at 1 uA) and 22% in the DAC reference sink's twelve units. Four times the units on every VBN mirror (16 in the diode, 48 in the sink, the detector's sinks four wide) gave -124.8 dBc/Hz: the diode moved into weak inversion, where gm / I is higher, and its share fell only 2.3 times. Doubling L to 8 um on the same devices gave -127.0 dBc/Hz at ff_cold, but -124.85 dBc/Hz at ff_cold with IBIAS at 1.2 uA; L = 16 um gives -128.5 dBc/Hz at ff_cold, -126.5 dBc/Hz there with 1.2 uA, and -133.9 dBc/Hz at tt. doc/verification.md has the runs.
+
+## The settled amplitude and margin fell out of range with IBIAS 0.8 uA and resistors low
+
+The IBIAS range's low end had been run with resistors high. With resistors low at ss, 1.62 V and 105 C, 0.8 uA settled on the floor code 8 with 174.5 ohm and 0.364 Vpp, and at -40 C with 0.360 Vpp, below the 188 ohm and 0.4 Vpp rows. The detector's release was 0.309 Vpp there, so the walk ran down to the floor. No floor code could mend it: at ff, 105 C with resistors high, capacitors low and 1.2 uA code 8 already settles at 0.828 Vpp, and the floor amplitude spans 2.27 times over the two ends against the window's 2.25. The release, which scales with IBIAS through ROFF, spans less. ROFF at 108 um instead of 70 lifted the low end's release to 0.385 Vpp but the high end's with it. The fix widens the detector's LVT replica from 1 to 2.5 um, which adds n UT ln 2.5 to the threshold, a part that IBIAS and the resistors leave alone and that grows with temperature where the low end is weakest. The release is now 0.453 Vpp at the low end (the walk holds code 10 with 0.471 Vpp and 237 ohm), and 0.671 Vpp at ff, -40 C, resistors high, 1.2 uA, below that corner's floor amplitude of 0.792 Vpp, so the walk there still ends on the floor. The detector's screen and the crossings are in doc/verification.md.
