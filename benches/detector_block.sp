@@ -1,14 +1,23 @@
 Detector chain trip and release on a slowly ramped XIN
 
 .param fxo=14.481e6
-.param ramp=100u
+.param acpoint=0
+
+* Envelope from 0.25 Vpp, below the lowest release met at any crossing, to 2.0 Vpp, above the trip even with ROFF
+* five times too long. It moves 1.2% a microsecond either way, so DET's 1 to 3 us of delay moves a level by about 2%.
+.param low=0.25
+.param top=2.0
+.param rate=12e3
+.param start=20u
+.param hold=5u
+.param rise={ln(top/low)/rate}
 
 * supplies, one a block
 VBG vddbg 0 {vdd}
 VPD vddpd 0 {vdd}
 VHC vddhc 0 {vdd}
 VBENCH vddx 0 {vdd}
-VEN en 0 PWL(0 0 1u 0 1.1u {vdd})
+VEN en 0 PWL(0 {vdd*acpoint} 1u {vdd*acpoint} 1.1u {vdd})
 IBIAS vddx ibias 1u
 
 * chain
@@ -24,40 +33,42 @@ XSYNN detb det 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.121
 XSYNP detb det vddx vddx sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1
 
 * crystal pin stand-in
-* The DC level steps to 0.45 V at enable and drifts down as the amplitude
-* grows, as on the core's XIN. The envelope rises from 0.40 to 0.80 Vpp and
-* falls back at the same rate.
-VENV env 0 PWL(0 0 1u 0 5u 0.40 20u 0.40 {20u+ramp} 0.80 {30u+ramp} 0.80 {30u+2*ramp} 0.40)
-VLEVEL level 0 PWL(0 0 1u 0 2u 0.45 {20u+ramp} 0.30 {30u+2*ramp} 0.30)
+* The envelope comes up to its low end with EN, ramps up exponentially, holds, and ramps back down. The DC level
+* follows the core's XIN, 0.45 V at 0.40 Vpp and falling 0.3 V for each volt of swing, which puts the trough at
+* 1.6 Vpp near the -0.73 V that the calibration reads as XIN's lowest at tt.
+VSTART on 0 PWL(0 {acpoint} 1u {acpoint} 5u 1)
+BENV env 0 V = v(on) * max(low, min(top, min(low * exp(rate * max(time - start, 0)), top * exp(-rate * max(time - start - rise - hold, 0)))))
+BLEVEL level 0 V = 0.45 * v(on) - 0.3 * (v(env) - 0.40 * v(on))
 BSRC src 0 V = v(level) + 0.5 * v(env) * sqrt(1 + (2 * pi * fxo * 1e3 * 5e-12)^2) * sin(2 * pi * fxo * time)
-RSRC src xin 1k
-XCXIN1 xin 0 sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1
-XCXIN2 xin 0 sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1
+RSRC src pin 1k
+XCXIN1 pin 0 sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1
+XCXIN2 pin 0 sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1
 
-* input admittance, a second detector at its operating point
-VBG2 vddbg2 0 {vdd}
-IBIAS2 vddbg2 ibias2 1u
-Xbias2 vddbg2 0 vddbg2 ibias2 idac2 vbn2 vbp2 bias_gen
-XDACREF2 idac2 idac2 vddbg2 vddbg2 sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-Xdet2 vddbg2 0 vddbg2 xin2 vbp2 vbn2 vpk2 vth2 peak_detector
-VXIN2 xin2 0 DC 0.35 AC 1
+* The detector's input current, for its admittance with EN high at the start of the ramp
+VPROBE pin xin DC 0 AC 1
 
-.tran 2n {40u+2*ramp}
+.tran 2n {start + 2 * rise + hold + 10u}
 
 .control
-save v(xin) v(det) v(vpk) v(vth) v(env) v(vddx) i(VBG) i(VPD) i(VHC) i(VXIN2)
+alterparam acpoint=1
+reset
 ac lin 1 14.481e6 14.481e6
-let gin = real(-i(VXIN2))
+let gin = real(i(VPROBE) / v(xin))
 let rin_kohm = 1e-3 / gin
 print rin_kohm
-let cin_ff = 1e15 * imag(-i(VXIN2)) / (2 * pi * 14.481e6)
+let cin_ff = 1e15 * imag(i(VPROBE) / v(xin)) / (2 * pi * 14.481e6)
 print cin_ff
+alterparam acpoint=0
+reset
 
+save v(xin) v(det) v(vpk) v(vth) v(env) v(vddx) i(VBG) i(VPD) i(VHC)
 run
 meas tran vsupply find v(vddx) at=1u
 let half = vsupply / 2
+
+* the release is taken after the trip, so that a DET that never rose cannot give one
 meas tran t_trip when v(det)=half rise=1 from=12u
-meas tran t_release when v(det)=half fall=1 from=12u
+meas tran t_release when v(det)=half fall=1 from=$&t_trip
 let t1 = t_trip - 0.5u
 let t2 = t_trip + 0.5u
 let t3 = t_release - 0.5u
@@ -68,6 +79,7 @@ meas tran trip_env find v(env) at=$&t_trip
 meas tran release_env find v(env) at=$&t_release
 let hyst_vpp = trip_vpp - release_vpp
 print hyst_vpp
+
 meas tran i_bias avg i(VBG) from=15u to=18u
 meas tran i_det avg i(VPD) from=15u to=18u
 meas tran i_cmp avg i(VHC) from=15u to=18u
@@ -76,6 +88,7 @@ let idd_det_ua = -1e6 * i_det
 let idd_cmp_ua = -1e6 * i_cmp
 let idd_ua = idd_bias_ua + idd_det_ua + idd_cmp_ua
 print idd_bias_ua idd_det_ua idd_cmp_ua idd_ua
+
 meas tran det_high_early max v(det) from=12u to=18u
 meas tran det_kick integ v(det) from=1u to=12u
 let det_kick_us = 1e6 * det_kick / vsupply
