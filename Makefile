@@ -8,14 +8,18 @@ PYTHON ?= python3
 
 all: cells rtl layout
 
-# Leaves are drawn in xschem and netlisted here
-cells: $(CELLS:%=build/cells/%.spice)
+# Leaves are drawn in xschem and netlisted here, and the top gets a probe on the DAC's output for plain decks
+cells: $(CELLS:%=build/cells/%.spice) build/spice/xo_analog_probed.spice
 
 build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(CURDIR)/build/cells -N $*.spice $< > build/cells/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/cells/$*.log; exit 1; }
+
+build/spice/xo_analog_probed.spice: spice/xo_analog.spice benches/noise.py
+	@mkdir -p build/spice
+	$(PYTHON) -m benches.noise $< $@
 
 rtl: build/rtl/xo_cal_fsm.vvp
 

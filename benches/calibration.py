@@ -338,13 +338,16 @@ def ready_estimate(result):
 
 
 def bias_settle(session, result):
-    """Enable to the core's bias within 2%, XIN and the level shifter's output, at code 31."""
+    """Enable to the bias within 2% at code 31: XIN, the level shifter's output, VBN and the DAC's output current."""
+    nodes = f"v(xin) v(xana.ls) v(xana.vbn) v({noise.PROBE_NODE})"
     session.send("\n".join([
         "alterparam code=31", "alterparam drive=0", "alterparam level1=0", "alterparam level2=0", "alterparam enstep=1", "reset",
-        "save v(xin) v(xana.ls)", f"tran {ENABLE_STEP} {ENABLE_TIME} 0 {ENABLE_STEP}",
-        "wrdata enable.txt v(xin) v(xana.ls)", "alterparam enstep=0", "reset"]))
+        f"save {nodes}", f"tran {ENABLE_STEP} {ENABLE_TIME} 0 {ENABLE_STEP}",
+        f"wrdata enable.txt {nodes}", "alterparam enstep=0", "reset"]))
     time, columns = circuit.table(session.folder / "enable.txt")
-    result.bias_settle = max(measure.settling_time(time, column, ENABLE_AT) for column in columns.T)
+    if columns.shape[1] != 4:
+        raise circuit.SimulationError(f"enable.txt holds {columns.shape[1]} signals, not 4")
+    result.bias_settle = measure.slowest_settling(time, columns.T, ENABLE_AT)
 
 
 def detector_delay(session, result):
@@ -552,7 +555,7 @@ def figures(result):
         "release_vpp": result.release,
         "det_rise_delay_us": result.rise_delay * 1e6,
         "det_fall_delay_us": result.fall_delay * 1e6,
-        "bias_settle_us": result.bias_settle * 1e6,
+        "settle_us": result.bias_settle * 1e6,
         "drain_trough_at_trip_v": result.trough,
         "dac_headroom_v": result.headroom,
         "pin_loss_ohm": result.loss,

@@ -40,8 +40,8 @@ def deck_copy(name, folder, ibias=1e-6):
     """The bench deck with the crossing's models, cells and IBIAS (A), and its own includes made absolute."""
     source = circuit.ROOT / "benches" / f"{name}.sp"
     title, body = source.read_text().split("\n", 1)
-    body = re.sub(r"(?mi)^\.include\s+(\S+)", lambda found: f".include {(source.parent / found[1]).resolve()}", body)
     body = body.replace("$ROOT", str(circuit.ROOT))
+    body = re.sub(r"(?mi)^\.include\s+(\S+)", lambda found: f".include {(source.parent / found[1]).resolve()}", body)
 
     # every bias source of the deck must be a plain 1 uA one, or the crossing's IBIAS would miss it
     sources = re.findall(r"(?mi)^ibias\w*\s", body)

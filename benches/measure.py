@@ -126,16 +126,28 @@ def settling_time(t, v, t_from, band=0.02, final_span=5e-6):
     t, v = _waveform(t, v)
     if not t[0] <= t_from < t[-1] - final_span:
         raise ValueError("t_from leaves no time to settle")
-    final = float(np.mean(v[t >= t[-1] - final_span]))
+    tail = v[t >= t[-1] - final_span]
+    final = float(np.mean(tail))
     if final == 0:
         raise ValueError("a final value of 0 gives no relative band")
+    # a drift slower than the span can stay inside the band around its own mean, so its halves must agree too
+    if abs(np.mean(tail[tail.size // 2:]) - np.mean(tail[:tail.size // 2])) > band * abs(final) / 2:
+        raise ValueError("the signal still drifts in the span that gives its final value")
     outside = np.flatnonzero((abs(v - final) > band * abs(final)) & (t >= t_from))
     if outside.size == 0:
         return 0.0
     last = outside[-1]
-    if last + 1 >= t.size:
-        raise ValueError("the signal is still outside the band at the end")
+    # a signal that still leaves the band while its final value is taken has not settled
+    if t[last] >= t[-1] - final_span:
+        raise ValueError("the signal still leaves the band in the span that gives its final value")
     return float(t[last + 1] - t_from)
+
+
+def slowest_settling(t, signals, t_from, band=0.02, final_span=5e-6):
+    """The longest settling_time of several signals on one time base."""
+    if len(signals) == 0:
+        raise ValueError("no signals to settle")
+    return max(settling_time(t, v, t_from, band, final_span) for v in signals)
 
 
 def edge_count(t, v, threshold, t_from):

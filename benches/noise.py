@@ -2,6 +2,7 @@
 
 import math
 import re
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -288,3 +289,8 @@ def gain_current(session, code, offset):
     if not result.ibias_transfer > 0:
         raise circuit.SimulationError("no transfer from IBIAS to the gain current")
     return result
+
+
+if __name__ == "__main__":
+    # the probed top as a file, for the plain decks: python3 -m benches.noise spice/xo_analog.spice OUT
+    Path(sys.argv[2]).write_text(probed(Path(sys.argv[1]).read_text()))

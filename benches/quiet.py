@@ -66,12 +66,12 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
         floor = rtl_parameters()["FLOOR_CODE"]
         data = np.loadtxt(folder / "quiet.txt", ndmin=2)
-        if data.shape[1] != 36:
-            raise ValueError(f"quiet.txt has {data.shape[1]} columns, not 36")
+        if data.shape[1] != 40:
+            raise ValueError(f"quiet.txt has {data.shape[1]} columns, not 40")
         time = data[:, 0]
-        xin, shifter, squarer, clock, ready, _, supply, supply_set = (data[:, column] for column in range(1, 17, 2))
-        codes, codes_set = data[:, 17:27:2].T, data[:, 27:37:2].T
-        settle = max(measure.settling_time(time, node, ENABLE) for node in (xin, shifter, squarer))
+        xin, shifter, squarer, vbn, dac, clock, ready, _, supply, supply_set = (data[:, column] for column in range(1, 21, 2))
+        codes, codes_set = data[:, 21:31:2].T, data[:, 31:41:2].T
+        settle = measure.slowest_settling(time, (xin, shifter, squarer, vbn, dac), ENABLE)
         edges = measure.edge_count(time, clock, vdd / 2, ENABLE + settle) + measure.edge_count(time, ready, vdd / 2, ENABLE)
 
         boost = held_code(time, codes, vdd, *ON_WINDOW)

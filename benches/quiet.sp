@@ -1,5 +1,6 @@
 Enable from rest with the crystal's motional arm removed, FSM co-simulated from reset, and a second macro held at the settled code
 .include ../spice/xo_analog.spice
+.include $ROOT/build/spice/xo_analog_probed.spice
 .include drivers.spice
 
 * the code that the calibration settles on with the bench crystal; benches.quiet checks it against the RTL's floor
@@ -37,8 +38,8 @@ Xcode1 csrc1 code1 vbench 0 logic_driver
 Xcode0 csrc0 code0 vbench 0 logic_driver
 Xready ready_src ready vbench 0 logic_driver
 
-* macro and its loads, crystal reduced to C0
-Xana vdd 0 en ibias xin xout code4 code3 code2 code1 code0 det clk_out xo_analog
+* macro and its loads, crystal reduced to C0; the probed copy reads the DAC's output current as v(xana.hprobe)
+Xana vdd 0 en ibias xin xout code4 code3 code2 code1 code0 det clk_out xo_analog_probed
 Cclk clk_out 0 50f
 C0 xin xout 3p
 
@@ -62,8 +63,8 @@ Cclk_set clk_set 0 50f
 C0_set xin_set xout_set 3p
 
 .control
-save v(xin) v(xana.ls) v(xana.xsq.bias) v(clk_out) v(ready) v(en) i(vdd) i(vset) v(code4) v(code3) v(code2) v(code1) v(code0) v(scode4) v(scode3) v(scode2) v(scode1) v(scode0)
+save v(xin) v(xana.ls) v(xana.xsq.bias) v(xana.vbn) v(xana.hprobe) v(clk_out) v(ready) v(en) i(vdd) i(vset) v(code4) v(code3) v(code2) v(code1) v(code0) v(scode4) v(scode3) v(scode2) v(scode1) v(scode0)
 tran 5n 220u 0 20n
-wrdata quiet.txt v(xin) v(xana.ls) v(xana.xsq.bias) v(clk_out) v(ready) v(en) i(vdd) i(vset) v(code4) v(code3) v(code2) v(code1) v(code0) v(scode4) v(scode3) v(scode2) v(scode1) v(scode0)
+wrdata quiet.txt v(xin) v(xana.ls) v(xana.xsq.bias) v(xana.vbn) v(xana.hprobe) v(clk_out) v(ready) v(en) i(vdd) i(vset) v(code4) v(code3) v(code2) v(code1) v(code0) v(scode4) v(scode3) v(scode2) v(scode1) v(scode0)
 .endc
 .end

@@ -1,6 +1,8 @@
 """Known answers of the gain current's noise: the probe, the replica, the parts of the bias chain and the raw point."""
 
 import math
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -103,6 +105,19 @@ def test_probe_needs_the_dac_on_xout():
     text = (circuit.ROOT / "spice/xo_analog.spice").read_text().replace(" XOUT gm_dac", " OUT gm_dac")
     with pytest.raises(circuit.SimulationError):
         noise.probed(text)
+
+
+def test_probed_file_for_the_plain_decks(tmp_path):
+    source = circuit.ROOT / "spice/xo_analog.spice"
+    done = subprocess.run([sys.executable, "-m", "benches.noise", str(source), str(tmp_path / "probed.spice")],
+                          cwd=circuit.ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "probed.spice").read_text() == noise.probed(source.read_text())
+
+    (tmp_path / "odd.spice").write_text(source.read_text().replace(" XOUT gm_dac", " OUT gm_dac"))
+    done = subprocess.run([sys.executable, "-m", "benches.noise", str(tmp_path / "odd.spice"), str(tmp_path / "odd_probed.spice")],
+                          cwd=circuit.ROOT, capture_output=True, text=True)
+    assert done.returncode != 0 and not (tmp_path / "odd_probed.spice").exists()
 
 
 def test_replica_keeps_each_finger_and_its_orientation():

@@ -53,10 +53,17 @@ def test_a_code_line_between_the_rails_fails():
         quiet.held_code(time, lines, VDD, 2e-6, 8e-6)
 
 
-def write_run(folder, settled_code, boost_code=31, points=4401):
+def rise(time, final, tau):
+    """A first-order rise from enable to final with time constant tau, settled to 2% tau ln(50) after enable."""
+    return final * (1 - np.exp(-np.clip(time - quiet.ENABLE, 0, None) / tau))
+
+
+def write_run(folder, settled_code, boost_code=31, points=22001, vbn=None, dac=None):
     time = np.linspace(0, 220e-6, points)
     enabled = time >= quiet.ENABLE
-    vectors = [np.full_like(time, 0.6), np.full_like(time, 0.9), np.full_like(time, 0.9), np.zeros_like(time),
+    vbn = rise(time, 0.55, 1e-6) if vbn is None else vbn
+    dac = rise(time, 31e-6, 1e-6) if dac is None else dac
+    vectors = [np.full_like(time, 0.6), np.full_like(time, 0.9), np.full_like(time, 0.9), vbn, dac, np.zeros_like(time),
                np.zeros_like(time), VDD * enabled, np.where(enabled, -48e-6, -2e-9), np.where(enabled, -27e-6, -1e-9),
                *code_lines(boost_code, time), *code_lines(settled_code, time)]
     np.savetxt(folder / "quiet.txt", np.column_stack([column for vector in vectors for column in (time, vector)]))
@@ -77,6 +84,21 @@ def test_quiet_figures_of_a_known_run(tmp_path, monkeypatch, capsys):
     assert found["idd_boost_quiet_ua"] == pytest.approx(48.0, rel=1e-3)
     assert found["idd_settled_quiet_ua"] == pytest.approx(27.0, rel=1e-3)
     assert found["settled_code"] == FLOOR and found["spurious_edges"] == 0
+
+
+@pytest.mark.parametrize("vbn_tau, dac_tau", [(4e-6, 1e-6), (1e-6, 4e-6)])
+def test_settling_is_the_slower_of_vbn_and_the_dac_current(tmp_path, monkeypatch, capsys, vbn_tau, dac_tau):
+    time = np.linspace(0, 220e-6, 22001)
+    write_run(tmp_path, FLOOR, vbn=rise(time, 0.55, vbn_tau), dac=rise(time, 31e-6, dac_tau))
+    status, found = run(tmp_path, monkeypatch, capsys)
+    # 4 us ln(50) = 15.65 us, the other signals being flat or quicker
+    assert status == 0 and found["settle_us"] == pytest.approx(15.65, abs=0.02)
+
+
+def test_quiet_fails_on_a_dac_current_that_never_settles(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 220e-6, 22001)
+    write_run(tmp_path, FLOOR, dac=rise(time, 31e-6, 1e-6) * (1 + 0.1 * np.sin(2 * np.pi * 1e6 * time)))
+    assert run(tmp_path, monkeypatch, capsys)[0] == 1
 
 
 @pytest.mark.parametrize("settled, boost", [(FLOOR + 1, 31), (FLOOR - 1, 31), (FLOOR, 30)])

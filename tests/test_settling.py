@@ -38,6 +38,39 @@ def test_settling_needs_time_and_clean_data():
         measure.settling_time([], [], 0.0)
 
 
+def test_a_signal_that_never_settles_fails():
+    time = np.linspace(0, 100e-6, 20001)
+    ringing = 1 + 0.1 * np.sin(2 * np.pi * 1e6 * time)
+    with pytest.raises(ValueError):
+        measure.settling_time(time, ringing, 0.0)
+    drifting = 0.5 + time / 100e-6
+    with pytest.raises(ValueError):
+        measure.settling_time(time, drifting, 0.0)
+
+
+def test_slowest_settling_takes_the_latest_in_either_order():
+    time = np.linspace(0, 100e-6, 20001)
+    fast = 0.9 * (1 - np.exp(-time / 2e-6))
+    # a current of 31 uA with its own 5 us, leaving the band at 19.56 us
+    slow = 31e-6 * (1 - np.exp(-time / 5e-6))
+    assert measure.slowest_settling(time, (fast, slow), 0.0) == pytest.approx(19.56e-6, abs=0.02e-6)
+    assert measure.slowest_settling(time, (slow, fast), 0.0) == pytest.approx(19.56e-6, abs=0.02e-6)
+    assert measure.slowest_settling(time, (fast,), 0.0) == pytest.approx(2e-6 * np.log(50), abs=0.02e-6)
+
+
+def test_slowest_settling_fails_on_any_bad_signal():
+    time = np.linspace(0, 100e-6, 20001)
+    good = 1 - np.exp(-time / 5e-6)
+    with pytest.raises(ValueError):
+        measure.slowest_settling(time, (), 0.0)
+    with pytest.raises(ValueError):
+        measure.slowest_settling(time, (good, np.full_like(time, np.nan)), 0.0)
+    with pytest.raises(ValueError):
+        measure.slowest_settling(time, (good, good[:-1]), 0.0)
+    with pytest.raises(ValueError):
+        measure.slowest_settling(time, (good, 1 + 0.1 * np.sin(2 * np.pi * 1e6 * time)), 0.0)
+
+
 def test_edges_of_a_square_wave():
     time = np.linspace(0, 10e-6, 100001)
     clock = 1.8 * (np.sin(2 * np.pi * 1e6 * time + 0.1) > 0)
