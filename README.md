@@ -38,12 +38,15 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this revi
 | duty_cycle: CLK_OUT into 50 fF | 45 to 55% | 51.1% | 52.1% (ss_cold) | extracted |
 | supply_current at the settled code | at most 100 uA | 21.2 uA | | extracted |
 | model_agreement: growth at code 31 | at most 15% | 4.1% | 6.1% (ff_cold) | extracted against model |
-| stability, startup, core_bias_stability, squarer_stability | 0 edges, 50 us, 45 deg, 45 deg | 0, 5.6 us, 89 deg, 80 deg | 0, 8.8 us, 89 deg, 77 deg | extracted (squarer loop: schematic) |
+| stability, startup, core_bias_stability, squarer_stability | 0 edges, 50 us, 45 deg, 45 deg | 0, 7.4 us, 89 deg, 80 deg | 0, 8.8 us (ss_cold), 89 deg, 77 deg | extracted (squarer loop: schematic) |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | RTL in Icarus |
 | flow: violations, setup and hold slack | 0, at least 0 ns | 0, 0.737 ns, 0.246 ns | | OpenROAD flow, slow and fast |
 | trip_margin (project): code 31's amplitude over the trip | at least 1.1 | 2.54 | 2.48 (ss_hot); 2.38 in mismatch | model |
+| detector_release, detector_trip (project): the detector chain alone | at most 0.8 Vpp, at most 1.1 Vpp | 0.477 Vpp, 0.597 Vpp | 0.495 Vpp, 0.612 Vpp (ss_cold) | schematic |
 
-The calibration settles on code 8, the FSM's floor, at every corner and in every mismatch sample with the bench crystal, and with IBIAS anywhere from 0.8 to 1.2 uA (`make crossings`: 197 ohm at ss_hot with 0.8 uA, 0.645 Vpp at ff_cold with 1.2 uA). The load at tt is 3.18 pF, and the whole circuit's frequency, corrected for the integration step, is 2.8 ppm above the crystal's nominal at tt and -45 to +54 ppm from it over the corners. The four planted faults are caught: a range typo in bias_gen that starves the DAC (rn_full collapses), a typo in the DAC's column order (LVS), the dwell's floor compare written as >= in the FSM (failures in the FSM bench), and the detector's offset resistor typed 370 um long, which moves the walk's exit so that the amplitude settles far above 0.9 Vpp. The phase-noise estimate takes its inputs from this oscillator: the flicker FM of the DAC's current (bias_gen's IBIAS diode and DAC sink, gm_dac's reference and units) sets it at 1 kHz, not the gain device, whose flicker the bias loop holds out of the current; the datasheet gives every input.
+The startup figure and the detector's rows came after that CI run, from `signoff sim signoff/wasabi_pierce.toml quiet` and `signoff sim signoff/wasabi_pierce.toml detector_block` at all five corners on this revision. The startup figure now also waits for bias_gen's VBN and the DAC's output current, which settles last at four corners. The detector's block bench drives XIN on a slow ramp from 0.25 to 2.0 Vpp and back, and its two rows bound the release from the amplitude window and the trip from the trip margin (doc/verification.md gives the derivations).
+
+The calibration settles on code 8, the FSM's floor, at every corner and in every mismatch sample with the bench crystal, and with IBIAS anywhere from 0.8 to 1.2 uA (`make crossings`: 197 ohm at ss_hot with 0.8 uA, 0.645 Vpp at ff_cold with 1.2 uA). The load at tt is 3.18 pF, and the whole circuit's frequency, corrected for the integration step, is 2.8 ppm above the crystal's nominal at tt and -45 to +54 ppm from it over the corners. The four planted faults are caught: a range typo in bias_gen that starves the DAC (rn_full collapses), a typo in the DAC's column order (LVS), the dwell's floor compare written as >= in the FSM (failures in the FSM bench), and the detector's offset resistor typed 370 um long, which moved the walk's exit so that the amplitude settled far above 0.9 Vpp. That last fault is now aimed at the detector's own release row: in a patched copy the block bench read a release of 1.18 to 1.30 Vpp at the five corners, against its limit of 0.8 Vpp. The phase-noise estimate takes its inputs from this oscillator: the flicker FM of the DAC's current (bias_gen's IBIAS diode and DAC sink, gm_dac's reference and units) sets it at 1 kHz, not the gain device, whose flicker the bias loop holds out of the current; the datasheet gives every input.
 
 ![Start-up and walk on the model at ss_hot](doc/startup.png)
 
@@ -51,7 +54,7 @@ The plot above is the model's start-up at ss_hot, the slowest corner. The whole 
 
 ![XIN envelope, DET and CLK_OUT at tt](doc/whole_tt.png)
 
-That CI run took 65 minutes on 8 cores: signoff reported 2074 s for the macro's rows, which ran with the machine to themselves, and 1815 s for its planted faults, which shared it with `make crossings` and `make pushing` started by hand. The calibration dominates: it runs at every corner and mismatch sample, the whole bench runs it again at every corner before 80 us of the whole circuit with the crystal at 150 points a cycle, the quiet bench runs two macros for 220 us, and the detector fault reruns the calibration at every corner, where its walk ends on the release after extra drives. The run before this issue's changes took 38 minutes (1268 s for the rows, 971 s for the faults); the rows' time grew by 13 minutes, and how that splits between the benches was not measured. The submission before that failed CI when the whole bench, then 180 us long, passed its 25-minute time-out at ff_cold on the CI machine; doc/failures.md tells how it was shortened.
+That CI run took 65 minutes on 8 cores: signoff reported 2074 s for the macro's rows, which ran with the machine to themselves, and 1815 s for its planted faults, which shared it with `make crossings` and `make pushing` started by hand. The calibration dominates: it runs at every corner and mismatch sample, the whole bench runs it again at every corner before 80 us of the whole circuit with the crystal at 150 points a cycle, the quiet bench runs two macros for 220 us, and the detector fault reran the calibration at every corner, where its walk ended on the release after extra drives. That fault now reruns the detector's block bench instead, which took 107 to 132 s a corner on this machine while other simulations shared it. The run before this issue's changes took 38 minutes (1268 s for the rows, 971 s for the faults); the rows' time grew by 13 minutes, and how that splits between the benches was not measured. The submission before that failed CI when the whole bench, then 180 us long, passed its 25-minute time-out at ff_cold on the CI machine; doc/failures.md tells how it was shortened.
 
 ## Getting started
 

@@ -69,15 +69,19 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C), f
 | Supply current, holding the settled code | at most 100 uA at tt | 21.2 uA | 27.0 uA | ff_hot | extracted |
 | Model growth rate against a transistor transient at full code | at most 15% | 4.1% | 6.1% | ff_cold | extracted and model |
 | CLK_OUT and READY edges with the crystal reduced to C0 | 0 | 0 | 0 | every corner | extracted |
-| Bias settling after enable, to 2%, with 2 pF on IBIAS | at most 50 us | 5.6 us | 8.8 us | ss_cold | extracted |
+| Bias settling after enable, to 2%, with 2 pF on IBIAS | at most 50 us | | 8.8 us | ss_cold | extracted |
 | Phase margin of the core's bias loop | at least 45 deg | 89 deg | 89 deg | ss_cold | extracted |
 | Phase margin of the squarer's bias loop | at least 45 deg | 80 deg | 77 deg | ff_cold | schematic |
 | Code 31's own amplitude over the trip level | at least 1.1 | 2.54 | 2.48 | ss_hot | model |
 | The same, mismatch | at least 1.1 | | 2.38 | sample 5 | model |
+| Detector release level, detector chain alone | at most 0.8 Vpp | 0.477 Vpp | 0.495 Vpp | ss_cold | schematic |
+| Detector trip level, detector chain alone | at most 1.1 Vpp | 0.597 Vpp | 0.612 Vpp | ss_cold | schematic |
 | FSM against its reference model | 0 failures | 0 | | 53 cases | RTL |
 | X or Z on CODE and READY after reset | 0 | 0 | | | RTL |
 | Routing violations of the FSM | 0 | 0 | | | flow |
 | FSM setup and hold slack, 5% derates | at least 0 ns | | 0.737 and 0.246 ns | slow, fast | flow |
+
+The bias-settling row and the detector's two rows came after that CI run, and their figures are from `signoff sim signoff/wasabi_pierce.toml quiet` and `signoff sim signoff/wasabi_pierce.toml detector_block`, with --samples 0 at all five corners, on this revision. Bias settling (quiet) now waits for bias_gen's VBN and the DAC's output current as well as XIN, the level shifter's output and the squarer's bias, and the DAC's current is the last to settle at four corners. The detector's two levels (detector_block) are read on the detector chain alone, with XIN driven from an ideal envelope that ramps slowly from 0.25 to 2.0 Vpp and back. Their limits come from the amplitude window and the trip margin: a release of 0.8 Vpp lets one code near the floor (1/8 of the amplitude) reach 0.9 Vpp, and code 31's least settled amplitude (1.39 Vpp) over 1.1 allows a trip of 1.26 Vpp, which this bench reads up to 9% lower. The calibration's own levels, with the core driving XIN, are under Figures at each corner.
 
 The supply current limit applies at tt; the other corners are given for the integrator. Every row is met, the two stretch goals included.
 
@@ -115,9 +119,9 @@ With the bench crystal the walk ends on the floor code, so the settled margin sc
 | Code 31's amplitude over the trip level (at least 1.1) | 2.31 | 2.62 |
 | Enable to READY (at most 2.5 ms, stretch 1.5 ms) | 1.30 ms | 0.75 ms |
 | Phase noise at 1 kHz (stretch -125 dBc/Hz) | -141.6 dBc/Hz | -126.5 dBc/Hz |
-| Bias settling after enable (at most 50 us) | 5.7 us | 2.8 us |
+| Bias settling after enable (at most 50 us) | 9.7 us | 5.8 us |
 
-Both ends settle on code 8. IBIAS's current noise must stay below the limit under Operating conditions for the phase-noise figure.
+Both ends settle on code 8. The bias-settling figures at the two ends are from the quiet deck run on this revision through benches/crossing.py's functions, after the figure came to include VBN and the DAC's current; the DAC's current is the last to settle at both. IBIAS's current noise must stay below the limit under Operating conditions for the phase-noise figure.
 
 ### Crystal ESR
 

@@ -61,8 +61,8 @@ These two tables are from the design of that time, before C1 and C2 were resized
 | gm_dac_codes: full scale, smallest step (uA) | 30.4, 0.98 | 30.7, 0.99 | 30.3, 0.98 | 30.3, 0.98 | 30.3, 0.98 | 30.4, 0.98 |
 | squarer_loop: phase margin (at least 45 deg) | 80.0 | 77.3 | 79.7 | 86.2 | 83.1 | 77.3 |
 | squarer_block: duty from edges (45 to 55%) | 51.1 | 50.9 | 50.7 | 51.5 | 51.5 | 50.3 |
-| detector_block: trip and release envelope (Vpp) | 0.625, 0.520 | 0.610, 0.508 | 0.545, 0.441 | 0.537, 0.407 | 0.553, 0.422 | 0.605, 0.519 |
-| quiet: settling with 2 pF on IBIAS (at most 50 us), spurious edges (0) | 7.5, 0 | 8.7, 0 | 5.0, 0 | 4.8, 0 | 5.7, 0 | 2.8, 0 |
+| detector_block: trip and release envelope, 0.40 to 0.80 Vpp ramp (Vpp) | 0.625, 0.520 | 0.610, 0.508 | 0.545, 0.441 | 0.537, 0.407 | 0.553, 0.422 | 0.605, 0.519 |
+| quiet: settling of XIN, LS and the squarer's bias with 2 pF on IBIAS (at most 50 us), spurious edges (0) | 7.5, 0 | 8.7, 0 | 5.0, 0 | 4.8, 0 | 5.7, 0 | 2.8, 0 |
 | quiet: supply current with EN low (nA) | 392 | 722 | 0.526 | 21.5 | 21.5 | 1 |
 | quiet: supply current with XIN quiet at code 31 and at the settled code (uA) | 52.9, 29.9 | 77.1, 53.7 | 47.9, 25.1 | 42.5, 19.7 | 35.4, 17.1 | 64.2, 36.7 |
 | calibration: settled code | 8 | 8 | 8 | 8 | 8 | 8 |
@@ -98,7 +98,7 @@ The calibration bench measures on the transistors, in one ngspice session: Rn an
 |---|---|---|---|---|---|
 | Enable to READY, model with the RTL (ms) | 0.875 | 0.897 | 1.051 | 0.807 | 0.884 |
 | Closed-form estimate (ms) | 0.856 | 0.866 | 0.995 | 0.797 | 0.863 |
-| Bias settling after enable (us) | 7.7 | 9.4 | 8.2 | 7.2 | 6.7 |
+| Bias settling after enable, XIN and LS only (us) | 7.7 | 9.4 | 8.2 | 7.2 | 6.7 |
 | DET's delay, rising and falling (us) | 1.36, 2.24 | 1.42, 2.31 | 1.63, 2.88 | 1.08, 1.73 | 1.28, 1.96 |
 | Relaxation time at the settled code (ms) | 0.75 | 0.90 | 0.88 | 0.65 | 0.71 |
 | Longest relaxation time in the walk (ms) | 0.75 | 0.90 | 0.91 | 0.65 | 0.71 |
@@ -109,7 +109,45 @@ At the corners the model's time to READY is 1 to 6% longer than the closed form.
 
 tests/test_model.py holds the model's known answers: a core of constant Rn against the closed-form exponential, the settled amplitude and relaxation time of a power-law Rn(V) with and without loss and for R1 = 20 ohm, the detector's hysteresis and delays, two walks of the RTL whose codes are known (one ends on the release at code 10, one on the floor), and garbled tables, detector levels and a missing RTL, which must fail.
 
-The planted detector fault (tests/faults/detector_offset_resistor.patch) moves the trip and release levels up by about 0.8 Vpp. In the CI run of this revision the walk then ended on the release at every corner, with 1.19 to 1.34 Vpp of amplitude, and the fault was caught by the amplitude row.
+The planted detector fault (tests/faults/detector_offset_resistor.patch) moves the trip and release levels up by 0.7 to 0.9 Vpp. In the CI run of this revision the walk then ended on the release at every corner, with 1.19 to 1.34 Vpp of amplitude, and the amplitude row caught it. The fault is now aimed at the detector's own row, which needs no calibration (below).
+
+## Detector's own rows
+
+The detector's block bench (benches/detector_block.sp) runs bias_gen, peak_detector and hyst_comparator alone, with XIN driven from an ideal envelope through 1 kohm and the two MIM capacitors that stand in for the pin. After EN rises the envelope holds 0.25 Vpp, rises exponentially at 1.2% a microsecond to 2.0 Vpp, holds 5 us and falls back at the same rate. The bench prints XIN's peak-to-peak over 1 us around DET's rising and falling edges (trip_vpp and release_vpp) and the envelope at those edges. The release is searched only after the trip, and a measure that finds nothing stops the run, so a DET that never moves fails the rows rather than reading a stale level. The bottom of the ramp lies below the lowest release met anywhere (0.368 Vpp on this bench, below, and 0.347 Vpp in the calibration in the crossings table), and its top above the highest trip with the offset resistor five times too long (1.49 Vpp at ss_hot). The input admittance at f0 comes from the same chain at its operating point with EN high, through a 0 V source in series with XIN, instead of from a second bias_gen and detector that ran through the whole transient. This halved the bench's time, and the figures did not move (2201 kohm and 30.4 fF at tt, as before).
+
+Two rows bound the levels at every corner, each from a figure that the specification fixes:
+
+- detector_release, at most 0.8 Vpp. The walk holds one code above the code where XIN fell below the release, and near the floor one code moves the amplitude by up to 1/8, so a release of 0.9 / 1.125 = 0.8 Vpp keeps the settled amplitude within 0.9 Vpp. This bench reads the release 9 to 13% above the calibration, where the core drives XIN, which errs on the safe side.
+- detector_trip, at most 1.1 Vpp. Code 31 settles at 1.39 Vpp or more (the least is ss_hot with IBIAS at 0.8 uA in `make crossings`), so the trip margin of 1.1 allows a trip of 1.26 Vpp in the calibration. This bench reads the trip 6 to 9% below the calibration, and 1.26 / 1.09 = 1.16 is rounded down to 1.1 Vpp.
+
+The clean design was run with `signoff sim signoff/wasabi_pierce.toml detector_block --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, and the fault in a copy of the project with the patch applied and `make cells` rerun, with the same command. Both rows pass at every corner on the clean design and fail at every corner with the fault:
+
+| Figure (row's limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| release_vpp (at most 0.8 Vpp) | 0.477 | 0.495 | 0.458 | 0.491 | 0.465 |
+| trip_vpp (at most 1.1 Vpp) | 0.597 | 0.612 | 0.605 | 0.585 | 0.549 |
+| release_vpp with the fault | 1.261 | 1.259 | 1.303 | 1.179 | 1.190 |
+| trip_vpp with the fault | 1.413 | 1.402 | 1.486 | 1.299 | 1.336 |
+| Calibration's trip and release in the CI run, for comparison | 0.639, 0.431 | 0.649, 0.454 | 0.648, 0.406 | 0.625, 0.450 | 0.596, 0.412 |
+
+A corner took 107 to 132 s on this machine while other simulations shared it (up to 433 s with the machine full), against 215 s at tt for the previous bench and 3.6 to 11.5 minutes for the calibration that caught the fault before. Run through benches/crossing.py's functions at the two crossings where the levels sit lowest and highest, the bench read a trip of 0.489 and a release of 0.368 Vpp at ss, 1.62 V, 105 C, resistors low and capacitors high with IBIAS at 0.8 uA, and 0.690 and 0.566 Vpp at ff, 1.98 V, 105 C, resistors high and capacitors low with IBIAS at 1.2 uA.
+
+## Bias settling
+
+The startup row takes quiet.settle_us: enable to the moment when the last of five signals comes within 2% of its final value, the final value being the mean of the run's last 5 us. The signals are XIN, the level shifter's output (LS), the squarer's bias, bias_gen's VBN and the DAC's output current. The calibration prints the same figure under the same name from its enable step at code 31 (XIN, LS, VBN and the DAC's current), and the walk starts the crystal's growth from it. A signal whose final span still drifts (its two halves more than 1% apart) or still leaves the band fails the figure, and tests/test_settling.py and tests/test_quiet.py hold the known answers.
+
+The DAC's output current is read through a 0 V source between gm_dac and XOUT, with a CCVS that turns it into the node hprobe. `make cells` writes this copy of xo_analog to build/spice/xo_analog_probed.spice for the quiet deck, and the calibration builds the same copy in its own session; spice/xo_analog.spice itself carries no probe. ngspice's .probe was not used, because it adds its 0 V sources to top-level instances only, and gm_dac sits inside xo_analog. A small deck with the probed and the plain macro side by side at tt put XIN, XOUT and VBN within 1e-11 V of each other, and read 30.75 uA at code 31 and 15.88 uA at code 16, a ratio within 0.1% of 31/16.
+
+The figures below are from `signoff sim signoff/wasabi_pierce.toml quiet --samples 0` at each corner and `signoff sim signoff/wasabi_pierce.toml calibration --corner tt --samples 0`, on this revision after its CI run. The two IBIAS crossings ran the quiet deck through benches/crossing.py's functions.
+
+| Figure (us) | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_hot, IBIAS 0.8 uA | ff_cold, IBIAS 1.2 uA |
+|---|---|---|---|---|---|---|---|
+| quiet: settle_us (startup row, at most 50 us) | 7.42 | 8.79 | 8.22 | 6.68 | 7.19 | 9.68 | 5.82 |
+| quiet: DAC's output current alone | 7.42 | 7.55 | 8.22 | 6.68 | 7.19 | 9.68 | 5.82 |
+| quiet: XIN, LS and the squarer's bias, as the row read before | 5.61 | 8.79 | 4.80 | 3.16 | 6.87 | 5.68 | 2.77 |
+| calibration: settle_us | 9.71 | | | | | | |
+
+The DAC's current is the last to settle everywhere but at ss_cold, where LS is, and VBN settles with XIN. In the calibration at tt the figure went from 7.68 to 9.71 us, again set by the DAC's current, and enable to READY from 0.875 to 0.877 ms. The two benches start differently, and the difference between their figures was not split further: the calibration steps EN with an ideal 1 uA on IBIAS, and the quiet bench starts from rest with IBIAS from a PMOS mirror and 2 pF of wire.
 
 ## Crystal ESR sweep
 
@@ -181,7 +219,7 @@ tests/test_crystal_decay.py runs the bench crystal alone with a 100 ohm total se
 
 These were seen while designing and are not covered by any row yet.
 
-- With the bench crystal the calibration ends on the floor code (8) at every corner and sample, so the settled margin and amplitude are set by the floor code and RLOSS rather than by the detector. The release exit is exercised by the ESR sweep at 20 ohm (at ss_cold and ff_cold) and by the detector-offset fault. With 20 ohm at ss_hot the floor keeps only 3.8 times that crystal's own Re.
+- With the bench crystal the calibration ends on the floor code (8) at every corner and sample, so the settled margin and amplitude are set by the floor code and RLOSS rather than by the detector. The release exit is exercised by the ESR sweep at 20 ohm (at ss_cold and ff_cold). The detector-offset fault exercised it in the CI run of this revision, but it is now caught on the detector's block bench, so no CI run walks to the release any more. With 20 ohm at ss_hot the floor keeps only 3.8 times that crystal's own Re.
 - The comparator's hysteresis shrinks at low input common mode at ff, 105 C (1.7 mV at 0.35 V against 34 mV at 0.55 V, from its block deck). The detector's rest level was raised to keep the common mode at 0.51 to 0.67 V, and no margin study of that has been run.
 - With XIN quiet, before the crystal starts, the squarer's later stages sit near their trip points and draw 3 to 39 uA over the corners (first design, not rerun).
 - The detector's trip margin at ff, 105 C with the resistors high was not run with mismatch.
