@@ -19,7 +19,7 @@ OFF_WINDOW = (10e-6, 19.5e-6)
 OFF_AGREEMENT = 0.1
 OFF_FLOOR = 0.5e-9
 
-# boost at code 31, and the second macro at the settled code
+# boost at code 31, and the second macro at the floor code
 ON_WINDOW = (170e-6, 220e-6)
 
 

@@ -1,9 +1,10 @@
-Enable from rest with the crystal's motional arm removed, FSM co-simulated from reset, and a second macro held at the settled code
+Enable from rest with the crystal's motional arm removed, FSM co-simulated from reset, and a second macro held at the floor code
 .include ../spice/xo_analog.spice
 .include $ROOT/build/spice/xo_analog_probed.spice
 .include drivers.spice
 
-* the code that the calibration settles on with the bench crystal; benches.quiet checks it against the RTL's floor
+* the floor code, the lowest that the walk holds and where it settles at most corners with the bench crystal;
+* benches.quiet checks it against the RTL's FLOOR_CODE
 .param settled_code=8
 
 * supplies up from the start, so that the operating point is the rest state with EN low: after a ramp, leakage
