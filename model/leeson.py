@@ -21,6 +21,16 @@ current's relative noise S_I / I^2 and the slope df / d(ln I), the frequency noi
 
 Flicker current noise falls as 1 / fm, so L_flicker falls as 1 / fm^3 and crosses L_white at fc = fm L_flicker / L_white.
 
+The calibration forms the figure at the settled code as follows. S_I / I^2 is the .noise density of the current that
+the DAC delivers to the gain device at fm, with a flicker share phi of it. df / d(ln I) is the slope of the loaded
+crystal's frequency (from the small-signal load across the pins) against ln I, with IBIAS stepped 2% each way, so
+that every unit's current moves at a fixed code as the bias chain's flicker moves it. The white part of S_I makes
+white FM, which falls as 1 / fm^2 and adds to L_white, so with L_I the current's FM from the whole S_I
+
+    L(fm) = L_white + L_I = (L_white + (1 - phi) L_I) (1 + fc / fm),    fc = fm phi L_I / (L_white + (1 - phi) L_I)
+
+The total S_I sets the figure at fm, and only its flicker part sets fc.
+
 The older form, L(fm) = (F k T / (2 Ps)) (1 + (f0 / (2 QL fm))^2) (1 + fc / fm) with the gain device's own flicker
 corner for fc (Leeson's "A simple model of feedback oscillator noise spectrum", Proc. IEEE, 1966), is kept beside it
 for comparison.
@@ -164,6 +174,20 @@ def flicker_fm(offset, pushing, relative_noise):
 def fm_corner(offset, white, flicker):
     """fc where a 1/fm^3 flicker FM meets a 1/fm^2 white FM, from both at one offset."""
     return _positive("offset", offset) * _positive("flicker FM", flicker, zero_allowed=True) / _positive("white FM", white)
+
+
+def current_fm_corner(offset, white, current, flicker_share):
+    """The 1/fm^2 floor and fc when the gain current's noise is part flicker and part white.
+
+    white is L_white and current the FM from the whole S_I at the offset, both as ratios per Hz. The white part of
+    S_I joins the floor, and only the flicker part rises as 1/fm^3.
+    """
+    share = _positive("flicker share", flicker_share, zero_allowed=True)
+    if share > 1:
+        raise ValueError(f"a flicker share above 1 is not physical, got {share}")
+    current = _positive("current FM", current, zero_allowed=True)
+    floor = _positive("white FM", white) + (1 - share) * current
+    return floor, fm_corner(offset, floor, share * current)
 
 
 def regenerative(offset, white, corner):

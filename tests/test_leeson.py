@@ -136,6 +136,33 @@ def test_corner_and_total():
     assert leeson.regenerative(1e3, 1e-15, 0.0) == pytest.approx(-150.0)
 
 
+def test_corner_from_the_flicker_part_of_the_current_noise():
+    # white FM 1e-15 and current FM 1e-14, 75% of it flicker: the floor takes the white 25%, so 3.5e-15, and
+    # fc = 1 kHz * 7.5e-15 / 3.5e-15 = 2142.857 Hz. The figure at 1 kHz keeps the whole, 1.1e-14
+    floor, corner = leeson.current_fm_corner(1e3, 1e-15, 1e-14, 0.75)
+    assert floor == pytest.approx(3.5e-15)
+    assert corner == pytest.approx(2142.857, rel=1e-6)
+    assert leeson.regenerative(1e3, floor, corner) == pytest.approx(10 * math.log10(1.1e-14), abs=1e-6)
+    # the shares swapped put the corner at 1 kHz * 2.5e-15 / 8.5e-15
+    floor, corner = leeson.current_fm_corner(1e3, 1e-15, 1e-14, 0.25)
+    assert floor == pytest.approx(8.5e-15) and corner == pytest.approx(294.1176, rel=1e-6)
+    # all flicker is the older corner, no flicker no corner
+    assert leeson.current_fm_corner(1e3, 1e-15, 1e-14, 1.0) == pytest.approx((1e-15, 10e3))
+    assert leeson.current_fm_corner(1e3, 1e-15, 1e-14, 0.0) == pytest.approx((1.1e-14, 0.0))
+
+
+@pytest.mark.parametrize("share", [-0.1, 1.5, math.nan, None])
+def test_a_flicker_share_outside_zero_to_one_fails(share):
+    with pytest.raises(ValueError):
+        leeson.current_fm_corner(1e3, 1e-15, 1e-14, share)
+
+
+@pytest.mark.parametrize("white, current", [(0.0, 1e-14), (1e-15, -1e-14), (math.nan, 1e-14), (1e-15, math.inf)])
+def test_garbled_fm_terms_fail(white, current):
+    with pytest.raises(ValueError):
+        leeson.current_fm_corner(1e3, white, current, 0.5)
+
+
 def test_crystal_q_and_frequency_against_the_load():
     assert leeson.unloaded_q() == pytest.approx(2 * math.pi * crystal.F0 * 11e-3 / 10.0, rel=1e-12)
     assert leeson.unloaded_q(resistance=20.0) == pytest.approx(leeson.unloaded_q() / 2, rel=1e-12)
