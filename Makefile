@@ -79,7 +79,7 @@ esr-sweep: deps cells rtl layout
 	signoff extract signoff/wasabi_pierce.toml xo_core gm_dac
 	set -o pipefail; $(PYTHON) -m benches.esr_sweep | tee build/esr_sweep.txt
 
-# The whole circuit at tt and 27 C at 1.62, 1.8 and 1.98 V, and at the settled code plus one, outside CI
+# The whole circuit at tt and 27 C at 1.62, 1.8 and 1.98 V, and with IBIAS 2% either side of 1 uA, outside CI
 pushing: deps cells rtl layout
 	signoff extract signoff/wasabi_pierce.toml xo_core gm_dac
 	$(PYTHON) -m benches.pushing

@@ -52,8 +52,9 @@ TRIP_SAMPLES = 4
 # Detector delays: XIN stepped 15% past the trip and the release levels
 OVERDRIVE = 0.15
 
-# Phase noise: Leeson's estimate at this offset
+# Phase noise: Leeson's estimate at this offset, and IBIAS's relative step each way for df/d(ln I)
 NOISE_OFFSET = 1e3
+IBIAS_STEP = 0.02
 
 # Walk of the RTL on the model: boost for at most 20 ms, then every dwell, and one dwell in HOLD
 BOOST_LIMIT_CYCLES = 20000
@@ -107,6 +108,9 @@ class Settling:
     core: object = None
     noise: object = None
     gain_noise: object = None
+    ibias_points: list = field(default_factory=list)
+    soc_noise: object = None
+    soc_gain_noise: object = None
     ready_estimate: float = math.nan
 
     @property
@@ -118,7 +122,26 @@ class Settling:
         return self.direct[self.settled_code]
 
 
-def deck_body():
+# An SoC's bias output for the noise runs: the quiet bench's 1:1 PMOS mirror on a supply of its own, fed by the
+# bench's IBIAS. The reference keeps the name Ibias, so that the IBIAS transfer run drives the mirror's input.
+SOC_BIAS = """
+Vsoc vsoc 0 {{vdd}}
+Ibias psoc 0 {current}
+XMsoc_ref psoc psoc vsoc vsoc sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+XMsoc_out ibias psoc vsoc vsoc sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+Cibias ibias 0 2p
+"""
+
+
+def soc_biased(macro, current):
+    """The macro's deck with its ideal IBIAS source replaced by the SoC-like mirror at the same current (A)."""
+    ideal = f"Ibias vdd ibias {current:.6g}\n"
+    if macro.count(ideal) != 1:
+        raise circuit.SimulationError("the macro's IBIAS source is not where the calibration expects it")
+    return macro.replace(ideal, SOC_BIAS.format(current=f"{current:.6g}").lstrip("\n"))
+
+
+def deck_body(soc_bias=False):
     t1 = RAMP_SETTLE
     t2 = t1 + RAMP_TIME
     t3 = t2 + RAMP_TOP
@@ -130,6 +153,8 @@ def deck_body():
     if "Ven ensrc 0 {vdd}" not in macro or " xo_analog\n" not in macro:
         raise circuit.SimulationError("the macro's enable source or instance is not where the calibration expects it")
     macro = macro.replace("Ven ensrc 0 {vdd}", enable).replace(" xo_analog\n", f" {noise.PROBED}\n")
+    if soc_bias:
+        macro = soc_biased(macro, circuit.IBIAS)
 
     # the gain current's probe, and the gain device alone for its own flicker
     analog = (circuit.ROOT / "spice/xo_analog.spice").read_text()
@@ -455,16 +480,58 @@ def trip_ratio(full_code, trip):
     return full_code / trip
 
 
+def ibias_steps(session, result, code):
+    """The gain current and the loaded crystal's frequency from the AC load at one code, with IBIAS stepped by
+    IBIAS_STEP each way. IBIAS is put back afterwards and checked, so that the runs that follow see the same circuit."""
+    points = []
+    for scale in (1 - IBIAS_STEP, 1.0, 1 + IBIAS_STEP):
+        found = circuit.values(session.send("\n".join([
+            f"alterparam code={code}", "reset", f"alter ibias dc = {circuit.IBIAS * scale:.9g}", "op",
+            f"let gain = v({noise.PROBE_NODE})", "let ibias = @ibias[dc]",
+            'echo "gain = $&gain"', 'echo "ibias = $&ibias"'])))
+        if abs(found.get("ibias", math.nan) / (circuit.IBIAS * scale) - 1) > 1e-6:
+            raise circuit.SimulationError(f"IBIAS reads {found.get('ibias')} A after stepping it to {circuit.IBIAS * scale:.6g} A")
+        if not 0 < found.get("gain", math.nan) < 1e-3:
+            raise circuit.SimulationError(f"the DAC delivers {found.get('gain')} A at code {code} with IBIAS at {scale:.2f} of its value")
+        _, load = circuit.port_ac(session)
+        points.append((scale * circuit.IBIAS, found["gain"], leeson.loaded_frequency(load)))
+
+    restored = circuit.values(session.send("\n".join([
+        f"alter ibias dc = {circuit.IBIAS:.9g}", "op", f"let gain = v({noise.PROBE_NODE})", 'echo "gain = $&gain"'])))
+    if abs(restored.get("gain", math.nan) / result.gain_current[code] - 1) > 1e-6:
+        raise circuit.SimulationError(f"with IBIAS put back the DAC delivers {restored.get('gain')} A at code {code}, "
+                                      f"not the sweep's {result.gain_current[code]} A")
+    result.ibias_points = points
+
+
 def settle(session, r1=crystal.R1):
     """Everything that the calibration bench measures and the walk on the model, in one ngspice session."""
     result = measure_core(session)
     calibrate(session, result, session.folder, r1)
+    ibias_steps(session, result, result.settled_code)
     result.noise = noise.port_noise(session, result.settled_code)
     result.gain_noise = noise.gain_current(session, result.settled_code, NOISE_OFFSET)
     return result
 
 
-def pushing(result, code):
+def soc_bias_noise(result):
+    """The noise runs at the settled code again with IBIAS from an SoC-like mirror. They have a session of their own,
+    so that every other run keeps the ideal source of the specification's bench."""
+    with circuit.Session("calibration_soc_bias", deck_body(soc_bias=True)) as session:
+        result.soc_noise = noise.port_noise(session, result.settled_code)
+        result.soc_gain_noise = noise.gain_current(session, result.settled_code, NOISE_OFFSET)
+    return result
+
+
+def ibias_pushing(result):
+    """df/d(ln I) at the settled code from the loaded frequency against the gain current, IBIAS stepped each way."""
+    if len(result.ibias_points) < 3:
+        raise ValueError(f"{len(result.ibias_points)} IBIAS steps, not three")
+    _, currents, frequencies = zip(*result.ibias_points)
+    return leeson.pushing(frequencies, currents)
+
+
+def code_pushing(result, code):
     """df/d(ln I) at a code from the AC load at the codes on either side and the DAC's current there."""
     sides = [step for step in (code - 1, code, code + 1) if step in result.load]
     if len(sides) < 2:
@@ -472,46 +539,67 @@ def pushing(result, code):
     return leeson.pushing([leeson.loaded_frequency(result.load[step]) for step in sides], [result.gain_current[step] for step in sides])
 
 
-def phase_noise(result):
-    """Leeson's estimate at the settled code, from this oscillator's figures: the regenerative white FM with the pins'
-    noise factor against R1 and the power in R1, and the flicker FM of the gain current. The older estimate with the
-    gain device's own corner is given beside it."""
+def leeson_terms(result, port, gain, slope):
+    """L_white, the gain current's FM, the 1/fm^2 floor and fc at NOISE_OFFSET, and the figure, from one pair of noise runs."""
     code = result.settled_code
     load, temperature = result.load[code], circuit.corner()["temp"] + 273.15
-    current = leeson.motional_current(result.settled_amplitude, result.pin_ratio, load)
-    power = leeson.signal_power(current, result.r1)
-    factor = leeson.noise_factor(result.noise.current_density, result.rn_ac[code], load, temperature, resistance=result.r1)
-    quality = leeson.unloaded_q(resistance=result.r1)
-    gain = result.gain_noise
-    slope = pushing(result, code)
+    power = leeson.signal_power(leeson.motional_current(result.settled_amplitude, result.pin_ratio, load), result.r1)
+    factor = leeson.noise_factor(port.current_density, result.rn_ac[code], load, temperature, resistance=result.r1)
+    white = leeson.white_fm(NOISE_OFFSET, F0, leeson.unloaded_q(resistance=result.r1), power, factor, temperature)
+    current = leeson.flicker_fm(NOISE_OFFSET, slope, gain.relative)
+    floor, corner = leeson.current_fm_corner(NOISE_OFFSET, white, current, gain.flicker_share)
+    return {"white": white, "current": current, "floor": floor, "corner": corner, "power": power, "factor": factor,
+            "figure": leeson.regenerative(NOISE_OFFSET, floor, corner)}
+
+
+def phase_noise(result):
+    """Leeson's estimate at the settled code, from this oscillator's figures: the regenerative white FM with the pins'
+    noise factor against R1 and the power in R1, and the FM of the gain current's noise, with the ideal IBIAS of the
+    specification's bench and again with the SoC-like source. The older estimate with the gain device's own corner
+    is given beside them."""
+    if result.soc_noise is None or result.soc_gain_noise is None:
+        raise ValueError("the noise runs with the SoC-like IBIAS source are missing")
+    code = result.settled_code
+    gain, soc = result.gain_noise, result.soc_gain_noise
+    slope = ibias_pushing(result)
     if slope == 0:
         raise ValueError(f"the frequency does not move with the gain current at code {code}")
-    white = leeson.white_fm(NOISE_OFFSET, F0, quality, power, factor, temperature)
-    flicker = leeson.flicker_fm(NOISE_OFFSET, slope, gain.relative)
-    corner = leeson.fm_corner(NOISE_OFFSET, white, flicker)
+    ideal = leeson_terms(result, result.noise, gain, slope)
+    with_soc = leeson_terms(result, result.soc_noise, soc, slope)
 
     # IBIAS's relative noise at 1 kHz that would raise the estimate by 1 dB
-    allowed = (10 ** 0.1 - 1) * (white + flicker)
+    allowed = (10 ** 0.1 - 1) * (ideal["white"] + ideal["current"])
     ibias_limit = math.sqrt(allowed * 2 * NOISE_OFFSET ** 2) / abs(slope * gain.ibias_transfer)
 
+    load, temperature = result.load[code], circuit.corner()["temp"] + 273.15
     loaded_q = leeson.loaded_q(result.loss, load, resistance=result.r1)
-    device = leeson.phase_noise(NOISE_OFFSET, F0, loaded_q, power, factor, result.noise.flicker_corner, temperature)
+    device = leeson.phase_noise(NOISE_OFFSET, F0, loaded_q, ideal["power"], ideal["factor"], result.noise.flicker_corner, temperature)
     return {
-        "phase_noise_1k_dbc": leeson.regenerative(NOISE_OFFSET, white, corner),
-        "white_fm_1k_dbc": 10 * math.log10(white),
-        "flicker_fm_1k_dbc": 10 * math.log10(flicker) if flicker > 0 else -math.inf,
-        "noise_factor": factor,
-        "resonator_power_uw": power * 1e6,
-        "crystal_q": quality,
+        "phase_noise_1k_dbc": ideal["figure"],
+        "phase_noise_soc_bias_1k_dbc": with_soc["figure"],
+        "white_fm_1k_dbc": 10 * math.log10(ideal["white"]),
+        "current_fm_1k_dbc": 10 * math.log10(ideal["current"]) if ideal["current"] > 0 else -math.inf,
+        "noise_factor": ideal["factor"],
+        "resonator_power_uw": ideal["power"] * 1e6,
+        "crystal_q": leeson.unloaded_q(resistance=result.r1),
         "gain_current_ua": gain.current * 1e6,
         "gain_noise_rel_1k_per_hz": gain.relative,
         "gain_noise_flicker_pct": gain.flicker_share * 100,
         **{f"gain_noise_{role}_pct": share * 100 for role, share in sorted(gain.shares.items())},
         "df_dlni_hz": slope,
-        "fm_corner_khz": corner / 1e3,
+        "df_dlni_code_step_hz": code_pushing(result, code),
+        "fm_corner_khz": ideal["corner"] / 1e3,
         "gain_device_flicker_in_loop_db": 20 * math.log10(max(gain.closed_loop_flicker, 1e-300) / gain.own_flicker),
         "ibias_transfer": gain.ibias_transfer,
         "ibias_noise_limit_pa_rthz": ibias_limit * gain.ibias * 1e12,
+        "ibias_noise_limit_ppm_rthz": ibias_limit * 1e6,
+        "soc_bias_white_fm_1k_dbc": 10 * math.log10(with_soc["white"]),
+        "soc_bias_current_fm_1k_dbc": 10 * math.log10(with_soc["current"]) if with_soc["current"] > 0 else -math.inf,
+        "soc_bias_fm_corner_khz": with_soc["corner"] / 1e3,
+        "soc_bias_gain_current_ua": soc.current * 1e6,
+        "soc_bias_gain_noise_rel_1k_per_hz": soc.relative,
+        "soc_bias_gain_noise_flicker_pct": soc.flicker_share * 100,
+        **{f"soc_bias_gain_noise_{role}_pct": share * 100 for role, share in sorted(soc.shares.items())},
         "phase_noise_device_fc_1k_dbc": device,
         "device_flicker_corner_khz": result.noise.flicker_corner / 1e3,
         "loaded_q": loaded_q,
@@ -591,6 +679,7 @@ def main():
     try:
         with circuit.Session("calibration", deck_body()) as session:
             result = settle(session)
+        soc_bias_noise(result)
         report(result)
         record(result, circuit.corner()["folder"])
     except (circuit.SimulationError, loop.WalkError, ValueError) as error:

@@ -71,11 +71,11 @@ def run_bench(name, post, folder, ibias):
     return "\n".join(f"{name}.{key} = {value:.6g}" for key, value in found.items())
 
 
-def run_crossing(name):
+def run_crossing(name, benches=True):
     process, res, cap, vdd, temp, ibias = CROSSINGS[name]
     folder = circuit.standalone(f"crossing_{name}", process, res, cap, vdd, temp, ibias)
     lines = [f"== {name}: {process}, resistors {res}, capacitors {cap}, {vdd} V, {temp} C, IBIAS {ibias * 1e6:.3g} uA"]
-    for bench, post in BENCHES.items():
+    for bench, post in BENCHES.items() if benches else ():
         try:
             lines.append(run_bench(bench, post, folder, ibias))
         except subprocess.TimeoutExpired:
@@ -85,19 +85,26 @@ def run_crossing(name):
     try:
         with circuit.Session("calibration", calibration.deck_body()) as session:
             result = calibration.settle(session)
+        calibration.soc_bias_noise(result)
         lines += [f"calibration.{key} = {value:.6g}" for key, value in calibration.figures(result).items()]
     except (circuit.SimulationError, calibration.loop.WalkError, ValueError) as error:
         lines.append(f"calibration failed: {error}")
     return "\n".join(lines)
 
 
-def main(names):
-    names = names or list(CROSSINGS)
+def calibration_only(name):
+    return run_crossing(name, benches=False)
+
+
+def main(arguments):
+    # --calibration leaves the block benches out
+    names = [name for name in arguments if name != "--calibration"] or list(CROSSINGS)
     if unknown := [name for name in names if name not in CROSSINGS]:
         print(f"no crossing named {', '.join(unknown)}", file=sys.stderr)
         return 1
+    task = calibration_only if "--calibration" in arguments else run_crossing
     with multiprocessing.Pool(min(len(names), PARALLEL), maxtasksperchild=1) as pool:
-        for text in pool.map(run_crossing, names):
+        for text in pool.map(task, names):
             print(text, flush=True)
     return 0
 

@@ -86,7 +86,7 @@ def port_noise(session, code):
     names = run(session, f"lin 1 {F0} {F0}")
     patterns = {instance: rf"onoise[._]r\.xana\.xcore\.{re.escape(instance)}\.(\w+\.)*rbody" for instance in resistors}
     vectors = ["inoise_spectrum"] + [pick(names, pattern) for pattern in patterns.values()]
-    _, columns = read(session, f"noise_f0_{code}.txt", vectors)
+    _, columns = read(session, f"{session.name}_noise_f0_{code}.txt", vectors)
     result.current_density = float(columns[0, 0])
     result.resistors = dict(zip(resistors, columns[0, 1:].tolist()))
     silent = [instance for instance, value in result.resistors.items() if not value > 0]
@@ -104,7 +104,7 @@ def port_noise(session, code):
         device = rf"onoise[._]m\.xana\.xcore\.{re.escape(instance)}\.\w+"
         flicker.append(pick(names, device + r"[._]1overf"))
         thermal.append(pick(names, device + r"[._]id"))
-    frequency, columns = read(session, f"noise_sweep_{code}.txt", flicker + thermal)
+    frequency, columns = read(session, f"{session.name}_noise_sweep_{code}.txt", flicker + thermal)
     flicker_power = np.sum(columns[:, :len(gain)] ** 2, axis=1)
     thermal_power = np.sum(columns[:, len(gain):] ** 2, axis=1)
     if not np.all(thermal_power > 0):
@@ -206,6 +206,8 @@ def raw_point(path):
 def source_role(name, parts):
     """Which part of the bias chain a noise generator's vector belongs to, from its instance path."""
     path = name.replace("onoise_r.", "onoise.r.").split(".")
+    if len(path) >= 3 and path[2].startswith("xmsoc_"):
+        return "ibias_source"
     if len(path) < 5 or path[2] != "xana":
         return "other"
     block, instance = path[3], path[4]
@@ -260,7 +262,7 @@ def gain_current(session, code, offset):
     result = GainNoise(current=found["gain_current"])
 
     # closed circuit
-    power, flicker, total = contributions(point(session, PROBE_NODE, offset, f"gain_noise_{code}"), parts)
+    power, flicker, total = contributions(point(session, PROBE_NODE, offset, f"{session.name}_gain_noise_{code}"), parts)
     result.relative = total / result.current ** 2
     result.flicker_share = sum(flicker.values()) / total
     result.shares = {role: value / total for role, value in power.items()}
@@ -272,7 +274,7 @@ def gain_current(session, code, offset):
         "let replica = -i(vrep_drain)", 'echo "replica = $&replica"'])))
     if abs(replica.get("replica", math.nan) / result.current - 1) > 0.05:
         raise circuit.SimulationError(f"the gain device alone draws {replica.get('replica')} A against {result.current} A in the macro")
-    alone = point(session, "rep_current", offset, f"gain_alone_{code}")
+    alone = point(session, "rep_current", offset, f"{session.name}_gain_alone_{code}")
     result.own_flicker = math.sqrt(sum(value ** 2 for name, value in alone.items() if name.endswith("1overf") and ".xrep." in name))
     if not result.own_flicker > 0:
         raise circuit.SimulationError("the gain device alone shows no flicker")

@@ -4,24 +4,28 @@ import math
 import multiprocessing
 import sys
 
+from model import leeson
+
 from . import calibration, circuit, whole
 
-# name: supply, codes above the settled one
+# name: supply, IBIAS (A); the IBIAS steps are the calibration's own
 RUNS = {
-    "vdd_1v62": (1.62, 0),
-    "vdd_1v80": (1.8, 0),
-    "vdd_1v98": (1.98, 0),
-    "vdd_1v80_code_up": (1.8, 1),
+    "vdd_1v62": (1.62, 1e-6),
+    "vdd_1v80": (1.8, 1e-6),
+    "vdd_1v98": (1.98, 1e-6),
+    "ibias_low": (1.8, 1e-6 * (1 - calibration.IBIAS_STEP)),
+    "ibias_high": (1.8, 1e-6 * (1 + calibration.IBIAS_STEP)),
 }
+IBIAS_RUNS = ("ibias_low", "vdd_1v80", "ibias_high")
 FREQUENCIES = ("frequency_mhz", "frequency_raw_mhz")
 RESULTS = circuit.ROOT / "build/pushing.txt"
 
 
 def run(name):
-    vdd, offset = RUNS[name]
-    circuit.standalone(f"pushing_{name}", "tt", "nom", "nom", vdd, 27)
+    vdd, ibias = RUNS[name]
+    circuit.standalone(f"pushing_{name}", "tt", "nom", "nom", vdd, 27, ibias)
     try:
-        return name, whole.run(offset)
+        return name, whole.run()
     except (circuit.SimulationError, calibration.loop.WalkError, ValueError) as error:
         return name, f"failed: {error}"
 
@@ -37,11 +41,10 @@ def supply_pushing(low, high, nominal, v_low, v_high):
     return (checked(high) - checked(low)) / checked(nominal) / (v_high - v_low) * 1e6
 
 
-def current_pushing(settled, above, code):
-    """df/d(ln I) in Hz from the frequencies (MHz) at a code and the code above it, one DAC unit being 1 uA."""
-    if code < 1:
-        raise ValueError(f"code {code} carries no current")
-    return (checked(above) - checked(settled)) * 1e6 / math.log((code + 1) / code)
+def current_pushing(frequencies, currents):
+    """df/d(ln I) in Hz from the frequencies (MHz) at one code with IBIAS (A) stepped, the DAC's current following
+    IBIAS one for one (the calibration's ibias_transfer)."""
+    return leeson.pushing([checked(frequency) * 1e6 for frequency in frequencies], currents)
 
 
 def summary(figures):
@@ -53,17 +56,26 @@ def summary(figures):
     settled = {figures[name]["held_code"] for name in ("vdd_1v62", "vdd_1v80", "vdd_1v98")}
     if len(settled) > 1:
         lines.append(f"note: the supplies settled on different codes ({sorted(settled)}), so the pushing includes a code step")
-    code = figures["vdd_1v80"]["held_code"]
+    # a code step would swamp a 2% step of the current
+    held = {name: figures[name]["held_code"] for name in IBIAS_RUNS}
+    if len(set(held.values())) > 1:
+        raise ValueError(f"the IBIAS steps held different codes: {held}")
     low, high = RUNS["vdd_1v62"][0], RUNS["vdd_1v98"][0]
-    if figures["vdd_1v80_code_up"]["held_code"] != code + 1:
-        raise ValueError(f"the code-up run held {figures['vdd_1v80_code_up']['held_code']}, not {code + 1}")
+    currents = [RUNS[name][1] for name in IBIAS_RUNS]
     for key in FREQUENCIES:
         reading = "corrected" if key == "frequency_mhz" else "raw"
         at = {name: figures[name][key] for name in RUNS}
         lines.append(f"supply_pushing_{reading}_ppm_per_v = "
                      f"{supply_pushing(at['vdd_1v62'], at['vdd_1v98'], at['vdd_1v80'], low, high):.4g}")
-        lines.append(f"df_dlni_{reading}_hz = {current_pushing(at['vdd_1v80'], at['vdd_1v80_code_up'], code):.4g}")
+        lines.append(f"df_dlni_{reading}_hz = {current_pushing([at[name] for name in IBIAS_RUNS], currents):.4g}")
+    lines.append(f"df_dlni_ac_hz = {checked_slope(figures['vdd_1v80'].get('df_dlni_ac_hz')):.4g}")
     return lines
+
+
+def checked_slope(slope):
+    if slope is None or not math.isfinite(slope):
+        raise ValueError(f"the calibration's df/d(ln I) reads {slope}")
+    return slope
 
 
 def main():
@@ -72,8 +84,8 @@ def main():
 
     lines = []
     for name, found in figures.items():
-        vdd, offset = RUNS[name]
-        lines.append(f"== {name}: tt, {vdd} V, 27 C, settled code + {offset}")
+        vdd, ibias = RUNS[name]
+        lines.append(f"== {name}: tt, {vdd} V, 27 C, IBIAS {ibias * 1e6:.3g} uA, settled code")
         if isinstance(found, str):
             lines.append(f"{name} {found}")
             continue

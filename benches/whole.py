@@ -212,12 +212,12 @@ def run(offset=0):
     return {"envelope_rate_per_s": rate, "duty_pct": duty, "idd_ua": current * 1e6, "xin_mean_vpp": mean_vpp,
             "model_vpp": amplitude, "held_code": code, "frequency_mhz": frequency / 1e6, "frequency_raw_mhz": raw / 1e6,
             "trap_correction_ppm": (frequency / raw - 1) * 1e6, "frequency_offset_ppm": (frequency / F0 - 1) * 1e6,
-            "det_high_pct": det_high}
+            "det_high_pct": det_high, "df_dlni_ac_hz": calibration.ibias_pushing(result)}
 
 
 FORMATS = {"envelope_rate_per_s": ".6g", "duty_pct": ".5g", "idd_ua": ".5g", "xin_mean_vpp": ".5g", "model_vpp": ".5g",
            "held_code": "d", "frequency_mhz": ".8g", "frequency_raw_mhz": ".8g", "trap_correction_ppm": ".4g",
-           "frequency_offset_ppm": ".4g", "det_high_pct": ".4g"}
+           "frequency_offset_ppm": ".4g", "det_high_pct": ".4g", "df_dlni_ac_hz": ".4g"}
 
 
 def main():

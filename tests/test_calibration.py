@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from benches import calibration
+from benches import calibration, circuit
 from model import crystal
 
 
@@ -113,17 +113,85 @@ def test_pushing_from_the_load_at_the_neighbouring_codes():
         current = code * 1e-6
         result.gain_current[code] = current
         result.load[code] = 3.2e-12 - 10e-15 * math.log(current / 8e-6)
-    assert calibration.pushing(result, 8) == pytest.approx(20.683, rel=2e-3)
+    assert calibration.code_pushing(result, 8) == pytest.approx(20.683, rel=2e-3)
     for code in (7, 8, 9):
         result.load[code] = 6.4e-12 - result.load[code]
-    assert calibration.pushing(result, 8) == pytest.approx(-20.683, rel=2e-3)
+    assert calibration.code_pushing(result, 8) == pytest.approx(-20.683, rel=2e-3)
 
 
 def test_pushing_needs_a_neighbouring_code():
     result = calibration.Settling()
     result.load[8], result.gain_current[8] = 3.2e-12, 8e-6
     with pytest.raises(ValueError):
-        calibration.pushing(result, 8)
+        calibration.code_pushing(result, 8)
+
+
+def ibias_points(slope, scales=(0.98, 1.0, 1.02)):
+    # the gain current eight times IBIAS, and the frequency moving by slope Hz for each unit of ln I
+    return [(scale * 1e-6, scale * 8e-6, crystal.F0 + slope * math.log(scale)) for scale in scales]
+
+
+def test_pushing_from_the_ibias_steps():
+    result = calibration.Settling()
+    result.ibias_points = ibias_points(50.0)
+    assert calibration.ibias_pushing(result) == pytest.approx(50.0, rel=1e-6)
+    result.ibias_points = ibias_points(50.0)[::-1]
+    assert calibration.ibias_pushing(result) == pytest.approx(50.0, rel=1e-6)
+    result.ibias_points = ibias_points(-150.0)
+    assert calibration.ibias_pushing(result) == pytest.approx(-150.0, rel=1e-6)
+
+
+def test_pushing_reads_the_gain_current_not_ibias():
+    # the gain current moves half as much as IBIAS: 50 Hz per unit of its own ln, where IBIAS would give 25
+    result = calibration.Settling()
+    currents = [8e-6 * (1 + (scale - 1) / 2) for scale in (0.98, 1.0, 1.02)]
+    result.ibias_points = [(scale * 1e-6, current, crystal.F0 + 50.0 * math.log(current / 8e-6))
+                           for scale, current in zip((0.98, 1.0, 1.02), currents)]
+    assert calibration.ibias_pushing(result) == pytest.approx(50.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("points", [
+    [],
+    ibias_points(50.0)[:2],
+    [(1e-6, 8e-6, crystal.F0), (1e-6, 8e-6, crystal.F0 + 1.0), (1e-6, 8e-6, crystal.F0 + 2.0)],
+    [(0.98e-6, 7.84e-6, math.nan), (1e-6, 8e-6, crystal.F0), (1.02e-6, 8.16e-6, crystal.F0 + 1.0)],
+    [(0.98e-6, -7.84e-6, crystal.F0), (1e-6, 8e-6, crystal.F0), (1.02e-6, 8.16e-6, crystal.F0 + 1.0)]])
+def test_garbled_ibias_steps_fail(points):
+    result = calibration.Settling()
+    result.ibias_points = points
+    with pytest.raises(ValueError):
+        calibration.ibias_pushing(result)
+
+
+def test_phase_noise_needs_the_soc_bias_runs():
+    result = calibration.Settling()
+    result.ibias_points = ibias_points(50.0)
+    with pytest.raises(ValueError):
+        calibration.phase_noise(result)
+
+
+MACRO = """Vdd vdd 0 {vdd}
+Ibias vdd ibias 1e-06
+Xana vdd 0 en ibias xin xout code4 code3 code2 code1 code0 det clk_out xo_analog
+"""
+
+
+def test_soc_bias_replaces_the_ideal_source():
+    text = calibration.soc_biased(MACRO, 1e-6)
+    assert "Ibias vdd ibias" not in text
+    assert "Ibias psoc 0 1e-06" in text
+    lines = text.split("\n")
+    output = [line for line in lines if line.startswith("XMsoc_out ")]
+    assert len(output) == 1 and output[0].split()[1:3] == ["ibias", "psoc"]
+    assert text.count("sky130_fd_pr__pfet_01v8 L=4 W=4") == 2
+    assert "Ibias psoc 0 1.2e-06" in calibration.soc_biased(MACRO.replace("1e-06", "1.2e-06"), 1.2e-6)
+
+
+def test_soc_bias_needs_the_ideal_source():
+    with pytest.raises(circuit.SimulationError):
+        calibration.soc_biased(MACRO.replace("Ibias vdd ibias", "Iref vdd ibias"), 1e-6)
+    with pytest.raises(circuit.SimulationError):
+        calibration.soc_biased(MACRO, 1.2e-6)
 
 
 def settling_with_rn(rn_of_code):

@@ -83,6 +83,16 @@ def test_contributions_split_by_part_and_flicker(tmp_path):
     assert power["other"] == pytest.approx(1e-24)
 
 
+def test_the_soc_mirror_is_the_ibias_source(tmp_path):
+    rows = POINT[:-2] + [("onoise.m.xmsoc_out.msky130_fd_pr__pfet_01v8", 1e-12),
+                         ("onoise.m.xmsoc_out.msky130_fd_pr__pfet_01v8.1overf", 1e-12)]
+    table = noise.raw_point(write_point(tmp_path / "point.raw", rows))
+    power, flicker, _ = noise.contributions(table, noise.roles(NETLIST))
+    assert power["ibias_source"] == pytest.approx(1e-24) and flicker["ibias_source"] == pytest.approx(1e-24)
+    assert "other" not in power
+    assert noise.source_role("onoise.m.xen.xp2.msky130_fd_pr__pfet_01v8", {}) == "other"
+
+
 def test_contributions_that_do_not_add_up_fail(tmp_path):
     # a generator missing from the point leaves the parts short of the total
     table = noise.raw_point(write_point(tmp_path / "point.raw", POINT[:2] + POINT[3:]))
