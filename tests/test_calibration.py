@@ -222,3 +222,47 @@ def test_loss_estimate_refuses_garbled_tables():
     bad.rn_ac[3] = math.nan
     with pytest.raises(ValueError):
         calibration.loss_estimate(bad)
+
+
+class SteppedSession:
+    """Answers the IBIAS steps as a circuit whose gain current is eight times IBIAS and whose load falls by 10 fF for
+    each unit of ln I, so that the loaded frequency rises by 20.683 Hz for each."""
+
+    def __init__(self, stuck=False, restore_off=False):
+        self.ibias, self.stuck, self.restore_off, self.steps = 1e-6, stuck, restore_off, 0
+
+    def send(self, commands):
+        for line in commands.split("\n"):
+            if line.startswith("alter ibias dc = "):
+                self.steps += 1
+                if not self.stuck:
+                    self.ibias = float(line.split("=")[1])
+        if "ac lin" in commands:
+            load = 3.2e-12 - 10e-15 * math.log(self.ibias / 1e-6)
+            return f"rn_port = 400\nload_port = {load:.12e}\n"
+        gain = 8 * self.ibias * (1.01 if self.restore_off and self.steps > 3 else 1)
+        return f"gain = {gain:.12e}\nibias = {self.ibias:.12e}\n"
+
+
+def stepped_result():
+    result = calibration.Settling()
+    result.gain_current[8] = 8e-6
+    return result
+
+
+def test_ibias_steps_give_the_known_slope_and_put_ibias_back():
+    result, session = stepped_result(), SteppedSession()
+    calibration.ibias_steps(session, result, 8)
+    assert [point[0] for point in result.ibias_points] == pytest.approx([0.98e-6, 1e-6, 1.02e-6])
+    assert calibration.ibias_pushing(result) == pytest.approx(20.683, rel=2e-3)
+    assert session.ibias == 1e-6
+
+
+def test_ibias_steps_refuse_a_source_that_did_not_move():
+    with pytest.raises(circuit.SimulationError):
+        calibration.ibias_steps(SteppedSession(stuck=True), stepped_result(), 8)
+
+
+def test_ibias_steps_refuse_a_circuit_that_did_not_come_back():
+    with pytest.raises(circuit.SimulationError):
+        calibration.ibias_steps(SteppedSession(restore_off=True), stepped_result(), 8)
