@@ -1,7 +1,7 @@
 """Leeson's phase-noise estimate for the crystal oscillator, from figures of the circuit at its settled code.
 
-The form that the calibration reports is the regenerative term with flicker FM on top, L(fm) = L_white(fm) (1 + fc / fm),
-derived for this circuit as follows. The crystal's motional arm (R1, L1, C1) closes through the circuit's port, and at
+The form that the calibration reports is the regenerative term with the FM of the gain current's noise on top, derived
+for this circuit as follows. The crystal's motional arm (R1, L1, C1) closes through the circuit's port, and at
 the settled amplitude the large-signal Rn cancels the loss in that loop, so near f0 the loop's impedance is only the
 arm's detuning, j 4 pi L1 fm. A series noise voltage en^2 (V^2/Hz) in the loop, with R1's own 4 k T R1 and the
 circuit's noise referred into the arm, then drives a current en / (4 pi L1 fm). Half of its power is phase

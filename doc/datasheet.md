@@ -25,7 +25,7 @@ CODE[4:0] (the DAC's code) and DET (the detector's output) run between the analo
 | Temperature | -40 to 105 C |
 | Process | SKY130 tt, ss and ff, with the resistor and MIM corners that go with them |
 | Bias current IBIAS | 0.8 to 1.2 uA (1 uA nominal) |
-| IBIAS current noise at 1 kHz | at most 0.96 pA/sqrt(Hz), for the phase-noise figure (see Phase noise) |
+| IBIAS current noise at 1 kHz | at most 0.92e-6 of the current per sqrt(Hz) (0.92 pA/sqrt(Hz) at 1 uA), for the phase-noise figure (see IBIAS noise) |
 | CLK_AON | 1 MHz |
 | Crystal | C1 = 11 fF, L1 = 11 mH, R1 = 10 ohm, C0 = 3.0 pF, for a load of 3.2 pF; the calibration was run for R1 from 5 to 20 ohm |
 
@@ -114,10 +114,11 @@ With the bench crystal the walk ends on the floor code, so the settled margin sc
 | XIN amplitude (0.4 to 0.9 Vpp) | 0.454 Vpp | 0.645 Vpp |
 | Code 31's amplitude over the trip level (at least 1.1) | 2.31 | 2.62 |
 | Enable to READY (at most 2.5 ms, stretch 1.5 ms) | 1.30 ms | 0.75 ms |
-| Phase noise at 1 kHz (stretch -125 dBc/Hz) | -141.6 dBc/Hz | -126.5 dBc/Hz |
+| Phase noise at 1 kHz (stretch -125 dBc/Hz) | -141.9 dBc/Hz | -126.6 dBc/Hz |
+| Phase noise at 1 kHz, SoC-like IBIAS source (project rows -125 dBc/Hz) | -140.1 dBc/Hz | -123.6 dBc/Hz |
 | Bias settling after enable (at most 50 us) | 5.7 us | 2.8 us |
 
-Both ends settle on code 8. IBIAS's current noise must stay below the limit under Operating conditions for the phase-noise figure.
+Both ends settle on code 8. The two phase-noise rows come from `python3 -m benches.crossing --calibration ss_hot_ibias_low ff_cold_ibias_high`, the calibration alone at the same crossings on this revision. With the SoC-like IBIAS source the estimate misses -125 dBc/Hz at ff_cold with 1.2 uA, where df/d(ln I) is largest (366 Hz); the corners at 1 uA hold it. IBIAS's current noise must stay below the limit under Operating conditions for the phase-noise figure.
 
 ### Crystal ESR
 
@@ -135,17 +136,30 @@ Over 5 to 20 ohm the calibration holds the amplitude within 0.42 to 0.70 Vpp and
 
 The phase noise is an estimate in Leeson's form with its inputs taken from this oscillator (model/leeson.py writes the derivation out), not a periodic noise analysis. Single sideband at an offset fm:
 
-L(fm) = L_white(fm) (1 + fc / fm), with L_white(fm) = (2 F k T / Ps) (f0 / (2 Q fm))^2
+L(fm) = L_white(fm) + L_I(fm), with L_white(fm) = (2 F k T / Ps) (f0 / (2 Q fm))^2 and L_I(fm) = (df/d(ln I))^2 (S_I / I^2) / (2 fm^2)
 
 - F, the noise factor of the circuit across the pins referred into the crystal's motional arm, against R1: every device and poly resistor from .noise at the settled code with the crystal removed (17.6 to 34.9 over the corners, 25.0 at tt).
 - Ps, the power dissipated in R1 at the settled amplitude (0.26 to 0.37 uW), and Q = 2 pi f0 L1 / R1, the crystal's own (100000); the loss on the pins enters through F.
-- fc, where the flicker FM of the gain current, (df/d(ln I))^2 (S_I / I^2) / (2 fm^2), meets L_white. S_I / I^2 is the relative noise of the current that the DAC delivers to the gain device at 1 kHz, from .noise in the closed circuit (3.0e-12 to 3.6e-12 per Hz, 3.3e-12 at tt); df/d(ln I) is the frequency's slope against the log of that current, from the load at the neighbouring codes (76 to 273 Hz, 151 at tt). fc is 3.3 to 29.6 kHz (11.0 kHz at tt).
+- L_I, the FM of the gain current's noise. S_I / I^2 is the relative noise of the current that the DAC delivers to the gain device at 1 kHz, from .noise in the closed circuit (3.0e-12 to 3.6e-12 per Hz, 3.3e-12 at tt, 71 to 81% of it flicker). df/d(ln I) is the slope of the loaded crystal's frequency against the log of that current, with IBIAS stepped 2% either way at the settled code, as the bias chain's flicker moves every unit's current at once.
 
-The gain device's own flicker does not set fc: the bias loop holds its current to the DAC's with 34 to 36 dB of gain at 1 kHz at the settled code, and its flicker reaches the gain current 55 to 62 dB below its own. What modulates the frequency is the bias chain's current noise: at tt, bias_gen's IBIAS diode and DAC sink give 45% of S_I / I^2, gm_dac's reference diode 40% and its active units 15%. bias_gen's VBN mirrors carry 16 units of W = 2, L = 16 um in the diode and 48 in the DAC sink for that reason (doc/verification.md has the three attempts that got there from -121.9 dBc/Hz at ff_cold). At 1 kHz the flicker FM is 5 to 15 dB above L_white, and the estimate is -139.5 to -128.5 dBc/Hz over the corners (-133.6 to -134.1 dBc/Hz in the ten mismatch samples at tt), within the -125 dBc/Hz stretch goal. With IBIAS at 1.2 uA at ff_cold it is -126.5 dBc/Hz, and at the other crossings of `make crossings` -141.6 to -128.6 dBc/Hz. df/d(ln I) from the whole circuit's frequency at codes 8 and 9 at tt (`make pushing`) is 3.0 times below the AC figure, so the flicker term may read up to 9.7 dB high.
+The white part of S_I adds to the 1 / fm^2 floor, and its flicker part makes L(fm) turn to 1 / fm^3 below the corner fc, where the two meet. The figures below come from calibration runs on this revision made outside CI (`signoff sim signoff/wasabi_pierce.toml calibration --corner CORNERS --samples 0`; the verification records, Phase noise from the oscillator's physics, have every input):
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Phase noise at 1 kHz, ideal IBIAS (dBc/Hz) | -134.1 | -135.7 | -139.8 | -128.7 | -135.0 |
+| Phase noise at 1 kHz, SoC-like IBIAS source (dBc/Hz) | -131.2 | -132.8 | -137.2 | -125.7 | -132.2 |
+| df/d(ln I) (Hz) | 147 | 118 | 72 | 268 | 133 |
+| fc, ideal and SoC-like source (kHz) | 2.2, 3.9 | 2.8, 4.8 | 1.2, 2.3 | 3.6, 5.7 | 1.6, 2.9 |
+
+The gain device's own flicker does not set fc: the bias loop holds its current to the DAC's with 34 to 36 dB of gain at 1 kHz at the settled code, and its flicker reaches the gain current 55 to 62 dB below its own. What modulates the frequency is the bias chain's current noise: at tt, bias_gen's IBIAS diode and DAC sink give 45% of S_I / I^2, gm_dac's reference diode 40% and its active units 15%. bias_gen's VBN mirrors carry 16 units of W = 2, L = 16 um in the diode and 48 in the DAC sink for that reason (doc/verification.md has the three attempts that got there from -121.9 dBc/Hz at ff_cold). At 1 kHz the current's FM is 5 to 15 dB above L_white. df/d(ln I) comes from the small-signal load. The whole circuit's frequency at codes 8 and 9 at tt (`make pushing`, before it stepped IBIAS) gave a slope about three times below the small-signal one, so L_I may read up to 9.4 dB high.
 
 The same circuit with the older convention, Leeson's floor term referred to R1 and the gain device's own flicker corner (157 to 351 kHz) for fc, would read -106.9 to -100.8 dBc/Hz (calibration.phase_noise_device_fc_1k_dbc): that figure compares the circuit's noise with the carrier across R1 rather than across the pins, and takes a flicker that the bias loop suppresses.
 
-IBIAS's own noise adds to S_I / I^2 one for one (ibias_transfer 1.00). For the estimate to rise by at most 1 dB at every corner, IBIAS's current noise at 1 kHz must stay below 0.96 pA/sqrt(Hz) at 1 uA (calibration.ibias_noise_limit_pa_rthz, 0.96 to 1.01 over the corners), about 1e-6 of the current per sqrt(Hz).
+#### IBIAS noise
+
+The bench of the specification feeds IBIAS from an ideal source, and the phase_noise row uses that figure. An SoC's bias output has noise of its own, and IBIAS's relative noise reaches the gain current one for one (ibias_transfer 0.99 to 1.00). The calibration therefore also runs its noise analyses with IBIAS from an SoC-like source, a 1:1 PMOS mirror of W = 4, L = 4 um on a supply of its own, fed by an ideal current equal to the bench's IBIAS (calibration.phase_noise_soc_bias_1k_dbc, in the table above). That mirror puts 1.85e-6 of the current per sqrt(Hz) at 1 kHz into the gain current at tt, half of S_I / I^2, so L_I rises by 3 dB. The project's rows hold that figure to -125 dBc/Hz at every corner and in the mismatch samples.
+
+For the estimate with an ideal source to rise by at most 1 dB, the relative current noise of IBIAS at 1 kHz must stay below 0.92e-6 per sqrt(Hz), which is about half the macro's own relative noise density. The calibration prints that limit as calibration.ibias_noise_limit_ppm_rthz: 0.97 to 1.02e-6 over the corners at 1 uA, 1.39e-6 at ss_hot with 0.8 uA and 0.92e-6 at ff_cold with 1.2 uA, the lowest. In absolute terms that is 0.74 pA/sqrt(Hz) at 0.8 uA, 0.92 pA/sqrt(Hz) at 1 uA and 1.1 pA/sqrt(Hz) at 1.2 uA. The SoC-like mirror above gives about twice the limit.
 
 ## Plots
 

@@ -81,3 +81,7 @@ The first crossing run with IBIAS at 1.2 uA at ff_cold (1.98 V, -40 C, resistors
 ## The phase-noise stretch missed at ff_cold by 3.1 dB
 
 With the estimate taken from this oscillator's physics, the flicker FM of the gain current sets the figure at 1 kHz, and at ff_cold it gave -121.9 dBc/Hz against the -125 dBc/Hz stretch (`signoff sim signoff/wasabi_pierce.toml calibration --corner ss_cold,ss_hot,ff_cold,ff_hot --samples 0`). .noise of the gain current put 66% of its S_I / I^2 in IBIAS's diode in bias_gen (four units of W = 2, L = 4 um at 1 uA) and 22% in the DAC reference sink's twelve units. Four times the units on every VBN mirror (16 in the diode, 48 in the sink, the detector's sinks four wide) gave -124.8 dBc/Hz: the diode moved into weak inversion, where gm / I is higher, and its share fell only 2.3 times. Doubling L to 8 um on the same devices gave -127.0 dBc/Hz at ff_cold, but -124.85 dBc/Hz at ff_cold with IBIAS at 1.2 uA; L = 16 um gives -128.5 dBc/Hz at ff_cold, -126.5 dBc/Hz there with 1.2 uA, and -133.9 dBc/Hz at tt. doc/verification.md has the runs.
+
+## The phase-noise estimate with an SoC's bias source missed at ff_cold with IBIAS at 1.2 uA
+
+With IBIAS from an SoC-like 1:1 PMOS mirror (W = 4, L = 4 um) in place of the ideal source, the calibration's estimate at ff_cold with IBIAS at 1.2 uA gave -123.55 dBc/Hz, 1.45 dB outside -125 dBc/Hz (`python3 -m benches.crossing --calibration ff_cold_ibias_high`). The mirror's noise reaches the DAC's current one for one and doubles S_I / I^2, and df/d(ln I) is largest there (366 Hz). At 1 uA every corner holds it, ff_cold at -125.70 dBc/Hz. The fix is not in. A low-pass on the bias line into the DAC's sink would remove the mirror's share, but its resistor must be 3.3 Gohm or more with 10 pF to keep its own noise below what it removes (the verification records, Phase noise from the oscillator's physics, have the estimate).

@@ -137,7 +137,7 @@ With 5 and 10 ohm the walk ends on the floor code at every corner. With 20 ohm i
 
 ## Phase noise from the oscillator's physics
 
-The calibration's phase_noise_1k_dbc is Leeson's form with its inputs taken from this oscillator, as model/leeson.py derives it: the regenerative term L_white = (2 F k T / Ps) (f0 / 2 Q fm)^2, with F the pins' noise referred into the motional arm against R1, Ps the power in R1 and Q the crystal's own 2 pi f0 L1 / R1 (the loss on the pins enters through F), times (1 + fc / fm). fc is where the flicker FM, L_flicker = (df/d(ln I))^2 (S_I / I^2) / (2 fm^2), meets L_white. Leeson's floor term, referred to R1, is left out. The runs below show why the gain current's noise, not the gain device's own flicker corner, sets fc.
+The calibration's phase_noise_1k_dbc is Leeson's form with its inputs taken from this oscillator, as model/leeson.py derives it: the regenerative term L_white = (2 F k T / Ps) (f0 / 2 Q fm)^2, with F the pins' noise referred into the motional arm against R1, Ps the power in R1 and Q the crystal's own 2 pi f0 L1 / R1 (the loss on the pins enters through F), plus the gain current's FM, (df/d(ln I))^2 (S_I / I^2) / (2 fm^2). Written as a 1 / fm^2 floor times (1 + fc / fm), fc is where the flicker part of that FM meets L_white and the white part. Leeson's floor term, referred to R1, is left out. The runs below show why the gain current's noise, not the gain device's own flicker corner, sets fc.
 
 **The bias loop's gain at 1 kHz.** `signoff sim signoff/wasabi_pierce.toml core_loop --corner tt --samples 0` (core_loop.sp now measures loop_gain_1k_db): at codes 31, 16 and 8 the loop has 35.5, 35.4 and 35.3 dB of gain at 1 kHz, with unity gain at 75.0, 73.9 and 72.1 kHz. The gain device's DC current is the DAC's, because XOUT has no other DC path, and the loop moves the gate to hold it.
 
@@ -145,7 +145,45 @@ The calibration's phase_noise_1k_dbc is Leeson's form with its inputs taken from
 
 **S_I / I^2 of the gain current and its sources.** The same .noise point splits the gain current's noise by source. At tt, code 8 (7.95 uA), with the final bias chain (attempt 3 below), S_I / I^2 is 3.3e-12 per Hz at 1 kHz, 76% of it flicker: bias_gen's mirrors 45%, the DAC's reference diode 40%, its active units 15%, its switches 0.2%, the gain device and the rest of the core under 0.001%. Before the attempts it was 1.4e-11 per Hz at tt, 87% of it in bias_gen. IBIAS itself is an ideal source in the benches; ibias_transfer (1.00) is how its relative noise reaches the gain current, and the datasheet's IBIAS noise limit comes from it.
 
-**df/d(ln I) at the settled code.** From the AC load at codes 7, 8 and 9 and the DAC's current there (small signal), the calibration gives 151 Hz at tt, 76 Hz at ss_hot and 273 Hz at ff_cold. From the whole bench's corrected frequency at the settled code and the code above it (large signal, where the integration's error cancels), `make pushing` gave 50 Hz at tt (78 Hz from the raw readings): code 9 ran 6 Hz above code 8 (14.481507 against 14.481501 MHz). The large-signal figure is 3.0 times below the AC one. Between the two whole-circuit runs the amplitude also rose from 0.573 to 0.646 Vpp, which the AC load at a fixed operating point leaves out, and a 1 kHz modulation of the current moves the amplitude only in part, because the envelope relaxes in about 0.75 ms at tt. The calibration keeps the AC figure, so its flicker FM may read up to 9.7 dB high at tt.
+**df/d(ln I) at the settled code.** The bias chain's flicker scales every unit's current at a fixed code, so the calibration takes the slope that way: at the settled code it steps the ideal IBIAS to 0.98 and 1.02 of its value, reads the gain current and the load across the pins (small signal) at each step, and fits the loaded crystal's frequency against ln I. It then puts IBIAS back and checks that the DAC delivers the sweep's current again, so that the noise runs after it see the same circuit. The figure that the previous revision took from the load at codes 7, 8 and 9 is still printed, as df_dlni_code_step_hz. The runs below (`signoff sim signoff/wasabi_pierce.toml calibration --corner tt --samples 0`, then `--corner ff_cold,ff_hot` and `--corner ss_cold,ss_hot`) give:
+
+| | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| df/d(ln I), IBIAS stepped 2% (Hz) | 147.3 | 118.4 | 72.5 | 267.6 | 133.1 |
+| df/d(ln I), codes 7 to 9 (Hz) | 151.3 | 164.3 | 75.7 | 273.1 | 138.2 |
+
+The two agree within 4% except at ss_cold, where the code step reads 39% higher. From the whole bench's corrected frequency at the settled code and the code above it (large signal, where the integration's error cancels), `make pushing` gave 50 Hz at tt before this change (78 Hz from the raw readings): code 9 ran 6 Hz above code 8 (14.481507 against 14.481501 MHz). Between those two runs the amplitude also rose from 0.573 to 0.646 Vpp, which the AC load at a fixed operating point leaves out, and a 1 kHz modulation of the current moves the amplitude only in part, because the envelope relaxes in about 0.75 ms at tt. Since the small-signal slope barely depends on how the current is stepped at tt, the factor of 3 comes from the large-signal operation, and the flicker FM of the estimate may read up to 9.4 dB high at tt. `make pushing` now steps IBIAS by 2% either way in the whole circuit too (see Frequency and supply pushing). A 2% step moves the frequency by about 3 Hz there, close to the bench's resolution of about 1 Hz.
+
+**fc and the figure at 1 kHz.** About a quarter of S_I / I^2 at 1 kHz is white (the bias chain's channel noise), and its FM falls as 1 / fm^2 like L_white. The estimate at 1 kHz takes the whole S_I, so it is L_white plus the current's FM, while fc is where the flicker part alone meets L_white plus the white part. With the previous fc from the whole S_I, tt read 11.0 kHz; it now reads 2.2 kHz. The figure at 1 kHz is the same either way, and only the slope moved it: at tt phase_noise_1k_dbc went from -133.85 to -134.07 dBc/Hz, and every other figure of the calibration at tt printed the same value to its last digit (the same tt run on the revision before this change against the tt run above).
+
+**With an SoC-like IBIAS source.** The specification's bench feeds IBIAS from an ideal source, which hides the noise of the SoC's bias output. The calibration therefore repeats its two noise runs at the settled code in a second ngspice session in which IBIAS comes from the quiet bench's SoC-like source: a 1:1 PMOS mirror of W = 4, L = 4 um on a supply of its own, fed by an ideal current equal to the bench's IBIAS, with 2 pF on the pin. Every other run of the calibration keeps the ideal source. phase_noise_soc_bias_1k_dbc takes the slope and the load from the main session and S_I / I^2 and the pins' noise from the second one. In the same runs:
+
+| | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| phase_noise_1k_dbc, ideal IBIAS (dBc/Hz) | -134.07 | -135.74 | -139.81 | -128.70 | -135.02 |
+| phase_noise_soc_bias_1k_dbc (dBc/Hz) | -131.17 | -132.79 | -137.25 | -125.70 | -132.25 |
+| L_white (dBc/Hz) | -144.66 | -146.40 | -145.89 | -143.39 | -143.37 |
+| S_I / I^2 at 1 kHz, ideal IBIAS (1e-12 per Hz) | 3.29 | 3.48 | 3.00 | 3.64 | 3.04 |
+| S_I / I^2 at 1 kHz, SoC-like source (1e-12 per Hz) | 6.72 | 7.18 | 6.20 | 7.40 | 6.21 |
+| Flicker share of S_I, ideal and SoC-like (%) | 76, 83 | 80, 86 | 71, 80 | 81, 87 | 72, 80 |
+| The mirror's share of S_I (%) | 51.0 | 51.5 | 51.6 | 50.8 | 51.2 |
+| fc, ideal and SoC-like (kHz) | 2.2, 3.9 | 2.8, 4.8 | 1.2, 2.3 | 3.6, 5.7 | 1.6, 2.9 |
+| IBIAS noise limit (1e-6 of the current per sqrt(Hz)) | 0.969 | 0.994 | 1.019 | 0.989 | 0.971 |
+
+With the ideal source, S_I / I^2 splits at tt into bias_gen 45.4%, gm_dac's reference diode 39.8%, its units 14.6% and its switches 0.2%; with the mirror, the mirror takes 51.0% and the others half their shares. At tt the mirror thus puts 3.4e-12 per Hz into the gain current, or 1.85e-6 of it per sqrt(Hz), about twice the IBIAS noise limit in the last row. The current's FM rises by about 3 dB at every corner, and the worst case is ff_cold at -125.70 dBc/Hz, 0.7 dB inside the -125 dBc/Hz of the project's rows phase_noise_soc_bias and phase_noise_soc_bias_mismatch.
+
+At the two ends of the IBIAS range, `python3 -m benches.crossing --calibration ss_hot_ibias_low ff_cold_ibias_high` (the calibration alone at those crossings) gave:
+
+| | ss_hot_ibias_low (0.8 uA) | ff_cold_ibias_high (1.2 uA) |
+|---|---|---|
+| phase_noise_1k_dbc, ideal IBIAS (dBc/Hz) | -141.90 | -126.59 |
+| phase_noise_soc_bias_1k_dbc (dBc/Hz) | -140.15 | -123.55 |
+| df/d(ln I), IBIAS stepped and codes 7 to 9 (Hz) | 41.7, 44.8 | 365.5, 370.9 |
+| S_I / I^2, ideal and SoC-like (1e-12 per Hz) | 3.50, 7.19 | 3.23, 6.56 |
+| The mirror's share of S_I (%) | 51.4 | 50.8 |
+| IBIAS noise limit (1e-6 of the current per sqrt(Hz)) | 1.39 | 0.92 |
+
+With the SoC-like source the estimate misses -125 dBc/Hz by 1.45 dB at ff_cold with 1.2 uA. The project's rows run at 1 uA and do not see it. Without the mirror's half of S_I that crossing would be back at -126.6 dBc/Hz, so a low-pass on the bias line into the DAC's sink in bias_gen is the fix that the figures point to. Its resistor's own noise bounds it. At ff_cold the sink's gm / I is about 38 per V in weak inversion, so the filter may leave at most about 30 nV/sqrt(Hz) on the sink's gates at 1 kHz for the crossing to come back to -125 dBc/Hz. Above its corner a filter of R and C leaves sqrt(4 k T / R) / (2 pi C fm) of the resistor's noise, and that asks for R of at least 3.3 Gohm with 10 pF, or 130 Mohm with 50 pF, far beyond what the kit's poly gives in a block of this size. Such a filter needs a pseudo-resistor and a bypass that opens after enable, and the leakage at the hot corners times that resistance shifts the DAC's bias. It was not built in this revision.
 
 ### Attempts on the stretch at ff_cold
 
@@ -172,6 +210,8 @@ The whole bench reads the frequency from its transient at 150 points a cycle and
 | 1.80 V, code 9 | 9 | 14.481507 | 14.479481 | 139.9 | +3.23 | 0.646 | 22.1 |
 
 The supply pushing over 1.62 to 1.98 V is +0.05 ppm/V from the corrected frequencies, which agree within 1 Hz (0.07 ppm), and -1.14 ppm/V from the raw ones, whose trap correction moves by 0.4 ppm over the range. Before the correction and the resize, the bench read 173 ppm below nominal at tt with a 3.45 pF load; now the offset at tt is +2.8 ppm with 3.18 pF.
+
+The bench now runs IBIAS at 0.98 and 1.02 uA at 1.8 V in place of the code-9 run, holding the settled code, and prints df_dlni_corrected_hz and df_dlni_raw_hz fitted over those two runs and the 1.8 V one, beside df_dlni_ac_hz, the calibration's own slope in the 1.8 V run. It refuses a set of IBIAS runs that held different codes. The table above is its last record, made with the code-9 run; the IBIAS runs have not been made yet.
 
 ## Integration check
 
