@@ -125,6 +125,7 @@ class Settling:
 # An SoC's bias output for the noise runs: the quiet bench's 1:1 PMOS mirror on a supply of its own, fed by the
 # bench's IBIAS. The reference keeps the name Ibias, so that the IBIAS transfer run drives the mirror's input.
 SOC_BIAS = """
+* IBIAS from an SoC-like mirror
 Vsoc vsoc 0 {{vdd}}
 Ibias psoc 0 {current}
 XMsoc_ref psoc psoc vsoc vsoc sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
@@ -133,12 +134,16 @@ Cibias ibias 0 2p
 """
 
 
-def soc_biased(macro, current):
-    """The macro's deck with its ideal IBIAS source replaced by the SoC-like mirror at the same current (A)."""
+def soc_biased(deck, current):
+    """A deck with its ideal IBIAS source replaced by the SoC-like mirror at the same current (A).
+
+    The mirror goes at the end, because mismatch is drawn in the netlist's order: every device before it then draws
+    what it drew in the deck with the ideal source.
+    """
     ideal = f"Ibias vdd ibias {current:.6g}\n"
-    if macro.count(ideal) != 1:
+    if deck.count(ideal) != 1:
         raise circuit.SimulationError("the macro's IBIAS source is not where the calibration expects it")
-    return macro.replace(ideal, SOC_BIAS.format(current=f"{current:.6g}").lstrip("\n"))
+    return deck.replace(ideal, "") + SOC_BIAS.format(current=f"{current:.6g}")
 
 
 def deck_body(soc_bias=False):
@@ -153,14 +158,13 @@ def deck_body(soc_bias=False):
     if "Ven ensrc 0 {vdd}" not in macro or " xo_analog\n" not in macro:
         raise circuit.SimulationError("the macro's enable source or instance is not where the calibration expects it")
     macro = macro.replace("Ven ensrc 0 {vdd}", enable).replace(" xo_analog\n", f" {noise.PROBED}\n")
-    if soc_bias:
-        macro = soc_biased(macro, circuit.IBIAS)
 
     # the gain current's probe, and the gain device alone for its own flicker
     analog = (circuit.ROOT / "spice/xo_analog.spice").read_text()
     extra = "\n".join([noise.probed(analog), noise.gain_replica(circuit.corner()["netlist"]), noise.REPLICA])
-    return BODY.format(f0=F0, ramp_low=RAMP_LOW, ramp_high=RAMP_HIGH, macro=macro,
+    body = BODY.format(f0=F0, ramp_low=RAMP_LOW, ramp_high=RAMP_HIGH, macro=macro,
                        t1=t1, t2=t2, t3=t3, t4=t4, l1=l1, l1b=l1 + 1e-6) + extra
+    return soc_biased(body, circuit.IBIAS) if soc_bias else body
 
 
 def ac_sweep(session, result):

@@ -183,6 +183,9 @@ def test_soc_bias_replaces_the_ideal_source():
     lines = text.split("\n")
     output = [line for line in lines if line.startswith("XMsoc_out ")]
     assert len(output) == 1 and output[0].split()[1:3] == ["ibias", "psoc"]
+    # after the macro, so that the macro's mismatch draws stay those of the ideal deck
+    assert lines.index(output[0]) > [index for index, line in enumerate(lines) if line.startswith("Xana ")][0]
+    assert text.startswith(MACRO.replace("Ibias vdd ibias 1e-06\n", ""))
     assert text.count("sky130_fd_pr__pfet_01v8 L=4 W=4") == 2
     assert "Ibias psoc 0 1.2e-06" in calibration.soc_biased(MACRO.replace("1e-06", "1.2e-06"), 1.2e-6)
 
