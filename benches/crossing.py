@@ -159,6 +159,7 @@ def run_crossing(entry):
     try:
         with circuit.Session("calibration", calibration.deck_body()) as session:
             result = calibration.settle(session)
+        calibration.soc_bias_noise(result)
         lines += [f"calibration.{key} = {value:.6g}" for key, value in calibration.figures(result).items()]
     except (circuit.SimulationError, calibration.loop.WalkError, ValueError) as error:
         lines.append(f"calibration failed: {error}")

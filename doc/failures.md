@@ -85,3 +85,7 @@ With the estimate taken from this oscillator's physics, the flicker FM of the ga
 ## The settled amplitude and margin fell out of range with IBIAS 0.8 uA and resistors low
 
 The IBIAS range's low end had been run with resistors high. With resistors low at ss, 1.62 V and 105 C, 0.8 uA settled on the floor code 8 with 174.5 ohm and 0.364 Vpp, and at -40 C with 0.360 Vpp, below the 188 ohm and 0.4 Vpp rows. The detector's release was 0.309 Vpp there, so the walk ran down to the floor. No floor code could mend it: at ff, 105 C with resistors high, capacitors low and 1.2 uA code 8 already settles at 0.828 Vpp, and the floor amplitude spans 2.27 times over the two ends against the window's 2.25. The release, which scales with IBIAS through ROFF, spans less. ROFF at 108 um instead of 70 lifted the low end's release to 0.385 Vpp but the high end's with it. The fix widens the detector's LVT replica from 1 to 2.5 um, which adds n UT ln 2.5 to the threshold, a part that IBIAS and the resistors leave alone and that grows with temperature where the low end is weakest. The release is now 0.453 Vpp at the low end (the walk holds code 10 with 0.471 Vpp and 237 ohm), and 0.671 Vpp at ff, -40 C, resistors high, 1.2 uA, below that corner's floor amplitude of 0.792 Vpp, so the walk there still ends on the floor. The detector's screen and the crossings are in doc/verification.md.
+
+## The phase-noise estimate with an SoC's bias source missed at ff_cold with IBIAS at 1.2 uA
+
+With IBIAS from an SoC-like 1:1 PMOS mirror (W = 4, L = 4 um) in place of the ideal source, the calibration's estimate at ff_cold with IBIAS at 1.2 uA gave -123.55 dBc/Hz, 1.45 dB outside -125 dBc/Hz (`python3 -m benches.crossing --calibration ff_cold_ibias_high`). The mirror's noise reaches the DAC's current one for one and doubles S_I / I^2, and df/d(ln I) is largest there (366 Hz). At 1 uA every corner holds it, ff_cold at -125.70 dBc/Hz. The fix is not in. A low-pass on the bias line into the DAC's sink would remove the mirror's share, but its resistor must be 3.3 Gohm or more with 10 pF to keep its own noise below what it removes (the verification records, Phase noise from the oscillator's physics, have the estimate).
