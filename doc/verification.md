@@ -223,6 +223,19 @@ At the two ends of the IBIAS range, `python3 -m benches.crossing --calibration s
 
 With the SoC-like source the estimate misses -125 dBc/Hz by 1.45 dB at ff_cold with 1.2 uA. The project's rows run at 1 uA and do not see it. Without the mirror's half of S_I that crossing would be back at -126.6 dBc/Hz, so a low-pass on the bias line into the DAC's sink in bias_gen is the fix that the figures point to. Its resistor's own noise bounds it. At ff_cold the sink's gm / I is about 38 per V in weak inversion, so the filter may leave at most about 30 nV/sqrt(Hz) on the sink's gates at 1 kHz for the crossing to come back to -125 dBc/Hz. Above its corner a filter of R and C leaves sqrt(4 k T / R) / (2 pi C fm) of the resistor's noise, and that asks for R of at least 3.3 Gohm with 10 pF, or 130 Mohm with 50 pF, far beyond what the kit's poly gives in a block of this size. Such a filter needs a pseudo-resistor and a bypass that opens after enable, and the leakage at the hot corners times that resistance shifts the DAC's bias. It was not built in this revision.
 
+### Attempts on the estimate with the SoC-like source at ff_cold
+
+The detector's wider replica (Crossings, below) lifts the release level, and at ff_cold it now sits above code 8's own amplitude, so the walk ends on the release and holds code 9. There df/d(ln I) is 329 Hz against 268 Hz at code 8, and the estimate with the SoC-like source gives -123.97 dBc/Hz with the ideal one at -127.03 dBc/Hz, so the row phase_noise_soc_bias misses at ff_cold and stands in signoff/pending. Each attempt below ran the calibration at ff_cold (ff, 1.98 V, -40 C, resistors and capacitors low, 1 uA) outside sign-off through circuit.standalone, on a copy of this revision with the one change:
+
+| Run | Change | Held code | S_I / I^2 with the mirror (1/Hz) | With the SoC-like source (dBc/Hz) | Ideal IBIAS (dBc/Hz) | Bias settling (us) |
+|---|---|---|---|---|---|---|
+| design | replica 2.5 um wide | 9 | 7.34e-12 | -123.97 | -127.03 | 9.3 |
+| attempt 1 | every VBN mirror twice as wide (W = 4, L = 16 um: IBIAS diode, DAC sink, PMOS reference sink, detector sinks) | 9 | 7.01e-12 | -124.16 | -127.44 | 16.8 |
+| attempt 2 | replica 2.2 um wide, so that the release falls below code 8's amplitude | 9 | 7.34e-12 | -123.97 | -127.03 | 9.3 |
+| attempt 3 | a pseudo-resistor (two diode-connected PMOS back to back, their well at the middle) between VBN and the DAC sink's gates, whose own 12.9 pF is the filter's capacitor; .noise only | 9 | 2.37e-12 | about -128.8 | | not run |
+
+Attempt 1 halves the gate noise of bias_gen's mirrors, but their share of S_I / I^2 only falls from 21.7 to 18.1%, because the mirror and gm_dac's reference diode (51 and 20%) are left, and the larger gates slow the bias. Attempt 2 lowers the release to 0.545 Vpp, still above code 8's amplitude at ff_cold, and the low end of the IBIAS range needs the release that the 2.5 um replica gives (0.453 Vpp at ss, 1.62 V, 105 C, resistors low, 0.8 uA). Attempt 3 was run as the gain current's .noise at code 9 in the SoC-like session (the DAC current moved by 0.04%, VBN and the filtered gates agreed within 19 uV at ff_cold and 1 uV at ff, 1.98 V, 105 C); the figure is the design's L_white plus its current FM scaled by the new S_I / I^2. It removes the mirror's and the IBIAS diode's shares, and it is the fix that the figures point to, but it was not built: the filter's corner is well under 1 Hz, so it needs a bypass that a timer from EN opens once the bias has settled, and its gates then rest on some 1e11 ohm, where the kit's models leave out the well's junction to the substrate, whose leakage at 105 C would move the DAC's bias by its product with that resistance. The design keeps the 2.5 um replica, and the row stays pending with -123.97 dBc/Hz (best attempt -124.16 dBc/Hz).
+
 ### Attempts on the stretch at ff_cold
 
 The first estimate of this form met the stretch at tt, ss_cold, ss_hot and ff_hot and missed it at ff_cold, where df/d(ln I) is largest. The attempts, each run with `signoff sim signoff/wasabi_pierce.toml calibration --corner CORNERS --samples 0`:
