@@ -25,13 +25,20 @@ PERIOD = 1 / F0
 STEP = PERIOD / 30
 DRIVE_OPTIONS = "option reltol=1e-3"
 
-# Ramp of the code-31 drive, in A of peak current: XIN goes from about 0.25 to 1.6 Vpp, past code 31's own amplitude
+# Ramp of the code-31 drive, in A of peak current: XIN goes from about 0.25 to 2 Vpp, past code 31's own amplitude
 RAMP_LOW = 60e-6
 RAMP_HIGH = 480e-6
 RAMP_SETTLE = 10e-6
 RAMP_TIME = 60e-6
 RAMP_TOP = 3e-6
 WINDOW_CYCLES = 12
+
+# The way down serves only the release level, which lies near its bottom (100 uA at tt). It drops in RAMP_DROP to the
+# knee and only then falls at the way up's slope. A release less than RELEASE_LEAD after the knee was not read on that
+# slope, so the ramp is run again with the whole way down slow.
+RAMP_KNEE = 240e-6
+RAMP_DROP = 1e-6
+RELEASE_LEAD = 12e-6
 
 # Check drives around the crossing: two levels a code, each settled before it is read
 LEVEL_TIME = 10e-6
@@ -64,6 +71,9 @@ BODY = """
 .param f0={f0}
 .param ramp_low={ramp_low}
 .param ramp_high={ramp_high}
+.param ramp_knee={ramp_high}
+.param knee_time={knee_time}
+.param ramp_end={t4}
 .param drive=0
 .param level1=0
 .param level2=0
@@ -72,8 +82,8 @@ BODY = """
 
 * Small-signal port and large-signal drive, both from XOUT into XIN with the crystal removed
 Iport xout xin dc 0 ac 1
-Bramp xout xin I = {{drive}} * pwl(time, 0, 0, 2u, {{ramp_low}}, {t1}, {{ramp_low}}, {t2}, {{ramp_high}}, {t3}, {{ramp_high}}, {t4}, {{ramp_low}}, 1, {{ramp_low}}) * sin(2*pi*{{f0}}*time)
-Blevel xout xin I = (1-{{drive}}) * pwl(time, 0, 0, 2u, {{level1}}, {l1}, {{level1}}, {l1b}, {{level2}}, 1, {{level2}}) * sin(2*pi*{{f0}}*time)
+Bramp xout xin I = {{drive}} * pwl(time, 0, 0, 2u, {{ramp_low}}, {t1}, {{ramp_low}}, {t2}, {{ramp_high}}, {t3}, {{ramp_high}}, {{knee_time}}, {{ramp_knee}}, {{ramp_end}}, {{ramp_low}}, 1, {{ramp_low}}) * sin(2*pi*{{f0}}*time)
+Blevel xout xin I = (1-{{drive}}) * pwl(time, 0, 0, 2u, {{level1}}, {l1}, {{level1}}, {l1b}, {{level2}}, {l2}, {{level2}}, {l2b}, {{level1}}, 1, {{level1}}) * sin(2*pi*{{f0}}*time)
 .options method=trap
 """
 
@@ -118,12 +128,19 @@ class Settling:
         return self.direct[self.settled_code]
 
 
+def ramp_profile(knee):
+    """Times (s) and peak currents (A) of the code-31 ramp with its way down slow from the knee (A) on."""
+    top = RAMP_SETTLE + RAMP_TIME
+    slope = (RAMP_HIGH - RAMP_LOW) / RAMP_TIME
+    knee_time = top + RAMP_TOP + RAMP_DROP
+    return ([0, 2e-6, RAMP_SETTLE, top, top + RAMP_TOP, knee_time, knee_time + (knee - RAMP_LOW) / slope],
+            [0, RAMP_LOW, RAMP_LOW, RAMP_HIGH, RAMP_HIGH, knee, RAMP_LOW])
+
+
 def deck_body():
-    t1 = RAMP_SETTLE
-    t2 = t1 + RAMP_TIME
-    t3 = t2 + RAMP_TOP
-    t4 = t3 + RAMP_TIME
-    l1 = LEVEL_SWITCH
+    times, _ = ramp_profile(RAMP_HIGH)
+    t1, t2, t3, knee_time, t4 = times[2:]
+    l1, l2 = LEVEL_SWITCH, LEVEL_SWITCH + 1e-6 + LEVEL_TIME
     # EN steps up at ENABLE_AT when enstep is 1, and stays high otherwise
     enable = f"Ven ensrc 0 pwl(0 {{vdd*(1-enstep)}} {ENABLE_AT} {{vdd*(1-enstep)}} {ENABLE_AT + 20e-9} {{vdd}})"
     macro = circuit.macro()
@@ -135,7 +152,7 @@ def deck_body():
     analog = (circuit.ROOT / "spice/xo_analog.spice").read_text()
     extra = "\n".join([noise.probed(analog), noise.gain_replica(circuit.corner()["netlist"]), noise.REPLICA])
     return BODY.format(f0=F0, ramp_low=RAMP_LOW, ramp_high=RAMP_HIGH, macro=macro,
-                       t1=t1, t2=t2, t3=t3, t4=t4, l1=l1, l1b=l1 + 1e-6) + extra
+                       t1=t1, t2=t2, t3=t3, knee_time=knee_time, t4=t4, l1=l1, l1b=l1 + 1e-6, l2=l2, l2b=l2 + 1e-6) + extra
 
 
 def ac_sweep(session, result):
@@ -178,34 +195,39 @@ def windows(time, xin, xout, current, start, stop):
 
 def ramp(session, result):
     """Code 31 driven by a slow up and down ramp of current: Rn(A), and XIN at DET's edges."""
-    t2 = RAMP_SETTLE + RAMP_TIME
-    t4 = t2 + RAMP_TOP + RAMP_TIME
-    session.send("\n".join([
-        "alterparam code=31", "alterparam drive=1", "reset",
-        "save v(xin) v(xout) v(det)", DRIVE_OPTIONS,
-        f"tran {STEP} {t4} 0 {STEP}",
-        "wrdata ramp.txt v(xin) v(xout) v(det)"]))
-    time, columns = circuit.table(session.folder / "ramp.txt")
-    xin, xout, det = columns.T
-    envelope = np.interp(time, [0, 2e-6, RAMP_SETTLE, t2, t2 + RAMP_TOP, t4], [0, RAMP_LOW, RAMP_LOW, RAMP_HIGH, RAMP_HIGH, RAMP_LOW])
-    current = envelope * np.sin(2 * np.pi * F0 * time)
-    rows = windows(time, xin, xout, current, RAMP_SETTLE - 6e-6, t4)
-    rising = rows[rows[:, 0] < t2 + RAMP_TOP / 2]
+    for knee in (RAMP_KNEE, RAMP_HIGH):
+        times, currents = ramp_profile(knee)
+        session.send("\n".join([
+            "alterparam code=31", "alterparam drive=1", f"alterparam ramp_knee={knee}",
+            f"alterparam knee_time={times[5]}", f"alterparam ramp_end={times[6]}", "reset",
+            "save v(xin) v(xout) v(det)", DRIVE_OPTIONS,
+            f"tran {STEP} {times[6]} 0 {STEP}",
+            "wrdata ramp.txt v(xin) v(xout) v(det)"]))
+        time, columns = circuit.table(session.folder / "ramp.txt")
+        xin, xout, det = columns.T
+        envelope = np.interp(time, times, currents)
+        current = envelope * np.sin(2 * np.pi * F0 * time)
+        rows = windows(time, xin, xout, current, RAMP_SETTLE - 6e-6, times[6])
+
+        # DET edges after the bias settled at the low end of the ramp
+        top = times[4]
+        high = det > 0.5 * circuit.corner()["vdd"]
+        edges = np.flatnonzero(np.diff(high.astype(int)))
+        edges = edges[time[edges] > RAMP_SETTLE]
+        ups = [index for index in edges if high[index + 1] and time[index] < top]
+        downs = [index for index in edges if not high[index + 1] and time[index] > times[3]]
+        if not ups:
+            raise circuit.SimulationError(f"DET never rose on the ramp up to {rows[:, 1].max():.3f} Vpp at code 31")
+        if not downs:
+            raise circuit.SimulationError(f"DET never fell on the ramp down to {rows[-1, 1]:.3f} Vpp at code 31")
+        if time[downs[0]] >= times[5] + RELEASE_LEAD:
+            break
+
+    rising = rows[rows[:, 0] < top - RAMP_TOP / 2]
     result.drive[31] = (rising[:, 1], rising[:, 2])
     result.xin_trough = (rising[:, 1], rising[:, 5])
-    result.volts_per_amp = float(np.median(rows[:, 1] / np.interp(rows[:, 0], time, envelope)))
-    result.pin_ratio = float(np.median(rows[:, 4]))
-
-    # DET edges after the bias settled at the low end of the ramp
-    high = det > 0.5 * circuit.corner()["vdd"]
-    edges = np.flatnonzero(np.diff(high.astype(int)))
-    edges = edges[time[edges] > RAMP_SETTLE]
-    ups = [index for index in edges if high[index + 1] and time[index] < t2 + RAMP_TOP]
-    downs = [index for index in edges if not high[index + 1] and time[index] > t2]
-    if not ups:
-        raise circuit.SimulationError(f"DET never rose on the ramp up to {rows[:, 1].max():.3f} Vpp at code 31")
-    if not downs:
-        raise circuit.SimulationError(f"DET never fell on the ramp down to {rows[-1, 1]:.3f} Vpp at code 31")
+    result.volts_per_amp = float(np.median(rising[:, 1] / np.interp(rising[:, 0], time, envelope)))
+    result.pin_ratio = float(np.median(rising[:, 4]))
     result.trip = float(np.interp(time[ups[0]], rows[:, 0], rows[:, 1]))
     result.release = float(np.interp(time[downs[-1]], rows[:, 0], rows[:, 1]))
     result.trough = float(rows[np.argmin(abs(rows[:, 0] - time[ups[0]])), 3])
@@ -253,14 +275,16 @@ def loss_estimate(result):
     return -intercept
 
 
-def two_levels(session, code, currents, name, nodes):
-    """One code driven at one peak current (A) and then another, each held LEVEL_TIME: the time and the nodes."""
+def two_levels(session, code, currents, name, nodes, back=False):
+    """One code driven at one peak current (A) and then another, each held LEVEL_TIME, and with back set the first
+    again: the time and the nodes."""
     vectors = " ".join(f"v({node})" for node in nodes)
+    steps = 2 if back else 1
     session.send("\n".join([
         f"alterparam code={code}", "alterparam drive=0",
         f"alterparam level1={currents[0]}", f"alterparam level2={currents[1]}", "reset",
         f"save {vectors}", DRIVE_OPTIONS,
-        f"tran {STEP} {LEVEL_SWITCH + 1e-6 + LEVEL_TIME} 0 {STEP}",
+        f"tran {STEP} {LEVEL_SWITCH + steps * (1e-6 + LEVEL_TIME)} 0 {STEP}",
         f"wrdata {name}.txt {vectors}"]))
     time, columns = circuit.table(session.folder / f"{name}.txt")
     return time, columns.T
@@ -348,22 +372,22 @@ def bias_settle(session, result):
 
 
 def detector_delay(session, result):
-    """DET's delay after XIN steps past the trip level from below the release, and back."""
+    """DET's delay after XIN steps past the trip level from below the release, and back, in one run."""
     vdd = circuit.corner()["vdd"]
     below, above = result.release * (1 - OVERDRIVE), result.trip * (1 + OVERDRIVE)
+    currents = [level / result.volts_per_amp for level in (below, above)]
+    time, (xin, det) = two_levels(session, 31, currents, "delays", ("xin", "det"), back=True)
+    high = det > vdd / 2
     delays = []
-    for name, first, second in (("rise", below, above), ("fall", above, below)):
-        currents = [level / result.volts_per_amp for level in (first, second)]
-        time, (xin, det) = two_levels(session, 31, currents, name, ("xin", "det"))
-        switch = LEVEL_SWITCH + 0.5e-6
-        amplitude, _ = measure.fundamental(time, xin, F0, switch + LEVEL_TIME - LEVEL_READ, switch + LEVEL_TIME - 0.5e-6)
+    for name, switch in (("rise", LEVEL_SWITCH + 0.5e-6), ("fall", LEVEL_SWITCH + 1.5e-6 + LEVEL_TIME)):
+        end = switch + LEVEL_TIME - 0.5e-6
+        amplitude, _ = measure.fundamental(time, xin, F0, end - LEVEL_READ + 0.5e-6, end)
         if not (2 * amplitude > result.trip if name == "rise" else 2 * amplitude < result.release):
             raise circuit.SimulationError(f"the {name} step reached {2 * amplitude:.3f} Vpp, not past the detector's level")
-        high = det > vdd / 2
         before = high[(time > switch - LEVEL_READ) & (time < switch)]
         if before.size == 0 or np.any(before == (name == "rise")):
             raise circuit.SimulationError(f"DET was not settled {'low' if name == 'rise' else 'high'} before the {name} step")
-        edges = np.flatnonzero((high[1:] != high[:-1]) & (time[1:] > switch))
+        edges = np.flatnonzero((high[1:] != high[:-1]) & (time[1:] > switch) & (time[1:] < end))
         if edges.size == 0:
             raise circuit.SimulationError(f"DET did not {name} within {LEVEL_TIME * 1e6:.0f} us of the step")
         delays.append(float(time[edges[0] + 1] - switch))
