@@ -169,8 +169,10 @@ def waveform_figures(time, columns, code, vdd):
 def calibrate(offset=0):
     """The calibration at the environment's corner, with the code to hold (the settled code plus offset) driven on
     its own if the walk left it undriven."""
+    # the calibration's transistor runs and walk, without the noise runs that this bench never reads
     with circuit.Session("calibration", calibration.deck_body()) as session:
-        result = calibration.settle(session)
+        result = calibration.measure_core(session)
+        calibration.calibrate(session, result, session.folder)
         code = result.settled_code + offset
         if not 1 <= code <= 31:
             raise circuit.SimulationError(f"code {code} is outside the DAC")
