@@ -146,7 +146,7 @@ the FSM taken through its mode changes in Icarus. These findings came out of it.
      - Weakens a claim
      - The calibration now walks the FSM's RTL on the envelope model and prints which exit ended the walk. make
        esr-sweep runs it at every corner for R1 = 5, 10 and 20 ohm. With 5 and 10 ohm the walk ends on the floor.
-       With 20 ohm it ended on the detector's release at every corner before issue 11; since C1 and C2 shrank it ends
+       With 20 ohm it ended on the detector's release at every corner before C1 and C2 shrank; since then it ends
        on the release at code 9 at ss_cold and ff_cold and on the floor elsewhere, with 0.42 to 0.48 Vpp and 3.8 to
        8.0 times that crystal's own Re. The FSM bench has a directed case for each exit.
      - calibration (walk_exit_release) at every corner and sample; make esr-sweep (doc/verification.md,
@@ -218,7 +218,7 @@ the FSM taken through its mode changes in Icarus. These findings came out of it.
      - XIN swings 0.67 to 0.79 V below VSS for about 0.1 s after every enable, where a pad's ESD diode would clamp
        it and inject into the substrate.
      - Reliability
-     - Not fixed here: the jump to a start code on the trip is FSM and model work that the next issue covers.
+     - Not fixed here: the jump to a start code on the trip is FSM and model work that the wake modes cover.
      - nothing yet; the calibration prints xin_lowest_v at every corner
    * - X3
      - The phase-noise estimate took Leeson's floor referred to R1 and the gain device's own flicker corner for fc,
@@ -249,7 +249,48 @@ the FSM taken through its mode changes in Icarus. These findings came out of it.
        code), reads the current with EN low from rest, and carries 2 pF on IBIAS from an SoC-like mirror. The
        datasheet states the CLK_AON behaviour that the FSM bench's clock-stop cases check, and the supply pushing.
        gm_dac's bench runs at 0.30 V of headroom and at ss_cold. The CLK_OUT gate and the CODE outputs are not
-       built here: the next issue covers them.
+       built here: the wake modes cover them.
      - quiet (idd_en_low_na, idd_boost_quiet_ua, idd_settled_quiet_ua, startup with 2 pF on IBIAS); logic_bench
        (clock_stop and reset_without_clock cases); gm_dac's full_scale and min_step at ss_cold; for the CLK_OUT gate
        and CODE, nothing yet
+   * - Y1
+     - The IBIAS range fails at its low end with resistors low: at ss, 1.62 V, 105 C, resistors low, capacitors high
+       and 0.8 uA the walk ran to the floor code with 174.5 ohm and 0.364 Vpp, and at -40 C with 0.360 Vpp.
+     - Can fail in the SoC
+     - No floor code mends it, because code 8 already settles at 0.828 Vpp at ff, 105 C, resistors high, capacitors
+       low and 1.2 uA. The detector's LVT replica is 2.5 um wide instead of 1, which adds n UT ln 2.5 to the threshold,
+       a part that neither IBIAS nor the resistors move, so the release holds the walk above the floor at the low end
+       (0.453 Vpp there) and stays below the floor's amplitude at the high end. make crossings screens both ends of
+       the range over every process, supply, temperature, resistor and capacitor corner (64 runs of the AC sweep and
+       the detector's offset) and runs the calibration where each row bites hardest.
+     - make crossings (doc/verification.md, Crossings); the datasheet's IBIAS table
+   * - Y2
+     - The phase-noise stretch holds only with a noiseless IBIAS; an SoC-like 1:1 PMOS mirror doubles S_I / I^2.
+     - Misleads the PLL's budget
+     - The calibration repeats its noise runs with the SoC-like mirror as IBIAS and prints
+       phase_noise_soc_bias_1k_dbc. The wider replica makes the walk hold code 9 at ff_cold, where df/d(ln I) is
+       329 Hz, and the figure there is -124.0 dBc/Hz. Three recorded attempts (wider VBN mirrors, a narrower replica,
+       a pseudo-resistor filter on the DAC sink's gates in .noise only) reached -124.2 dBc/Hz with a circuit that
+       could be built; the filter, about -128.8 dBc/Hz, needs a bypass timer and a bound on its leakage first.
+     - phase_noise_soc_bias (pending at ff_cold) and phase_noise_soc_bias_mismatch; doc/verification.md; the
+       datasheet's IBIAS noise limit as a density relative to the current
+   * - Y3
+     - df/d(ln I) came from a one-code step of the small-signal load, and fc from the total S_I.
+     - Wrong figure
+     - The calibration steps IBIAS by 2% each way at the settled code in its AC session, and make pushing steps it the
+       same way in the whole circuit. fc comes from the flicker part of S_I, and the figure at 1 kHz keeps the total.
+     - tests/test_leeson.py, tests/test_calibration.py and tests/test_pushing.py; make pushing (doc/verification.md)
+   * - Y4
+     - The bias-settling figure watched node voltages, not VBN or the DAC's current.
+     - Wrong figure
+     - The quiet bench and the calibration both print settle_us over XIN, LS, the squarer's bias, VBN and the DAC's
+       output current (through a probed top that make cells writes), each within 2% of its final value.
+     - startup (quiet.settle_us) at every corner; tests/test_settling.py and tests/test_quiet.py
+   * - Y5
+     - CI took 65 to 70 minutes, with the detector fault rerunning the calibration at every corner and the whole
+       bench at ff_cold starting 13 minutes in.
+     - Blocks landing
+     - The detector fault is caught by detector_release on the detector's block bench. The code-31 ramp falls fast to
+       240 uA before its slow way down, both detector delays come from one run, and the whole bench leaves out the
+       noise runs it never reads. CI prints every tool run's start and length after each sign-off.
+     - .ci/run's timing lines; the README's record of the clean-clone run

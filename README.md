@@ -25,36 +25,39 @@ xo_core and gm_dac are drawn in Magic (layout/), and every bench simulates their
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this revision's code (the `signoff run` inside it, 2026-12-25), which ended in SIGNOFF PASS for all three configurations. In the macro's rows, xo_core and gm_dac are their extracted layouts (capacitance only) and the other four leaves are schematics with estimated wire loads ("extracted"). "Model" rows come from the envelope model, fed in the same run by those transistors' drive runs, with the FSM's RTL in the loop in Icarus. [doc/datasheet.md](doc/datasheet.md) gives every figure with its corner, the figures at each corner, the crystal ESR sweep and the plots.
+Every figure below comes from one run of `.ci/run` on a clean clone of this revision's code with an empty HOME (2026-12-26, 43.8 minutes on 8 cores). It ended in SIGNOFF PASS for gm_dac and xo_core and in SIGNOFF OPEN for the macro, whose only open item is the project's row on the phase noise with an SoC-like IBIAS source at ff_cold, listed in signoff/pending; every row of the specification is met. In the macro's rows, xo_core and gm_dac are their extracted layouts (capacitance only) and the other four leaves are schematics with estimated wire loads ("extracted"). "Model" rows come from the envelope model, fed in the same run by those transistors' drive runs, with the FSM's RTL in the loop in Icarus. [doc/datasheet.md](doc/datasheet.md) gives every figure with its corner, the figures at each corner, the IBIAS range, the crystal ESR sweep and the plots.
 
 | Row | Limit | tt | Worst (where) | Source |
 |---|---|---|---|---|
 | rn_full: Rn at code 31 | at least 563 ohm | 1533 ohm | 1073 ohm (ss_hot) | extracted |
 | rn_settled: Rn at the settled code | at least 188 ohm | 399 ohm | 259 ohm (ss_hot); 393 ohm in mismatch | extracted |
-| amplitude: XIN at the settled code | 0.4 to 0.9 Vpp | 0.563 Vpp | 0.533 to 0.581 Vpp; 0.555 to 0.586 in mismatch | model |
-| start_up: enable to READY from 10 uV | at most 2.5 ms (stretch 1.5 ms) | 0.88 ms | 1.05 ms (ss_hot) | model |
-| phase_noise (stretch): Leeson's form at 1 kHz from this oscillator | at most -125 dBc/Hz | -133.9 dBc/Hz | -128.5 dBc/Hz (ff_cold) | model |
-| function: envelope rate holding the settled code | at least -100 /s | -14 /s | -24 /s (ff_hot) | extracted |
-| duty_cycle: CLK_OUT into 50 fF | 45 to 55% | 51.1% | 52.1% (ss_cold) | extracted |
-| supply_current at the settled code | at most 100 uA | 21.2 uA | | extracted |
+| amplitude: XIN at the settled code | 0.4 to 0.9 Vpp | 0.565 Vpp | 0.556 to 0.637 Vpp; 0.555 to 0.646 in mismatch | model |
+| start_up: enable to READY from 10 uV | at most 2.5 ms (stretch 1.5 ms) | 0.96 ms | 1.18 ms (ss_hot) | model |
+| phase_noise (stretch): Leeson's form at 1 kHz from this oscillator | at most -125 dBc/Hz | -134.1 dBc/Hz | -127.0 dBc/Hz (ff_cold) | model |
+| function: envelope rate holding the settled code | at least -100 /s | -21 /s | -25 /s (ff_hot) | extracted |
+| duty_cycle: CLK_OUT into 50 fF | 45 to 55% | 51.1% | 52.0% (ss_cold) | extracted |
+| supply_current at the settled code | at most 100 uA | 20.9 uA | | extracted |
 | model_agreement: growth at code 31 | at most 15% | 4.1% | 6.1% (ff_cold) | extracted against model |
 | stability, startup, core_bias_stability, squarer_stability | 0 edges, 50 us, 45 deg, 45 deg | 0, 7.4 us, 89 deg, 80 deg | 0, 8.8 us (ss_cold), 89 deg, 77 deg | extracted (squarer loop: schematic) |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | RTL in Icarus |
 | flow: violations, setup and hold slack | 0, at least 0 ns | 0, 0.737 ns, 0.246 ns | | OpenROAD flow, slow and fast |
-| trip_margin (project): code 31's amplitude over the trip | at least 1.1 | 2.54 | 2.48 (ss_hot); 2.38 in mismatch | model |
-| detector_release, detector_trip (project): the detector chain alone | at most 0.8 Vpp, at most 1.1 Vpp | 0.477 Vpp, 0.597 Vpp | 0.495 Vpp, 0.612 Vpp (ss_cold) | schematic |
+| trip_margin (project): code 31's amplitude over the trip | at least 1.1 | 2.12 | 1.97 (ss_hot); 2.04 in mismatch | model |
+| detector_release, detector_trip (project): the detector chain alone | at most 0.8 Vpp, at most 1.05 Vpp | 0.601 Vpp, 0.724 Vpp | 0.622 Vpp (ss_cold), 0.753 Vpp (ss_hot) | schematic |
+| phase_noise_soc_bias (project): the estimate with IBIAS from an SoC-like PMOS mirror | at most -125 dBc/Hz | -131.2 dBc/Hz | -124.0 dBc/Hz (ff_cold, pending); -129.2 dBc/Hz in mismatch | model |
 
-The startup figure and the detector's rows came after that CI run, from `signoff sim signoff/wasabi_pierce.toml quiet` and `signoff sim signoff/wasabi_pierce.toml detector_block` at all five corners on this revision. The startup figure now also waits for bias_gen's VBN and the DAC's output current, which settles last at four corners. The detector's block bench drives XIN on a slow ramp from 0.25 to 2.0 Vpp and back, and its two rows bound the release from the amplitude window and the trip from the trip margin (doc/verification.md gives the derivations).
+The walk ends on the floor code (8) at tt, ss_hot and ff_hot and on the detector's release one code above it (9) at ss_cold and ff_cold. The detector's LVT replica is 2.5 um wide, which adds n UT ln 2.5 to its threshold, a part that neither IBIAS nor the resistor corner moves: with IBIAS at 0.8 uA and resistors low the release now holds the walk above a floor that would settle at 0.36 Vpp, and with 1.2 uA and resistors high it stays below the floor's own amplitude (doc/verification.md, Crossings, has the screen of both ends of the IBIAS range and the calibration where each row bites). The price is at ff_cold, where holding code 9 raises df/d(ln I) to 329 Hz and the estimate with the SoC-like source misses -125 dBc/Hz by 1.0 dB; three recorded attempts and the analysis are in doc/verification.md. The startup figure waits for bias_gen's VBN and the DAC's output current too, and the calibration prints the same figure under the same name. df/d(ln I) comes from a 2% step of IBIAS at the settled code.
 
-The calibration settles on code 8, the FSM's floor, at every corner and in every mismatch sample with the bench crystal, and with IBIAS anywhere from 0.8 to 1.2 uA (`make crossings`: 197 ohm at ss_hot with 0.8 uA, 0.645 Vpp at ff_cold with 1.2 uA). The load at tt is 3.18 pF, and the whole circuit's frequency, corrected for the integration step, is 2.8 ppm above the crystal's nominal at tt and -45 to +54 ppm from it over the corners. The four planted faults are caught: a range typo in bias_gen that starves the DAC (rn_full collapses), a typo in the DAC's column order (LVS), the dwell's floor compare written as >= in the FSM (failures in the FSM bench), and the detector's offset resistor typed 370 um long, which moved the walk's exit so that the amplitude settled far above 0.9 Vpp. That last fault is now aimed at the detector's own release row: in a patched copy the block bench read a release of 1.18 to 1.30 Vpp at the five corners, against its limit of 0.8 Vpp. The phase-noise estimate takes its inputs from this oscillator: the flicker FM of the DAC's current (bias_gen's IBIAS diode and DAC sink, gm_dac's reference and units) sets it at 1 kHz, not the gain device, whose flicker the bias loop holds out of the current; the datasheet gives every input.
+The load at tt is 3.18 pF, and the whole circuit's frequency, corrected for the integration step, is 2.9 ppm above the crystal's nominal at tt and -45 to +54 ppm from it over the corners. The four planted faults are caught: a range typo in bias_gen that starves the DAC (rn_full collapses), a typo in the DAC's column order (LVS), the dwell's floor compare written as >= in the FSM (failures in the FSM bench), and the detector's offset resistor typed 370 um long, for which the detector's block bench reads a release of 1.27 to 1.43 Vpp against its 0.8 Vpp limit. The phase-noise estimate takes its inputs from this oscillator: the flicker FM of the DAC's current (bias_gen's IBIAS diode and DAC sink, gm_dac's reference and units, and the SoC's IBIAS source where one is modelled) sets it at 1 kHz, not the gain device, whose flicker the bias loop holds out of the current; the datasheet gives every input.
 
 ![Start-up and walk on the model at ss_hot](doc/startup.png)
 
-The plot above is the model's start-up at ss_hot, the slowest corner. The whole circuit holds its amplitude with the FSM co-simulated in HOLD and runs at 14.48081 to 14.48224 MHz over the corners, corrected for the integration step; the plot below is from `make whole` on a fresh clone of this revision, which printed the same figures at tt as the CI run:
+The plot above is the model's start-up at ss_hot, the slowest corner, drawn by `make plots` from the CI run. The whole circuit holds its amplitude with the FSM co-simulated in HOLD and runs at 14.48081 to 14.48225 MHz over the corners, corrected for the integration step; the plot below is the CI run's whole bench at tt:
 
 ![XIN envelope, DET and CLK_OUT at tt](doc/whole_tt.png)
 
-That CI run took 65 minutes on 8 cores: signoff reported 2074 s for the macro's rows, which ran with the machine to themselves, and 1815 s for its planted faults, which shared it with `make crossings` and `make pushing` started by hand. The calibration dominates: it runs at every corner and mismatch sample, the whole bench runs it again at every corner before 80 us of the whole circuit with the crystal at 150 points a cycle, the quiet bench runs two macros for 220 us, and the detector fault reran the calibration at every corner, where its walk ended on the release after extra drives. That fault now reruns the detector's block bench instead, which took 107 to 132 s a corner on this machine while other simulations shared it. The run before this issue's changes took 38 minutes (1268 s for the rows, 971 s for the faults); the rows' time grew by 13 minutes, and how that splits between the benches was not measured. The submission before that failed CI when the whole bench, then 180 us long, passed its 25-minute time-out at ff_cold on the CI machine; doc/failures.md tells how it was shortened.
+In that plot DET falls 5 us after the bench's preset and stays low while the code is held, because XIN's amplitude at code 8 sits just under the detector's static release level at tt. The FSM ignores DET in HOLD. The calibration reads the release on a falling ramp (0.557 Vpp at tt), and the static level lies above it, so on the transistors the walk would hold code 9 at tt, ss_hot and ff_hot, where the model holds 8; code 9's rows are met at the two corners that hold it.
+
+The CI run took 43.8 minutes on 8 cores: installing and building 2 s, `make test` 16 s (306 tests), gm_dac's sign-off 6 s, the macro's 43.3 minutes (2228 s for its rows, 368 s for its three planted faults) and xo_core's 7 s. CI prints the start and length of every tool run after each sign-off. The longest run is the whole bench at ff_cold, which starts 12.3 minutes into the rows, once the calibrations at the corners and in the mismatch samples have freed workers, and runs 24.8 minutes (its own calibration, then 80 us of the whole circuit); it sets the rows' length. The longest run of each bench: whole 24.8 min (ff_cold), calibration 14.9 min (ff_cold; 5.4 to 7.0 min elsewhere), the detector fault's stage 6.1 min, quiet 4.6 min (ss_hot), detector_block 2.4 min, flow 2.1 min, growth 1.8 min, logic and the short decks under 0.3 min. The previous CI runs took 65 to 70 minutes, most of the difference being the detector fault, which reran the calibration at every corner and now reruns the detector's block bench; the calibration's ramp also falls fast to the top of its slow way down, both detector delays come from one run, and the whole bench leaves out the noise runs that it never reads.
 
 ## Getting started
 

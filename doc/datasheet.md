@@ -45,7 +45,7 @@ XIN swings below VSS while the code is high, because the amplitude at the first 
 
 ## Characteristics
 
-Every figure below is from one CI run of this revision: `.ci/run` on a clean clone, with `signoff run signoff/wasabi_pierce.toml` inside it (2026-12-25). The source column says what was simulated:
+Every figure below is from one CI run of this revision: `.ci/run` on a clean clone, with `signoff run signoff/wasabi_pierce.toml` inside it (2026-12-26, 43.8 minutes on 8 cores). The source column says what was simulated:
 
 - extracted: xo_core and gm_dac from their layouts (capacitance only), the other four leaves as schematics with estimated wire loads, all on transistors in ngspice;
 - model: the envelope model, with Rn(V), the load, the detector's levels and delays and the bias's settling all measured in the same run on the extracted netlists, and the FSM's RTL in the loop in Icarus;
@@ -59,54 +59,59 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C), f
 | Rn at full code (31) | at least 563 ohm | 1533 ohm | 1073 ohm | ss_hot | extracted |
 | Rn at the settled code | at least 188 ohm | 399 ohm | 259 ohm | ss_hot | extracted |
 | Rn at the settled code, mismatch | at least 188 ohm | | 393 ohm | sample 6 | extracted |
-| XIN amplitude at the settled code | 0.4 to 0.9 Vpp | 0.563 Vpp | 0.533 and 0.581 Vpp | ff_cold, ss_hot | model |
-| XIN amplitude, mismatch | 0.4 to 0.9 Vpp | | 0.555 and 0.586 Vpp | samples 6, 4 | model |
-| Enable to READY, from 10 uV at XIN | at most 2.5 ms (stretch 1.5 ms) | 0.88 ms | 1.05 ms | ss_hot | model |
-| Phase noise at 1 kHz, Leeson's form from this oscillator | stretch: at most -125 dBc/Hz | -133.9 dBc/Hz | -128.5 dBc/Hz | ff_cold | model |
-| XIN envelope rate holding the settled code | -100 to +100 /s | -14.2 /s | -23.9 /s | ff_hot | extracted |
-| CLK_OUT duty cycle into 50 fF | 45 to 55% | 51.1% | 52.1% | ss_cold | extracted |
+| XIN amplitude at the settled code | 0.4 to 0.9 Vpp | 0.565 Vpp | 0.556 and 0.637 Vpp | ff_hot, ss_cold | model |
+| XIN amplitude, mismatch | 0.4 to 0.9 Vpp | | 0.555 and 0.646 Vpp | samples 6, 10 | model |
+| Enable to READY, from 10 uV at XIN | at most 2.5 ms (stretch 1.5 ms) | 0.96 ms | 1.18 ms | ss_hot | model |
+| Phase noise at 1 kHz, Leeson's form from this oscillator | stretch: at most -125 dBc/Hz | -134.1 dBc/Hz | -127.0 dBc/Hz | ff_cold | model |
+| The same, with IBIAS from an SoC-like PMOS mirror | project row: at most -125 dBc/Hz | -131.2 dBc/Hz | -124.0 dBc/Hz (missed, pending) | ff_cold | model |
+| The same, SoC-like mirror, mismatch | project row: at most -125 dBc/Hz | | -129.2 dBc/Hz | sample 10 | model |
+| XIN envelope rate holding the settled code | -100 to +100 /s | -21.1 /s | -25.5 /s | ff_hot | extracted |
+| CLK_OUT duty cycle into 50 fF | 45 to 55% | 51.1% | 52.0% | ss_cold | extracted |
 | CLK_OUT duty cycle, squarer alone, mismatch | 45 to 55% | | 50.2 and 51.7% | samples 9, 6 | schematic |
-| Supply current, holding the settled code | at most 100 uA at tt | 21.2 uA | 27.0 uA | ff_hot | extracted |
+| Supply current, holding the settled code | at most 100 uA at tt | 20.9 uA | 26.7 uA | ff_hot | extracted |
 | Model growth rate against a transistor transient at full code | at most 15% | 4.1% | 6.1% | ff_cold | extracted and model |
 | CLK_OUT and READY edges with the crystal reduced to C0 | 0 | 0 | 0 | every corner | extracted |
-| Bias settling after enable, to 2%, with 2 pF on IBIAS | at most 50 us | | 8.8 us | ss_cold | extracted |
+| Bias settling after enable, to 2% (XIN, LS, the squarer's bias, VBN, the DAC's current), with 2 pF on IBIAS | at most 50 us | 7.4 us | 8.8 us | ss_cold | extracted |
 | Phase margin of the core's bias loop | at least 45 deg | 89 deg | 89 deg | ss_cold | extracted |
 | Phase margin of the squarer's bias loop | at least 45 deg | 80 deg | 77 deg | ff_cold | schematic |
-| Code 31's own amplitude over the trip level | at least 1.1 | 2.54 | 2.48 | ss_hot | model |
-| The same, mismatch | at least 1.1 | | 2.38 | sample 5 | model |
-| Detector release level, detector chain alone | at most 0.8 Vpp | 0.477 Vpp | 0.495 Vpp | ss_cold | schematic |
-| Detector trip level, detector chain alone | at most 1.1 Vpp | 0.597 Vpp | 0.612 Vpp | ss_cold | schematic |
+| Code 31's own amplitude over the trip level | at least 1.1 | 2.12 | 1.97 | ss_hot | model |
+| The same, mismatch | at least 1.1 | | 2.04 | sample 8 | model |
+| Detector release level, detector chain alone | at most 0.8 Vpp | 0.601 Vpp | 0.622 Vpp | ss_cold | schematic |
+| Detector trip level, detector chain alone | at most 1.05 Vpp | 0.724 Vpp | 0.753 Vpp | ss_hot | schematic |
 | FSM against its reference model | 0 failures | 0 | | 53 cases | RTL |
 | X or Z on CODE and READY after reset | 0 | 0 | | | RTL |
 | Routing violations of the FSM | 0 | 0 | | | flow |
 | FSM setup and hold slack, 5% derates | at least 0 ns | | 0.737 and 0.246 ns | slow, fast | flow |
 
-The bias-settling row and the detector's two rows came after that CI run, and their figures are from `signoff sim signoff/wasabi_pierce.toml quiet` and `signoff sim signoff/wasabi_pierce.toml detector_block`, with --samples 0 at all five corners, on this revision. Bias settling (quiet) now waits for bias_gen's VBN and the DAC's output current as well as XIN, the level shifter's output and the squarer's bias, and the DAC's current is the last to settle at four corners. The detector's two levels (detector_block) are read on the detector chain alone, with XIN driven from an ideal envelope that ramps slowly from 0.25 to 2.0 Vpp and back. Their limits come from the amplitude window and the trip margin: a release of 0.8 Vpp lets one code near the floor (1/8 of the amplitude) reach 0.9 Vpp, and code 31's least settled amplitude (1.39 Vpp) over 1.1 allows a trip of 1.26 Vpp, which this bench reads up to 9% lower. The calibration's own levels, with the core driving XIN, are under Figures at each corner.
+The detector's two levels (detector_block) are read on the detector chain alone, with XIN driven from an ideal envelope that ramps slowly from 0.25 to 2.0 Vpp and back. Their limits come from the amplitude window and the trip margin: a release of 0.8 Vpp lets one code near the floor (1/8 of the amplitude) reach 0.9 Vpp, and code 31's least settled amplitude (1.27 Vpp, at the low end of the IBIAS range with resistors low) over 1.1 allows a trip of 1.15 Vpp, which this bench reads about 5% lower. The calibration's own levels, with the core driving XIN, are under Figures at each corner. Bias settling now waits for bias_gen's VBN and the DAC's output current as well as XIN, the level shifter's output and the squarer's bias; the calibration prints the same figure under the same name (settle_us, 9.3 to 10.2 us over the corners, without the 2 pF), and the quiet bench's value is the one the row holds.
 
-The supply current limit applies at tt; the other corners are given for the integrator. Every row is met, the two stretch goals included.
+The supply current limit applies at tt; the other corners are given for the integrator. Every row of the specification is met, the two stretch goals included. The project's row on the phase noise with an SoC-like IBIAS source misses at ff_cold and stands in signoff/pending (see IBIAS noise).
 
 ### Figures at each corner
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Oscillation frequency, corrected for the integration step (MHz) | 14.481501 | 14.480815 | 14.480808 | 14.482240 | 14.482220 | extracted |
-| Offset from the crystal's nominal at 3.2 pF (ppm) | +2.8 | -44.6 | -45.1 | +53.8 | +52.5 | extracted |
-| Load capacitance at the settled code (pF) | 3.18 | 3.55 | 3.55 | 2.83 | 2.86 | extracted |
-| Settled code | 8 | 8 | 8 | 8 | 8 | model |
-| Enable to READY (ms) | 0.88 | 0.90 | 1.05 | 0.81 | 0.88 | model |
-| Trip and release levels (Vpp) | 0.639, 0.431 | 0.649, 0.454 | 0.648, 0.406 | 0.625, 0.450 | 0.596, 0.412 | extracted |
-| Code 31's own amplitude (Vpp) | 1.63 | 1.69 | 1.61 | 1.60 | 1.52 | model |
-| XIN's lowest voltage in the walk (V) | -0.73 | -0.78 | -0.73 | -0.72 | -0.66 | extracted |
-| Phase noise at 1 kHz (dBc/Hz) | -133.9 | -133.1 | -139.5 | -128.5 | -134.7 | model |
+| Oscillation frequency, corrected for the integration step (MHz) | 14.481503 | 14.480820 | 14.480809 | 14.482247 | 14.482221 | extracted |
+| Offset from the crystal's nominal at 3.2 pF (ppm) | +2.9 | -44.2 | -45.0 | +54.3 | +52.5 | extracted |
+| Load capacitance at the settled code (pF) | 3.18 | 3.54 | 3.55 | 2.81 | 2.86 | extracted |
+| Settled code, and how the walk ended | 8, floor | 9, release | 8, floor | 9, release | 8, floor | model |
+| Enable to READY (ms) | 0.96 | 0.98 | 1.18 | 0.86 | 0.94 | model |
+| Trip and release levels (Vpp) | 0.764, 0.557 | 0.777, 0.583 | 0.793, 0.553 | 0.733, 0.558 | 0.727, 0.530 | extracted |
+| Code 31's own amplitude (Vpp) | 1.62 | 1.69 | 1.56 | 1.60 | 1.52 | model |
+| XIN's lowest voltage in the walk (V) | -0.74 | -0.79 | -0.71 | -0.72 | -0.65 | extracted |
+| Phase noise at 1 kHz (dBc/Hz) | -134.1 | -133.4 | -139.8 | -127.0 | -135.0 | model |
+| Phase noise at 1 kHz, SoC-like IBIAS mirror (dBc/Hz) | -131.2 | -130.3 | -137.3 | -124.0 | -132.2 | model |
+| df/d(ln I) at the settled code, IBIAS stepped 2% (Hz) | 147 | 160 | 72 | 329 | 133 | extracted |
+| Bias settling in the calibration, no capacitance on IBIAS (us) | 9.7 | 9.5 | 10.2 | 9.3 | 9.9 | extracted |
 | Supply current with EN low (nA) | 2.5 | 0.35 | 21 | 1.0 | 713 | extracted |
 | Supply current at rest, XIN quiet, code 31 (uA) | 47 | 40 | 43 | 57 | 77 | extracted |
-| Supply current at rest, XIN quiet, settled code (uA) | 24 | 17 | 20 | 34 | 53 | extracted |
-| Supply current holding the settled code (uA) | 21.2 | 18.0 | 19.0 | 25.6 | 27.0 | extracted |
-| Envelope relaxation time, longest in the walk (ms) | 0.75 | 0.90 | 0.91 | 0.65 | 0.71 | model |
+| Supply current at rest, XIN quiet, floor code (uA) | 24 | 17 | 20 | 34 | 53 | extracted |
+| Supply current holding the settled code (uA) | 20.9 | 18.9 | 18.7 | 26.1 | 26.7 | extracted |
+| Envelope relaxation time, longest in the walk (ms) | 0.79 | 1.03 | 0.96 | 0.65 | 0.70 | model |
 
-The crystal's nominal is its series arm with C0 and a 3.2 pF load, 14.481461 MHz. The whole bench integrates at 150 points a cycle, where trap lowers an LC's frequency by about 140 ppm, and its reading is corrected for the steps it took (doc/verification.md). The load spreads from 2.83 to 3.55 pF over the corners and pulls the crystal from -45 to +54 ppm, and the macro has no trim. The supply pushing at tt over 1.62 to 1.98 V is +0.05 ppm/V: the corrected frequencies at 1.62, 1.8 and 1.98 V agree within 1 Hz (`make pushing` on this revision, doc/verification.md).
+The crystal's nominal is its series arm with C0 and a 3.2 pF load, 14.481461 MHz. The whole bench integrates at 150 points a cycle, where trap lowers an LC's frequency by about 140 ppm, and its reading is corrected for the steps it took (doc/verification.md). The load spreads from 2.81 to 3.55 pF over the corners and pulls the crystal from -45 to +54 ppm, and the macro has no trim. The supply pushing at tt over 1.62 to 1.98 V is +0.05 ppm/V: the corrected frequencies at 1.62, 1.8 and 1.98 V agree within 1 Hz (`make pushing` on this revision, doc/verification.md).
 
-The currents at rest and with EN low come from the quiet bench's transient: the first macro's VDD current over 170 to 220 us at code 31, a second macro's with its code lines driven to the settled code over the same window, and the first macro's over 10 to 19.5 us with EN low, from a start at rest. With EN low the current is leakage, and it grows steeply with temperature at the fast corner (713 nA at ff_hot). The current during boost is that of code 31: with XIN quiet the macro draws 40 to 77 uA, of which the squarer's later stages take a large part while they sit near their trip points. Once the crystal runs, the squarer switches rail to rail and the total at the settled code falls to 18 to 27 uA. The dwell (8192 CLK_AON cycles) lasts about nine of the longest relaxation times at ss_hot and ss_cold and more at the other corners, so DET at the end of a dwell reflects the new code.
+The currents at rest and with EN low come from the quiet bench's transient: the first macro's VDD current over 170 to 220 us at code 31, a second macro's with its code lines driven to the floor code (8) over the same window, and the first macro's over 10 to 19.5 us with EN low, from a start at rest. With EN low the current is leakage, and it grows steeply with temperature at the fast corner (713 nA at ff_hot). The current during boost is that of code 31: with XIN quiet the macro draws 40 to 77 uA, of which the squarer's later stages take a large part while they sit near their trip points. Once the crystal runs, the squarer switches rail to rail and the total at the settled code falls to 18 to 27 uA. The dwell (8192 CLK_AON cycles) lasts about eight of the longest relaxation times at ss_cold and more at the other corners, so DET at the end of a dwell reflects the new code.
 
 ### IBIAS range
 
@@ -142,26 +147,27 @@ The phase noise is an estimate in Leeson's form with its inputs taken from this 
 
 L(fm) = L_white(fm) + L_I(fm), with L_white(fm) = (2 F k T / Ps) (f0 / (2 Q fm))^2 and L_I(fm) = (df/d(ln I))^2 (S_I / I^2) / (2 fm^2)
 
-- F, the noise factor of the circuit across the pins referred into the crystal's motional arm, against R1: every device and poly resistor from .noise at the settled code with the crystal removed (17.6 to 34.9 over the corners, 25.0 at tt).
-- Ps, the power dissipated in R1 at the settled amplitude (0.26 to 0.37 uW), and Q = 2 pi f0 L1 / R1, the crystal's own (100000); the loss on the pins enters through F.
-- L_I, the FM of the gain current's noise. S_I / I^2 is the relative noise of the current that the DAC delivers to the gain device at 1 kHz, from .noise in the closed circuit (3.0e-12 to 3.6e-12 per Hz, 3.3e-12 at tt, 71 to 81% of it flicker). df/d(ln I) is the slope of the loaded crystal's frequency against the log of that current, with IBIAS stepped 2% either way at the settled code, as the bias chain's flicker moves every unit's current at once.
+- F, the noise factor of the circuit across the pins referred into the crystal's motional arm, against R1: every device and poly resistor from .noise at the settled code with the crystal removed (17.6 to 39.4 over the corners, 25.0 at tt).
+- Ps, the power dissipated in R1 at the settled amplitude (0.28 to 0.45 uW), and Q = 2 pi f0 L1 / R1, the crystal's own (100000); the loss on the pins enters through F.
+- L_I, the FM of the gain current's noise. S_I / I^2 is the relative noise of the current that the DAC delivers to the gain device at 1 kHz, from .noise in the closed circuit (3.0e-12 to 3.6e-12 per Hz, 3.3e-12 at tt, 71 to 81% of it flicker, with the ideal IBIAS). df/d(ln I) is the slope of the loaded crystal's frequency against the log of that current, with IBIAS stepped 2% either way at the settled code, as the bias chain's flicker moves every unit's current at once.
 
-The white part of S_I adds to the 1 / fm^2 floor, and its flicker part makes L(fm) turn to 1 / fm^3 below the corner fc, where the two meet. The figures below come from calibration runs on this revision made outside CI (`signoff sim signoff/wasabi_pierce.toml calibration --corner CORNERS --samples 0`; the verification records, Phase noise from the oscillator's physics, have every input):
+The white part of S_I adds to the 1 / fm^2 floor, and its flicker part makes L(fm) turn to 1 / fm^3 below the corner fc, where the two meet. The figures below come from the CI run named under Characteristics (the verification records, Phase noise from the oscillator's physics, have every input):
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Phase noise at 1 kHz, ideal IBIAS (dBc/Hz) | -134.1 | -135.7 | -139.8 | -128.7 | -135.0 |
-| Phase noise at 1 kHz, SoC-like IBIAS source (dBc/Hz) | -131.2 | -132.8 | -137.2 | -125.7 | -132.2 |
-| df/d(ln I) (Hz) | 147 | 118 | 72 | 268 | 133 |
-| fc, ideal and SoC-like source (kHz) | 2.2, 3.9 | 2.8, 4.8 | 1.2, 2.3 | 3.6, 5.7 | 1.6, 2.9 |
+| Settled code | 8 | 9 | 8 | 9 | 8 |
+| Phase noise at 1 kHz, ideal IBIAS (dBc/Hz) | -134.1 | -133.4 | -139.8 | -127.0 | -135.0 |
+| Phase noise at 1 kHz, SoC-like IBIAS source (dBc/Hz) | -131.2 | -130.3 | -137.3 | -124.0 | -132.2 |
+| df/d(ln I) (Hz) | 147 | 160 | 72 | 329 | 133 |
+| fc, ideal and SoC-like source (kHz) | 2.2, 3.9 | 3.2, 5.5 | 1.2, 2.3 | 3.7, 6.0 | 1.6, 2.9 |
 
-The gain device's own flicker does not set fc: the bias loop holds its current to the DAC's with 34 to 36 dB of gain at 1 kHz at the settled code, and its flicker reaches the gain current 55 to 62 dB below its own. What modulates the frequency is the bias chain's current noise: at tt, bias_gen's IBIAS diode and DAC sink give 45% of S_I / I^2, gm_dac's reference diode 40% and its active units 15%. bias_gen's VBN mirrors carry 16 units of W = 2, L = 16 um in the diode and 48 in the DAC sink for that reason (doc/verification.md has the three attempts that got there from -121.9 dBc/Hz at ff_cold). At 1 kHz the current's FM is 5 to 15 dB above L_white. df/d(ln I) comes from the small-signal load. The whole circuit's frequency at codes 8 and 9 at tt (`make pushing`, before it stepped IBIAS) gave a slope about three times below the small-signal one, so L_I may read up to 9.4 dB high.
+The gain device's own flicker does not set fc: the bias loop holds its current to the DAC's with 34 to 36 dB of gain at 1 kHz at the settled code, and its flicker reaches the gain current 55 to 62 dB below its own. What modulates the frequency is the bias chain's current noise: at tt, bias_gen's IBIAS diode and DAC sink give 45% of S_I / I^2, gm_dac's reference diode 40% and its active units 15%. bias_gen's VBN mirrors carry 16 units of W = 2, L = 16 um in the diode and 48 in the DAC sink for that reason (doc/verification.md has the three attempts that got there from -121.9 dBc/Hz at ff_cold). At 1 kHz the current's FM is 5 to 17 dB above L_white. df/d(ln I) comes from the small-signal load, and it rises with the code: where the walk ends on the release one code above the floor (ss_cold and ff_cold), the figure is 1 to 2 dB worse than at the floor. The whole circuit's frequency at codes 8 and 9 at tt (`make pushing`, before it stepped IBIAS) gave a slope about three times below the small-signal one, so L_I may read up to 9.4 dB high.
 
-The same circuit with the older convention, Leeson's floor term referred to R1 and the gain device's own flicker corner (157 to 351 kHz) for fc, would read -106.9 to -100.8 dBc/Hz (calibration.phase_noise_device_fc_1k_dbc): that figure compares the circuit's noise with the carrier across R1 rather than across the pins, and takes a flicker that the bias loop suppresses.
+The same circuit with the older convention, Leeson's floor term referred to R1 and the gain device's own flicker corner (157 to 351 kHz) for fc, would read -107.0 to -100.7 dBc/Hz (calibration.phase_noise_device_fc_1k_dbc): that figure compares the circuit's noise with the carrier across R1 rather than across the pins, and takes a flicker that the bias loop suppresses.
 
 #### IBIAS noise
 
-The bench of the specification feeds IBIAS from an ideal source, and the phase_noise row uses that figure. An SoC's bias output has noise of its own, and IBIAS's relative noise reaches the gain current one for one (ibias_transfer 0.99 to 1.00). The calibration therefore also runs its noise analyses with IBIAS from an SoC-like source, a 1:1 PMOS mirror of W = 4, L = 4 um on a supply of its own, fed by an ideal current equal to the bench's IBIAS (calibration.phase_noise_soc_bias_1k_dbc, in the table above). That mirror puts 1.85e-6 of the current per sqrt(Hz) at 1 kHz into the gain current at tt, half of S_I / I^2, so L_I rises by 3 dB. The project's rows hold that figure to -125 dBc/Hz at every corner and in the mismatch samples.
+The bench of the specification feeds IBIAS from an ideal source, and the phase_noise row uses that figure. An SoC's bias output has noise of its own, and IBIAS's relative noise reaches the gain current one for one (ibias_transfer 0.99 to 1.00). The calibration therefore also runs its noise analyses with IBIAS from an SoC-like source, a 1:1 PMOS mirror of W = 4, L = 4 um on a supply of its own, fed by an ideal current equal to the bench's IBIAS (calibration.phase_noise_soc_bias_1k_dbc, in the table above). That mirror puts 1.85e-6 of the current per sqrt(Hz) at 1 kHz into the gain current at tt, half of S_I / I^2, so L_I rises by 3 dB. The project's rows hold that figure to -125 dBc/Hz at every corner and in the mismatch samples. The mismatch samples meet it (-129.2 dBc/Hz at worst); ff_cold, where the walk holds code 9, misses it at -124.0 dBc/Hz, and that row stands in signoff/pending after three recorded attempts (doc/verification.md): a low-pass on the DAC sink's gates would remove the mirror's share, but it needs a pseudo-resistor of some 1e11 ohm, a bypass timed from EN and a bound on its leakage at 105 C, which this revision does not have. An SoC that needs -125 dBc/Hz at ff_cold must keep the relative noise density of IBIAS at 1 kHz to about three quarters of that mirror's (1.4e-6 per sqrt(Hz)) or less.
 
 For the estimate with an ideal source to rise by at most 1 dB, the relative current noise of IBIAS at 1 kHz must stay below 0.92e-6 per sqrt(Hz), which is about half the macro's own relative noise density. The calibration prints that limit as calibration.ibias_noise_limit_ppm_rthz: 0.97 to 1.02e-6 over the corners at 1 uA, 1.39e-6 at ss_hot with 0.8 uA and 0.92e-6 at ff_cold with 1.2 uA, the lowest. In absolute terms that is 0.74 pA/sqrt(Hz) at 0.8 uA, 0.92 pA/sqrt(Hz) at 1 uA and 1.1 pA/sqrt(Hz) at 1.2 uA. The SoC-like mirror above gives about twice the limit.
 

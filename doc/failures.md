@@ -52,7 +52,7 @@ Scaling code 31's Rn(A) to a low code by its small-signal Rn misjudges the settl
 
 ## The whole bench timed out in CI at ff_cold
 
-The CI run of the submission after issue 7 failed: at ff_cold the whole bench had not finished after its 25-minute time-out, so function, duty_cycle and function_bounded had no value there. On this machine the same bench had taken 21 minutes at ff_cold under CI's load (9 for the calibration it runs first, 12 for 180 us of the whole circuit) against 15 at the other corners. The squarer is what makes ff_cold slow: in a 10 us drive at ff_cold the macro took 7.6 Newton iterations a time point and rejected 17% of its steps; with the squarer taken out of a diagnostic copy it took 2.7 and rejected almost none, 4.6 times faster. With it, the code-31 ramp at ff_cold took steps down to 16 ps in every 10 us of its run, where the forced step is 2.3 ns. The whole bench now fits over 20 to 80 us instead of 30 to 180 us, which the waveforms of the earlier CI run showed to give the same envelope rate within 2.5 1/s and the same duty, current, amplitude and frequency within 0.1% at every corner, and its time-out is 40 minutes. At ff_cold alone it now takes 13.7 minutes and printed -17.34 1/s, as that check predicted. .ci/run prints the machine's core count.
+An earlier CI run failed: at ff_cold the whole bench had not finished after its 25-minute time-out, so function, duty_cycle and function_bounded had no value there. On this machine the same bench had taken 21 minutes at ff_cold under CI's load (9 for the calibration it runs first, 12 for 180 us of the whole circuit) against 15 at the other corners. The squarer is what makes ff_cold slow: in a 10 us drive at ff_cold the macro took 7.6 Newton iterations a time point and rejected 17% of its steps; with the squarer taken out of a diagnostic copy it took 2.7 and rejected almost none, 4.6 times faster. With it, the code-31 ramp at ff_cold took steps down to 16 ps in every 10 us of its run, where the forced step is 2.3 ns. The whole bench now fits over 20 to 80 us instead of 30 to 180 us, which the waveforms of the earlier CI run showed to give the same envelope rate within 2.5 1/s and the same duty, current, amplitude and frequency within 0.1% at every corner, and its time-out is 40 minutes. At ff_cold alone it now takes 13.7 minutes and printed -17.34 1/s, as that check predicted. .ci/run prints the machine's core count.
 
 ## The README's main command stopped on a fresh clone
 
@@ -86,6 +86,6 @@ With the estimate taken from this oscillator's physics, the flicker FM of the ga
 
 The IBIAS range's low end had been run with resistors high. With resistors low at ss, 1.62 V and 105 C, 0.8 uA settled on the floor code 8 with 174.5 ohm and 0.364 Vpp, and at -40 C with 0.360 Vpp, below the 188 ohm and 0.4 Vpp rows. The detector's release was 0.309 Vpp there, so the walk ran down to the floor. No floor code could mend it: at ff, 105 C with resistors high, capacitors low and 1.2 uA code 8 already settles at 0.828 Vpp, and the floor amplitude spans 2.27 times over the two ends against the window's 2.25. The release, which scales with IBIAS through ROFF, spans less. ROFF at 108 um instead of 70 lifted the low end's release to 0.385 Vpp but the high end's with it. The fix widens the detector's LVT replica from 1 to 2.5 um, which adds n UT ln 2.5 to the threshold, a part that IBIAS and the resistors leave alone and that grows with temperature where the low end is weakest. The release is now 0.453 Vpp at the low end (the walk holds code 10 with 0.471 Vpp and 237 ohm), and 0.671 Vpp at ff, -40 C, resistors high, 1.2 uA, below that corner's floor amplitude of 0.792 Vpp, so the walk there still ends on the floor. The detector's screen and the crossings are in doc/verification.md.
 
-## The phase-noise estimate with an SoC's bias source missed at ff_cold with IBIAS at 1.2 uA
+## The phase-noise estimate with an SoC's bias source missed at ff_cold
 
-With IBIAS from an SoC-like 1:1 PMOS mirror (W = 4, L = 4 um) in place of the ideal source, the calibration's estimate at ff_cold with IBIAS at 1.2 uA gave -123.55 dBc/Hz, 1.45 dB outside -125 dBc/Hz (`python3 -m benches.crossing --calibration ff_cold_ibias_high`). The mirror's noise reaches the DAC's current one for one and doubles S_I / I^2, and df/d(ln I) is largest there (366 Hz). At 1 uA every corner holds it, ff_cold at -125.70 dBc/Hz. The fix is not in. A low-pass on the bias line into the DAC's sink would remove the mirror's share, but its resistor must be 3.3 Gohm or more with 10 pF to keep its own noise below what it removes (the verification records, Phase noise from the oscillator's physics, have the estimate).
+With IBIAS from an SoC-like 1:1 PMOS mirror (W = 4, L = 4 um) in place of the ideal source, the calibration's estimate at ff_cold with IBIAS at 1.2 uA gave -123.55 dBc/Hz, 1.45 dB outside -125 dBc/Hz (`python3 -m benches.crossing --calibration ff_cold_ibias_high`). The mirror's noise reaches the DAC's current one for one and doubles S_I / I^2, and df/d(ln I) is largest there (366 Hz). At 1 uA every corner held it then, ff_cold at -125.70 dBc/Hz, but once the detector's wider replica (above) made the walk hold code 9 at ff_cold, where df/d(ln I) is 329 Hz against 268 Hz at code 8, ff_cold at 1 uA gave -123.97 dBc/Hz in the CI run. Three recorded attempts (the verification records, Attempts on the estimate with the SoC-like source at ff_cold) reached -124.16 dBc/Hz with a circuit that could be built, and the row stands in signoff/pending. The fix is not in. A low-pass on the bias line into the DAC's sink would remove the mirror's share, but its resistor must be 3.3 Gohm or more with 10 pF to keep its own noise below what it removes (the verification records, Phase noise from the oscillator's physics, have the estimate).

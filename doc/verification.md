@@ -105,7 +105,7 @@ The calibration bench measures on the transistors, in one ngspice session: Rn an
 | Loss on the pins, from the quadratic in code (ohm) | 89.7 | 59.3 | 64.8 | 121.0 | 113.6 |
 | Exit of the walk | floor | floor | floor | floor | floor |
 
-At the corners the model's time to READY is 1 to 6% longer than the closed form. The two differ in the detector's delay and in code 31's table, which the model scales to pass through code 31's driven crossing; how the difference splits between them was not measured. In the ten mismatch samples READY comes at 0.824 to 0.914 ms and the longest relaxation time is 0.82 ms. The relaxation times are shorter than in the run before this revision (1.37 ms at ss_cold then), because the loss on the pins is now taken from a quadratic in code, which reads 1.7 to 3.5 times the loss that the straight line read, and so gives more of Rn to the part that does not compress; three of the longest, 2.7 ms at ss_hot, now fit in 4096 cycles. DWELL_CYCLES stays 8192 here, because the next issue reworks the walk. The model's own amplitude after one dwell in HOLD equals the driven crossing at the held code to four digits at every corner, which checks that the table passes through its driven points.
+At the corners the model's time to READY is 1 to 6% longer than the closed form. The two differ in the detector's delay and in code 31's table, which the model scales to pass through code 31's driven crossing; how the difference splits between them was not measured. In the ten mismatch samples READY comes at 0.824 to 0.914 ms and the longest relaxation time is 0.82 ms. The relaxation times are shorter than in the run before this revision (1.37 ms at ss_cold then), because the loss on the pins is now taken from a quadratic in code, which reads 1.7 to 3.5 times the loss that the straight line read, and so gives more of Rn to the part that does not compress; three of the longest, 2.7 ms at ss_hot, now fit in 4096 cycles. DWELL_CYCLES stays 8192 here, because the wake modes rework the walk. The model's own amplitude after one dwell in HOLD equals the driven crossing at the held code to four digits at every corner, which checks that the table passes through its driven points.
 
 tests/test_model.py holds the model's known answers: a core of constant Rn against the closed-form exponential, the settled amplitude and relaxation time of a power-law Rn(V) with and without loss and for R1 = 20 ohm, the detector's hysteresis and delays, two walks of the RTL whose codes are known (one ends on the release at code 10, one on the floor), and garbled tables, detector levels and a missing RTL, which must fail.
 
@@ -272,7 +272,8 @@ tests/test_crystal_decay.py runs the bench crystal alone with a 100 ohm total se
 
 These were seen while designing and are not covered by any row yet.
 
-- With the bench crystal the calibration ends on the floor code (8) at every corner and sample, so the settled margin and amplitude are set by the floor code and RLOSS rather than by the detector. The release exit is exercised by the ESR sweep at 20 ohm (at ss_cold and ff_cold). The detector-offset fault exercised it in the CI run of this revision, but it is now caught on the detector's block bench, so no CI run walks to the release any more. With 20 ohm at ss_hot the floor keeps only 3.8 times that crystal's own Re.
+- With the bench crystal the walk ends on the floor code (8) at tt, ss_hot and ff_hot and on the release one code above it at ss_cold, ff_cold and three of the ten mismatch samples (the CI run named in the datasheet), so both exits now run in CI. The release sits within a few percent of code 8's amplitude at several corners, so which exit ends the walk there hangs on small differences.
+- In the whole bench, DET falls about 5 us after the detector's preset and stays low while the code is held at tt, ss_hot and ff_hot (det_high_pct 0), and it is high for 15% of the window at ff_cold. The detector's static release level therefore lies above the held amplitude there (0.576 Vpp at tt), a few percent above the release that the calibration reads on its falling ramp (0.557 Vpp at tt), which DET's delay lowers. On the transistors the walk would then hold code 9 where the model holds 8 at those corners. The FSM ignores DET in HOLD, and code 9 meets every row at the corners that hold it, but the model's settled code is not yet checked against a walk on the transistors.
 - The comparator's hysteresis shrinks at low input common mode at ff, 105 C (1.7 mV at 0.35 V against 34 mV at 0.55 V, from its block deck). The detector's rest level was raised to keep the common mode at 0.51 to 0.67 V, and no margin study of that has been run.
 - With XIN quiet, before the crystal starts, the squarer's later stages sit near their trip points and draw 3 to 39 uA over the corners (first design, not rerun).
 - The detector's trip margin at ff, 105 C with the resistors high was not run with mismatch.
