@@ -13,7 +13,8 @@ from model.crystal import F0
 ROOT = Path(__file__).resolve().parent.parent
 FAILURE = re.compile(r"(?mi)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
                      r"could not find a valid modelname|no such vector|unable to open|source stepping failed")
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan)\s*$")
+# a printed value, or a .measure's result with the points that it was taken at or over
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan)((\s+(from|to|at|targ|trig)=\s*[-+0-9.eE]+)*)\s*$")
 
 # IBIAS into the macro, A. Sign-off always runs at 1 uA; only standalone() moves it, for runs outside sign-off
 IBIAS = 1e-6

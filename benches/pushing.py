@@ -17,15 +17,19 @@ RUNS = {
     "ibias_high": (1.8, 1e-6 * (1 + calibration.IBIAS_STEP)),
 }
 IBIAS_RUNS = ("ibias_low", "vdd_1v80", "ibias_high")
+# The IBIAS steps hold the code that the 1.8 V run settled on: 2% less current can end the walk one code higher, and
+# a code step would swamp the slope
+STEPPED = ("ibias_low", "ibias_high")
 FREQUENCIES = ("frequency_mhz", "frequency_raw_mhz")
 RESULTS = circuit.ROOT / "build/pushing.txt"
 
 
-def run(name):
+def run(name, code=None):
+    """One whole-circuit run, holding the given code or else the one that its own walk settles on."""
     vdd, ibias = RUNS[name]
     circuit.standalone(f"pushing_{name}", "tt", "nom", "nom", vdd, 27, ibias)
     try:
-        return name, whole.run()
+        return name, whole.run(code=code)
     except (circuit.SimulationError, calibration.loop.WalkError, ValueError) as error:
         return name, f"failed: {error}"
 
@@ -80,12 +84,18 @@ def checked_slope(slope):
 
 def main():
     with multiprocessing.Pool(len(RUNS), maxtasksperchild=1) as pool:
-        figures = dict(pool.map(run, RUNS))
+        waiting = {name: pool.apply_async(run, (name,)) for name in RUNS if name not in STEPPED}
+        _, nominal = waiting["vdd_1v80"].get()
+        if isinstance(nominal, dict):
+            waiting.update({name: pool.apply_async(run, (name, nominal["held_code"])) for name in STEPPED})
+        done = {name: waiting[name].get()[1] for name in waiting}
+    figures = {name: done.get(name, "failed: the 1.8 V run gave no code to hold") for name in RUNS}
 
     lines = []
     for name, found in figures.items():
         vdd, ibias = RUNS[name]
-        lines.append(f"== {name}: tt, {vdd} V, 27 C, IBIAS {ibias * 1e6:.3g} uA, settled code")
+        held = "the 1.8 V run's code" if name in STEPPED else "settled code"
+        lines.append(f"== {name}: tt, {vdd} V, 27 C, IBIAS {ibias * 1e6:.3g} uA, {held}")
         if isinstance(found, str):
             lines.append(f"{name} {found}")
             continue

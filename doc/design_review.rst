@@ -209,11 +209,14 @@ the FSM taken through its mode changes in Icarus. These findings came out of it.
      - The settled margin rests on IBIAS being exactly 1 uA: at ss_hot with IBIAS at 0.85 uA the calibration gave
        rn_settled 181 ohm, below 188.
      - Can fail in the SoC
-     - C1 and C2 shrank for the 3.2 pF load (X4), which raised Rn per unit of gm, and FLOOR_CODE stays 8. With
-       IBIAS at 0.8 uA at ss_hot (resistors and capacitors high, 1.62 V, 105 C) the calibration gives rn_settled
-       196.6 ohm, and with 1.2 uA at ff_cold (low, 1.98 V, -40 C) the amplitude is 0.645 Vpp; the trip ratio is
-       2.31 and 2.62. The datasheet states the IBIAS range and the noise density that IBIAS must stay under.
-     - make crossings (ss_hot_ibias_low, ff_cold_ibias_high; doc/verification.md); doc/datasheet.md
+     - C1 and C2 shrank for the 3.2 pF load (X4), which raised Rn per unit of gm, and FLOOR_CODE stays 8; the
+       detector's wider replica (Y1) ends the walk above the floor at the low end. In make crossings of 2026-12-26
+       the least rn_settled over 0.8 to 1.2 uA is 236.9 ohm (ss, 1.62 V, 105 C, resistors low, capacitors high,
+       0.8 uA), the largest amplitude 0.829 Vpp (ff, 1.98 V, 105 C, resistors high, capacitors low, 1.2 uA), and the
+       trip ratio at least 1.85. The datasheet states the IBIAS range and the noise density that IBIAS must stay
+       under.
+     - make crossings (the screen's seven crossings at the ends of the IBIAS range; doc/verification.md);
+       doc/datasheet.md
    * - X2
      - XIN swings 0.67 to 0.79 V below VSS for about 0.1 s after every enable, where a pad's ESD diode would clamp
        it and inject into the substrate.
@@ -262,16 +265,17 @@ the FSM taken through its mode changes in Icarus. These findings came out of it.
        a part that neither IBIAS nor the resistors move, so the release holds the walk above the floor at the low end
        (0.453 Vpp there) and stays below the floor's amplitude at the high end. make crossings screens both ends of
        the range over every process, supply, temperature, resistor and capacitor corner (64 runs of the AC sweep and
-       the detector's offset) and runs the calibration where each row bites hardest.
+       the detector's offset) and runs the calibration where each row bites hardest. Its run of 2026-12-26 met every
+       row of the specification at all eleven crossings, with at least 236.9 ohm and 0.458 Vpp at the low end.
      - make crossings (doc/verification.md, Crossings); the datasheet's IBIAS table
    * - Y2
      - The phase-noise stretch holds only with a noiseless IBIAS; an SoC-like 1:1 PMOS mirror doubles S_I / I^2.
      - Misleads the PLL's budget
      - The calibration repeats its noise runs with the SoC-like mirror as IBIAS and prints
        phase_noise_soc_bias_1k_dbc. The wider replica makes the walk hold code 9 at ff_cold, where df/d(ln I) is
-       329 Hz, and the figure there is -124.0 dBc/Hz. Three recorded attempts (wider VBN mirrors, a narrower replica,
-       a pseudo-resistor filter on the DAC sink's gates in .noise only) reached -124.2 dBc/Hz with a circuit that
-       could be built; the filter, about -128.8 dBc/Hz, needs a bypass timer and a bound on its leakage first.
+       329 Hz, and the figure there is -124.0 dBc/Hz (make crossings: -123.8 and -124.1 dBc/Hz at two cold
+       crossings). Three recorded attempts (wider VBN mirrors, a narrower replica, a pseudo-resistor filter on the
+       DAC sink's gates in .noise only) reached -124.2 dBc/Hz with a circuit that could be built; the filter, about -128.8 dBc/Hz, needs a bypass timer and a bound on its leakage first.
      - phase_noise_soc_bias (pending at ff_cold) and phase_noise_soc_bias_mismatch; doc/verification.md; the
        datasheet's IBIAS noise limit as a density relative to the current
    * - Y3
@@ -279,6 +283,8 @@ the FSM taken through its mode changes in Icarus. These findings came out of it.
      - Wrong figure
      - The calibration steps IBIAS by 2% each way at the settled code in its AC session, and make pushing steps it the
        same way in the whole circuit. fc comes from the flicker part of S_I, and the figure at 1 kHz keeps the total.
+       make pushing holds the 1.8 V run's code in its IBIAS runs; at tt it read 72 Hz against the small-signal
+       147 Hz (2026-12-26).
      - tests/test_leeson.py, tests/test_calibration.py and tests/test_pushing.py; make pushing (doc/verification.md)
    * - Y4
      - The bias-settling figure watched node voltages, not VBN or the DAC's current.

@@ -17,6 +17,22 @@ def test_values_take_the_last_number_and_skip_words():
     assert "note" not in found
 
 
+def test_values_take_measures_with_their_points():
+    # ngspice prints where a .measure was taken after its value
+    log = ("trip_vpp            =  7.556780e-01 from=  1.097350e-04 to=  1.107350e-04\n"
+           "xin_min             =  -2.5e-01 at=  3.0e-06\n"
+           "t_rise              =  1.5e-09 targ=  2.0e-09 trig=  5.0e-10\n")
+    found = circuit.values(log)
+    assert found["trip_vpp"] == pytest.approx(0.755678)
+    assert found["xin_min"] == pytest.approx(-0.25)
+    assert found["t_rise"] == pytest.approx(1.5e-9)
+
+
+@pytest.mark.parametrize("line", ["trip_vpp = 7.5e-01 from= garbled", "trip_vpp = 7.5e-01 volts", "trip_vpp = failed"])
+def test_values_skip_garbled_lines(line):
+    assert "trip_vpp" not in circuit.values(line + "\n")
+
+
 def test_table_returns_every_vector(tmp_path):
     path = tmp_path / "wave.txt"
     time = np.linspace(0, 1e-6, 5)

@@ -25,7 +25,7 @@ CODE[4:0] (the DAC's code) and DET (the detector's output) run between the analo
 | Temperature | -40 to 105 C |
 | Process | SKY130 tt, ss and ff, with the resistor and MIM corners that go with them |
 | Bias current IBIAS | 0.8 to 1.2 uA (1 uA nominal) |
-| IBIAS current noise at 1 kHz | at most 0.92e-6 of the current per sqrt(Hz) (0.92 pA/sqrt(Hz) at 1 uA), for the phase-noise figure (see IBIAS noise) |
+| IBIAS current noise at 1 kHz | at most 0.86e-6 of the current per sqrt(Hz) (0.86 pA/sqrt(Hz) at 1 uA), for the phase-noise figure (see IBIAS noise) |
 | CLK_AON | 1 MHz |
 | Crystal | C1 = 11 fF, L1 = 11 mH, R1 = 10 ohm, C0 = 3.0 pF, for a load of 3.2 pF; the calibration was run for R1 from 5 to 20 ohm |
 
@@ -109,25 +109,26 @@ The supply current limit applies at tt; the other corners are given for the inte
 | Supply current holding the settled code (uA) | 20.9 | 18.9 | 18.7 | 26.1 | 26.7 | extracted |
 | Envelope relaxation time, longest in the walk (ms) | 0.79 | 1.03 | 0.96 | 0.65 | 0.70 | model |
 
-The crystal's nominal is its series arm with C0 and a 3.2 pF load, 14.481461 MHz. The whole bench integrates at 150 points a cycle, where trap lowers an LC's frequency by about 140 ppm, and its reading is corrected for the steps it took (doc/verification.md). The load spreads from 2.81 to 3.55 pF over the corners and pulls the crystal from -45 to +54 ppm, and the macro has no trim. The supply pushing at tt over 1.62 to 1.98 V is +0.05 ppm/V: the corrected frequencies at 1.62, 1.8 and 1.98 V agree within 1 Hz (`make pushing` on this revision, doc/verification.md).
+The crystal's nominal is its series arm with C0 and a 3.2 pF load, 14.481461 MHz. The whole bench integrates at 150 points a cycle, where trap lowers an LC's frequency by about 140 ppm, and its reading is corrected for the steps it took (doc/verification.md). The load spreads from 2.81 to 3.55 pF over the corners and pulls the crystal from -45 to +54 ppm, and the macro has no trim. The supply pushing at tt over 1.62 to 1.98 V is -0.09 ppm/V: the corrected frequencies at 1.62, 1.8 and 1.98 V agree within 2 Hz (`make pushing`, run of 2026-12-26 on this revision, doc/verification.md).
 
 The currents at rest and with EN low come from the quiet bench's transient: the first macro's VDD current over 170 to 220 us at code 31, a second macro's with its code lines driven to the floor code (8) over the same window, and the first macro's over 10 to 19.5 us with EN low, from a start at rest. With EN low the current is leakage, and it grows steeply with temperature at the fast corner (713 nA at ff_hot). The current during boost is that of code 31: with XIN quiet the macro draws 40 to 77 uA, of which the squarer's later stages take a large part while they sit near their trip points. Once the crystal runs, the squarer switches rail to rail and the total at the settled code falls to 18 to 27 uA. The dwell (8192 CLK_AON cycles) lasts about eight of the longest relaxation times at ss_cold and more at the other corners, so DET at the end of a dwell reflects the new code.
 
 ### IBIAS range
 
-With the bench crystal the walk ends on the floor code, so the settled margin scales with IBIAS. The macro holds its rows for IBIAS from 0.8 to 1.2 uA. `make crossings` runs the calibration and every block's shortest bench at the two ends of that range, each at the corner where it bites (a run on this revision after its CI run; doc/verification.md has every block's figures at all six crossings):
+The macro holds its rows for IBIAS from 0.8 to 1.2 uA. `make crossings` screens both ends of that range at every process, supply, temperature, resistor and capacitor corner on the calibration's AC sweep and the detector's offset (64 runs), then runs the calibration and every block's shortest bench at the seven crossings where a row bites hardest: four at 0.8 uA (ss, 1.62 V, resistors low) and three at 1.2 uA (ff, resistors high, capacitors low). The worst figure at each end, from the run of 2026-12-26 on this revision (doc/verification.md, Crossings, has every figure and why each crossing was chosen):
 
-| Figure (row's limit) | 0.8 uA: ss, 1.62 V, 105 C, R and C high | 1.2 uA: ff, 1.98 V, -40 C, R and C low |
+| Figure (row's limit) | 0.8 uA, worst of four | 1.2 uA, worst of three |
 |---|---|---|
-| Rn at the settled code (at least 188 ohm) | 196.6 ohm | 734.9 ohm |
-| XIN amplitude (0.4 to 0.9 Vpp) | 0.454 Vpp | 0.645 Vpp |
-| Code 31's amplitude over the trip level (at least 1.1) | 2.31 | 2.62 |
-| Enable to READY (at most 2.5 ms, stretch 1.5 ms) | 1.30 ms | 0.75 ms |
-| Phase noise at 1 kHz (stretch -125 dBc/Hz) | -141.9 dBc/Hz | -126.6 dBc/Hz |
-| Phase noise at 1 kHz, SoC-like IBIAS source (project rows -125 dBc/Hz) | -140.1 dBc/Hz | -123.6 dBc/Hz |
-| Bias settling after enable (at most 50 us) | 9.7 us | 5.8 us |
+| Settled code | 9 to 11, where the release ends the walk | 8, the floor |
+| Rn at the settled code (at least 188 ohm) | 236.9 ohm (105 C, capacitors high) | 512.8 ohm (1.98 V, 105 C) |
+| XIN amplitude (0.4 to 0.9 Vpp) | 0.458 Vpp (105 C, capacitors low) | 0.829 Vpp (1.98 V, 105 C) |
+| Code 31's amplitude over the trip level (at least 1.1) | 1.85 (105 C, capacitors high) | 2.18 (1.98 V, 105 C) |
+| Enable to READY (at most 2.5 ms, stretch 1.5 ms) | 1.41 ms (105 C, capacitors high) | 0.86 ms (1.98 V, 105 C) |
+| Phase noise at 1 kHz (stretch -125 dBc/Hz) | -129.8 dBc/Hz (-40 C, capacitors low) | -126.9 dBc/Hz (1.98 V, -40 C) |
+| Phase noise at 1 kHz, SoC-like IBIAS source (project rows -125 dBc/Hz) | -126.7 dBc/Hz (-40 C, capacitors low) | -123.8 dBc/Hz (1.98 V, -40 C), missed |
+| Bias settling after enable, 2 pF on IBIAS (at most 50 us) | 9.8 us (105 C, capacitors low) | 8.6 us (1.98 V, 105 C) |
 
-Both ends settle on code 8. The bias-settling figures at the two ends are from the quiet deck run on this revision through benches/crossing.py's functions, after the figure came to include VBN and the DAC's current; the DAC's current is the last to settle at both. The two phase-noise rows come from `python3 -m benches.crossing --calibration ss_hot_ibias_low ff_cold_ibias_high`, the calibration alone at the same crossings on this revision. With the SoC-like IBIAS source the estimate misses -125 dBc/Hz at ff_cold with 1.2 uA, where df/d(ln I) is largest (366 Hz); the corners at 1 uA hold it. IBIAS's current noise must stay below the limit under Operating conditions for the phase-noise figure.
+At the low end the floor code alone would leave 174.5 ohm at ss, 1.62 V, 105 C, resistors low and capacitors high, below the 188 ohm row; the detector's release ends the walk above the floor at every crossing there, and that crossing holds code 10 with 236.9 ohm and 0.471 Vpp. At the high end the walk ends on the floor with at most 0.829 Vpp. With the SoC-like IBIAS source the estimate misses -125 dBc/Hz at ff, 1.98 V, -40 C with 1.2 uA, where df/d(ln I) is 355 Hz, as it does at ff_cold and at the 1 uA crossing ss, 1.98 V, -40 C, resistors and capacitors low (-124.1 dBc/Hz); that project row is pending (IBIAS noise, below). IBIAS's current noise must stay below the limit under Operating conditions for the phase-noise figure.
 
 ### Crystal ESR
 
@@ -161,15 +162,15 @@ The white part of S_I adds to the 1 / fm^2 floor, and its flicker part makes L(f
 | df/d(ln I) (Hz) | 147 | 160 | 72 | 329 | 133 |
 | fc, ideal and SoC-like source (kHz) | 2.2, 3.9 | 3.2, 5.5 | 1.2, 2.3 | 3.7, 6.0 | 1.6, 2.9 |
 
-The gain device's own flicker does not set fc: the bias loop holds its current to the DAC's with 34 to 36 dB of gain at 1 kHz at the settled code, and its flicker reaches the gain current 55 to 62 dB below its own. What modulates the frequency is the bias chain's current noise: at tt, bias_gen's IBIAS diode and DAC sink give 45% of S_I / I^2, gm_dac's reference diode 40% and its active units 15%. bias_gen's VBN mirrors carry 16 units of W = 2, L = 16 um in the diode and 48 in the DAC sink for that reason (doc/verification.md has the three attempts that got there from -121.9 dBc/Hz at ff_cold). At 1 kHz the current's FM is 5 to 17 dB above L_white. df/d(ln I) comes from the small-signal load, and it rises with the code: where the walk ends on the release one code above the floor (ss_cold and ff_cold), the figure is 1 to 2 dB worse than at the floor. The whole circuit's frequency at codes 8 and 9 at tt (`make pushing`, before it stepped IBIAS) gave a slope about three times below the small-signal one, so L_I may read up to 9.4 dB high.
+The gain device's own flicker does not set fc: the bias loop holds its current to the DAC's with 34 to 36 dB of gain at 1 kHz at the settled code, and its flicker reaches the gain current 55 to 62 dB below its own. What modulates the frequency is the bias chain's current noise: at tt, bias_gen's IBIAS diode and DAC sink give 45% of S_I / I^2, gm_dac's reference diode 40% and its active units 15%. bias_gen's VBN mirrors carry 16 units of W = 2, L = 16 um in the diode and 48 in the DAC sink for that reason (doc/verification.md has the three attempts that got there from -121.9 dBc/Hz at ff_cold). At 1 kHz the current's FM is 5 to 17 dB above L_white. df/d(ln I) comes from the small-signal load, and it rises with the code: where the walk ends on the release one code above the floor (ss_cold and ff_cold), the figure is 1 to 2 dB worse than at the floor. In the whole circuit at tt, IBIAS stepped 2% each way at code 8 (`make pushing`, run of 2026-12-26) moves the corrected frequency by a slope of 72 Hz (97 Hz from the raw readings), against 147 Hz from the small-signal load in the same run, so L_I may read about 6 dB high. The step moves the whole circuit's frequency by only about 1.5 Hz each way, close to the 2 Hz spread of its readings over the supply, so that ratio is known to within a factor of about 2.
 
 The same circuit with the older convention, Leeson's floor term referred to R1 and the gain device's own flicker corner (157 to 351 kHz) for fc, would read -107.0 to -100.7 dBc/Hz (calibration.phase_noise_device_fc_1k_dbc): that figure compares the circuit's noise with the carrier across R1 rather than across the pins, and takes a flicker that the bias loop suppresses.
 
 #### IBIAS noise
 
-The bench of the specification feeds IBIAS from an ideal source, and the phase_noise row uses that figure. An SoC's bias output has noise of its own, and IBIAS's relative noise reaches the gain current one for one (ibias_transfer 0.99 to 1.00). The calibration therefore also runs its noise analyses with IBIAS from an SoC-like source, a 1:1 PMOS mirror of W = 4, L = 4 um on a supply of its own, fed by an ideal current equal to the bench's IBIAS (calibration.phase_noise_soc_bias_1k_dbc, in the table above). That mirror puts 1.85e-6 of the current per sqrt(Hz) at 1 kHz into the gain current at tt, half of S_I / I^2, so L_I rises by 3 dB. The project's rows hold that figure to -125 dBc/Hz at every corner and in the mismatch samples. The mismatch samples meet it (-129.2 dBc/Hz at worst); ff_cold, where the walk holds code 9, misses it at -124.0 dBc/Hz, and that row stands in signoff/pending after three recorded attempts (doc/verification.md): a low-pass on the DAC sink's gates would remove the mirror's share, but it needs a pseudo-resistor of some 1e11 ohm, a bypass timed from EN and a bound on its leakage at 105 C, which this revision does not have. An SoC that needs -125 dBc/Hz at ff_cold must keep the relative noise density of IBIAS at 1 kHz to about three quarters of that mirror's (1.4e-6 per sqrt(Hz)) or less.
+The bench of the specification feeds IBIAS from an ideal source, and the phase_noise row uses that figure. An SoC's bias output has noise of its own, and IBIAS's relative noise reaches the gain current one for one (ibias_transfer 0.99 to 1.00). The calibration therefore also runs its noise analyses with IBIAS from an SoC-like source, a 1:1 PMOS mirror of W = 4, L = 4 um on a supply of its own, fed by an ideal current equal to the bench's IBIAS (calibration.phase_noise_soc_bias_1k_dbc, in the table above). That mirror puts 1.85e-6 of the current per sqrt(Hz) at 1 kHz into the gain current at tt, half of S_I / I^2, so L_I rises by 3 dB. The project's rows hold that figure to -125 dBc/Hz at every corner and in the mismatch samples. The mismatch samples meet it (-129.2 dBc/Hz at worst); ff_cold, where the walk holds code 9, misses it at -124.0 dBc/Hz, and so do two crossings of `make crossings`, ff, 1.98 V, -40 C with 1.2 uA (-123.8 dBc/Hz) and ss, 1.98 V, -40 C at 1 uA (-124.1 dBc/Hz); that row stands in signoff/pending after three recorded attempts (doc/verification.md): a low-pass on the DAC sink's gates would remove the mirror's share, but it needs a pseudo-resistor of some 1e11 ohm, a bypass timed from EN and a bound on its leakage at 105 C, which this revision does not have. An SoC that needs -125 dBc/Hz at ff_cold must keep the relative noise density of IBIAS at 1 kHz to about three quarters of that mirror's (1.4e-6 per sqrt(Hz)) or less, and at every crossing to about 0.7 of it (1.3e-6 per sqrt(Hz)).
 
-For the estimate with an ideal source to rise by at most 1 dB, the relative current noise of IBIAS at 1 kHz must stay below 0.92e-6 per sqrt(Hz), which is about half the macro's own relative noise density. The calibration prints that limit as calibration.ibias_noise_limit_ppm_rthz: 0.97 to 1.02e-6 over the corners at 1 uA, 1.39e-6 at ss_hot with 0.8 uA and 0.92e-6 at ff_cold with 1.2 uA, the lowest. In absolute terms that is 0.74 pA/sqrt(Hz) at 0.8 uA, 0.92 pA/sqrt(Hz) at 1 uA and 1.1 pA/sqrt(Hz) at 1.2 uA. The SoC-like mirror above gives about twice the limit.
+For the estimate with an ideal source to rise by at most 1 dB, the relative current noise of IBIAS at 1 kHz must stay below 0.86e-6 per sqrt(Hz), which is about half the macro's own relative noise density. The calibration prints that limit as calibration.ibias_noise_limit_ppm_rthz: 0.97 to 1.02e-6 over the corners at 1 uA in the CI run, and 0.87 to 1.10e-6 over the eleven crossings of `make crossings` (run of 2026-12-26), the lowest at ff, 1.98 V, 105 C, resistors high and capacitors low with 1.2 uA. In absolute terms 0.86e-6 is 0.69 pA/sqrt(Hz) at 0.8 uA, 0.86 pA/sqrt(Hz) at 1 uA and 1.03 pA/sqrt(Hz) at 1.2 uA. The SoC-like mirror above gives about twice the limit.
 
 ## Plots
 

@@ -88,4 +88,12 @@ The IBIAS range's low end had been run with resistors high. With resistors low a
 
 ## The phase-noise estimate with an SoC's bias source missed at ff_cold
 
-With IBIAS from an SoC-like 1:1 PMOS mirror (W = 4, L = 4 um) in place of the ideal source, the calibration's estimate at ff_cold with IBIAS at 1.2 uA gave -123.55 dBc/Hz, 1.45 dB outside -125 dBc/Hz (`python3 -m benches.crossing --calibration ff_cold_ibias_high`). The mirror's noise reaches the DAC's current one for one and doubles S_I / I^2, and df/d(ln I) is largest there (366 Hz). At 1 uA every corner held it then, ff_cold at -125.70 dBc/Hz, but once the detector's wider replica (above) made the walk hold code 9 at ff_cold, where df/d(ln I) is 329 Hz against 268 Hz at code 8, ff_cold at 1 uA gave -123.97 dBc/Hz in the CI run. Three recorded attempts (the verification records, Attempts on the estimate with the SoC-like source at ff_cold) reached -124.16 dBc/Hz with a circuit that could be built, and the row stands in signoff/pending. The fix is not in. A low-pass on the bias line into the DAC's sink would remove the mirror's share, but its resistor must be 3.3 Gohm or more with 10 pF to keep its own noise below what it removes (the verification records, Phase noise from the oscillator's physics, have the estimate).
+With IBIAS from an SoC-like 1:1 PMOS mirror (W = 4, L = 4 um) in place of the ideal source, the calibration's estimate at ff_cold with IBIAS at 1.2 uA gave -123.55 dBc/Hz, 1.45 dB outside -125 dBc/Hz (`python3 -m benches.crossing --calibration ff_cold_ibias_high`, an option and a crossing that benches/crossing.py has since replaced with the screen). The mirror's noise reaches the DAC's current one for one and doubles S_I / I^2, and df/d(ln I) is largest there (366 Hz). At 1 uA every corner held it then, ff_cold at -125.70 dBc/Hz, but once the detector's wider replica (above) made the walk hold code 9 at ff_cold, where df/d(ln I) is 329 Hz against 268 Hz at code 8, ff_cold at 1 uA gave -123.97 dBc/Hz in the CI run. Three recorded attempts (the verification records, Attempts on the estimate with the SoC-like source at ff_cold) reached -124.16 dBc/Hz with a circuit that could be built, and the row stands in signoff/pending. The fix is not in. A low-pass on the bias line into the DAC's sink would remove the mirror's share, but its resistor must be 3.3 Gohm or more with 10 pF to keep its own noise below what it removes (the verification records, Phase noise from the oscillator's physics, have the estimate).
+
+## make pushing refused its IBIAS runs, which settled on different codes
+
+The first run of `make pushing` with IBIAS stepped 2% either way let each run walk to its own code. At tt the walk with 0.98 uA ended on the release at code 9, while 1.0 and 1.02 uA ended on the floor, code 8: the release sits within 2% of IBIAS of code 8's amplitude there. The script refused the set, since a code step swamps a 2% step of the current. Fix: benches/whole.py takes the code to hold, and the IBIAS runs hold the code that the 1.8 V run settled on, starting once it has settled.
+
+## The crossings record left out the detector's own rows
+
+The bench runner read only lines of the form 'name = number', and ngspice prints a .measure's result with the points it was taken at or over ('trip_vpp = 0.756 from= ... to= ...'). `make crossings` therefore printed the detector block bench's envelope levels but not trip_vpp and release_vpp, the figures of the detector_trip and detector_release rows. Sign-off reads those lines itself, so its rows were not affected. Fix: the runner's parser takes a value followed by from=, to=, at=, targ= or trig= points, with tests for each form and for garbled tails; the record's detector figures were read from the same run's logs with it.

@@ -51,32 +51,78 @@ These two tables are from the design of that time, before C1 and C2 were resized
 
 ## Crossings
 
-`make crossings` runs every block's shortest bench and the calibration once at six crossings of the specification's ranges that no sign-off corner covers, from the repository alone (benches/crossing.py builds the kit's section with the passive corners swapped, as sign-off does, sets every IBIAS source of the decks to the crossing's current, and takes xo_core and gm_dac from `signoff extract`). The fourth is the margin crossing, where slow devices at 105 C meet low resistors (less loss to compress against) and high capacitors (less Rn per unit of gm). The last two are the ends of the IBIAS range, each at the corner where it bites: 0.8 uA where the margin is least, and 1.2 uA where the amplitude and df/d(ln I) are largest. The run below is on this revision's design (2026-12-25, after the CI run named in the datasheet), and wrote build/crossings.txt.
+`make crossings` (benches/crossing.py) runs every block's shortest bench and the calibration at crossings of the specification's ranges that no sign-off corner covers, from the repository alone: it builds the kit's section with the passive corners swapped, as sign-off does, sets every IBIAS source of the decks to the crossing's current, and takes xo_core and gm_dac from `signoff extract`. The run below was made on 2026-12-26 on this revision's design (the design of the CI run named in the README, with the measurement fixes of this record) and wrote build/crossings.txt; the detector block bench's trip_vpp and release_vpp were read from the same run's logs after the bench runner learnt to parse a .measure's line with its points (tests/test_circuit.py), since the first pass of the record had dropped them.
 
-| Figure (row's limit) | ff, 1.62 V, 105 C, R and C high | ff, 1.98 V, 105 C, R high, C low | ss, 1.98 V, -40 C, R and C low | ss, 1.62 V, 105 C, R low, C high | ss, 1.62 V, 105 C, R and C high, IBIAS 0.8 uA | ff, 1.98 V, -40 C, R and C low, IBIAS 1.2 uA |
-|---|---|---|---|---|---|---|
-| rn_ac: Rn at code 31 (at least 563 ohm) | 1082 | 1633 | 2074 | 1043 | 872 | 2365 |
-| core_loop: phase margin (at least 45 deg) | 90.6 | 90.9 | 88.9 | 92.2 | 90.7 | 89.0 |
-| core_loop: loop gain at 1 kHz (dB) | 33.0 | 33.4 | 37.2 | 35.5 | 33.9 | 36.2 |
-| gm_dac_codes: full scale, smallest step (uA) | 30.4, 0.98 | 30.7, 0.99 | 30.3, 0.98 | 30.3, 0.98 | 30.3, 0.98 | 30.4, 0.98 |
-| squarer_loop: phase margin (at least 45 deg) | 80.0 | 77.3 | 79.7 | 86.2 | 83.1 | 77.3 |
-| squarer_block: duty from edges (45 to 55%) | 51.1 | 50.9 | 50.7 | 51.5 | 51.5 | 50.3 |
-| detector_block: trip and release envelope, 0.40 to 0.80 Vpp ramp (Vpp) | 0.625, 0.520 | 0.610, 0.508 | 0.545, 0.441 | 0.537, 0.407 | 0.553, 0.422 | 0.605, 0.519 |
-| quiet: settling of XIN, LS and the squarer's bias with 2 pF on IBIAS (at most 50 us), spurious edges (0) | 7.5, 0 | 8.7, 0 | 5.0, 0 | 4.8, 0 | 5.7, 0 | 2.8, 0 |
-| quiet: supply current with EN low (nA) | 392 | 722 | 0.526 | 21.5 | 21.5 | 1 |
-| quiet: supply current with XIN quiet at code 31 and at the settled code (uA) | 52.9, 29.9 | 77.1, 53.7 | 47.9, 25.1 | 42.5, 19.7 | 35.4, 17.1 | 64.2, 36.7 |
-| calibration: settled code | 8 | 8 | 8 | 8 | 8 | 8 |
-| calibration: Rn at the settled code (at least 188 ohm) | 267.1 | 417.4 | 593.3 | 236.9 | 196.6 | 734.9 |
-| calibration: amplitude (0.4 to 0.9 Vpp) | 0.616 | 0.687 | 0.505 | 0.470 | 0.454 | 0.645 |
-| calibration: trip and release with the core driving XIN (Vpp) | 0.667, 0.455 | 0.681, 0.462 | 0.603, 0.408 | 0.577, 0.347 | 0.601, 0.351 | 0.664, 0.493 |
-| calibration: code 31's amplitude over the trip (at least 1.1) | 2.41 | 2.48 | 2.62 | 2.53 | 2.31 | 2.62 |
-| calibration: ready_ms (stretch 1.5 ms) | 1.02 | 0.89 | 0.81 | 1.04 | 1.30 | 0.75 |
-| calibration: load (pF) | 3.55 | 2.85 | 2.83 | 3.56 | 3.56 | 2.80 |
-| calibration: phase noise at 1 kHz (stretch -125 dBc/Hz) | -139.4 | -135.5 | -128.6 | -138.5 | -141.6 | -126.5 |
+Four crossings are fixed, at 1 uA:
 
-Every block works and meets its rows at every crossing, so no case was added as a row. With IBIAS at 0.8 uA at ss_hot the settled code keeps 196.6 ohm (5.2 times the specification's Re of 37.5 ohm) at 0.454 Vpp, and READY comes at 1.30 ms, the latest of any run; with 1.2 uA at ff_cold the amplitude is 0.645 Vpp and the phase noise -126.5 dBc/Hz, the closest to the stretch. The margin crossing keeps 236.9 ohm and 0.470 Vpp, with the release level at 0.347 Vpp. The detector's block bench drives XIN from an ideal envelope, so its levels differ from the calibration's, which are measured with the core driving XIN. The current with EN low is leakage: 392 and 722 nA at the two ff, 105 C crossings.
+- A: ff, resistors and capacitors high, 1.62 V, 105 C;
+- B: ff, resistors high, capacitors low, 1.98 V, 105 C;
+- C: ss, resistors and capacitors low, 1.98 V, -40 C;
+- D: ss, resistors low, capacitors high, 1.62 V, 105 C, the margin crossing, where slow devices at 105 C meet low resistors (less loss to compress against) and high capacitors (less Rn per unit of gm).
 
-The first run of the two IBIAS crossings, before the loss estimate became a quadratic (doc/failures.md), stopped at ff_cold with 1.2 uA; the ss_hot end gave 196.5 ohm then.
+The ends of the IBIAS range are chosen by a screen, not by guess. At 0.8 and at 1.2 uA the screen runs the calibration's AC sweep and the detector's offset at rest (VTH - VPK at the floor code) at every combination of ss and ff, 1.62 and 1.98 V, -40 and 105 C, resistors low and high and capacitors low and high: 64 runs, all of which finished. At each end and each temperature it then takes the candidates where each row bites hardest. At 0.8 uA these are the least Rn at the floor code (rn_settled), the least ratio of device Rn over the loss at the floor code, which gives the least floor amplitude (amplitude), and the lowest detector offset, which gives the lowest release level (amplitude). At 1.2 uA they are the largest such ratio, which gives the largest floor amplitude (amplitude, phase noise), and the highest offset, which gives the highest trip and release (amplitude, trip margin). The screen chose seven:
+
+- E: ss, resistors low, capacitors high, 1.62 V, -40 C, 0.8 uA: least Rn at the floor at -40 C (278.2 ohm) and least ratio (3.05);
+- F: ss, resistors and capacitors low, 1.62 V, -40 C, 0.8 uA: lowest offset at -40 C (0.140 V);
+- G: ss, resistors low, capacitors high, 1.62 V, 105 C, 0.8 uA: least Rn at the floor of the whole screen (174.5 ohm) and least ratio (2.16);
+- H: ss, resistors and capacitors low, 1.62 V, 105 C, 0.8 uA: lowest offset of the whole screen (0.124 V);
+- I: ff, resistors high, capacitors low, 1.62 V, -40 C, 1.2 uA: largest ratio of the whole screen (6.61);
+- J: ff, resistors high, capacitors low, 1.98 V, -40 C, 1.2 uA: highest offset of the whole screen (0.201 V);
+- K: ff, resistors high, capacitors low, 1.98 V, 105 C, 1.2 uA: largest ratio (4.76) and highest offset (0.185 V) at 105 C.
+
+| Figure (row's limit) | A | B | C | D |
+|---|---|---|---|---|
+| rn_ac: Rn at code 31 (at least 563 ohm) | 1082 | 1633 | 2074 | 1043 |
+| core_loop: phase margin (at least 45 deg), loop gain at 1 kHz (dB) | 90.6, 33.0 | 90.9, 33.4 | 88.9, 37.2 | 92.2, 35.5 |
+| gm_dac_codes: full scale, smallest step (uA) | 30.4, 0.98 | 30.7, 0.99 | 30.3, 0.98 | 30.3, 0.98 |
+| squarer_loop: phase margin (at least 45 deg) | 80.0 | 77.3 | 79.7 | 86.2 |
+| squarer_block: duty from edges (45 to 55%) | 51.1 | 50.9 | 50.7 | 51.5 |
+| detector_block: trip (at most 1.05 Vpp), release (at most 0.8 Vpp) | 0.751, 0.625 | 0.756, 0.633 | 0.694, 0.577 | 0.689, 0.544 |
+| quiet: bias settling with 2 pF on IBIAS (at most 50 us), spurious edges (0) | 7.8, 0 | 8.7, 0 | 7.0, 0 | 8.2, 0 |
+| quiet: current with EN low (nA) | 392 | 722 | 0.526 | 21.5 |
+| quiet: current with XIN quiet at code 31 and at the floor code (uA) | 52.9, 29.9 | 77.1, 53.7 | 47.9, 25.1 | 42.5, 19.7 |
+| calibration: settled code, and what ended the walk | 8, floor | 8, floor | 9, release | 9, release |
+| calibration: Rn at the settled code (at least 188 ohm) | 267.1 | 417.4 | 674.1 | 275.3 |
+| calibration: amplitude (0.4 to 0.9 Vpp) | 0.618 | 0.686 | 0.570 | 0.535 |
+| calibration: trip and release with the core driving XIN (Vpp) | 0.791, 0.577 | 0.802, 0.582 | 0.733, 0.538 | 0.727, 0.497 |
+| calibration: code 31's amplitude (Vpp) and its ratio over the trip (at least 1.1) | 1.60, 2.02 | 1.70, 2.12 | 1.58, 2.15 | 1.46, 2.00 |
+| calibration: ready_ms (at most 2.5, stretch 1.5) | 1.09 | 0.94 | 0.89 | 1.14 |
+| calibration: bias settling, no capacitance on IBIAS (us) | 9.8 | 9.9 | 9.6 | 10.2 |
+| calibration: load (pF) | 3.55 | 2.85 | 2.82 | 3.55 |
+| calibration: df/d(ln I) at the settled code, IBIAS stepped 2% (Hz) | 74 | 124 | 326 | 102 |
+| calibration: phase noise at 1 kHz, ideal IBIAS (stretch -125 dBc/Hz) | -139.8 | -135.8 | -127.2 | -137.3 |
+| calibration: phase noise at 1 kHz, SoC-like IBIAS source (project row -125 dBc/Hz) | -137.2 | -133.0 | -124.1 | -134.5 |
+| calibration: XIN's lowest voltage over the walk (V) | -0.69 | -0.73 | -0.72 | -0.66 |
+
+| Figure (row's limit) | E | F | G | H | I | J | K |
+|---|---|---|---|---|---|---|---|
+| rn_ac: Rn at code 31 (at least 563 ohm) | 1164 | 1722 | 844 | 1274 | 2398 | 2427 | 1897 |
+| core_loop: phase margin (at least 45 deg), loop gain at 1 kHz (dB) | 87.8, 36.7 | 89.1, 37.0 | 91.3, 35.4 | 93.4, 35.8 | 89.6, 34.6 | 89.1, 34.7 | 91.2, 33.5 |
+| gm_dac_codes: full scale, smallest step (uA) | 29.7, 0.96 | 29.7, 0.96 | 30.3, 0.98 | 30.3, 0.98 | 29.8, 0.96 | 30.4, 0.98 | 30.7, 0.99 |
+| squarer_loop: phase margin (at least 45 deg) | 87.6 | 86.8 | 86.2 | 85.5 | 78.7 | 76.2 | 77.3 |
+| squarer_block: duty from edges (45 to 55%) | 52.0 | 52.0 | 51.5 | 51.6 | 51.1 | 50.3 | 50.9 |
+| detector_block: trip (at most 1.05 Vpp), release (at most 0.8 Vpp) | 0.647, 0.529 | 0.646, 0.531 | 0.643, 0.507 | 0.642, 0.509 | 0.795, 0.694 | 0.809, 0.706 | 0.815, 0.686 |
+| quiet: bias settling with 2 pF on IBIAS (at most 50 us), spurious edges (0) | 9.0, 0 | 9.1, 0 | 9.7, 0 | 9.8, 0 | 6.4, 0 | 5.8, 0 | 8.6, 0 |
+| quiet: current with EN low (nA) | 0.355 | 0.354 | 21.5 | 21.5 | 0.547 | 1 | 722 |
+| quiet: current with XIN quiet at code 31 and at the floor code (uA) | 32.4, 14.4 | 32.4, 14.4 | 35.4, 17.1 | 35.4, 17.1 | 51.4, 24.3 | 64.2, 36.7 | 84.4, 56.4 |
+| calibration: settled code, and what ended the walk | 11, release | 10, release | 10, release | 9, release | 8, floor | 8, floor | 8, floor |
+| calibration: Rn at the settled code (at least 188 ohm) | 401.5 | 552.4 | 236.9 | 320.5 | 751.9 | 772.4 | 512.8 |
+| calibration: amplitude (0.4 to 0.9 Vpp) | 0.505 | 0.496 | 0.471 | 0.458 | 0.782 | 0.792 | 0.829 |
+| calibration: trip and release with the core driving XIN (Vpp) | 0.683, 0.486 | 0.688, 0.485 | 0.687, 0.453 | 0.692, 0.450 | 0.834, 0.659 | 0.847, 0.671 | 0.856, 0.641 |
+| calibration: code 31's amplitude (Vpp) and its ratio over the trip (at least 1.1) | 1.36, 1.99 | 1.42, 2.06 | 1.27, 1.85 | 1.35, 1.95 | 1.93, 2.32 | 1.95, 2.31 | 1.87, 2.18 |
+| calibration: ready_ms (at most 2.5, stretch 1.5) | 1.15 | 1.00 | 1.41 | 1.15 | 0.80 | 0.80 | 0.86 |
+| calibration: bias settling, no capacitance on IBIAS (us) | 11.4 | 11.6 | 12.2 | 12.3 | 8.0 | 8.0 | 8.6 |
+| calibration: load (pF) | 3.54 | 2.84 | 3.56 | 2.87 | 2.81 | 2.80 | 2.84 |
+| calibration: df/d(ln I) at the settled code, IBIAS stepped 2% (Hz) | 174 | 225 | 80 | 105 | 307 | 355 | 179 |
+| calibration: phase noise at 1 kHz, ideal IBIAS (stretch -125 dBc/Hz) | -132.0 | -129.8 | -138.3 | -136.0 | -128.2 | -126.9 | -133.4 |
+| calibration: phase noise at 1 kHz, SoC-like IBIAS source (project row -125 dBc/Hz) | -128.9 | -126.7 | -135.7 | -133.4 | -125.2 | -123.8 | -130.4 |
+| calibration: XIN's lowest voltage over the walk (V) | -0.60 | -0.63 | -0.56 | -0.60 | -0.87 | -0.88 | -0.82 |
+
+Every row of the specification holds at all eleven crossings, and so do the detector's own rows. The least settled Rn is 236.9 ohm (6.3 times Re) at G, where the floor code alone would give 174.5 ohm: the release (0.453 Vpp there with the core driving XIN) ends the walk at code 10 with 0.471 Vpp. At the low end of the range the walk ends on the release at every crossing (codes 9 to 11) and the amplitude is 0.458 to 0.505 Vpp; at the high end it ends on the floor, with at most 0.829 Vpp (K) against the 0.9 Vpp limit. Code 31's amplitude over the trip is 1.85 or more (G), READY comes at 1.41 ms at the latest (G), and the phase noise with an ideal IBIAS meets the -125 dBc/Hz stretch everywhere, closest at J (-126.9 dBc/Hz).
+
+The project's row on the phase noise with the SoC-like IBIAS source misses at two crossings: J (-123.8 dBc/Hz, 1.2 uA, the walk on the floor with 355 Hz of df/d(ln I)) and C (-124.1 dBc/Hz, 1 uA, the walk ending on the release at code 9 with 326 Hz). Both are cold crossings with large df/d(ln I), as at ff_cold, where the row stands in signoff/pending after its three recorded attempts (Phase noise from the oscillator's physics, below); the crossings are added to that pending row. XIN's lowest voltage over the walk reaches -0.88 V at J, the pad-diode finding X2 in the design review, which the wake modes take up.
+
+The detector's block bench reads the trip 5 to 7% below the calibration and the release 5 to 13% above it, as at the corners. Its lowest release, 0.507 Vpp at G, lies well above the ramp's 0.25 Vpp start, and its highest trip, 0.815 Vpp at K, well below the 2.0 Vpp top. The current with EN low is leakage, 392 and 722 nA at the ff, 105 C crossings.
 
 ## Series-loss search
 
@@ -113,24 +159,24 @@ The planted detector fault (tests/faults/detector_offset_resistor.patch) moves t
 
 ## Detector's own rows
 
-The detector's block bench (benches/detector_block.sp) runs bias_gen, peak_detector and hyst_comparator alone, with XIN driven from an ideal envelope through 1 kohm and the two MIM capacitors that stand in for the pin. After EN rises the envelope holds 0.25 Vpp, rises exponentially at 1.2% a microsecond to 2.0 Vpp, holds 5 us and falls back at the same rate. The bench prints XIN's peak-to-peak over 1 us around DET's rising and falling edges (trip_vpp and release_vpp) and the envelope at those edges. The release is searched only after the trip, and a measure that finds nothing stops the run, so a DET that never moves fails the rows rather than reading a stale level. The bottom of the ramp lies below the lowest release met anywhere (0.368 Vpp on this bench, below, and 0.347 Vpp in the calibration in the crossings table), and its top above the highest trip with the offset resistor five times too long (1.49 Vpp at ss_hot). The input admittance at f0 comes from the same chain at its operating point with EN high, through a 0 V source in series with XIN, instead of from a second bias_gen and detector that ran through the whole transient. This halved the bench's time, and the figures did not move (2201 kohm and 30.4 fF at tt, as before).
+The detector's block bench (benches/detector_block.sp) runs bias_gen, peak_detector and hyst_comparator alone, with XIN driven from an ideal envelope through 1 kohm and the two MIM capacitors that stand in for the pin. After EN rises the envelope holds 0.25 Vpp, rises exponentially at 1.2% a microsecond to 2.0 Vpp, holds 5 us and falls back at the same rate. The bench prints XIN's peak-to-peak over 1 us around DET's rising and falling edges (trip_vpp and release_vpp) and the envelope at those edges. The release is searched only after the trip, and a measure that finds nothing stops the run, so a DET that never moves fails the rows rather than reading a stale level. The bottom of the ramp lies below the lowest release met anywhere (0.507 Vpp on this bench and 0.450 Vpp in the calibration, both in the crossings table), and its top above the highest trip with the offset resistor five times too long (1.62 Vpp at ss_hot, below). The input admittance at f0 comes from the same chain at its operating point with EN high, through a 0 V source in series with XIN, instead of from a second bias_gen and detector that ran through the whole transient. This halved the bench's time, and the figures did not move (2201 kohm and 30.4 fF at tt, as before).
 
 Two rows bound the levels at every corner, each from a figure that the specification fixes:
 
-- detector_release, at most 0.8 Vpp. The walk holds one code above the code where XIN fell below the release, and near the floor one code moves the amplitude by up to 1/8, so a release of 0.9 / 1.125 = 0.8 Vpp keeps the settled amplitude within 0.9 Vpp. This bench reads the release 9 to 13% above the calibration, where the core drives XIN, which errs on the safe side.
-- detector_trip, at most 1.1 Vpp. Code 31 settles at 1.39 Vpp or more (the least is ss_hot with IBIAS at 0.8 uA in `make crossings`), so the trip margin of 1.1 allows a trip of 1.26 Vpp in the calibration. This bench reads the trip 6 to 9% below the calibration, and 1.26 / 1.09 = 1.16 is rounded down to 1.1 Vpp.
+- detector_release, at most 0.8 Vpp. The walk holds one code above the code where XIN fell below the release, and near the floor one code moves the amplitude by up to 1/8, so a release of 0.9 / 1.125 = 0.8 Vpp keeps the settled amplitude within 0.9 Vpp. This bench reads the release 5 to 13% above the calibration, where the core drives XIN (the crossings table), which errs on the safe side.
+- detector_trip, at most 1.05 Vpp. Code 31 settles at 1.27 Vpp or more (the least is ss, 1.62 V, 105 C, resistors low, capacitors high with IBIAS at 0.8 uA in `make crossings`), so the trip margin of 1.1 allows a trip of 1.15 Vpp in the calibration. This bench reads the trip 5 to 7% below the calibration (5% at tt), and 1.15 x 0.95 = 1.09 is rounded down to 1.05 Vpp.
 
-The clean design was run with `signoff sim signoff/wasabi_pierce.toml detector_block --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, and the fault in a copy of the project with the patch applied and `make cells` rerun, with the same command. Both rows pass at every corner on the clean design and fail at every corner with the fault:
+The clean design was run with `signoff sim signoff/wasabi_pierce.toml detector_block --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, and the fault in a copy of the project with the patch applied and `make cells` rerun, with the same command, both on 2026-12-26 on this revision. Both rows pass at every corner on the clean design and fail at every corner with the fault:
 
 | Figure (row's limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| release_vpp (at most 0.8 Vpp) | 0.477 | 0.495 | 0.458 | 0.491 | 0.465 |
-| trip_vpp (at most 1.1 Vpp) | 0.597 | 0.612 | 0.605 | 0.585 | 0.549 |
-| release_vpp with the fault | 1.261 | 1.259 | 1.303 | 1.179 | 1.190 |
-| trip_vpp with the fault | 1.413 | 1.402 | 1.486 | 1.299 | 1.336 |
-| Calibration's trip and release in the CI run, for comparison | 0.639, 0.431 | 0.649, 0.454 | 0.648, 0.406 | 0.625, 0.450 | 0.596, 0.412 |
+| release_vpp (at most 0.8 Vpp) | 0.601 | 0.622 | 0.602 | 0.597 | 0.580 |
+| trip_vpp (at most 1.05 Vpp) | 0.724 | 0.743 | 0.753 | 0.694 | 0.682 |
+| release_vpp with the fault | 1.371 | 1.375 | 1.432 | 1.271 | 1.293 |
+| trip_vpp with the fault | 1.526 | 1.524 | 1.620 | 1.391 | 1.445 |
+| Calibration's trip and release in the CI run, for comparison | 0.764, 0.557 | 0.777, 0.583 | 0.793, 0.553 | 0.733, 0.558 | 0.727, 0.530 |
 
-A corner took 107 to 132 s on this machine while other simulations shared it (up to 433 s with the machine full), against 215 s at tt for the previous bench and 3.6 to 11.5 minutes for the calibration that caught the fault before. Run through benches/crossing.py's functions at the two crossings where the levels sit lowest and highest, the bench read a trip of 0.489 and a release of 0.368 Vpp at ss, 1.62 V, 105 C, resistors low and capacitors high with IBIAS at 0.8 uA, and 0.690 and 0.566 Vpp at ff, 1.98 V, 105 C, resistors high and capacitors low with IBIAS at 1.2 uA.
+The clean figures equal those of the CI run named in the README (0.601 and 0.724 Vpp at tt). An earlier version of this table, made before the detector's replica was widened to 2.5 um, read about 0.12 Vpp lower; the limits were derived again for the wider replica, as above. At the crossings the bench read releases of 0.507 to 0.706 Vpp and trips of 0.642 to 0.815 Vpp (Crossings, above). A corner of this bench took at most 2.4 minutes in the CI run, where the calibration that caught the fault before took 3.6 to 11.5 minutes.
 
 ## Bias settling
 
@@ -138,7 +184,7 @@ The startup row takes quiet.settle_us: enable to the moment when the last of fiv
 
 The DAC's output current is read through a 0 V source between gm_dac and XOUT, with a CCVS that turns it into the node hprobe. `make cells` writes this copy of xo_analog to build/spice/xo_analog_probed.spice for the quiet deck, and the calibration builds the same copy in its own session; spice/xo_analog.spice itself carries no probe. ngspice's .probe was not used, because it adds its 0 V sources to top-level instances only, and gm_dac sits inside xo_analog. A small deck with the probed and the plain macro side by side at tt put XIN, XOUT and VBN within 1e-11 V of each other, and read 30.75 uA at code 31 and 15.88 uA at code 16, a ratio within 0.1% of 31/16.
 
-The figures below are from `signoff sim signoff/wasabi_pierce.toml quiet --samples 0` at each corner and `signoff sim signoff/wasabi_pierce.toml calibration --corner tt --samples 0`, on this revision after its CI run. The two IBIAS crossings ran the quiet deck through benches/crossing.py's functions.
+The figures below are from `signoff sim signoff/wasabi_pierce.toml quiet --samples 0` at each corner and `signoff sim signoff/wasabi_pierce.toml calibration --corner tt --samples 0`, on this revision after its CI run. The two IBIAS columns are from the quiet deck run through benches/crossing.py's functions at ss, 1.62 V, 105 C, resistors and capacitors high with 0.8 uA and at ff, 1.98 V, -40 C, resistors and capacitors low with 1.2 uA, before the screen chose the crossings; at the eleven crossings of the run of 2026-12-26 (Crossings, above) quiet.settle_us is 5.8 to 9.8 us.
 
 | Figure (us) | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_hot, IBIAS 0.8 uA | ff_cold, IBIAS 1.2 uA |
 |---|---|---|---|---|---|---|---|
@@ -210,22 +256,23 @@ The two agree within 4% except at ss_cold, where the code step reads 39% higher.
 
 With the ideal source, S_I / I^2 splits at tt into bias_gen 45.4%, gm_dac's reference diode 39.8%, its units 14.6% and its switches 0.2%; with the mirror, the mirror takes 51.0% and the others half their shares. At tt the mirror thus puts 3.4e-12 per Hz into the gain current, or 1.85e-6 of it per sqrt(Hz), about twice the IBIAS noise limit in the last row. The current's FM rises by about 3 dB at every corner, and the worst case is ff_cold at -125.70 dBc/Hz, 0.7 dB inside the -125 dBc/Hz of the project's rows phase_noise_soc_bias and phase_noise_soc_bias_mismatch.
 
-At the two ends of the IBIAS range, `python3 -m benches.crossing --calibration ss_hot_ibias_low ff_cold_ibias_high` (the calibration alone at those crossings) gave:
+At the ends of the IBIAS range, `make crossings` (run of 2026-12-26, Crossings, above) gave these figures at the crossings where each end bites hardest:
 
-| | ss_hot_ibias_low (0.8 uA) | ff_cold_ibias_high (1.2 uA) |
-|---|---|---|
-| phase_noise_1k_dbc, ideal IBIAS (dBc/Hz) | -141.90 | -126.59 |
-| phase_noise_soc_bias_1k_dbc (dBc/Hz) | -140.15 | -123.55 |
-| df/d(ln I), IBIAS stepped and codes 7 to 9 (Hz) | 41.7, 44.8 | 365.5, 370.9 |
-| S_I / I^2, ideal and SoC-like (1e-12 per Hz) | 3.50, 7.19 | 3.23, 6.56 |
-| The mirror's share of S_I (%) | 51.4 | 50.8 |
-| IBIAS noise limit (1e-6 of the current per sqrt(Hz)) | 1.39 | 0.92 |
+| | ss, 1.62 V, 105 C, R low, C high, 0.8 uA (G) | ss, 1.62 V, -40 C, R and C low, 0.8 uA (F) | ff, 1.98 V, -40 C, R high, C low, 1.2 uA (J) | ff, 1.98 V, 105 C, R high, C low, 1.2 uA (K) |
+|---|---|---|---|---|
+| Held code | 10 | 10 | 8 | 8 |
+| phase_noise_1k_dbc, ideal IBIAS (dBc/Hz) | -138.3 | -129.8 | -126.9 | -133.4 |
+| phase_noise_soc_bias_1k_dbc (dBc/Hz) | -135.7 | -126.7 | -123.8 | -130.4 |
+| df/d(ln I), IBIAS stepped (Hz) | 80 | 225 | 355 | 179 |
+| S_I / I^2, ideal and SoC-like (1e-12 per Hz) | 3.40, 7.10 | 3.94, 8.24 | 3.23, 6.56 | 2.69, 5.51 |
+| The mirror's share of S_I (%) | 52.2 | 52.1 | 50.8 | 51.2 |
+| IBIAS noise limit (1e-6 of the current per sqrt(Hz)) | 1.10 | 1.03 | 0.92 | 0.87 |
 
-With the SoC-like source the estimate misses -125 dBc/Hz by 1.45 dB at ff_cold with 1.2 uA. The project's rows run at 1 uA and do not see it. Without the mirror's half of S_I that crossing would be back at -126.6 dBc/Hz, so a low-pass on the bias line into the DAC's sink in bias_gen is the fix that the figures point to. Its resistor's own noise bounds it. At ff_cold the sink's gm / I is about 38 per V in weak inversion, so the filter may leave at most about 30 nV/sqrt(Hz) on the sink's gates at 1 kHz for the crossing to come back to -125 dBc/Hz. Above its corner a filter of R and C leaves sqrt(4 k T / R) / (2 pi C fm) of the resistor's noise, and that asks for R of at least 3.3 Gohm with 10 pF, or 130 Mohm with 50 pF, far beyond what the kit's poly gives in a block of this size. Such a filter needs a pseudo-resistor and a bypass that opens after enable, and the leakage at the hot corners times that resistance shifts the DAC's bias. It was not built in this revision.
+With the SoC-like source the estimate misses -125 dBc/Hz by 1.2 dB at J, and by 0.9 dB at the 1 uA crossing C (ss, 1.98 V, -40 C, resistors and capacitors low, -124.1 dBc/Hz, code 9 with 326 Hz); the pending row names both. Without the mirror's half of S_I, J would be back at -126.9 dBc/Hz, so a low-pass on the bias line into the DAC's sink in bias_gen is the fix that the figures point to. Its resistor's own noise bounds it. At ff_cold the sink's gm / I is about 38 per V in weak inversion, so the filter may leave at most about 30 nV/sqrt(Hz) on the sink's gates at 1 kHz for that crossing to come back to -125 dBc/Hz. Above its corner a filter of R and C leaves sqrt(4 k T / R) / (2 pi C fm) of the resistor's noise, and that asks for R of at least 3.3 Gohm with 10 pF, or 130 Mohm with 50 pF, far beyond what the kit's poly gives in a block of this size. Such a filter needs a pseudo-resistor and a bypass that opens after enable, and the leakage at the hot corners times that resistance shifts the DAC's bias. It was not built in this revision (attempt 3, below).
 
 ### Attempts on the estimate with the SoC-like source at ff_cold
 
-The detector's wider replica (Crossings, below) lifts the release level, and at ff_cold it now sits above code 8's own amplitude, so the walk ends on the release and holds code 9. There df/d(ln I) is 329 Hz against 268 Hz at code 8, and the estimate with the SoC-like source gives -123.97 dBc/Hz with the ideal one at -127.03 dBc/Hz, so the row phase_noise_soc_bias misses at ff_cold and stands in signoff/pending. Each attempt below ran the calibration at ff_cold (ff, 1.98 V, -40 C, resistors and capacitors low, 1 uA) outside sign-off through circuit.standalone, on a copy of this revision with the one change:
+The detector's wider replica (Crossings, above) lifts the release level, and at ff_cold it now sits above code 8's own amplitude, so the walk ends on the release and holds code 9. There df/d(ln I) is 329 Hz against 268 Hz at code 8, and the estimate with the SoC-like source gives -123.97 dBc/Hz with the ideal one at -127.03 dBc/Hz, so the row phase_noise_soc_bias misses at ff_cold and stands in signoff/pending. Each attempt below ran the calibration at ff_cold (ff, 1.98 V, -40 C, resistors and capacitors low, 1 uA) outside sign-off through circuit.standalone, on a copy of this revision with the one change:
 
 | Run | Change | Held code | S_I / I^2 with the mirror (1/Hz) | With the SoC-like source (dBc/Hz) | Ideal IBIAS (dBc/Hz) | Bias settling (us) |
 |---|---|---|---|---|---|---|
@@ -251,18 +298,23 @@ Before the change, .noise put 66% of the gain current's S_I / I^2 at ff_cold in 
 
 ## Frequency and supply pushing
 
-The whole bench reads the frequency from its transient at 150 points a cycle and corrects it for trap's dispersion over the steps that the run took (frequency_mhz, with frequency_raw_mhz and trap_correction_ppm beside it); tests/test_trap_correction.py runs an ideal LC tank at the bench's step and checks the corrected frequency against 1 / (2 pi sqrt(L C)). frequency_offset_ppm is the corrected frequency against the crystal's nominal, its series arm with C0 and the 3.2 pF load. `make pushing` (benches/pushing.py) ran the whole circuit at tt and 27 C at three supplies and at the settled code plus one, on this revision's design, and wrote build/pushing.txt:
+The whole bench reads the frequency from its transient at 150 points a cycle and corrects it for trap's dispersion over the steps that the run took (frequency_mhz, with frequency_raw_mhz and trap_correction_ppm beside it); tests/test_trap_correction.py runs an ideal LC tank at the bench's step and checks the corrected frequency against 1 / (2 pi sqrt(L C)). frequency_offset_ppm is the corrected frequency against the crystal's nominal, its series arm with C0 and the 3.2 pF load.
 
-| Run | Held code | Frequency (MHz) | Raw (MHz) | Trap correction (ppm) | Offset from nominal (ppm) | XIN (Vpp) | Supply current (uA) |
-|---|---|---|---|---|---|---|---|
-| 1.62 V | 8 | 14.481501 | 14.479474 | 140.0 | +2.78 | 0.569 | 19.2 |
-| 1.80 V | 8 | 14.481501 | 14.479472 | 140.2 | +2.82 | 0.573 | 21.2 |
-| 1.98 V | 8 | 14.481501 | 14.479468 | 140.4 | +2.80 | 0.577 | 23.7 |
-| 1.80 V, code 9 | 9 | 14.481507 | 14.479481 | 139.9 | +3.23 | 0.646 | 22.1 |
+`make pushing` (benches/pushing.py) runs the whole circuit at tt and 27 C at three supplies, each at the code that its own walk settles on, and with IBIAS 2% either side of 1 uA at 1.8 V, holding the code that the 1.8 V run settled on. It ran on 2026-12-26 on this revision and wrote build/pushing.txt:
 
-The supply pushing over 1.62 to 1.98 V is +0.05 ppm/V from the corrected frequencies, which agree within 1 Hz (0.07 ppm), and -1.14 ppm/V from the raw ones, whose trap correction moves by 0.4 ppm over the range. Before the correction and the resize, the bench read 173 ppm below nominal at tt with a 3.45 pF load; now the offset at tt is +2.8 ppm with 3.18 pF.
+| Run | Held code | Frequency (MHz) | Raw (MHz) | Trap correction (ppm) | Offset from nominal (ppm) | XIN (Vpp) | Supply current (uA) | Calibration's df/d(ln I) (Hz) |
+|---|---|---|---|---|---|---|---|---|
+| 1.62 V | 8 | 14.481501 | 14.479474 | 140.0 | +2.81 | 0.570 | 19.0 | 144.7 |
+| 1.80 V | 8 | 14.481503 | 14.479472 | 140.2 | +2.90 | 0.576 | 20.9 | 147.3 |
+| 1.98 V | 8 | 14.481501 | 14.479467 | 140.4 | +2.78 | 0.577 | 23.4 | 148.9 |
+| 1.80 V, IBIAS 0.98 uA | 8 | 14.481500 | 14.479470 | 140.2 | +2.73 | 0.561 | 20.7 | 141.5 |
+| 1.80 V, IBIAS 1.02 uA | 8 | 14.481503 | 14.479473 | 140.2 | +2.93 | 0.588 | 21.2 | 153.1 |
 
-The bench now runs IBIAS at 0.98 and 1.02 uA at 1.8 V in place of the code-9 run, holding the settled code, and prints df_dlni_corrected_hz and df_dlni_raw_hz fitted over those two runs and the 1.8 V one, beside df_dlni_ac_hz, the calibration's own slope in the 1.8 V run. It refuses a set of IBIAS runs that held different codes. The table above is its last record, made with the code-9 run; the IBIAS runs have not been made yet.
+The supply pushing over 1.62 to 1.98 V is -0.09 ppm/V from the corrected frequencies, which agree within 2 Hz (0.14 ppm), and -1.18 ppm/V from the raw ones, whose trap correction moves by 0.4 ppm over the range.
+
+The whole circuit's df/d(ln I), fitted over the three IBIAS runs at code 8, is 72 Hz from the corrected frequencies and 97 Hz from the raw ones, against 147 Hz that the calibration takes from the small-signal load with the same 2% steps in the 1.8 V run (df_dlni_ac_hz). The 2% step moves the whole circuit's frequency by only about 1.5 Hz each way, close to the 2 Hz spread of its readings over the supply, so the whole circuit's slope is known to within a factor of about 2; it lies below the small-signal one, so the phase-noise estimate, which takes the small-signal slope, errs high, by about 6 dB in its current-FM term at tt. The frequency is printed to 1 Hz (eight digits in MHz); the slopes are fitted on the unrounded readings.
+
+The first pass of this run failed and is kept in the record: each IBIAS run then walked to its own code, and with 0.98 uA the walk at tt ended on the release at code 9 instead of the floor, so the script refused the set (a code step would swamp a 2% step of the current). At tt the release sits within 2% of IBIAS of code 8's amplitude. The IBIAS runs now hold the 1.8 V run's code, passed to benches/whole.py, and start once that run has settled.
 
 ## Integration check
 
