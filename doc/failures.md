@@ -97,3 +97,7 @@ The first run of `make pushing` with IBIAS stepped 2% either way let each run wa
 ## The crossings record left out the detector's own rows
 
 The bench runner read only lines of the form 'name = number', and ngspice prints a .measure's result with the points it was taken at or over ('trip_vpp = 0.756 from= ... to= ...'). `make crossings` therefore printed the detector block bench's envelope levels but not trip_vpp and release_vpp, the figures of the detector_trip and detector_release rows. Sign-off reads those lines itself, so its rows were not affected. Fix: the runner's parser takes a value followed by from=, to=, at=, targ= or trig= points, with tests for each form and for garbled tails; the record's detector figures were read from the same run's logs with it.
+
+## CI timed out at ff_cold on a machine twice as slow
+
+The clean-clone CI run of 6004154 (2026-12-26) failed: at ff_cold the calibration had not finished after its 30-minute time-out, nor the whole bench after its 40. The circuits and the sign-off benches were those of 4fc0e16, whose clean-clone run had passed in 43.8 minutes; this machine ran the same benches about twice as slowly (the calibration at tt took 14 minutes against 5.4 to 7.0, the detector's block bench up to 4.8 minutes against 2.4). In that run sign-off started the benches in the order in which the rows first name them (rn_ac, calibration, whole, growth, quiet and then the block benches), and the locked rows name the calibration before the whole bench, so the whole bench at ff_cold started 29 minutes in, after both waves of the calibration's 15 runs, and its own calibration alone took 35 minutes. Fix: time-outs of 50 minutes for the calibration and 80 for the whole bench. The CI time on such a machine stays over the 45-minute target until the calibration or the whole bench at ff_cold is made shorter.
