@@ -57,7 +57,7 @@ The plot above is the model's start-up at ss_hot, the slowest corner, drawn by `
 
 In that plot DET falls 5 us after the bench's preset and stays low while the code is held, because XIN's amplitude at code 8 sits just under the detector's static release level at tt. The FSM ignores DET in HOLD. The calibration reads the release on a falling ramp (0.557 Vpp at tt), and the static level lies above it, so on the transistors the walk would hold code 9 at tt, ss_hot and ff_hot, where the model holds 8; code 9's rows are met at the two corners that hold it.
 
-The CI run took 43.8 minutes on 8 cores: installing and building 2 s, `make test` 16 s (306 tests), gm_dac's sign-off 6 s, the macro's 43.3 minutes (2228 s for its rows, 368 s for its three planted faults) and xo_core's 7 s. CI prints the start and length of every tool run after each sign-off. The longest run is the whole bench at ff_cold, which starts 12.3 minutes into the rows, once the calibrations at the corners and in the mismatch samples have freed workers, and runs 24.8 minutes (its own calibration, then 80 us of the whole circuit); it sets the rows' length. The longest run of each bench: whole 24.8 min (ff_cold), calibration 14.9 min (ff_cold; 5.4 to 7.0 min elsewhere), the detector fault's stage 6.1 min, quiet 4.6 min (ss_hot), detector_block 2.4 min, flow 2.1 min, growth 1.8 min, logic and the short decks under 0.3 min. The previous CI runs took 65 to 70 minutes, most of the difference being the detector fault, which reran the calibration at every corner and now reruns the detector's block bench; the calibration's ramp also falls fast to the top of its slow way down, both detector delays come from one run, and the whole bench leaves out the noise runs that it never reads.
+The CI run took 43.8 minutes on 8 cores: installing and building 2 s, `make test` 16 s (306 tests), gm_dac's sign-off 6 s, the macro's 43.3 minutes (2228 s for its rows, 368 s for its three planted faults) and xo_core's 7 s. CI prints the start and length of every tool run after each sign-off. The longest run is the whole bench at ff_cold, which starts 12.3 minutes into the rows, once the calibrations at the corners and in the mismatch samples have freed workers, and runs 24.8 minutes (its own calibration, then 80 us of the whole circuit); it sets the rows' length. The longest run of each bench: whole 24.8 min (ff_cold), calibration 14.9 min (ff_cold; 5.4 to 7.0 min elsewhere), the detector fault's stage 6.1 min, quiet 4.6 min (ss_hot), detector_block 2.4 min, flow 2.1 min, growth 1.8 min, logic and the short decks under 0.3 min. A second clean-clone run, of 5a275f2 on 2026-12-26, ran on a machine that runs the same benches about twice as slowly (the calibration at tt 14 minutes, ff_cold 39): it ended in exit 0 with the same verdicts in 98.5 minutes, with the whole bench at ff_cold starting 33.2 minutes into the rows and running 53 minutes, over the 45-minute target. The first run on that machine timed out at ff_cold, and the calibration's and the whole bench's time-outs are now 50 and 80 minutes (doc/failures.md). The previous CI runs took 65 to 70 minutes, most of the difference being the detector fault, which reran the calibration at every corner and now reruns the detector's block bench; the calibration's ramp also falls fast to the top of its slow way down, both detector delays come from one run, and the whole bench leaves out the noise runs that it never reads.
 
 ## Getting started
 
