@@ -166,16 +166,16 @@ def waveform_figures(time, columns, code, vdd):
     return rate, duty, current, mean_vpp, frequency, det_high
 
 
-def calibrate(offset=0, code=None):
-    """The calibration at the environment's corner, with the code to hold (the given code, or else the settled code
-    plus offset) driven on its own if the walk left it undriven."""
+def calibrate(code=None):
+    """The calibration at the environment's corner, with the code to hold (the given code, or else the settled code)
+    driven on its own if the walk left it undriven."""
     # the calibration's transistor runs and walk, and the IBIAS steps for df/d(ln I), without the noise runs that
     # this bench never reads
     with circuit.Session("calibration", calibration.deck_body()) as session:
         result = calibration.measure_core(session)
         calibration.calibrate(session, result, session.folder)
         if code is None:
-            code = result.settled_code + offset
+            code = result.settled_code
         if not 1 <= code <= 31:
             raise circuit.SimulationError(f"code {code} is outside the DAC")
         calibration.ibias_steps(session, result, code)
@@ -206,10 +206,9 @@ def transient(result, code, amplitude):
     return time, columns
 
 
-def run(offset=0, code=None):
-    """The whole bench at the environment's corner and supply, holding the given code, or else the settled code plus
-    offset."""
-    result, code, amplitude = calibrate(offset, code)
+def run(code=None):
+    """The whole bench at the environment's corner and supply, holding the given code, or else the settled code."""
+    result, code, amplitude = calibrate(code)
     time, columns = transient(result, code, amplitude)
     rate, duty, current, mean_vpp, raw, det_high = waveform_figures(time, columns, code, circuit.corner()["vdd"])
     # the frequency read over the fit window, corrected for trap's dispersion on the steps that it took
