@@ -15,46 +15,66 @@ HALF = 500
 QUARTER = 250
 LEVELS = {"run": (1, 0), "high": (1, 1), "low": (0, 0)}
 DETAILS_KEPT = 20
+POWER_CYCLES = 4
 RESET_CYCLES = 64
+OUTPUTS = ("code", "ready", "settled", "squarer_en")
 
 
 @dataclass(frozen=True)
 class Cycle:
     det: int = 0
     en: int = 1
+    rst_n: int = 1
     clock: str = "run"
     early: int | None = None
+    early_reset: int | None = None
 
 
 # Stimulus pieces
 
 def power_up(cycles=3):
     for _ in range(cycles):
+        yield Cycle(en=0, rst_n=0)
+
+
+def sleep(cycles=3):
+    for _ in range(cycles):
         yield Cycle(en=0)
 
 
 def above(code):
-    return lambda present: int(present > code)
+    return lambda fsm: int(fsm.code > code)
+
+
+def trip_then_low(fsm):
+    return int(not fsm.ready)
+
+
+def walk_limit(bench):
+    return 8 + bench.blank + (TOP_CODE + 2) * (bench.dwell + 4)
 
 
 def until(bench, done, detect, limit, what):
     for _ in range(limit):
         if done(bench.fsm):
             return
-        yield Cycle(det=detect(bench.fsm.code))
+        yield Cycle(det=detect(bench.fsm))
     if not done(bench.fsm):
         bench.problem(f"never reached {what} within {limit} cycles")
 
 
 def steady(bench, detect, cycles):
     for _ in range(cycles):
-        yield Cycle(det=detect(bench.fsm.code))
+        yield Cycle(det=detect(bench.fsm))
 
 
 def settle(bench, detect):
-    limit = 8 + bench.blank + (TOP_CODE + 2) * (bench.dwell + 4)
-    yield from until(bench, lambda fsm: fsm.phase == "hold", detect, limit, "hold")
+    yield from until(bench, in_phase("hold"), detect, walk_limit(bench), "hold")
     yield from steady(bench, detect, 6)
+
+
+def trip(bench, detect):
+    yield from until(bench, lambda fsm: fsm.ready, detect, walk_limit(bench), "ready")
 
 
 def in_phase(phase):
@@ -65,7 +85,28 @@ def release_code(bench):
     return max(bench.floor, min(25, TOP_CODE - 1))
 
 
-# Directed cases
+def kept_code(bench):
+    """A code to hold first, with a code on either side and away from the start code, or None if the build has none."""
+    middle = (bench.floor + TOP_CODE) // 2 + 1
+    choices = [code for code in range(bench.floor + 2, TOP_CODE - 1) if code != bench.start_code]
+    return min(choices, key=lambda code: abs(code - middle)) if choices else None
+
+
+def down_then_up(start, release):
+    return list(range(start, release - 1, -1)) + [release + 1]
+
+
+def up_to(start, release):
+    return list(range(start, release + 2))
+
+
+def walked_as(bench, expected, what):
+    # DET reaches the FSM three edges after the code changes, so a shorter dwell steps past the release
+    if bench.dwell > 3:
+        bench.expect(bench.walked == expected, f"{what} walked {bench.walked}, not {expected}")
+
+
+# Directed cases: the trip and the blanking
 
 def blank_window(extra, trips):
     def case(bench):
@@ -90,28 +131,40 @@ def short_pulses(bench):
             yield Cycle(det=0)
     yield from steady(bench, above(TOP_CODE), 6)
     bench.expect(bench.fsm.ready == 0 and bench.fsm.code == TOP_CODE, "pulses of three samples or fewer tripped the detector")
+    bench.expect(bench.fsm.squarer_en == 1, "DET high in BOOST left the squarer off")
     for _ in range(4):
         yield Cycle(det=1)
     yield from steady(bench, above(TOP_CODE), 4)
-    first = TOP_CODE - 1 if bench.floor < TOP_CODE else TOP_CODE
-    bench.expect(bench.fsm.ready == 1 and bench.fsm.code == first, "four samples did not trip the detector")
+    bench.expect(bench.fsm.ready == 1 and bench.jump_code == bench.start_code, "four samples did not trip the detector")
 
 
-def release_exit(code):
+def jump_cold(bench):
+    detect = above(min(release_code(bench), TOP_CODE - 1))
+    yield from power_up()
+    yield from trip(bench, detect)
+    bench.expect(bench.jump_code == bench.start_code, f"a cold wake jumped to {bench.jump_code}, not {bench.start_code}")
+    bench.expect(bench.squarer_rise is not None and bench.ready_rise - bench.squarer_rise >= 3,
+                 f"the squarer rose at cycle {bench.squarer_rise}, ready at {bench.ready_rise}")
+    bench.expect(bench.fsm.squarer_en == 1 and bench.fsm.settled == 0, "the squarer or settled is wrong after the trip")
+    yield from settle(bench, detect)
+    bench.expect(bench.fsm.settled == 1 and bench.fsm.squarer_en == 1, "settled or the squarer is low in HOLD")
+
+
+# Directed cases: the walk
+
+def walk_down(release):
     def case(bench):
         yield from power_up()
-        yield from settle(bench, above(code))
-
-        # DET reaches the FSM three edges after the code changes, so a shorter dwell steps past the release
-        if bench.dwell > 3:
-            bench.expect(bench.fsm.code == min(code + 1, TOP_CODE) and bench.fsm.ready == 1, f"held at {bench.fsm.code}, not {code + 1}")
+        yield from settle(bench, above(release))
+        walked_as(bench, down_then_up(bench.start_code, release), "a walk down")
     return case
 
 
-def floor_exit(bench):
+def walk_floor(bench):
     yield from power_up()
     yield from settle(bench, above(-1))
     bench.expect(bench.fsm.code == bench.floor and bench.fsm.ready == 1, f"held at {bench.fsm.code}, not the floor")
+    walked_as(bench, list(range(bench.start_code, bench.floor - 1, -1)), "a walk to the floor")
 
     # HOLD ignores DET
     toggles = random.Random(7)
@@ -120,13 +173,109 @@ def floor_exit(bench):
     bench.expect(bench.fsm.code == bench.floor and bench.fsm.phase == "hold", "left HOLD")
 
 
+def walk_up(release):
+    def case(bench):
+        yield from power_up()
+        yield from settle(bench, above(release))
+        walked_as(bench, up_to(bench.start_code, release), "a walk up")
+    return case
+
+
+def walk_top(bench):
+    yield from power_up()
+    yield from settle(bench, trip_then_low)
+    bench.expect(bench.fsm.settled == 1, "never settled")
+    walked_as(bench, list(range(bench.start_code, TOP_CODE + 1)), "a walk to the top")
+
+
+# Directed cases: warm wakes
+
+def warm(side):
+    def case(bench):
+        kept = kept_code(bench)
+        yield from power_up()
+        yield from settle(bench, above(kept - 1))
+        bench.expect(bench.fsm.code == kept, f"the first wake held {bench.fsm.code}, not {kept}")
+        yield from sleep()
+        bench.expect(bench.fsm.code == TOP_CODE and bench.fsm.settled == 0, "EN low left a code or settled")
+
+        release = {"below": kept + 1, "at": kept - 1, "above": kept - 2}[side]
+        yield from settle(bench, above(release))
+        bench.expect(bench.jump_code == kept, f"a warm wake jumped to {bench.jump_code}, not {kept}")
+        expected = up_to(kept, release) if side == "below" else down_then_up(kept, release)
+        walked_as(bench, expected, f"a warm wake from {kept}")
+    return case
+
+
+# Directed cases: RST_N
+
+def reset_low(phase, style="mid"):
+    def case(bench):
+        kept = kept_code(bench)
+        detect = above(kept - 1)
+        yield from power_up()
+        yield from settle(bench, detect)
+        yield from sleep()
+
+        # back to the phase on a warm wake
+        if phase == "sleep":
+            yield from sleep(2)
+        else:
+            yield Cycle(det=detect(bench.fsm))
+            yield from until(bench, in_phase(phase), detect, walk_limit(bench), phase)
+            yield from steady(bench, detect, {"reset": 0, "blank": 1}.get(phase, 2))
+            bench.expect(bench.fsm.phase == phase, f"left {phase} before RST_N fell")
+        en = 0 if phase == "sleep" else 1
+
+        if style == "glitch":
+            yield Cycle(det=detect(bench.fsm), en=en, early_reset=0)
+        else:
+            yield Cycle(det=detect(bench.fsm), en=en, rst_n=0, early_reset=0 if style == "early" else None)
+            yield Cycle(det=detect(bench.fsm), en=en, rst_n=0)
+        bench.expect((bench.fsm.code, bench.fsm.ready, bench.fsm.settled, bench.fsm.squarer_en) == (TOP_CODE, 0, 0, 0),
+                     "RST_N low left a code or an output high")
+        if phase == "sleep":
+            yield from sleep(2)
+
+        yield from trip(bench, detect)
+        bench.expect(bench.jump_code == bench.start_code, f"the wake after RST_N jumped to {bench.jump_code}, not {bench.start_code}")
+        yield from settle(bench, detect)
+        bench.expect(bench.fsm.code == kept, f"held at {bench.fsm.code} after RST_N, not {kept}")
+    return case
+
+
+def reset_without_clock(pin, level):
+    def case(bench):
+        kept = kept_code(bench)
+        detect = above(kept - 1)
+        yield from power_up()
+        yield from settle(bench, detect)
+        yield from sleep()
+        yield Cycle(det=detect(bench.fsm))
+        yield from until(bench, in_phase("dwell"), detect, walk_limit(bench), "dwell")
+        low = {"en": 0} if pin == "en" else {"rst_n": 0}
+        yield Cycle(det=1, clock=level)
+        for _ in range(4):
+            yield Cycle(det=1, clock=level, **low)
+        for _ in range(5):
+            yield Cycle(det=1, clock=level)
+        bench.expect(bench.fsm.code == TOP_CODE and bench.fsm.phase == "reset", f"{pin} low without a clock did not reset")
+        yield from trip(bench, detect)
+        jump = kept if pin == "en" else bench.start_code
+        bench.expect(bench.jump_code == jump, f"the wake after {pin} low jumped to {bench.jump_code}, not {jump}")
+        yield from settle(bench, detect)
+    return case
+
+
+# Directed cases: EN low
+
 def en_fall(phase, style="mid", delay=lambda bench: 2):
     def case(bench):
         code = release_code(bench)
         detect = above(code)
         yield from power_up()
-        yield Cycle(det=detect(bench.fsm.code))
-        yield from until(bench, in_phase(phase), detect, 8 + bench.blank + (TOP_CODE + 2) * (bench.dwell + 4), phase)
+        yield Cycle(det=detect(bench.fsm))
+        yield from until(bench, in_phase(phase), detect, walk_limit(bench), phase)
         stay = delay(bench)
         if phase == "boost":
             # DET high for two samples as EN falls
@@ -139,50 +288,62 @@ def en_fall(phase, style="mid", delay=lambda bench: 2):
         bench.expect(bench.fsm.phase == phase, f"left {phase} before EN fell")
 
         if style == "glitch":
-            yield Cycle(det=detect(bench.fsm.code), en=1, early=0)
+            yield Cycle(det=detect(bench.fsm), en=1, early=0)
         else:
-            yield Cycle(det=detect(bench.fsm.code), en=0, early=0 if style == "early" else None)
-            yield from power_up(2)
-        bench.expect(bench.fsm.code == TOP_CODE and bench.fsm.ready == 0, "EN low left a code or ready")
+            yield Cycle(det=detect(bench.fsm), en=0, early=0 if style == "early" else None)
+            yield from sleep(2)
+        bench.expect((bench.fsm.code, bench.fsm.ready, bench.fsm.squarer_en) == (TOP_CODE, 0, 0), "EN low left a code or an output high")
 
         yield from settle(bench, detect)
         bench.expect(bench.fsm.code == code + 1, f"held at {bench.fsm.code} after the restart, not {code + 1}")
     return case
 
 
+def walk_cut(warm_first):
+    def case(bench):
+        kept = kept_code(bench)
+        yield from power_up()
+        if warm_first:
+            yield from settle(bench, above(kept - 1))
+            yield from sleep()
+            release, jump = min(kept + 3, TOP_CODE - 1), kept
+        else:
+            release, jump = kept - 1, bench.start_code
+
+        # cut the walk after its first step
+        yield from trip(bench, above(release))
+        yield from until(bench, lambda fsm: fsm.code != bench.jump_code, above(release), 2 * bench.dwell + 8, "a step")
+        yield from steady(bench, above(release), bench.dwell // 2)
+        bench.expect(bench.fsm.phase == "dwell", "the walk ended before EN fell")
+        yield from sleep()
+
+        yield from trip(bench, above(release))
+        bench.expect(bench.jump_code == jump, f"the wake after a cut walk jumped to {bench.jump_code}, not {jump}")
+        yield from settle(bench, above(release))
+        bench.expect(bench.fsm.code == release + 1, f"held at {bench.fsm.code}, not {release + 1}")
+    return case
+
+
+# Directed cases: CLK_AON stopped
+
 def clock_stop(phase, level):
     def case(bench):
         code = release_code(bench)
         detect = above(code)
         yield from power_up()
-        yield from until(bench, in_phase(phase), detect, 8 + bench.blank + (TOP_CODE + 2) * (bench.dwell + 4), phase)
-        yield from steady(bench, detect, 1)
+        yield Cycle(det=detect(bench.fsm))
+        yield from until(bench, in_phase(phase), detect, walk_limit(bench), phase)
+        yield from steady(bench, detect, 0 if phase == "reset" else 1)
 
         # a clock held high still gives one rising edge as it stops
         toggles = random.Random(11)
         yield Cycle(det=toggles.randint(0, 1), clock=level)
-        before = (bench.fsm.code, bench.fsm.phase)
+        before = (bench.fsm.code, bench.fsm.phase, bench.fsm.squarer_en)
         for _ in range(2 * bench.dwell + 20):
             yield Cycle(det=toggles.randint(0, 1), clock=level)
-        bench.expect((bench.fsm.code, bench.fsm.phase) == before, "the FSM moved without a clock")
+        bench.expect((bench.fsm.code, bench.fsm.phase, bench.fsm.squarer_en) == before, "the FSM moved without a clock")
         yield from settle(bench, detect)
         bench.expect(bench.fsm.code == code + 1, f"held at {bench.fsm.code}, not {code + 1}")
-    return case
-
-
-def reset_without_clock(level):
-    def case(bench):
-        detect = above(release_code(bench))
-        yield from power_up()
-        yield from until(bench, in_phase("dwell"), detect, 8 + bench.blank + 4 * bench.dwell, "dwell")
-        yield Cycle(det=1, clock=level)
-        yield Cycle(det=1, en=0, clock=level)
-        for _ in range(3):
-            yield Cycle(det=1, en=0, clock=level)
-        for _ in range(5):
-            yield Cycle(det=1, clock=level)
-        bench.expect(bench.fsm.code == TOP_CODE and bench.fsm.phase == "reset", "EN low without a clock did not reset")
-        yield from settle(bench, detect)
     return case
 
 
@@ -203,18 +364,20 @@ def random_walk(seed, cycles):
         det = 0
         count = 0
         while count < cycles:
-            # restart soon after HOLD, so that most of the time goes into walks
+            # restart soon after HOLD, so that most of the time goes into walks, and warm wakes are common
             roll = rng.random()
             if roll < 0.0015 or (bench.fsm.phase == "hold" and roll < 0.03):
+                pin = "rst_n" if rng.random() < 0.2 else "en"
                 style = rng.choice(["mid", "early", "glitch"])
                 if style == "glitch":
-                    yield Cycle(det=det, early=0)
+                    yield Cycle(det=det, **{"early" if pin == "en" else "early_reset": 0})
                     count += 1
                 else:
                     length = rng.randint(1, 6)
-                    yield Cycle(det=det, en=0, early=0 if style == "early" else None)
+                    low = {"en": 0} if pin == "en" else {"rst_n": 0, "en": rng.randint(0, 1)}
+                    yield Cycle(det=det, **low, **{"early" if pin == "en" else "early_reset": 0 if style == "early" else None})
                     for _ in range(length - 1):
-                        yield Cycle(det=det, en=0)
+                        yield Cycle(det=det, **low)
                     count += length
                 threshold = release(rng, bench)
                 continue
@@ -222,9 +385,10 @@ def random_walk(seed, cycles):
                 level = rng.choice(["high", "low"])
                 length = rng.randint(1, 3 * bench.dwell + 3)
                 drop = rng.randrange(length) if rng.random() < 0.3 else -1
+                pin = rng.choice(["en", "rst_n"])
                 for index in range(length):
-                    en = 0 if drop >= 0 and index >= drop and index < drop + 2 else 1
-                    yield Cycle(det=rng.randint(0, 1), en=en, clock=level)
+                    low = {pin: 0} if drop >= 0 and index >= drop and index < drop + 2 else {}
+                    yield Cycle(det=rng.randint(0, 1), clock=level, **low)
                 count += length
                 continue
             if roll < 0.02:
@@ -239,56 +403,104 @@ def random_walk(seed, cycles):
     return case
 
 
-def cases(build, dwell, blank, floor):
+SMALL_BUILDS = ("small", "start_floor", "start_top")
+
+
+@dataclass(frozen=True)
+class Settings:
+    dwell: int
+    blank: int
+    floor: int
+    start_code: int
+
+
+def is_random(name):
+    return name.startswith("random_")
+
+
+def cases(build, dwell, blank, floor, start):
     """Case names and stimuli of one build, in the order they run."""
+    bench = Settings(dwell, blank, floor, start)
+    kept = kept_code(bench)
     if build == "rtl":
-        code = max(floor, min(25, TOP_CODE - 1))
-        return {
+        table = {
             "blank_window_rtl": blank_window(3, 0),
             "blank_trip_rtl": blank_window(4, 1),
-            f"walk_release_{code}_rtl": release_exit(code),
-            "walk_floor_rtl": floor_exit,
+            "jump_cold_rtl": jump_cold,
+            "walk_floor_rtl": walk_floor,
         }
+        if start - 3 >= floor:
+            table[f"walk_down_{start - 3}_rtl"] = walk_down(start - 3)
+        if start + 3 < TOP_CODE:
+            table[f"walk_up_{start + 3}_rtl"] = walk_up(start + 3)
+        if kept is not None:
+            table["warm_at_rtl"] = warm("at")
+        return table
+
     table = {
         "blank_then_low": blank_window(0, 0),
         "blank_three_after": blank_window(3, 0),
         "blank_four_after": blank_window(4, 1),
         "short_pulses": short_pulses,
-        "floor_exit": floor_exit,
+        "jump_cold": jump_cold,
+        "walk_floor": walk_floor,
+        "walk_top": walk_top,
     }
-    for code in sorted({TOP_CODE - 1, (TOP_CODE + floor) // 2, floor}):
-        if floor <= code < TOP_CODE:
-            table[f"release_exit_{code}"] = release_exit(code)
-    if build != "small":
+    for code in sorted({start - 1, (start + floor) // 2, floor}):
+        if floor <= code < start:
+            table[f"walk_down_{code}"] = walk_down(code)
+    for code in sorted({start, (start + TOP_CODE) // 2, TOP_CODE - 1}):
+        if start <= code < TOP_CODE:
+            table[f"walk_up_{code}"] = walk_up(code)
+    if build not in SMALL_BUILDS:
         seeds = {f"random_{seed}": random_walk(seed, 2500) for seed in (101, 102, 103)}
         return table | seeds
+
+    if kept is not None:
+        for side in ("below", "at", "above"):
+            table[f"warm_{side}"] = warm(side)
+        for phase in ("reset", "blank", "boost", "dwell", "hold", "sleep"):
+            table[f"reset_low_{phase}"] = reset_low(phase)
+        table["reset_low_dwell_clock_high"] = reset_low("dwell", style="early")
+        table["reset_glitch_hold"] = reset_low("hold", style="glitch")
+        table["reset_glitch_boost"] = reset_low("boost", style="glitch")
+        for pin in ("en", "rst_n"):
+            for level in ("high", "low"):
+                table[f"{pin}_without_clock_{level}"] = reset_without_clock(pin, level)
+        table["walk_cut_warm"] = walk_cut(True)
+        table["walk_cut_cold"] = walk_cut(False)
     for phase in ("reset", "blank", "boost", "dwell", "hold"):
         table[f"en_fall_{phase}"] = en_fall(phase, delay=lambda bench, phase=phase: 1 if phase == "reset" else 2)
     table["en_fall_dwell_late"] = en_fall("dwell", delay=lambda bench: bench.dwell - 3)
     table["en_fall_dwell_clock_high"] = en_fall("dwell", style="early", delay=lambda bench: bench.dwell // 2)
     table["en_glitch_dwell"] = en_fall("dwell", style="glitch", delay=lambda bench: bench.dwell // 2)
     table["en_glitch_hold"] = en_fall("hold", style="glitch")
-    for phase in ("blank", "boost", "dwell", "hold"):
+    for phase in ("reset", "blank", "boost", "dwell", "hold"):
         for level in ("high", "low"):
             table[f"clock_stop_{level}_{phase}"] = clock_stop(phase, level)
-    for level in ("high", "low"):
-        table[f"reset_without_clock_{level}"] = reset_without_clock(level)
     for seed in (1, 2, 3, 4):
         table[f"random_{seed}"] = random_walk(seed, 5000)
     return table
 
 
 class Bench:
-    def __init__(self, dut, dwell, blank, floor):
+    def __init__(self, dut, dwell, blank, floor, start):
         self.dut = dut
-        self.dwell, self.blank, self.floor = dwell, blank, floor
+        self.dwell, self.blank, self.floor, self.start_code = dwell, blank, floor, start
         self.clk = 0
-        self.en = 0
-        self.det = 0
 
     def clock(self, level):
         if level and not self.clk:
-            self.fsm.step(self.en, self.det)
+            ready, squarer = self.fsm.ready, self.fsm.squarer_en
+            self.fsm.step(self.en, self.det, self.rst_n)
+            if self.fsm.squarer_en and not squarer:
+                self.squarer_rise = self.cycle
+            if self.fsm.ready and not ready:
+                self.ready_rise = self.cycle
+                self.jump_code = self.fsm.code
+                self.walked = [self.fsm.code]
+            elif self.fsm.ready and self.fsm.code != self.walked[-1]:
+                self.walked.append(self.fsm.code)
         self.clk = level
         self.dut.clk.value = level
 
@@ -297,6 +509,12 @@ class Bench:
             self.fsm.reset()
         self.en = level
         self.dut.en.value = level
+
+    def power(self, level):
+        if self.rst_n and not level:
+            self.fsm.power_reset()
+        self.rst_n = level
+        self.dut.rst_n.value = level
 
     def expect(self, held, text):
         if not held:
@@ -307,15 +525,18 @@ class Bench:
 
     def compare(self, where):
         self.compares += 1
-        code = str(self.dut.code.value)
-        ready = str(self.dut.ready.value)
-        if code == format(self.fsm.code, "05b") and ready == str(self.fsm.ready):
+        seen = {name: str(getattr(self.dut, name).value) for name in OUTPUTS}
+        wanted = {"code": format(self.fsm.code, "05b"), "ready": str(self.fsm.ready),
+                  "settled": str(self.fsm.settled), "squarer_en": str(self.fsm.squarer_en)}
+        if seen == wanted:
             return
         self.mismatches += 1
         if len(self.details) < DETAILS_KEPT:
+            code = seen["code"]
             shown = str(int(code, 2)) if set(code) <= {"0", "1"} else code
-            self.details.append({"cycle": self.cycle, "where": where, "rtl_code": shown, "rtl_ready": ready,
-                                 "model_code": self.fsm.code, "model_ready": self.fsm.ready, "phase": self.fsm.phase})
+            wanted["code"] = self.fsm.code
+            self.details.append({"cycle": self.cycle, "where": where, "rtl": seen | {"code": shown}, "model": wanted,
+                                 "phase": self.fsm.phase})
 
     async def start(self):
         self.cycle = 0
@@ -323,10 +544,12 @@ class Bench:
         self.mismatches = 0
         self.details = []
         self.problems = []
-        self.fsm = CalibrationFsm(self.dwell, self.blank, self.floor)
-        self.en = 0
-        self.det = 0
+        self.squarer_rise = self.ready_rise = self.jump_code = None
+        self.walked = []
+        self.fsm = CalibrationFsm(self.dwell, self.blank, self.floor, self.start_code)
+        self.en = self.rst_n = self.det = 0
         self.dut.en.value = 0
+        self.dut.rst_n.value = 0
         self.dut.det.value = 0
         await Timer(QUARTER, unit="ns")
         self.compare("start")
@@ -334,22 +557,26 @@ class Bench:
     async def run(self, cycle):
         first, second = LEVELS[cycle.clock]
         self.clock(first)
-        if cycle.early is None:
+        if cycle.early is None and cycle.early_reset is None:
             await Timer(HALF, unit="ns")
         else:
             await Timer(QUARTER, unit="ns")
-            self.enable(cycle.early)
+            if cycle.early is not None:
+                self.enable(cycle.early)
+            if cycle.early_reset is not None:
+                self.power(cycle.early_reset)
             await Timer(QUARTER, unit="ns")
         self.compare("first half")
 
         self.clock(second)
-        fell = self.en and not cycle.en
+        fell = (self.en and not cycle.en) or (self.rst_n and not cycle.rst_n)
         self.enable(cycle.en)
+        self.power(cycle.rst_n)
         self.det = cycle.det
         self.dut.det.value = cycle.det
         if fell:
             await Timer(1, unit="ns")
-            self.compare("EN fall")
+            self.compare("reset fall")
             await Timer(HALF - 1, unit="ns")
         else:
             await Timer(HALF, unit="ns")
@@ -364,8 +591,8 @@ def settings():
 @cocotb.test()
 async def fsm_cases(dut):
     given = settings()
-    bench = Bench(dut, given["dwell"], given["blank"], given["floor"])
-    table = cases(given["build"], given["dwell"], given["blank"], given["floor"])
+    bench = Bench(dut, given["dwell"], given["blank"], given["floor"], given["start"])
+    table = cases(given["build"], given["dwell"], given["blank"], given["floor"], given["start"])
     with open(given["results"], "a") as results:
         for name, case in table.items():
             await bench.start()
@@ -383,26 +610,25 @@ async def fsm_cases(dut):
 
 @cocotb.test()
 async def reset_outputs(dut):
-    """EN low from power-up, then every edge after its release is read."""
+    """RST_N and EN low from power-up, RST_N released, then EN: every output read at every clock edge."""
     given = settings()
+    dut.rst_n.value = 0
     dut.en.value = 0
     dut.det.value = 0
     dut.clk.value = 0
-    for _ in range(4):
-        await Timer(HALF, unit="ns")
-        dut.clk.value = 1
-        await Timer(HALF, unit="ns")
-        dut.clk.value = 0
-    dut.en.value = 1
 
-    # DET rises after blanking, so the walk starts too
+    # DET rises after blanking, so the trip and the walk are read too
     edges = []
-    for index in range(2 * (given["blank"] + RESET_CYCLES)):
+    total = 2 * (POWER_CYCLES + given["blank"] + RESET_CYCLES)
+    for index in range(total):
         await Timer(HALF, unit="ns")
-        edges.append([str(dut.code.value), str(dut.ready.value)])
+        edges.append([str(getattr(dut, name).value) for name in OUTPUTS])
         rising = index % 2 == 0
         dut.clk.value = int(rising)
         if not rising:
-            dut.det.value = int(index > 2 * given["blank"])
+            cycle = index // 2
+            dut.rst_n.value = int(cycle >= POWER_CYCLES // 2)
+            dut.en.value = int(cycle >= POWER_CYCLES)
+            dut.det.value = int(cycle > POWER_CYCLES + given["blank"])
     with open(given["results"], "w") as results:
         json.dump({"edges": edges}, results)

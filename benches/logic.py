@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -12,12 +13,16 @@ SOURCE = ROOT / "rtl/xo_cal_fsm.sv"
 TOP = "xo_cal_fsm"
 CODE_BITS = 5
 
+OUTPUT_BITS = (CODE_BITS, 1, 1, 1)
+
 # Parameter overrides of each build. The rtl build keeps the RTL's own values.
 BUILDS = {
     "rtl": {},
-    "small": {"DWELL_CYCLES": 16, "BLANK_CYCLES": 8},
-    "edge": {"DWELL_CYCLES": 2, "BLANK_CYCLES": 1, "FLOOR_CODE": 29},
-    "top": {"DWELL_CYCLES": 3, "BLANK_CYCLES": 2, "FLOOR_CODE": 31},
+    "small": {"DWELL_CYCLES": 16, "BLANK_CYCLES": 8, "START_CODE": 20},
+    "start_floor": {"DWELL_CYCLES": 16, "BLANK_CYCLES": 8, "FLOOR_CODE": 8, "START_CODE": 8},
+    "start_top": {"DWELL_CYCLES": 16, "BLANK_CYCLES": 8, "FLOOR_CODE": 8, "START_CODE": 31},
+    "edge": {"DWELL_CYCLES": 2, "BLANK_CYCLES": 1, "FLOOR_CODE": 29, "START_CODE": 30},
+    "top": {"DWELL_CYCLES": 3, "BLANK_CYCLES": 2, "FLOOR_CODE": 31, "START_CODE": 31},
 }
 
 
@@ -36,9 +41,29 @@ def unknown_bits(value, width):
 
 
 def count_unknown(edges, expected):
+    """X and Z bits over every output (code, ready, settled, squarer_en) at every edge read."""
     if len(edges) != expected:
         raise BenchError(f"the reset test read {len(edges)} edges, not {expected}")
-    return sum(unknown_bits(code, CODE_BITS) + unknown_bits(ready, 1) for code, ready in edges)
+    total = 0
+    for values in edges:
+        if len(values) != len(OUTPUT_BITS):
+            raise BenchError(f"an edge holds {len(values)} outputs, not {len(OUTPUT_BITS)}")
+        total += sum(unknown_bits(value, width) for value, width in zip(values, OUTPUT_BITS))
+    return total
+
+
+def parameters(text):
+    """The defaults of the FSM's parameters, START_CODE among them."""
+    found = rtl_parameters(text)
+    match = re.search(r"parameter\s+int\s+START_CODE\s*=\s*(\d+)", text)
+    if not match:
+        raise ValueError(f"{SOURCE.name} has no parameter START_CODE")
+    return found | {"START_CODE": int(match[1])}
+
+
+def build_settings(build, values, results):
+    return {"build": build, "dwell": values["DWELL_CYCLES"], "blank": values["BLANK_CYCLES"],
+            "floor": values["FLOOR_CODE"], "start": values["START_CODE"], "results": str(results)}
 
 
 def work_folder():
@@ -76,18 +101,17 @@ def run_cases(folder, defaults):
     from benches import fsm_checks
 
     failures = 0
-    ran = expected_total = cycles = 0
+    ran = expected_total = directed = cycles = 0
     for build, overrides in BUILDS.items():
-        values = defaults | overrides
-        settings = {"build": build, "dwell": values["DWELL_CYCLES"], "blank": values["BLANK_CYCLES"],
-                    "floor": values["FLOOR_CODE"], "results": str(folder / f"{build}_cases.jsonl")}
+        settings = build_settings(build, defaults | overrides, folder / f"{build}_cases.jsonl")
         Path(settings["results"]).unlink(missing_ok=True)
         simulate(build, overrides, folder, "fsm_cases", settings)
 
-        expected = list(fsm_checks.cases(build, settings["dwell"], settings["blank"], settings["floor"]))
+        expected = list(fsm_checks.cases(build, settings["dwell"], settings["blank"], settings["floor"], settings["start"]))
         records = [json.loads(line) for line in Path(settings["results"]).read_text().splitlines() if line.strip()]
         seen = {record["case"] for record in records}
         expected_total += len(expected)
+        directed += sum(not fsm_checks.is_random(name) for name in expected)
         for name in expected:
             if name not in seen:
                 failures += 1
@@ -102,27 +126,27 @@ def run_cases(folder, defaults):
                 print(f"FAIL {build}/{record['case']}: nothing compared")
             failures += record["mismatches"] + len(record["problems"])
             for detail in record["details"]:
+                rtl = " ".join(f"{name} {value}" for name, value in detail["rtl"].items())
+                model = " ".join(f"{name} {value}" for name, value in detail["model"].items())
                 print(f"FAIL {build}/{record['case']} cycle {detail['cycle']} ({detail['where']}, {detail['phase']}): "
-                      f"RTL code {detail['rtl_code']} ready {detail['rtl_ready']}, "
-                      f"model code {detail['model_code']} ready {detail['model_ready']}")
+                      f"RTL {rtl}, model {model}")
             if record["mismatches"] > len(record["details"]):
                 print(f"FAIL {build}/{record['case']}: {record['mismatches'] - len(record['details'])} more mismatches")
             for problem in record["problems"]:
                 print(f"FAIL {build}/{record['case']} {problem}")
-    print(f"ran {ran} of {expected_total} cases in {len(BUILDS)} builds, {cycles} clock cycles")
+    print(f"ran {ran} of {expected_total} cases ({directed} directed) in {len(BUILDS)} builds, {cycles} clock cycles")
     return failures, ran, expected_total
 
 
 def run_reset(folder, defaults):
     from benches import fsm_checks
 
-    settings = {"build": "rtl", "dwell": defaults["DWELL_CYCLES"], "blank": defaults["BLANK_CYCLES"],
-                "floor": defaults["FLOOR_CODE"], "results": str(folder / "reset.json")}
+    settings = build_settings("rtl", defaults, folder / "reset.json")
     Path(settings["results"]).unlink(missing_ok=True)
     simulate("rtl", {}, folder, "reset_outputs", settings)
     edges = json.loads(Path(settings["results"]).read_text())["edges"]
-    unknown = count_unknown(edges, 2 * (defaults["BLANK_CYCLES"] + fsm_checks.RESET_CYCLES))
-    print(f"reset test read code and ready at {len(edges)} clock edges after EN's release")
+    unknown = count_unknown(edges, 2 * (fsm_checks.POWER_CYCLES + defaults["BLANK_CYCLES"] + fsm_checks.RESET_CYCLES))
+    print(f"reset test read every output at {len(edges)} clock edges from power-up with RST_N low")
     return unknown
 
 
@@ -130,7 +154,7 @@ def main():
     folder = work_folder()
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        defaults = rtl_parameters(SOURCE.read_text())
+        defaults = parameters(SOURCE.read_text())
         failures, ran, expected = run_cases(folder, defaults)
         unknown = run_reset(folder, defaults)
     except (BenchError, ImportError, ValueError, KeyError, OSError) as error:
