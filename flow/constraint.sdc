@@ -18,16 +18,16 @@ set_timing_derate -late 1.05 -net_delay
 # Port budgets from the mean clock arrival
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
-set inputs [get_ports {en det}]
+set inputs [get_ports {en rst_n det}]
 set outputs [all_outputs]
 set_input_delay {*}$outside -max 0.0 $inputs
 set_input_delay {*}$outside -min 0.0 $inputs
 set_output_delay {*}$outside -max 200.0 $outputs
 set_output_delay {*}$outside -min 0.0 $outputs
 
-# EN (the asynchronous reset) and DET change at any time and each passes a
-# two-stage synchroniser. They keep a 2 ns bound to the first stage in place
-# of the one-cycle setup or recovery check.
+# EN and RST_N (the asynchronous resets) and DET change at any time and each
+# passes a two-stage synchroniser. They keep a 2 ns bound to the first stage
+# in place of the one-cycle setup or recovery check.
 set_max_delay 2.0 -ignore_clock_latency -from $inputs
 # No hold or removal check either, for the same reason
 set_false_path -hold -from $inputs

@@ -29,15 +29,18 @@ async def walk(dut):
     period = inputs["clock_period"]
     half = Timer(round(period / 2 * 1e9), unit="ns")
 
-    # EN low with the clock running, then released half a period before an edge
+    # RST_N and EN low with the clock running, RST_N released first, then EN half a period before an edge
+    dut.rst_n.value = 0
     dut.en.value = 0
     dut.det.value = 0
     dut.clk.value = 0
-    for _ in range(RESET_CYCLES):
+    for index in range(RESET_CYCLES):
         await half
         dut.clk.value = 1
         await half
         dut.clk.value = 0
+        if index == RESET_CYCLES // 2 - 1:
+            dut.rst_n.value = 1
     dut.en.value = 1
 
     amplitude = inputs["start_vpp"]

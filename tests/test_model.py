@@ -102,6 +102,7 @@ def test_garbled_detector_fails(levels):
 DWELL = 4096
 BLANK = 128
 FLOOR = 8
+START = 20
 
 
 def run_walk(tmp_path, release, name):
@@ -110,7 +111,8 @@ def run_walk(tmp_path, release, name):
     core = settling_core(lambda code: 0.05 * code, 200.0, most=2000.0)
     detector = Detector(0.6, release, 1e-6, 1e-6)
     found, trace = loop.run(core, detector, tmp_path, 20e-6, 5e-6, DWELL, BLANK + 5000 + 32 * DWELL,
-                            parameters={"DWELL_CYCLES": DWELL, "BLANK_CYCLES": BLANK, "FLOOR_CODE": FLOOR}, name=name)
+                            parameters={"DWELL_CYCLES": DWELL, "BLANK_CYCLES": BLANK, "FLOOR_CODE": FLOOR,
+                                        "START_CODE": START}, name=name)
     return core, found, trace
 
 
@@ -119,8 +121,8 @@ def test_walk_holds_above_the_code_where_the_detector_released(tmp_path):
     core, found, trace = run_walk(tmp_path, 0.47, "release")
     assert found["hold_code"] == 10
     assert found["exit"] == "release"
-    assert [code for _, code in found["codes"]] == list(range(31, 8, -1)) + [10]
-    # the codes step once a dwell after READY
+    assert [code for _, code in found["codes"]] == [31] + list(range(START, 8, -1)) + [10]
+    # the jump to the start code on READY, then a step once a dwell
     steps = np.diff([time for time, _ in found["codes"][1:-1]])
     assert np.all(abs(steps - DWELL * 1e-6) < 1.5e-6)
     assert found["final_vpp"] == pytest.approx(0.5, rel=0.02)
