@@ -101,3 +101,7 @@ The bench runner read only lines of the form 'name = number', and ngspice prints
 ## CI timed out at ff_cold on a machine twice as slow
 
 The clean-clone CI run of 6004154 (2026-12-26) failed: at ff_cold the calibration had not finished after its 30-minute time-out, nor the whole bench after its 40. The circuits and the sign-off benches were those of 4fc0e16, whose clean-clone run had passed in 43.8 minutes; this machine ran the same benches about twice as slowly (the calibration at tt took 14 minutes against 5.4 to 7.0, the detector's block bench up to 4.8 minutes against 2.4). In that run sign-off started the benches in the order in which the rows first name them (rn_ac, calibration, whole, growth, quiet and then the block benches), and the locked rows name the calibration before the whole bench, so the whole bench at ff_cold started 29 minutes in, after both waves of the calibration's 15 runs, and its own calibration alone took 35 minutes. Fix: time-outs of 50 minutes for the calibration and 80 for the whole bench. The CI time on such a machine stays over the 45-minute target until the calibration or the whole bench at ff_cold is made shorter.
+
+## The walk to code 31 held at 30 in the two-cycle build
+
+The first logic bench run on the wake modes had one failure, in the build with a dwell of two cycles, floor 29 and start code 30 (`make logic`). DET was held high until READY and low after it, so the walk should have climbed from 30 to 31 and held. It held at 30, and the RTL and the reference model agreed on it. DET reaches the walk three edges after it changes, so at the end of that short first dwell the FSM still saw the high samples from BOOST, stepped down to the floor and then back up, and held where it turned. The case's expectation on the final code now applies only to dwells longer than three cycles, as the release cases already did. The RTL's dwell of 8192 cycles leaves the first direction to DET at the start code.
