@@ -86,7 +86,7 @@ def release_code(bench):
 
 
 def kept_code(bench):
-    """A code to hold first, with a code on either side and away from the start code, or None if the build has none."""
+    """A code to hold first, away from the start code and with room to walk either way, or None if the build has none."""
     middle = (bench.floor + TOP_CODE) // 2 + 1
     choices = [code for code in range(bench.floor + 2, TOP_CODE - 1) if code != bench.start_code]
     return min(choices, key=lambda code: abs(code - middle)) if choices else None
@@ -420,8 +420,7 @@ def is_random(name):
 
 def cases(build, dwell, blank, floor, start):
     """Case names and stimuli of one build, in the order they run."""
-    bench = Settings(dwell, blank, floor, start)
-    kept = kept_code(bench)
+    kept = kept_code(Settings(dwell, blank, floor, start))
     if build == "rtl":
         table = {
             "blank_window_rtl": blank_window(3, 0),
