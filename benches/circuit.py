@@ -93,7 +93,7 @@ Ibias vdd ibias BIAS_CURRENT
 Ven ensrc 0 {vdd}
 Xen ensrc en vbench 0 logic_driver
 CODES
-Xana vdd 0 en ibias xin xout code4 code3 code2 code1 code0 det clk_out xo_analog
+Xana vdd 0 en ibias xin xout code4 code3 code2 code1 code0 en en det clk_out xo_analog
 Cclk clk_out 0 50f
 Xsync det vbench 0 sync_load
 """

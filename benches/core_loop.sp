@@ -25,7 +25,7 @@ Xdac vdd 0 idac code4 code3 code2 code1 code0 xout gm_dac
 Xbias vdd 0 en ibias idac vbn vbp bias_gen
 Xdet vdd 0 en xin vbp vbn vpk vth peak_detector
 Xcmp vdd 0 en vpk vth vbp det hyst_comparator
-Xsq vdd 0 en xin clk_out clock_squarer
+Xsq vdd 0 en en xin clk_out clock_squarer
 Cw_xin xin 0 30f
 Cw_xout xout 0 30f
 Cclk clk_out 0 50f

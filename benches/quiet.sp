@@ -40,7 +40,7 @@ Xcode0 csrc0 code0 vbench 0 logic_driver
 Xready ready_src ready vbench 0 logic_driver
 
 * macro and its loads, crystal reduced to C0; the probed copy reads the DAC's output current as v(xana.hprobe)
-Xana vdd 0 en ibias xin xout code4 code3 code2 code1 code0 det clk_out xo_analog_probed
+Xana vdd 0 en ibias xin xout code4 code3 code2 code1 code0 en en det clk_out xo_analog_probed
 Cclk clk_out 0 50f
 C0 xin xout 3p
 
@@ -59,13 +59,13 @@ Xset3 ssrc3 scode3 vbench 0 logic_driver
 Xset2 ssrc2 scode2 vbench 0 logic_driver
 Xset1 ssrc1 scode1 vbench 0 logic_driver
 Xset0 ssrc0 scode0 vbench 0 logic_driver
-Xana_set vset 0 en_set ibias_set xin_set xout_set scode4 scode3 scode2 scode1 scode0 det_set clk_set xo_analog
+Xana_set vset 0 en_set ibias_set xin_set xout_set scode4 scode3 scode2 scode1 scode0 en_set en_set det_set clk_set xo_analog
 Cclk_set clk_set 0 50f
 C0_set xin_set xout_set 3p
 
 .control
-save v(xin) v(xana.ls) v(xana.xsq.bias) v(xana.vbn) v(xana.hprobe) v(clk_out) v(ready) v(en) i(vdd) i(vset) v(code4) v(code3) v(code2) v(code1) v(code0) v(scode4) v(scode3) v(scode2) v(scode1) v(scode0)
+save v(xin) v(xana.ls) v(xana.xsq.bias) v(xana.vbn) v(xana.hprobe) v(xana.xsq.ck) v(ready) v(en) i(vdd) i(vset) v(code4) v(code3) v(code2) v(code1) v(code0) v(scode4) v(scode3) v(scode2) v(scode1) v(scode0)
 tran 5n 220u 0 20n
-wrdata quiet.txt v(xin) v(xana.ls) v(xana.xsq.bias) v(xana.vbn) v(xana.hprobe) v(clk_out) v(ready) v(en) i(vdd) i(vset) v(code4) v(code3) v(code2) v(code1) v(code0) v(scode4) v(scode3) v(scode2) v(scode1) v(scode0)
+wrdata quiet.txt v(xin) v(xana.ls) v(xana.xsq.bias) v(xana.vbn) v(xana.hprobe) v(xana.xsq.ck) v(ready) v(en) i(vdd) i(vset) v(code4) v(code3) v(code2) v(code1) v(code0) v(scode4) v(scode3) v(scode2) v(scode1) v(scode0)
 .endc
 .end

@@ -15,7 +15,7 @@ vsig sig 0 dc {xdc} sin({xdc} {vsource} {fxo} 0 0 0)
 rsig sig xin {rsource}
 xc1 xin vss sky130_fd_pr__cap_mim_m3_1 w=49 l=49
 
-xdut vdd vss en xin clk_out clock_squarer
+xdut vdd vss en en xin clk_out clock_squarer
 cload clk_out vss 50f
 
 * enabled copy for the input admittance, on its own supply
@@ -25,7 +25,7 @@ vsigac sigac 0 dc {xdc} ac 1
 rsigac sigac xinac {rsource}
 xc1ac xinac vss sky130_fd_pr__cap_mim_m3_1 w=49 l=49
 vpin xinac xinac_pin 0
-xdutac vddac vss enac xinac_pin clkac clock_squarer
+xdutac vddac vss enac enac xinac_pin clkac clock_squarer
 cloadac clkac vss 50f
 
 * 6 us of settling, then 60 cycles

@@ -10,7 +10,7 @@ ven en 0 {vdd}
 vsiga siga 0 {xdc}
 rsiga siga xina {rsource}
 xc1a xina vss sky130_fd_pr__cap_mim_m3_1 w=49 l=49
-xa vdd vss en xina clka clock_squarer
+xa vdd vss en en xina clka clock_squarer
 cloada clka vss 50f
 vinja xa.gate_rep xa.bias dc 0 ac 1
 
@@ -18,7 +18,7 @@ vinja xa.gate_rep xa.bias dc 0 ac 1
 vsigb sigb 0 {xdc}
 rsigb sigb xinb {rsource}
 xc1b xinb vss sky130_fd_pr__cap_mim_m3_1 w=49 l=49
-xb vdd vss en xinb clkb clock_squarer
+xb vdd vss en en xinb clkb clock_squarer
 cloadb clkb vss 50f
 vinjb xb.gate_rep xb.bias dc 0
 iinjb 0 xb.bias dc 0 ac 1

@@ -51,7 +51,7 @@ adacr [ready_d] [ready_src] dac_ready
 Xready ready_src ready vbench 0 logic_driver
 
 * macro and its loads, the detector as the walk leaves it
-Xana vdd 0 en ibias xin xout code4 code3 code2 code1 code0 det clk_out xo_analog
+Xana vdd 0 en ibias xin xout code4 code3 code2 code1 code0 en en det clk_out xo_analog
 Cclk clk_out 0 50f
 .ic v(xana.vpk)={vpk}
 

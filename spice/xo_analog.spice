@@ -7,7 +7,7 @@
 * is the route's length at 0.2 fF/um, about twice what minimum met2 shows the
 * substrate, to cover its neighbours.
 
-.subckt xo_analog VDD VSS EN IBIAS XIN XOUT CODE4 CODE3 CODE2 CODE1 CODE0 DET CLK_OUT
+.subckt xo_analog VDD VSS EN IBIAS XIN XOUT CODE4 CODE3 CODE2 CODE1 CODE0 SQ_EN READY DET CLK_OUT
 
 * core and its gm
 Xcore VDD VSS EN XIN XOUT LS LS xo_core
@@ -21,7 +21,7 @@ Xdet VDD VSS EN XIN VBP VBN VPK VTH peak_detector
 Xcmp VDD VSS EN VPK VTH VBP DET hyst_comparator
 
 * clock output
-Xsq VDD VSS EN XIN CLK_OUT clock_squarer
+Xsq VDD VSS SQ_EN READY XIN CLK_OUT clock_squarer
 
 * wire loads: XIN 100 um from the core to both couplings, XOUT 30 um across the
 * abutment, IDAC 100 um from bias_gen to the DAC, the rest 50 um within the column
