@@ -101,3 +101,11 @@ The bench runner read only lines of the form 'name = number', and ngspice prints
 ## CI timed out at ff_cold on a machine twice as slow
 
 The clean-clone CI run of 6004154 (2026-12-26) failed: at ff_cold the calibration had not finished after its 30-minute time-out, nor the whole bench after its 40. The circuits and the sign-off benches were those of 4fc0e16, whose clean-clone run had passed in 43.8 minutes; this machine ran the same benches about twice as slowly (the calibration at tt took 14 minutes against 5.4 to 7.0, the detector's block bench up to 4.8 minutes against 2.4). In that run sign-off started the benches in the order in which the rows first name them (rn_ac, calibration, whole, growth, quiet and then the block benches), and the locked rows name the calibration before the whole bench, so the whole bench at ff_cold started 29 minutes in, after both waves of the calibration's 15 runs, and its own calibration alone took 35 minutes. Fix: time-outs of 50 minutes for the calibration and 80 for the whole bench. The CI time on such a machine stays over the 45-minute target until the calibration or the whole bench at ff_cold is made shorter.
+
+## The squarer's bias never settled within 2% on a large XIN
+
+The first runt bench took the squarer's settling after SQ_EN from the bias node itself and reported that it still left its 2% band in the microsecond before READY. With XIN near 1.3 Vpp, the swing on in1 reaches the bias node through the 400 kohm resistor and the replica's 1/gm, so the node carries a ripple of about 77 mV peak to peak at f0 around 0.8 V (tt), about 10% of its level. The bias that the first stage sees is its mean over a cycle, and the bench now settles that mean (0.14 us at tt with `signoff sim signoff/wasabi_pierce.toml squarer_runts --corner tt --samples 0`).
+
+## The runt bench took eight minutes at typical
+
+Its first cut grew XIN with a 6 us time constant, so the detector's trip fell at 18.5 us, and it ran 24.5 us at a 0.2 ns maximum step with ten squarers on the deck. It took 7.9 minutes at tt, most of it before SQ_EN, where the squarers are off but every device is still evaluated at each step of the sine. With a 4 us time constant (the trip at 12.4 us), 18.5 us in all and a 0.4 ns maximum step, it takes about 3 minutes at ff_cold and ss_hot, and its figures at tt stayed the same (no runts, first pulse 50.1% of a period).
