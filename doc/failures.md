@@ -105,3 +105,11 @@ The clean-clone CI run of 6004154 (2026-12-26) failed: at ff_cold the calibratio
 ## The walk to code 31 held at 30 in the two-cycle build
 
 The first logic bench run on the wake modes had one failure, in the build with a dwell of two cycles, floor 29 and start code 30 (`make logic`). DET was held high until READY and low after it, so the walk should have climbed from 30 to 31 and held. It held at 30, and the RTL and the reference model agreed on it. DET reaches the walk three edges after it changes, so at the end of that short first dwell the FSM still saw the high samples from BOOST, stepped down to the floor and then back up, and held where it turned. The case's expectation on the final code now applies only to dwells longer than three cycles, as the release cases already did. The RTL's dwell of 8192 cycles leaves the first direction to DET at the start code.
+
+## The squarer's bias never settled within 2% on a large XIN
+
+The first runt bench took the squarer's settling after SQ_EN from the bias node itself and reported that it still left its 2% band in the microsecond before READY. With XIN near 1.3 Vpp, the swing on in1 reaches the bias node through the 400 kohm resistor and the replica's 1/gm, so the node carries a ripple of about 77 mV peak to peak at f0 around 0.8 V (tt), about 10% of its level. The bias that the first stage sees is its mean over a cycle, and the bench now settles that mean (0.14 us at tt with `signoff sim signoff/wasabi_pierce.toml squarer_runts --corner tt --samples 0`).
+
+## The runt bench took eight minutes at typical
+
+Its first cut grew XIN with a 6 us time constant, so the detector's trip fell at 18.5 us, and it ran 24.5 us at a 0.2 ns maximum step with ten squarers on the deck. It took 7.9 minutes at tt, most of it before SQ_EN, where the squarers are off but every device is still evaluated at each step of the sine. With a 4 us time constant (the trip at 12.4 us), 18.5 us in all and a 0.4 ns maximum step, it takes about 3 minutes at ff_cold and ss_hot, and its figures at tt stayed the same (no runts, first pulse 50.1% of a period).
