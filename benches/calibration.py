@@ -18,6 +18,8 @@ PARAMETERS = loop.rtl_parameters()
 FLOOR_CODE = PARAMETERS["FLOOR_CODE"]
 BLANK_CYCLES = PARAMETERS["BLANK_CYCLES"]
 DWELL_CYCLES = PARAMETERS["DWELL_CYCLES"]
+START_CODE = PARAMETERS["START_CODE"]
+TOP_CODE = 31
 F0 = crystal.F0
 PERIOD = 1 / F0
 
@@ -63,9 +65,16 @@ OVERDRIVE = 0.15
 NOISE_OFFSET = 1e3
 IBIAS_STEP = 0.02
 
-# Walk of the RTL on the model: boost for at most 20 ms, then every dwell, and one dwell in HOLD
+# Walk of the RTL on the model: boost for at most 20 ms, then every dwell, and one dwell in HOLD. A cold wake from
+# power-up, then a warm wake from the code that it left retained
 BOOST_LIMIT_CYCLES = 20000
 WALK_ROUNDS = 6
+WAKES = ({"kind": "cold"}, {"kind": "warm"})
+
+# XIN's trough where a pad's ESD diode to VSS starts to conduct, for the highest start code that the corner allows
+PAD_DIODE_KNEE = -0.3
+# the top of the IBIAS range that the datasheet states, for the start code's limit there
+IBIAS_MAX = 1.2e-6
 
 BODY = """
 .param code=31
@@ -79,6 +88,7 @@ BODY = """
 .param level1=0
 .param level2=0
 .param enstep=0
+.param sqen=1
 {macro}
 
 * Small-signal port and large-signal drive, both from XOUT into XIN with the crystal removed
@@ -122,6 +132,11 @@ class Settling:
     soc_noise: object = None
     soc_gain_noise: object = None
     ready_estimate: float = math.nan
+    quiet: dict = field(default_factory=dict)
+    drive_points: dict = field(default_factory=dict)
+    running: dict = field(default_factory=dict)
+    drive_trough: dict = field(default_factory=dict)
+    warm: dict = field(default_factory=dict)
 
     @property
     def settled_code(self):
@@ -171,10 +186,13 @@ def deck_body(soc_bias=False):
     l1, l2 = LEVEL_SWITCH, LEVEL_SWITCH + 1e-6 + LEVEL_TIME
     # EN steps up at ENABLE_AT when enstep is 1, and stays high otherwise
     enable = f"Ven ensrc 0 pwl(0 {{vdd*(1-enstep)}} {ENABLE_AT} {{vdd*(1-enstep)}} {ENABLE_AT + 20e-9} {{vdd}})"
+    # the squarer's enable from its own source, so that the supply of every code can be read with it off, as in boost
+    squarer = "Vsq sqsrc 0 {vdd*sqen}\nXsq sqsrc sq_en vbench 0 logic_driver"
     macro = circuit.macro()
-    if "Ven ensrc 0 {vdd}" not in macro or " xo_analog\n" not in macro:
+    if "Ven ensrc 0 {vdd}" not in macro or " xo_analog\n" not in macro or macro.count(" code0 en en det ") != 1:
         raise circuit.SimulationError("the macro's enable source or instance is not where the calibration expects it")
-    macro = macro.replace("Ven ensrc 0 {vdd}", enable).replace(" xo_analog\n", f" {noise.PROBED}\n")
+    macro = macro.replace("Ven ensrc 0 {vdd}", enable + "\n" + squarer).replace(" xo_analog\n", f" {noise.PROBED}\n")
+    macro = macro.replace(" code0 en en det ", " code0 sq_en en det ")
 
     # the gain current's probe, and the gain device alone for its own flicker
     analog = (circuit.ROOT / "spice/xo_analog.spice").read_text()
@@ -185,8 +203,16 @@ def deck_body(soc_bias=False):
 
 
 def ac_sweep(session, result):
-    """Small-signal Rn and load capacitance of every code, at f0, and the DAC's headroom at rest at code 31."""
+    """Small-signal Rn and load capacitance of every code, at f0, the DAC's headroom at rest at code 31, and the supply
+    current of every code with the squarer off, as in boost."""
     for code in range(31, 0, -1):
+        quiet = circuit.values(session.send("\n".join([
+            f"alterparam code={code}", "alterparam sqen=0", "reset", "op",
+            "let quiet = -i(vdd)", 'echo "quiet = $&quiet"', "alterparam sqen=1"])))
+        if not 0 < quiet.get("quiet", math.nan) < 1e-3:
+            raise circuit.SimulationError(f"with the squarer off the operating point at code {code} draws {quiet.get('quiet')} A")
+        result.quiet[code] = quiet["quiet"]
+
         found = circuit.values(session.send("\n".join([
             f"alterparam code={code}", "reset", "op",
             "let headroom = v(vdd) - v(xout)",
@@ -307,7 +333,7 @@ def loss_estimate(result):
 def two_levels(session, code, currents, name, nodes, back=False):
     """One code driven at one peak current (A) and then another, each held LEVEL_TIME, and with back set the first
     again: the time and the nodes."""
-    vectors = " ".join(f"v({node})" for node in nodes)
+    vectors = " ".join(node if "(" in node else f"v({node})" for node in nodes)
     steps = 2 if back else 1
     session.send("\n".join([
         f"alterparam code={code}", "alterparam drive=0",
@@ -320,19 +346,23 @@ def two_levels(session, code, currents, name, nodes, back=False):
 
 
 def level_drive(session, code, target, volts_per_amp):
-    """Two drive levels around a guessed crossing at one code: [(XIN Vpp, Rn), ...]."""
+    """Two drive levels around a guessed crossing at one code: [(XIN Vpp, Rn), ...], and at each level XIN's Vpp, the
+    supply current with the squarer running and XIN's trough: [(Vpp, A, V), ...]."""
     currents = [level * target / volts_per_amp for level in LEVELS]
-    time, (xin, xout) = two_levels(session, code, currents, f"level{code}", ("xin", "xout"))
+    time, (xin, xout, supply) = two_levels(session, code, currents, f"level{code}", ("xin", "xout", "i(vdd)"))
     switch = LEVEL_SWITCH
     envelope = np.interp(time, [0, 2e-6, switch, switch + 1e-6, 1], [0, currents[0], currents[0], currents[1], currents[1]])
     current = envelope * np.sin(2 * np.pi * F0 * time)
-    points = []
+    points, levels = [], []
     for end in (switch, switch + 1e-6 + LEVEL_TIME):
         start = end - LEVEL_READ
         rn, _ = measure.rn_from_drive(time, xin - xout, current, F0, start, end)
         amplitude, _ = measure.fundamental(time, xin, F0, start, end)
         points.append((2 * amplitude, rn))
-    return points
+        inside = (time >= start) & (time < end)
+        drawn = -np.trapezoid(supply[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+        levels.append((2 * amplitude, drawn, float(xin[inside].min())))
+    return points, levels
 
 
 def direct_crossing(points, target):
@@ -364,12 +394,15 @@ def direct_crossing(points, target):
 
 def drive_code(session, result, code, guess, rounds=4):
     """Drive a code at levels around its crossing until two of them bracket the corner's Re. Returns the crossing and the points."""
-    points = []
+    points, levels = [], []
     target = crystal.effective_loss(result.load[code], result.r1)
     for _ in range(rounds):
-        points += level_drive(session, code, guess, result.volts_per_amp)
+        found, measured = level_drive(session, code, guess, result.volts_per_amp)
+        points += found
+        levels += measured
         guess, bracketed = direct_crossing(points, target)
         if bracketed:
+            result.drive_points[code] = levels
             return guess, points
     raise circuit.SimulationError(f"the drives at code {code} never bracketed Re = {target:.4g} ohm: {points}")
 
@@ -444,15 +477,103 @@ def scaled_core(result):
     return envelope.Core(table, device, result.loss, loads, result.r1)
 
 
-def walk(result, folder, name="walk"):
-    """The RTL's walk on the model from EN rising, with DET from the measured levels and delays."""
+def at_crossing(result, code):
+    """Supply current (A) with the squarer running and XIN's trough (V) at a driven code's crossing, interpolated in
+    Vpp between its drive levels."""
+    levels = sorted(result.drive_points.get(code, []))
+    if len(levels) < 2:
+        raise ValueError(f"code {code} has {len(levels)} drive levels, not two or more")
+    amplitudes, supplies, troughs = (np.array(column) for column in zip(*levels))
+    amplitude = result.direct[code]
+    return float(np.interp(amplitude, amplitudes, supplies)), float(np.interp(amplitude, amplitudes, troughs))
+
+
+def nearest_driven(result, code):
+    """The driven code nearest a code, below 31 where there is one, since code 31's drive is the only one far above
+    the walk's amplitudes."""
+    driven = [step for step in result.direct if step != TOP_CODE and step in result.drive_points] or [TOP_CODE]
+    return min(driven, key=lambda step: (abs(step - code), step))
+
+
+def supply_tables(result):
+    """Supply current of every code (A) quiet, with the squarer off as in boost, and with it running. Each code's
+    running current is its quiet one plus the squarer's and the swing's share measured at the nearest driven code."""
+    missing = [code for code in range(1, TOP_CODE + 1) if code not in result.quiet]
+    if missing:
+        raise ValueError(f"no quiet supply current at codes {missing}")
+    extra = {code: at_crossing(result, code)[0] - result.quiet[code] for code in result.direct if code in result.drive_points}
+    running = {code: result.quiet[code] + extra[nearest_driven(result, code)] for code in result.quiet}
+    return {"quiet": dict(result.quiet), "running": running}
+
+
+def ramp_trough(result, amplitude):
+    """XIN's trough (V) on code 31's ramp at an amplitude (Vpp)."""
+    amplitudes, troughs = sort(*result.xin_trough)
+    if not amplitudes[0] <= amplitude <= amplitudes[-1]:
+        raise ValueError(f"{amplitude:.3f} Vpp lies outside the ramp's {amplitudes[0]:.3f} to {amplitudes[-1]:.3f} Vpp")
+    return float(np.interp(amplitude, amplitudes, troughs))
+
+
+def trough(result, code, amplitude):
+    """XIN's trough (V) at a code and amplitude: code 31's ramp, moved by what the nearest driven code's own drive
+    showed at its crossing, since XIN's DC level falls with the code."""
+    if code == TOP_CODE:
+        return ramp_trough(result, amplitude)
+    step = nearest_driven(result, code)
+    offset = at_crossing(result, step)[1] - ramp_trough(result, result.direct[step])
+    return ramp_trough(result, amplitude) + offset
+
+
+def xin_lowest(result, wake):
+    """XIN's lowest voltage over a wake: the trough at the largest amplitude that each code reached."""
+    return min(trough(result, int(code), amplitude) for code, amplitude in wake["peaks"].items())
+
+
+def start_code_limit(result, scale=1.0):
+    """The highest code whose own settled amplitude keeps XIN's trough at the pad diode's knee or above. With IBIAS
+    scaled, every unit's current scales with it, so a code acts as the code scale times higher would at the nominal
+    IBIAS, and its amplitude is interpolated between the two codes around that."""
+    allowed = FLOOR_CODE - 1
+    for code in range(FLOOR_CODE, TOP_CODE + 1):
+        equivalent = code * scale
+        if equivalent > TOP_CODE:
+            break
+        below, above = math.floor(equivalent), math.ceil(equivalent)
+        amplitudes = [result.core.settled(step) for step in (below, above)]
+        if not all(math.isfinite(amplitude) for amplitude in amplitudes):
+            break
+        amplitude = amplitudes[0] + (equivalent - below) * (amplitudes[1] - amplitudes[0])
+        if trough(result, code, amplitude) < PAD_DIODE_KNEE:
+            break
+        allowed = code
+    return allowed
+
+
+def exit_kind(wake):
+    """How a wake's walk ended: on the floor, on the release (a step up after stepping down), climbing until DET
+    rose, at the top code, or holding the code that it jumped to."""
+    codes = [code for _, code in wake["codes"]][1:]
+    steps = np.diff(codes)
+    if steps.size == 0:
+        return "floor" if codes[-1] == FLOOR_CODE else "top" if codes[-1] == TOP_CODE else "start"
+    if steps[-1] < 0:
+        return "floor"
+    if np.any(steps < 0):
+        return "release"
+    return "top" if codes[-1] == TOP_CODE else "climb"
+
+
+def walk(result, folder, name="walk", wakes=WAKES):
+    """The RTL's wakes on the model from power-up, with DET from the measured levels and delays."""
     detector = Detector(result.trip, result.release, result.rise_delay, result.fall_delay)
-    limit = BLANK_CYCLES + BOOST_LIMIT_CYCLES + 32 * DWELL_CYCLES
-    found, trace = loop.run(result.core, detector, folder, START_VPP, result.bias_settle, DWELL_CYCLES, limit, name=name)
-    if found["ready_s"] is None:
-        raise circuit.SimulationError(f"READY never rose in {found['cycles']} cycles of the walk on the model")
-    if found["hold_code"] is None:
-        raise circuit.SimulationError(f"the walk on the model did not reach HOLD in {found['cycles']} cycles")
+    limit = BLANK_CYCLES + BOOST_LIMIT_CYCLES + 34 * DWELL_CYCLES
+    found, trace = loop.run(result.core, detector, folder, START_VPP, result.bias_settle, DWELL_CYCLES, limit,
+                            supply_tables(result), wakes, name=name)
+    for index, wake in enumerate(found):
+        if wake["ready_s"] is None:
+            raise circuit.SimulationError(f"READY never rose in {wake['cycles']} cycles of wake {index} on the model")
+        if wake["hold_code"] is None:
+            raise circuit.SimulationError(f"wake {index} on the model did not reach HOLD in {wake['cycles']} cycles")
     return found, trace
 
 
@@ -481,18 +602,20 @@ def calibrate(session, result, folder, r1=crystal.R1, name="walk"):
     result.direct, result.scaled = {}, {}
     result.ready_estimate = ready_estimate(result)
 
-    # Code 31's own settled amplitude, which must clear the trip level
-    result.core = scaled_core(result)
-    guess = result.core.settled(31)
-    if not math.isfinite(guess):
-        guess = 1.2 * result.drive[31][0].max()
-    result.direct[31], _ = drive_code(session, result, 31, guess)
+    # Code 31's own settled amplitude, which must clear the trip level, and the start code's, which sets XIN's trough
+    for code in sorted({TOP_CODE, START_CODE}, reverse=True):
+        result.core = scaled_core(result)
+        guess = result.core.settled(code)
+        if not math.isfinite(guess):
+            guess = 1.2 * result.drive[31][0].max() if code == TOP_CODE else result.trip
+        result.direct[code], _ = drive_code(session, result, code, guess)
 
     for _ in range(WALK_ROUNDS):
         result.core = scaled_core(result)
-        result.walk, result.trace = walk(result, folder, name)
-        hold = result.walk["hold_code"]
-        wanted = [code for code in (hold, hold - 1) if FLOOR_CODE <= code < 31 and code not in result.direct]
+        (result.walk, result.warm), result.trace = walk(result, folder, name)
+        holds = {result.walk["hold_code"], result.warm["hold_code"]}
+        wanted = sorted({code for hold in holds for code in (hold, hold - 1)
+                         if FLOOR_CODE <= code < TOP_CODE and code not in result.direct}, reverse=True)
         if not wanted:
             return result
         for code in wanted:
@@ -638,28 +761,41 @@ def phase_noise(result):
 
 
 def walk_codes(result):
-    """The codes that the walk dwelt on, from full code down to where it held."""
-    return sorted({code for _, code in result.walk["codes"]}, reverse=True)
+    """The codes that the cold walk dwelt on after its jump, highest first."""
+    return sorted({code for _, code in result.walk["codes"][1:]}, reverse=True)
 
 
-def xin_lowest(result):
-    """XIN's lowest voltage in the walk: its trough on the code-31 ramp at the walk's largest amplitude."""
-    largest = float(np.max(result.trace[:, 1]))
-    amplitudes, troughs = sort(*result.xin_trough)
-    if not amplitudes[0] <= largest <= amplitudes[-1]:
-        raise ValueError(f"the walk's largest amplitude {largest:.3f} Vpp lies outside the ramp's range")
-    return float(np.interp(largest, amplitudes, troughs))
+def wake_figures(result, wake, prefix):
+    """Time, code, XIN's trough and charge of one wake, from EN rising to HOLD."""
+    return {
+        f"{prefix}ready_ms": wake["ready_s"] * 1e3,
+        f"{prefix}hold_ms": wake["hold_s"] * 1e3,
+        f"{prefix}code": wake["hold_code"],
+        f"{prefix}dwells": len(wake["codes"]) - 1,
+        f"{prefix}xin_lowest_v": xin_lowest(result, wake),
+        f"{prefix}charge_nc": wake["charge_c"] * 1e9,
+    }
 
 
 def figures(result):
     code = result.settled_code
     relaxation = {step: result.core.relaxation_time(step) for step in walk_codes(result)}
     scaled = result.scaled.get(code, math.nan)
+    supplies = supply_tables(result)
     return {
         "ready_ms": result.walk["ready_s"] * 1e3,
         "ready_estimate_ms": result.ready_estimate * 1e3,
         "settled_code": code,
-        "walk_exit_release": int(result.walk["exit"] == "release"),
+        "walk_exit_release": int(exit_kind(result.walk) == "release"),
+        "start_code": START_CODE,
+        "start_code_limit": start_code_limit(result),
+        "start_code_limit_ibias_max": start_code_limit(result, IBIAS_MAX / circuit.IBIAS),
+        **wake_figures(result, result.walk, "cold_"),
+        **wake_figures(result, result.warm, "warm_"),
+        "warm_code_offset": result.warm["hold_code"] - code,
+        "quiet_boost_ua": supplies["quiet"][TOP_CODE] * 1e6,
+        "quiet_settled_ua": supplies["quiet"][code] * 1e6,
+        "running_settled_ua": supplies["running"][code] * 1e6,
         "rn_settled_ohm": result.rn_ac[code],
         "amplitude_vpp": result.settled_amplitude,
         "model_hold_vpp": result.walk["final_vpp"],
@@ -679,7 +815,6 @@ def figures(result):
         "scaled_amplitude_error_pct": abs(scaled / result.direct[code] - 1) * 100 if code != 31 else math.nan,
         "full_code_vpp": result.direct[31],
         "full_code_trip_ratio": trip_ratio(result.direct[31], result.trip),
-        "xin_lowest_v": xin_lowest(result),
         **phase_noise(result),
     }
 
@@ -700,6 +835,7 @@ def record(result, folder):
         "direct": result.direct,
         "loss_target": {code: crystal.effective_loss(result.load[code], result.r1) for code in result.direct},
         "walk": result.walk,
+        "warm": result.warm,
         "trip": result.trip,
         "release": result.release,
     }

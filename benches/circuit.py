@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -148,6 +149,7 @@ class Session:
         """Run the commands and return what ngspice printed for them."""
         self.count += 1
         marker = f"end of step {self.count}"
+        started = time.monotonic()
         self.process.stdin.write(commands + f'\necho "{marker}"\n')
         self.process.stdin.flush()
         lines = []
@@ -158,6 +160,7 @@ class Session:
             lines.append(line)
         else:
             raise SimulationError(f"{self.name}: ngspice stopped, see {self.folder / self.name}.log")
+        self.log.write(f"* step {self.count} took {time.monotonic() - started:.1f} s\n")
         self.log.flush()
         text = "".join(lines)
         if FAILURE.search(text):

@@ -30,7 +30,9 @@ def startup(run):
     folder = run / "spec/calibration" / corner
     trace = np.load(folder / "walk_trace.npy")
     walk = json.loads((folder / "calibration.json").read_text())
-    time, amplitude, det, ready_line, code = trace.T
+    time, amplitude, det, ready_line, code, wake = trace.T[:6]
+    cold = wake == 0
+    time, amplitude, det, ready_line, code = (column[cold] for column in (time, amplitude, det, ready_line, code))
     milliseconds = time * 1e3
 
     fig, axes = plt.subplots(3, 2, figsize=(9, 6), sharex="col", gridspec_kw={"height_ratios": [3, 1, 1.5]})
@@ -50,12 +52,62 @@ def startup(run):
         bottom.set_ylabel("code")
         bottom.set_xlabel("time from EN (ms)")
     axes[0, 0].set_title("start-up")
-    axes[0, 1].set_title(f"whole walk, holds code {walk['walk']['hold_code']}")
+    axes[0, 1].set_title(f"cold walk, holds code {walk['walk']['hold_code']}")
     fig.suptitle(f"Envelope model with the FSM's RTL, {corner}", fontsize=10)
     fig.tight_layout()
     fig.savefig(DOC / "startup.png", dpi=90)
     plt.close(fig)
     return corner
+
+
+def timing(run, corner="tt"):
+    """EN, RST_N, READY, SETTLED, CODE and CLK_OUT through a cold wake and a warm one, from the model's walk."""
+    folder = run / "spec/calibration" / corner
+    trace = np.load(folder / "walk_trace.npy")
+    walk = json.loads((folder / "calibration.json").read_text())
+    time, _, _, ready, code, wake, settled, squarer = trace.T
+    wakes = [walk["walk"], walk["warm"]]
+
+    # each wake on its own time axis from EN rising, with a short sleep drawn between them
+    gap = 2.0
+    panels = []
+    for index, found in enumerate(wakes):
+        mine = wake == index
+        start = time[mine][0]
+        milliseconds = (time[mine] - start) * 1e3
+        panels.append((milliseconds, ready[mine], settled[mine], squarer[mine], code[mine], found))
+    span = max(panel[0][-1] for panel in panels)
+
+    fig, axes = plt.subplots(6, 1, figsize=(9, 5.2), sharex=True)
+    names = ["RST_N", "EN", "READY", "SETTLED", "CODE", "CLK_OUT"]
+    for index, (milliseconds, ready_line, settled_line, squarer_line, code_line, found) in enumerate(panels):
+        shift = index * (span + gap)
+        x = milliseconds + shift
+        low = [shift - gap / 2, shift] if index else [-gap / 2, 0]
+        axes[0].step([-gap, x[-1]] if not index else [shift - gap, x[-1]], [1, 1], where="post", color="k")
+        axes[1].step(np.concatenate([low, x]), np.concatenate([[0, 0], np.ones_like(x)]), where="post", color="k")
+        axes[2].step(x, ready_line, where="post", color="C2")
+        axes[3].step(x, settled_line, where="post", color="C3")
+        axes[4].step(x, code_line, where="post", color="C0")
+        for when, value in found["codes"][1:]:
+            axes[4].text(shift + when * 1e3, value + 1, f"{value:d}", fontsize=6, ha="left")
+        running = ready_line > 0.5
+        axes[5].fill_between(x, 0, 1, where=running, step="post", color="C1", alpha=0.5, lw=0)
+        label = "cold wake" if index == 0 else "warm wake"
+        axes[0].text(shift + span / 2, 1.3, f"{label}: HOLD at code {found['hold_code']} after {found['hold_s'] * 1e3:.1f} ms",
+                     ha="center", fontsize=7)
+    axes[0].step([-gap, -gap / 2, -gap / 2], [0, 0, 1], where="post", color="k")
+    for axis, name in zip(axes, names):
+        axis.set_ylabel(name, rotation=0, ha="right", va="center", fontsize=8)
+        if name != "CODE":
+            axis.set_yticks([])
+            axis.set_ylim(-0.2, 1.6)
+    axes[4].set_ylim(0, 34)
+    axes[5].set_xlabel("time from each wake's EN rising (ms); CLK_OUT is drawn as a band while it runs")
+    fig.suptitle(f"Cold and warm wake, envelope model with the FSM's RTL, {corner}", fontsize=10)
+    fig.tight_layout()
+    fig.savefig(DOC / "wakes.png", dpi=90)
+    plt.close(fig)
 
 
 def rn_curves(run):
@@ -112,12 +164,13 @@ def main(arguments):
     run = Path(arguments[0]) if arguments else circuit.ROOT / "build/signoff/wasabi_pierce"
     try:
         corner = startup(run)
+        timing(run)
         rn_curves(run)
         corners(run)
     except (FileNotFoundError, KeyError, ValueError) as error:
         print(f"plots failed: {error}", file=sys.stderr)
         return 1
-    print(f"start-up drawn at {corner}; doc/startup.png, doc/rn.png, doc/corners.png from {run}")
+    print(f"start-up drawn at {corner}; doc/startup.png, doc/wakes.png, doc/rn.png, doc/corners.png from {run}")
     return 0
 
 

@@ -66,13 +66,18 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
         floor = rtl_parameters()["FLOOR_CODE"]
         data = np.loadtxt(folder / "quiet.txt", ndmin=2)
-        if data.shape[1] != 40:
-            raise ValueError(f"quiet.txt has {data.shape[1]} columns, not 40")
+        if data.shape[1] != 44:
+            raise ValueError(f"quiet.txt has {data.shape[1]} columns, not 44")
         time = data[:, 0]
-        xin, shifter, squarer, vbn, dac, clock, ready, _, supply, supply_set = (data[:, column] for column in range(1, 21, 2))
+        xin, shifter, squarer, vbn, dac, clock_set, ready, _, supply, supply_set = (data[:, column] for column in range(1, 21, 2))
         codes, codes_set = data[:, 21:31:2].T, data[:, 31:41:2].T
+        clock, squarer_enable = data[:, 41], data[:, 43]
         settle = measure.slowest_settling(time, (xin, shifter, squarer, vbn, dac), ENABLE)
-        edges = measure.edge_count(time, clock, vdd / 2, ENABLE + settle) + measure.edge_count(time, ready, vdd / 2, ENABLE)
+        edges = (measure.edge_count(time, clock_set, vdd / 2, ENABLE + settle) + measure.edge_count(time, clock, vdd / 2, ENABLE)
+                 + measure.edge_count(time, ready, vdd / 2, ENABLE))
+        # with no crystal DET never trips, so the FSM keeps the squarer off through boost
+        if np.any(squarer_enable[time > ENABLE] > vdd / 2):
+            raise ValueError("the FSM enabled the squarer with no crystal on the pins")
 
         boost = held_code(time, codes, vdd, *ON_WINDOW)
         if boost != TOP_CODE:

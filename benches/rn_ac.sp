@@ -16,8 +16,8 @@ Xcode2 csrc code2 vdd 0 logic_driver
 Xcode1 csrc code1 vdd 0 logic_driver
 Xcode0 csrc code0 vdd 0 logic_driver
 
-* macro and its loads
-Xana vdd 0 en ibias xin xout code4 code3 code2 code1 code0 en en det clk_out xo_analog
+* macro and its loads, the squarer off and CLK_OUT gated as in boost, before the detector trips
+Xana vdd 0 en ibias xin xout code4 code3 code2 code1 code0 0 0 det clk_out xo_analog
 Cclk clk_out 0 50f
 Xsync det vdd 0 sync_load
 

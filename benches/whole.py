@@ -1,4 +1,5 @@
-"""Whole bench: the macro on transistors with the crystal, holding the settled code with the FSM co-simulated."""
+"""Whole bench: the macro on transistors with the crystal, holding the settled code with the FSM co-simulated, its
+squarer running and its CLK_OUT gate open, as the walk leaves them."""
 
 import subprocess
 import sys
@@ -37,21 +38,25 @@ Vbench vbench 0 {{vdd}}
 Ibias vdd ibias {ibias}
 Ven ensrc 0 {{vdd}}
 Xen ensrc en vbench 0 logic_driver
+Vrst rst_n 0 {{vdd}}
 Vclk clksrc 0 pulse(0 {{vdd}} 0.5u 1n 1n 0.499u 1u)
 Xclk clksrc clk_aon vbench 0 logic_driver
 
-* FSM, preloaded to HOLD, between bridges; its code lines reach the macro through real gates
-aadc [clk_aon en det] [clk_d en_d det_d] adc_in
+* FSM, preloaded to HOLD, between bridges; its code lines, READY and the squarer's enable reach the macro through
+* real gates. The flag lines come inverted from the wrapper, so that they read high from the first step on
+aadc [clk_aon en rst_n det] [clk_d en_d rst_n_d det_d] adc_in
 .model adc_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1n fall_delay=1n)
-afsm [clk_d en_d det_d] [code_d4 code_d3 code_d2 code_d1 code_d0 ready_d] fsm
+afsm [clk_d en_d rst_n_d det_d] [code_d4 code_d3 code_d2 code_d1 code_d0 ready_d settled_d sq_en_d] fsm
 .model fsm d_cosim simulation="ivlng" sim_args=["fsm.vvp"]
 {bridges}
-.model dac_ready dac_bridge(out_low={{vdd}} out_high=0 out_undef={{vdd/2}} t_rise=1n t_fall=1n)
-adacr [ready_d] [ready_src] dac_ready
+.model dac_flag dac_bridge(out_low={{vdd}} out_high=0 out_undef={{vdd/2}} t_rise=1n t_fall=1n)
+adacr [ready_d settled_d sq_en_d] [ready_src settled_src sq_en_src] dac_flag
 Xready ready_src ready vbench 0 logic_driver
+Xsettled settled_src settled vbench 0 logic_driver
+Xsq_en sq_en_src sq_en vbench 0 logic_driver
 
 * macro and its loads, the detector as the walk leaves it
-Xana vdd 0 en ibias xin xout code4 code3 code2 code1 code0 en en det clk_out xo_analog
+Xana vdd 0 en ibias xin xout code4 code3 code2 code1 code0 sq_en ready det clk_out xo_analog
 Cclk clk_out 0 50f
 .ic v(xana.vpk)={vpk}
 
@@ -69,9 +74,9 @@ echo "interpolated = 1"
 else
 echo "interpolated = 0"
 end
-save v(xin) v(det) v(clk_out) i(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(ready)
+save v(xin) v(det) v(clk_out) i(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(ready) v(settled) v(sq_en)
 tran {step} {stop} 0 {step}
-wrdata whole.txt v(xin) v(det) v(clk_out) i(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(ready)
+wrdata whole.txt v(xin) v(det) v(clk_out) i(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(ready) v(settled) v(sq_en)
 .endc
 """
 
@@ -150,12 +155,16 @@ def waveform_figures(time, columns, code, vdd):
     """Envelope rate, duty cycle, supply current and mean XIN amplitude over the fit window, once the FSM is seen holding."""
     if not np.all(np.isfinite(columns)):
         raise ValueError("the whole bench's waveforms hold non-numbers")
+    if columns.shape[1] != 12:
+        raise ValueError(f"the whole bench wrote {columns.shape[1]} signals, not 12")
     xin, clock, supply = columns[:, 0], columns[:, 2], columns[:, 3]
-    codes, ready = columns[:, 4:9], columns[:, 9]
+    codes, flags = columns[:, 4:9], columns[:, 9:12]
     window = time >= SETTLE
     held = sum(int(round(np.median(codes[window, bit]) / vdd)) << bit for bit in range(5))
-    if held != code or np.median(ready[window]) < vdd / 2:
-        raise circuit.SimulationError(f"the FSM shows code {held}, READY {np.median(ready[window]):.2f} V, not code {code} held")
+    lowest = flags[window].min(axis=0)
+    if held != code or np.any(lowest < vdd / 2):
+        raise circuit.SimulationError(f"the FSM shows code {held} with READY, SETTLED and the squarer's enable at least "
+                                      f"{', '.join(f'{level:.2f}' for level in lowest)} V, not code {code} held")
     cycles = int(FIT / PERIOD) - 2
     rate = measure.envelope_rate(time, xin, F0, SETTLE, cycles=cycles)
     mean_vpp = float(np.mean(cycle_swings(time, xin, cycles)[1]))

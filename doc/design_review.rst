@@ -41,8 +41,12 @@ where a locked row depends on it.
    * - R5
      - EN resets the code on every wake, so an SoC that wakes for 50 ms never reaches the settled current.
      - Degrades current
-     - The keep-warm mode will gate the DAC and squarer without resetting the FSM. EN stays the full reset.
-     - nothing yet: the keep-warm mode is not built and is listed in signoff/pending
+     - EN low no longer clears the code that the FSM held: a warm wake jumps to it on the trip and walks from
+       there, and only RST_N clears it. A warm wake reaches HOLD in one or two dwells after READY instead of the
+       cold walk's several, with its charge printed beside the cold wake's. EN stays the full stop of the analog part.
+     - calibration (cold and warm wakes with the RTL in the loop: warm_hold_ms, warm_charge_nc, and the project rows
+       warm_wake_code and warm_wake_code_mismatch); logic_bench (warm-wake and RST_N cases); make esr-sweep (warm
+       wakes from two codes below and above)
    * - R6
      - The ss corners' high MIM takes a fifth of the margin, so the plan's gm missed rn_full at ss_hot.
      - Blocking
@@ -221,8 +225,12 @@ the FSM taken through its mode changes in Icarus. These findings came out of it.
      - XIN swings 0.67 to 0.79 V below VSS for about 0.1 s after every enable, where a pad's ESD diode would clamp
        it and inject into the substrate.
      - Reliability
-     - Not fixed here: the jump to a start code on the trip is FSM and model work that the wake modes cover.
-     - nothing yet; the calibration prints xin_lowest_v at every corner
+     - On the trip the FSM jumps to START_CODE, the highest code whose own amplitude keeps XIN's trough at -0.3 V
+       or above at every corner with IBIAS up to 1.2 uA, from the model's settled amplitudes and the troughs that
+       the drives measure (calibration.start_code_limit and start_code_limit_ibias_max), and walks down or up from
+       there. The walk now takes a few dwells instead of 23.
+     - calibration (cold_xin_lowest_v, project rows xin_lowest and xin_lowest_mismatch); logic_bench (jump, walk
+       down and walk up cases)
    * - X3
      - The phase-noise estimate took Leeson's floor referred to R1 and the gain device's own flicker corner for fc,
        while the bias loop holds the gain current to the DAC's.
@@ -251,11 +259,12 @@ the FSM taken through its mode changes in Icarus. These findings came out of it.
      - The quiet bench takes the boost and settled currents from its transient (a second macro held at the settled
        code), reads the current with EN low from rest, and carries 2 pF on IBIAS from an SoC-like mirror. The
        datasheet states the CLK_AON behaviour that the FSM bench's clock-stop cases check, and the supply pushing.
-       gm_dac's bench runs at 0.30 V of headroom and at ss_cold. The CLK_OUT gate and the CODE outputs are not
-       built here: the wake modes cover them.
-     - quiet (idd_en_low_na, idd_boost_quiet_ua, idd_settled_quiet_ua, startup with 2 pF on IBIAS); logic_bench
-       (clock_stop and reset_without_clock cases); gm_dac's full_scale and min_step at ss_cold; for the CLK_OUT gate
-       and CODE, nothing yet
+       gm_dac's bench runs at 0.30 V of headroom and at ss_cold. CODE[4:0] and SETTLED are macro outputs. The
+       squarer is enabled by the FSM on the first DET sample, three CLK_AON cycles before READY, and a latch-based
+       clock gate inside clock_squarer keeps CLK_OUT low until READY, with whole pulses, whatever READY's phase.
+     - quiet (idd_en_low_na, idd_boost_quiet_ua with the squarer off, idd_settled_quiet_ua, startup with 2 pF on
+       IBIAS); logic_bench (clock_stop and reset_without_clock cases, settled and squarer_en against the model);
+       gm_dac's full_scale and min_step at ss_cold; squarer_runts (project row clock_runts, READY at eight phases)
    * - Y1
      - The IBIAS range fails at its low end with resistors low: at ss, 1.62 V, 105 C, resistors low, capacitors high
        and 0.8 uA the walk ran to the floor code with 174.5 ohm and 0.364 Vpp, and at -40 C with 0.360 Vpp.

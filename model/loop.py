@@ -17,10 +17,10 @@ class WalkError(RuntimeError):
 
 
 def rtl_parameters(text=None):
-    """The defaults of the FSM's three parameters, from its source (the RTL file unless a text is given)."""
+    """The defaults of the FSM's parameters, from its source (the RTL file unless a text is given)."""
     text = RTL.read_text() if text is None else text
     found = {}
-    for name in ("DWELL_CYCLES", "BLANK_CYCLES", "FLOOR_CODE"):
+    for name in ("DWELL_CYCLES", "BLANK_CYCLES", "FLOOR_CODE", "START_CODE"):
         match = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
         if not match:
             raise ValueError(f"{RTL.name} has no parameter {name}")
@@ -28,8 +28,11 @@ def rtl_parameters(text=None):
     return found
 
 
-def run(core, detector, folder, start_vpp, bias_settle, hold_cycles, limit_cycles, parameters=None, name="walk"):
-    """One walk from EN rising. Returns the walk's result and its trace (time, Vpp, DET, READY, code)."""
+def run(core, detector, folder, start_vpp, bias_settle, hold_cycles, limit_cycles, supply, wakes=({},), parameters=None,
+        name="walk"):
+    """Wakes from a power-up reset, each from EN rising, with the supply current per code (A) quiet and with the squarer
+    running. A wake's plan may give a retained code to preload. Returns each wake's result and the trace
+    (time, Vpp, DET, READY, code, wake, SETTLED, the squarer's enable)."""
     from cocotb_tools.runner import get_results, get_runner
 
     folder = Path(folder)
@@ -40,7 +43,10 @@ def run(core, detector, folder, start_vpp, bias_settle, hold_cycles, limit_cycle
         stale.unlink(missing_ok=True)
     inputs.write_text(json.dumps({"core": core.as_dict(), "detector": detector.as_dict(), "clock_period": CLOCK_PERIOD,
                                   "start_vpp": start_vpp, "bias_settle": bias_settle, "hold_cycles": int(hold_cycles),
-                                  "limit_cycles": int(limit_cycles)}))
+                                  "limit_cycles": int(limit_cycles),
+                                  "supply": {state: {str(code): float(value) for code, value in table.items()}
+                                             for state, table in supply.items()},
+                                  "wakes": list(wakes)}))
 
     build = folder / f"{name}_build"
     runner = get_runner("icarus")
@@ -57,4 +63,4 @@ def run(core, detector, folder, start_vpp, bias_settle, hold_cycles, limit_cycle
     tests, failed = get_results(results)
     if tests != 1 or failed or not result_file.is_file() or not trace_file.is_file():
         raise WalkError(f"the walk failed ({tests} run, {failed} failed), see {folder / (name + '_test.log')}")
-    return json.loads(result_file.read_text()), np.load(trace_file)
+    return json.loads(result_file.read_text())["wakes"], np.load(trace_file)

@@ -1,7 +1,9 @@
 """The calibration walk: the FSM's RTL in Icarus, the envelope and the detector in Python, one CLK_AON cycle a step.
 
 Run by model.loop under cocotb. Before each rising edge of CLK_AON the amplitude advances over one period at the
-code that the RTL drives, and the detector hands DET to the RTL.
+code that the RTL drives, and the detector hands DET to the RTL. A run is a power-up reset followed by one or more
+wakes, each from EN rising with the crystal back at its start amplitude, so that a warm wake sees the code that the
+wake before it left retained.
 """
 
 import json
@@ -16,48 +18,57 @@ from cocotb.triggers import Timer
 from model.detector import Detector
 from model.envelope import Core
 
-HOLD_STATE = 3
 RESET_CYCLES = 4
+SLEEP_CYCLES = 8
 TRACE_EVERY = 20
 
 
-@cocotb.test()
-async def walk(dut):
-    inputs = json.loads(Path(os.environ["WALK_INPUTS"]).read_text())
-    core = Core.from_dict(inputs["core"])
-    detector = Detector.from_dict(inputs["detector"])
-    period = inputs["clock_period"]
-    half = Timer(round(period / 2 * 1e9), unit="ns")
+class Clock:
+    def __init__(self, dut, period):
+        self.dut, self.period = dut, period
+        self.half = Timer(round(period / 2 * 1e9), unit="ns")
 
-    # RST_N and EN low with the clock running, RST_N released first, then EN half a period before an edge
-    dut.rst_n.value = 0
-    dut.en.value = 0
-    dut.det.value = 0
-    dut.clk.value = 0
-    for index in range(RESET_CYCLES):
-        await half
-        dut.clk.value = 1
-        await half
-        dut.clk.value = 0
-        if index == RESET_CYCLES // 2 - 1:
-            dut.rst_n.value = 1
+    async def cycles(self, count):
+        for _ in range(count):
+            await self.half
+            self.dut.clk.value = 1
+            await self.half
+            self.dut.clk.value = 0
+
+
+def supply(table, code, running):
+    """Supply current (A) at a code, with the squarer running or not."""
+    return table["running" if running else "quiet"][str(code)]
+
+
+async def wake(dut, clock, core, inputs, offset, trace, index):
+    """One wake from EN rising until HOLD and hold_cycles more. Returns what it did; times are from EN rising."""
+    detector = Detector.from_dict(inputs["detector"])
+    period = clock.period
     dut.en.value = 1
 
     amplitude = inputs["start_vpp"]
     code = int(dut.code.value)
-    result = {"ready_s": None, "hold_code": None, "exit": None, "hold_s": None, "codes": [[0.0, code]]}
-    trace = []
+    found = {"ready_s": None, "hold_code": None, "hold_s": None, "codes": [[0.0, code]],
+             "charge_c": 0.0, "peaks": {}}
     hold_left = None
     time = 0.0
     for cycle in range(inputs["limit_cycles"]):
-        await half
+        # the squarer's enable and the code as they stood over this period
+        running = int(dut.squarer_en.value)
+        if found["hold_s"] is None:
+            found["charge_c"] += supply(inputs["supply"], code, running) * period
+
+        await clock.half
         time += period
         if time > inputs["bias_settle"]:
             amplitude = core.step(code, amplitude, period)
+        peak = found["peaks"].get(code, 0.0)
+        found["peaks"][code] = max(peak, amplitude)
         det = detector.update(amplitude, time)
         dut.det.value = int(det)
         dut.clk.value = 1
-        await half
+        await clock.half
         dut.clk.value = 0
 
         # what the RTL drives after the edge
@@ -65,23 +76,63 @@ async def walk(dut):
         code = int(dut.code.value)
         ready = int(dut.ready.value)
         if code != previous:
-            result["codes"].append([time, code])
-        if ready and result["ready_s"] is None:
-            result["ready_s"] = time
-        if hold_left is None and int(dut.state.value) == HOLD_STATE:
-            result["hold_code"], result["hold_s"] = code, time
-            result["exit"] = "release" if code > previous else "floor"
+            found["codes"].append([time, code])
+        if ready and found["ready_s"] is None:
+            found["ready_s"] = time
+            # the jump is listed even where the start code is the top code itself
+            if code == previous:
+                found["codes"].append([time, code])
+        settled = int(dut.settled.value)
+        if hold_left is None and settled:
+            found["hold_code"], found["hold_s"] = code, time
             hold_left = inputs["hold_cycles"]
         if cycle % TRACE_EVERY == 0 or code != previous:
-            trace.append((time, amplitude, det, ready, code))
+            trace.append((offset + time, amplitude, det, ready, code, index, settled, int(dut.squarer_en.value)))
         if hold_left is not None:
             hold_left -= 1
             if hold_left <= 0:
                 break
 
-    result["cycles"] = cycle + 1
-    result["final_vpp"] = amplitude
-    np.save(Path(os.environ["WALK_TRACE"]), np.array(trace))
-    Path(os.environ["WALK_RESULT"]).write_text(json.dumps(result))
+    found["cycles"] = cycle + 1
+    found["final_vpp"] = amplitude
+    found["max_vpp"] = max(found["peaks"].values())
+    found["peaks"] = {str(key): value for key, value in found["peaks"].items()}
     if not math.isfinite(amplitude):
         raise AssertionError(f"the envelope left the numbers: {amplitude}")
+    return found, offset + time
+
+
+@cocotb.test()
+async def walk(dut):
+    inputs = json.loads(Path(os.environ["WALK_INPUTS"]).read_text())
+    core = Core.from_dict(inputs["core"])
+    clock = Clock(dut, inputs["clock_period"])
+
+    # power-up: RST_N and EN low with the clock running, then RST_N released
+    dut.en.value = 0
+    dut.rst_n.value = 0
+    dut.det.value = 0
+    dut.clk.value = 0
+    await clock.cycles(RESET_CYCLES)
+    dut.rst_n.value = 1
+    await clock.cycles(RESET_CYCLES)
+
+    wakes, trace, time = [], [], 0.0
+    for index, plan in enumerate(inputs["wakes"]):
+        if index:
+            # asleep: EN low long enough for both synchronisers to clear, the crystal back at its start
+            dut.en.value = 0
+            dut.det.value = 0
+            await clock.cycles(SLEEP_CYCLES)
+            time += SLEEP_CYCLES * clock.period
+        if plan.get("retained") is not None:
+            dut.kept.value = int(plan["retained"])
+            dut.kept_valid.value = 1
+            await clock.cycles(1)
+            time += clock.period
+        found, time = await wake(dut, clock, core, inputs, time, trace, index)
+        found["kind"] = plan.get("kind", "warm" if index else "cold")
+        wakes.append(found)
+
+    np.save(Path(os.environ["WALK_TRACE"]), np.array(trace))
+    Path(os.environ["WALK_RESULT"]).write_text(json.dumps({"wakes": wakes}))

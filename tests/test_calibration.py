@@ -96,14 +96,81 @@ def test_scaled_core_follows_the_series_loss():
     assert calibration.scaled_core(result).settled(31) == pytest.approx(1.1, rel=2e-3)
 
 
-def test_xin_lowest_reads_the_trough_at_the_largest_amplitude():
+def trough_settling():
+    # the ramp's trough falls 0.4 V for each Vpp; code 12 was driven to 0.6 Vpp with its trough 0.05 V below the ramp's
     result = calibration.Settling()
-    result.xin_trough = (np.array([1.5, 0.5]), np.array([-0.3, 0.1]))
-    result.trace = np.array([[0.0, 2e-5, 0, 0, 31], [1e-3, 1.0, 1, 1, 30], [2e-3, 0.6, 1, 1, 29]])
-    assert calibration.xin_lowest(result) == pytest.approx(-0.1)
-    result.trace[1, 1] = 1.8
+    result.xin_trough = (np.array([1.5, 0.3]), np.array([-0.3, 0.18]))
+    result.direct = {31: 1.4, 12: 0.6}
+    result.drive_points = {31: [(1.3, 50e-6, -0.22), (1.5, 52e-6, -0.3)],
+                           12: [(0.55, 30e-6, 0.03), (0.65, 32e-6, -0.03)]}
+    return result
+
+
+def test_trough_of_code_31_is_the_ramp():
+    result = trough_settling()
+    assert calibration.trough(result, 31, 1.0) == pytest.approx(-0.1)
+
+
+def test_trough_of_another_code_is_moved_by_its_drive():
+    # code 12's drive reads 0.0 V at 0.6 Vpp against the ramp's 0.06 V there
+    result = trough_settling()
+    assert calibration.at_crossing(result, 12) == pytest.approx((31e-6, 0.0))
+    assert calibration.trough(result, 14, 1.0) == pytest.approx(-0.1 - 0.06)
+
+
+def test_xin_lowest_takes_the_deepest_trough_over_the_codes():
+    result = trough_settling()
+    wake = {"peaks": {"31": 0.9, "12": 1.2}}
+    assert calibration.xin_lowest(result, wake) == pytest.approx(-0.18 - 0.06)
+    wake = {"peaks": {"12": 0.7, "31": 1.4}}
+    assert calibration.xin_lowest(result, wake) == pytest.approx(-0.26)
+
+
+def test_xin_lowest_outside_the_ramp_fails():
+    result = trough_settling()
     with pytest.raises(ValueError):
-        calibration.xin_lowest(result)
+        calibration.xin_lowest(result, {"peaks": {"31": 1.8}})
+    with pytest.raises(ValueError):
+        calibration.at_crossing(result, 13)
+
+
+def test_supply_tables_add_the_squarer_at_the_nearest_driven_code():
+    result = trough_settling()
+    result.quiet = {code: code * 1e-6 for code in range(1, 32)}
+    tables = calibration.supply_tables(result)
+    assert tables["quiet"][20] == pytest.approx(20e-6)
+    assert tables["running"][12] == pytest.approx(31e-6)
+    assert tables["running"][20] == pytest.approx(20e-6 + 19e-6)
+    assert tables["running"][31] == pytest.approx(31e-6 + 19e-6)
+    del result.quiet[5]
+    with pytest.raises(ValueError):
+        calibration.supply_tables(result)
+
+
+def test_start_code_limit_is_the_highest_code_above_the_knee():
+    # code c settles at 0.05 c Vpp; the ramp's trough reaches -0.3 V at 1.5 Vpp, code 12's drive moves it down by
+    # 0.06 V, so -0.3 V falls at 1.35 Vpp, code 27
+    result = trough_settling()
+    result.core = type("Core", (), {"settled": staticmethod(lambda code: 0.05 * code)})()
+    assert calibration.start_code_limit(result) == 27
+    # with 1.2 times the current code c acts as 1.2 c, so the knee falls at 1.35 Vpp = 27 / 1.2 = 22.5, code 22
+    assert calibration.start_code_limit(result, 1.2) == 22
+    assert calibration.start_code_limit(result, 0.8) == 31
+    result.core = type("Core", (), {"settled": staticmethod(lambda code: math.inf)})()
+    assert calibration.start_code_limit(result) == calibration.FLOOR_CODE - 1
+
+
+@pytest.mark.parametrize("codes, kind", [
+    ([31, 14, 13, 12, 11, 12], "release"),
+    ([31, 10, 9, 8], "floor"),
+    ([31, 8], "floor"),
+    ([31, 6, 7, 8, 9], "climb"),
+    ([31, 29, 30, 31], "top"),
+    ([31, 14], "start"),
+])
+def test_exit_kind(codes, kind):
+    wake = {"codes": [[0.001 * index, code] for index, code in enumerate(codes)]}
+    assert calibration.exit_kind(wake) == kind
 
 
 def test_pushing_from_the_load_at_the_neighbouring_codes():

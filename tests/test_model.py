@@ -105,40 +105,94 @@ FLOOR = 8
 START = 20
 
 
-def run_walk(tmp_path, release, name):
+# supply current: 1 uA a code with the squarer off, and 10 uA more with it running
+QUIET = {code: code * 1e-6 for code in range(1, 32)}
+RUNNING = {code: current + 10e-6 for code, current in QUIET.items()}
+SUPPLY = {"quiet": QUIET, "running": RUNNING}
+
+
+def run_walk(tmp_path, release, name, wakes=({}, {}), trip=0.6):
     # a loss of 200 ohm makes the envelope relax in about 0.35 ms, so a short dwell settles it, and 2 kohm of
     # small-signal Rn grows it by 2% a clock cycle, as fast as a real core
     core = settling_core(lambda code: 0.05 * code, 200.0, most=2000.0)
-    detector = Detector(0.6, release, 1e-6, 1e-6)
-    found, trace = loop.run(core, detector, tmp_path, 20e-6, 5e-6, DWELL, BLANK + 5000 + 32 * DWELL,
+    detector = Detector(trip, release, 1e-6, 1e-6)
+    found, trace = loop.run(core, detector, tmp_path, 20e-6, 5e-6, DWELL, BLANK + 5000 + 34 * DWELL, SUPPLY, wakes,
                             parameters={"DWELL_CYCLES": DWELL, "BLANK_CYCLES": BLANK, "FLOOR_CODE": FLOOR,
                                         "START_CODE": START}, name=name)
     return core, found, trace
 
 
-def test_walk_holds_above_the_code_where_the_detector_released(tmp_path):
+def codes(wake):
+    return [code for _, code in wake["codes"]]
+
+
+def expected_charge(wake):
+    # the squarer's enable rises on the first of the four DET samples that raise READY
+    running_from = wake["ready_s"] - 3e-6
+    edges = [time for time, _ in wake["codes"]] + [wake["hold_s"]]
+    total = 0.0
+    for (start, code), stop in zip(wake["codes"], edges[1:]):
+        quiet = max(0.0, min(stop, running_from) - start)
+        total += QUIET[code] * quiet + RUNNING[code] * (stop - start - quiet)
+    return total
+
+
+def test_cold_and_warm_wake_hold_above_the_code_where_the_detector_released(tmp_path):
     # code 10 settles at 0.50 Vpp, code 9 at 0.45 Vpp, below the release at 0.47
-    core, found, trace = run_walk(tmp_path, 0.47, "release")
-    assert found["hold_code"] == 10
-    assert found["exit"] == "release"
-    assert [code for _, code in found["codes"]] == [31] + list(range(START, 8, -1)) + [10]
+    core, (cold, warm), trace = run_walk(tmp_path, 0.47, "release")
+    assert cold["hold_code"] == 10
+    assert codes(cold) == [31] + list(range(START, 8, -1)) + [10]
     # the jump to the start code on READY, then a step once a dwell
-    steps = np.diff([time for time, _ in found["codes"][1:-1]])
+    steps = np.diff([time for time, _ in cold["codes"][1:-1]])
     assert np.all(abs(steps - DWELL * 1e-6) < 1.5e-6)
-    assert found["final_vpp"] == pytest.approx(0.5, rel=0.02)
+    assert cold["final_vpp"] == pytest.approx(0.5, rel=0.02)
+    assert cold["hold_s"] == pytest.approx(cold["ready_s"] + (START - 8) * DWELL * 1e-6, abs=3e-6)
 
     # READY: growth to the trip after the bias, the synchroniser, then four samples of DET
     below = TABLE < 1.0
     growth = envelope.time_to_reach(TABLE[below], core.device[31][below] - core.loss, LOAD, 20e-6, 0.6)
     expected = max(5e-6 + growth + 1e-6, (BLANK + 2) * 1e-6) + 6e-6
-    assert found["ready_s"] == pytest.approx(expected, abs=3e-6)
+    assert cold["ready_s"] == pytest.approx(expected, abs=3e-6)
+
+    # the warm wake jumps to the retained code, steps down once, finds DET low and steps back
+    assert codes(warm) == [31, 10, 9, 10]
+    assert warm["hold_code"] == 10
+    assert warm["ready_s"] == pytest.approx(cold["ready_s"], abs=2e-6)
+    assert warm["hold_s"] == pytest.approx(warm["ready_s"] + 2 * DWELL * 1e-6, abs=3e-6)
+
+    # the trace carries both wakes, each with SETTLED high only once it holds
+    time, _, _, ready, code, wake, settled, squarer = trace.T
+    assert set(wake) == {0, 1}
+    assert np.all(settled[(wake == 0) & (time < cold["hold_s"] - 1e-6)] == 0)
+    assert np.all(squarer[ready == 1] == 1)
+
+
+def test_charge_adds_the_squarer_from_its_enable(tmp_path):
+    _, (cold, warm), _ = run_walk(tmp_path, 0.47, "charge")
+    for wake in (cold, warm):
+        assert wake["charge_c"] == pytest.approx(expected_charge(wake), abs=3e-11)
+    # far from both halves of the sum: everything quiet, or the squarer running from EN
+    quiet = sum(QUIET[code] * (stop - start) for (start, code), stop in
+                zip(cold["codes"], [time for time, _ in cold["codes"][1:]] + [cold["hold_s"]]))
+    assert cold["charge_c"] - quiet == pytest.approx(10e-6 * (cold["hold_s"] - cold["ready_s"] + 3e-6), abs=3e-11)
+
+
+def test_warm_wake_from_a_code_above_walks_down(tmp_path):
+    _, (wake,), _ = run_walk(tmp_path, 0.47, "above", wakes=({"retained": 12},))
+    assert codes(wake) == [31, 12, 11, 10, 9, 10]
+
+
+def test_warm_wake_from_a_code_below_climbs_to_the_trip(tmp_path):
+    # with the detector's hysteresis the climb goes on until the amplitude clears the trip, at code 13 (0.65 Vpp)
+    _, (wake,), _ = run_walk(tmp_path, 0.47, "below", wakes=({"retained": 8},), trip=0.62)
+    assert codes(wake) == [31, 8, 9, 10, 11, 12, 13]
 
 
 def test_walk_ends_on_the_floor_when_the_detector_never_releases(tmp_path):
-    _, found, _ = run_walk(tmp_path, 0.3, "floor")
-    assert found["hold_code"] == FLOOR
-    assert found["exit"] == "floor"
-    assert found["final_vpp"] == pytest.approx(0.05 * FLOOR, rel=0.02)
+    _, (cold, warm), _ = run_walk(tmp_path, 0.3, "floor")
+    assert cold["hold_code"] == warm["hold_code"] == FLOOR
+    assert codes(warm) == [31, FLOOR]
+    assert cold["final_vpp"] == pytest.approx(0.05 * FLOOR, rel=0.02)
 
 
 def test_walk_without_its_rtl_fails(tmp_path, monkeypatch):

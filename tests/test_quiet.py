@@ -58,14 +58,15 @@ def rise(time, final, tau):
     return final * (1 - np.exp(-np.clip(time - quiet.ENABLE, 0, None) / tau))
 
 
-def write_run(folder, settled_code, boost_code=31, points=22001, vbn=None, dac=None):
+def write_run(folder, settled_code, boost_code=31, points=22001, vbn=None, dac=None, clock=None, squarer=None):
     time = np.linspace(0, 220e-6, points)
     enabled = time >= quiet.ENABLE
     vbn = rise(time, 0.55, 1e-6) if vbn is None else vbn
     dac = rise(time, 31e-6, 1e-6) if dac is None else dac
     vectors = [np.full_like(time, 0.6), np.full_like(time, 0.9), np.full_like(time, 0.9), vbn, dac, np.zeros_like(time),
                np.zeros_like(time), VDD * enabled, np.where(enabled, -48e-6, -2e-9), np.where(enabled, -27e-6, -1e-9),
-               *code_lines(boost_code, time), *code_lines(settled_code, time)]
+               *code_lines(boost_code, time), *code_lines(settled_code, time),
+               np.zeros_like(time) if clock is None else clock, np.zeros_like(time) if squarer is None else squarer]
     np.savetxt(folder / "quiet.txt", np.column_stack([column for vector in vectors for column in (time, vector)]))
 
 
@@ -104,6 +105,20 @@ def test_quiet_fails_on_a_dac_current_that_never_settles(tmp_path, monkeypatch, 
 @pytest.mark.parametrize("settled, boost", [(FLOOR + 1, 31), (FLOOR - 1, 31), (FLOOR, 30)])
 def test_quiet_fails_on_a_code_other_than_the_rtl_floor_or_full_code(tmp_path, monkeypatch, capsys, settled, boost):
     write_run(tmp_path, settled, boost)
+    assert run(tmp_path, monkeypatch, capsys)[0] == 1
+
+
+def test_edges_on_the_gated_clock_count(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 220e-6, 22001)
+    pulse = VDD * ((time > 100e-6) & (time < 100.5e-6))
+    write_run(tmp_path, FLOOR, clock=pulse)
+    status, found = run(tmp_path, monkeypatch, capsys)
+    assert status == 0 and found["spurious_edges"] == 2
+
+
+def test_quiet_fails_on_a_squarer_enabled_without_a_crystal(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 220e-6, 22001)
+    write_run(tmp_path, FLOOR, squarer=VDD * (time > 100e-6))
     assert run(tmp_path, monkeypatch, capsys)[0] == 1
 
 

@@ -24,13 +24,14 @@ def test_duty_needs_edges():
         whole.duty_cycle(time, np.zeros_like(time), 0.9)
 
 
-def held_columns(code, ready, vdd=1.8):
+def held_columns(code, ready, vdd=1.8, settled=1, squarer=1):
     time = np.linspace(0, whole.SETTLE + whole.FIT, 20000)
     xin = 0.3 * np.sin(2 * np.pi * whole.F0 * time)
     _, wave = clock(50.0, periods=1, points=20000)
     bits = [np.full_like(time, vdd * ((code >> bit) & 1)) for bit in range(5)]
     columns = np.column_stack([xin, np.zeros_like(time), np.resize(wave, time.size), np.full_like(time, -20e-6), *bits,
-                               np.full_like(time, vdd * ready)])
+                               np.full_like(time, vdd * ready), np.full_like(time, vdd * settled),
+                               np.full_like(time, vdd * squarer)])
     return time, columns
 
 
@@ -44,6 +45,19 @@ def test_figures_refuse_ready_low():
     time, columns = held_columns(12, 0)
     with pytest.raises(circuit.SimulationError):
         whole.waveform_figures(time, columns, 12, 1.8)
+
+
+@pytest.mark.parametrize("flags", [{"settled": 0}, {"squarer": 0}])
+def test_figures_refuse_a_flag_low(flags):
+    time, columns = held_columns(12, 1, **flags)
+    with pytest.raises(circuit.SimulationError):
+        whole.waveform_figures(time, columns, 12, 1.8)
+
+
+def test_figures_refuse_a_missing_column():
+    time, columns = held_columns(12, 1)
+    with pytest.raises(ValueError):
+        whole.waveform_figures(time, columns[:, :-1], 12, 1.8)
 
 
 def running(code, ready):

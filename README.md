@@ -1,6 +1,6 @@
 # wasabi-pierce
 
-wasabi-pierce is a self-calibrating 14.5 MHz Pierce crystal oscillator macro for SKY130 that gives an SoC the reference clock for its PLL. A single NMOS gain device sits between the crystal pins, biased through a level shifter and loaded by MIM capacitors, and a 5-bit PMOS current DAC sets its gm. At enable the core runs at full code (31 uA) for the fastest start. A peak detector and a comparator with hysteresis tell a 1 MHz calibration FSM when the amplitude is large enough, READY rises, and the FSM walks the code down to the lowest one that keeps the amplitude above the detector's release level, never below a floor code (8) that keeps 5 Re of margin. A self-biased squarer turns XIN into a rail-to-rail clock.
+wasabi-pierce is a self-calibrating 14.5 MHz Pierce crystal oscillator macro for SKY130 that gives an SoC the reference clock for its PLL. A single NMOS gain device sits between the crystal pins, biased through a level shifter and loaded by MIM capacitors, and a 5-bit PMOS current DAC sets its gm. At enable the core runs at full code (31 uA) for the fastest start. A peak detector and a comparator with hysteresis tell a 1 MHz calibration FSM when the amplitude is large enough, READY rises, and the FSM jumps to a start code whose amplitude keeps XIN above -0.3 V, then walks the code down to the lowest one that keeps the amplitude above the detector's release level, never below a floor code (8) that keeps 5 Re of margin. It holds that code (SETTLED, CODE[4:0]) and keeps it while EN is low, so that the next wake starts there; RST_N clears it. A self-biased squarer, enabled only once the detector has tripped, turns XIN into a rail-to-rail clock, and a clock gate inside it keeps CLK_OUT low until READY, with whole pulses.
 
 The main figure is the oscillation margin: the negative resistance Rn that the core shows the crystal, against the crystal's effective loss Re = R1 (1 + C0/CL)^2 = 37.5 ohm for the bench crystal (C1 = 11 fF, L1 = 11 mH, R1 = 10 ohm, C0 = 3.0 pF, CL = 3.2 pF). The calibration solves each corner against its own CL.
 
@@ -12,8 +12,10 @@ The main figure is the oscillation margin: the negative resistance Rn that the c
          +-- RBIAS 420k -- LS <- LVT follower <- RLP/CLP <- XOUT
          |                          gm_dac (31 PMOS units of 1 uA) -> XOUT
          |                                       ^ CODE[4:0]   ^ IDAC 3 uA
-         +-- 0.2p --> peak_detector --VPK/VTH--> hyst_comparator --DET--> xo_cal_fsm --> CODE, READY
-         +-- 0.1p --> clock_squarer (replica-biased LVT inverter) --> CLK_OUT (50 fF)
+         +-- 0.2p --> peak_detector --VPK/VTH--> hyst_comparator --DET--> xo_cal_fsm --> CODE[4:0], READY, SETTLED
+         |                                                       EN, RST_N, CLK_AON --^    | SQ_EN, READY
+         +-- 0.1p --> clock_squarer (replica-biased LVT inverter, clock gate) <-------------+
+                          |                                       --> CLK_OUT (50 fF)
                           bias_gen <-- IBIAS (0.8 to 1.2 uA), EN
 ```
 

@@ -1,6 +1,6 @@
 # wasabi-pierce datasheet
 
-wasabi-pierce is a 14.5 MHz Pierce crystal oscillator macro for SKY130 that gives an SoC the reference clock for its PLL. It needs a crystal between XIN and XOUT, a bias current of 0.8 to 1.2 uA (1 uA nominal), a 1.8 V supply and a 1 MHz always-on clock, and it delivers a rail-to-rail CLK_OUT and a READY flag. At enable it runs its gain device at full current for the fastest start, and once the amplitude is up it calibrates itself: a 1 MHz FSM walks the gm code down to the lowest current that keeps the amplitude above the detector's release level, never below a floor code that keeps five times the crystal's loss in negative resistance. It then holds that code until EN falls.
+wasabi-pierce is a 14.5 MHz Pierce crystal oscillator macro for SKY130 that gives an SoC the reference clock for its PLL. It needs a crystal between XIN and XOUT, a bias current of 0.8 to 1.2 uA (1 uA nominal), a 1.8 V supply and a 1 MHz always-on clock, and it delivers a gated rail-to-rail CLK_OUT, a READY flag and its settled gm code. At enable it runs its gain device at full current for the fastest start, and once the amplitude is up it calibrates itself: a 1 MHz FSM jumps to a start code and walks the gm code to the lowest current that keeps the amplitude above the detector's release level, never below a floor code that keeps five times the crystal's loss in negative resistance. It then holds that code until EN falls, and keeps it for the next wake.
 
 ## Pins
 
@@ -8,14 +8,17 @@ wasabi-pierce is a 14.5 MHz Pierce crystal oscillator macro for SKY130 that give
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | |
-| EN | input | enable, and the FSM's only reset (asynchronous, synchronised inside). Low resets the code to 31 and READY to 0, equalises the detector and turns the bias off |
+| EN | input | enable (asynchronous, synchronised inside). Low stops the oscillator, sets the code to 31 and READY, SETTLED and CLK_OUT low, equalises the detector and turns the bias off. The retained code is kept |
+| RST_N | input | always-on reset, active low (asynchronous, synchronised inside). Low clears the retained code and resets the FSM, so that the next wake is cold. It is the FSM's power-up reset |
 | IBIAS | input | 0.8 to 1.2 uA reference current into the macro, from VDD's side. While EN is low the macro takes none of it, and a source that keeps running pulls the pin to its own rail |
 | CLK_AON | input | 1 MHz always-on clock for the FSM |
 | XIN, XOUT | analog | crystal pins; XIN is the gain device's gate, XOUT its drain |
-| CLK_OUT | output | rail-to-rail clock at the crystal's frequency, into 50 fF |
-| READY | output | high once the amplitude has cleared the detector's trip level; CLK_OUT is valid only while READY is high |
+| CLK_OUT | output | rail-to-rail clock at the crystal's frequency, into 50 fF, gated inside the macro: low until READY, its first pulse whole, and it stops low when READY falls |
+| READY | output | high once the amplitude has cleared the detector's trip level |
+| CODE[4:0] | output | the gm code that the FSM drives into the DAC (31 while EN is low); settled while SETTLED is high |
+| SETTLED | output | high while the FSM holds its code (HOLD) |
 
-CODE[4:0] (the DAC's code) and DET (the detector's output) run between the analog part and the FSM and are not pins of the macro.
+DET (the detector's output) and the squarer's enable run between the analog part and the FSM and are not pins of the macro.
 
 ## Operating conditions
 
@@ -31,17 +34,21 @@ CODE[4:0] (the DAC's code) and DET (the detector's output) run between the analo
 
 ## Operation
 
-EN must be low until VDD and CLK_AON run. EN is the FSM's only reset, so an SoC that holds EN high through power-up leaves the FSM and the code in an unknown state.
+RST_N must be low until VDD and CLK_AON run. It is the FSM's power-up reset, and it clears the retained code, so the first wake after it is cold. EN low stops the oscillator and resets the walk, but keeps the retained code.
 
-When EN rises, the bias settles in a few microseconds and the DAC drives the gain device at full code (31, about 31 uA). The FSM ignores DET for its first 128 CLK_AON cycles, because the bias step itself briefly trips the detector, and the crystal grows during that time. Once DET has been seen high on four consecutive samples, READY rises. The FSM then steps the code down by one every 8192 cycles (8.2 ms). When DET is low at the end of a dwell it steps back up one code and holds there; when it reaches the floor code (8) with DET still high it holds the floor. The walk from 31 to 8 takes 23 dwells, about 0.19 s.
+A wake starts when EN rises. The bias settles in a few microseconds and the DAC drives the gain device at full code (31, about 31 uA). The FSM ignores DET for its first 128 CLK_AON cycles, because the bias step itself briefly trips the detector, and the crystal grows during that time. The squarer stays off, drawing only leakage, until the FSM sees DET high for the first time. It then enables the squarer, and READY rises three samples later, once DET has been high on four consecutive samples. By then the squarer's bias has settled (within 0.3 us of its enable at every corner in the runt bench), and the clock gate inside the squarer lets CLK_OUT through from the next whole low phase of the crystal's clock.
 
-If CLK_AON stops, the FSM stops where it is: CODE, READY and the walk's state hold, and the analog part goes on running at the held code (at code 31, with the boost current, if the clock stops before the walk begins). When the clock comes back the walk carries on from where it stopped. EN low still resets the FSM without a clock (code 31, READY low, bias off), and after EN rises the FSM stays in reset until CLK_AON has given two rising edges. The FSM bench checks this against the reference model with the clock held high and held low in each phase (clock_stop cases) and with EN pulsed low while the clock is stopped (reset_without_clock cases).
+On the trip the code jumps to a start code: START_CODE (11) on a cold wake, the retained code on a warm one. At the end of each dwell of 8192 cycles (8.2 ms) the FSM steps down one code while DET is high and up one code while DET is low. It holds where the direction turns (down and then DET low steps back up one code and holds; up and then DET high holds), at the floor code (8) with DET still high, and at 31 with DET still low. SETTLED is high while it holds, CODE[4:0] then gives the settled code, and that code is retained for the next wake.
 
-With EN low the macro draws 2.5 nA from VDD at tt, 21 nA at ss_hot and 713 nA at ff_hot, all leakage: the quiet bench's mean over 10 to 19.5 us of a transient that starts at rest with EN low. IBIAS's source then sees only leakage: 32 pA at tt at that bench's operating point, with the pin at 1.80 V.
+START_CODE is the highest code whose own settled amplitude keeps XIN's trough at -0.3 V or above at every corner, where a pad's ESD diode to VSS would start to conduct. The calibration prints that limit at each corner (start_code_limit: 11 to 14) and again with IBIAS at 1.2 uA, where every unit carries 20% more current (start_code_limit_ibias_max: 9 to 11); these figures are from the calibration runs with the previous start code that chose it, and the CI run's figures are in the table below. Over the walk XIN's lowest voltage is now set by the start code's own amplitude, or by the boost's overshoot past the trip level at full code.
 
-CLK_OUT is not gated by READY. Before the crystal has grown, the squarer amplifies whatever is on XIN, and runt pulses can reach the SoC, so CLK_OUT must be used only while READY is high.
+A warm wake repeats the boost, since the crystal has decayed while EN was low, then jumps straight to the retained code and holds it after one dwell at the floor, or after two when the walk ended on the release. It therefore reaches HOLD in about 9 to 18 ms instead of the cold walk's 34 to 42 ms, and draws about a fifth of the charge (see Wakes). A retained code is only as good as the conditions it was found in. If the SoC changes temperature or supply while asleep, the code that held before may now sit above or below the right one. From above, the walk simply steps down as on a cold wake. From below, the amplitude may start under the release level, and the walk then climbs one code a dwell until DET rises at the trip level, so it holds a code whose amplitude clears the trip rather than the release. That costs more current until the next cold wake, and `make esr-sweep` records what warm wakes from two codes below and above the right one hold. An SoC that sleeps through large changes can pulse RST_N before EN to force a cold wake.
 
-XIN swings below VSS while the code is high, because the amplitude at the first codes of the walk reaches about 1.6 Vpp while the gate's DC level falls with the amplitude. A pad's ESD diode to VSS would clamp that swing and load the crystal during the first codes of the walk. At the settled code the trough comes down to about VSS: interpolated to the settled amplitude between the calibration's two drives of code 8 in the CI run, +0.03 V at tt, +0.09 V at ff_cold and -0.03 V at ss_hot.
+If CLK_AON stops, the FSM stops where it is: CODE, READY, SETTLED and the walk's state hold, and the analog part goes on running at the held code (at code 31, with the boost current, if the clock stops before the walk begins). When the clock comes back the walk carries on from where it stopped. EN low still resets the walk without a clock (code 31, READY low, bias off), and after EN rises the FSM stays in reset until CLK_AON has given two rising edges. The FSM bench checks this against the reference model with the clock held high and held low in each state (clock-stop cases) and with EN and RST_N pulsed low while the clock is stopped.
+
+With EN low the macro draws only leakage from VDD (see Characteristics). IBIAS's source then sees only leakage as well: 32 pA at tt at the quiet bench's operating point, with the pin at 1.80 V.
+
+CLK_OUT is gated inside the macro. It is low while READY is low, its first pulse after READY is whole, and when READY falls it stops low after a whole pulse. The runt bench drives eight gated squarers from one growing XIN with READY rising and falling at eight phases of the crystal's cycle and counts no pulse shorter than 40% of a period at any corner.
 
 ## Characteristics
 

@@ -113,3 +113,7 @@ The first runt bench took the squarer's settling after SQ_EN from the bias node 
 ## The runt bench took eight minutes at typical
 
 Its first cut grew XIN with a 6 us time constant, so the detector's trip fell at 18.5 us, and it ran 24.5 us at a 0.2 ns maximum step with ten squarers on the deck. It took 7.9 minutes at tt, most of it before SQ_EN, where the squarers are off but every device is still evaluated at each step of the sine. With a 4 us time constant (the trip at 12.4 us), 18.5 us in all and a 0.4 ns maximum step, it takes about 3 minutes at ff_cold and ss_hot, and its figures at tt stayed the same (no runts, first pulse 50.1% of a period).
+
+## XIN fell to -0.49 V with the first start code
+
+The first calibrations of the wake modes ran the RTL with its placeholder START_CODE of 16 (`signoff sim signoff/wasabi_pierce.toml calibration --corner C --samples 0`, at every corner). The walk jumped to code 16 on the trip and settled there at 1.13 Vpp, with XIN's trough at -0.42 to -0.49 V, so the xin_lowest row missed at every corner. Code 16's amplitude was never the constraint's input, only a guess. Fix: the calibration prints the highest code whose own settled amplitude keeps the trough at -0.3 V or above (start_code_limit, 11 at ss_hot and ff_hot, 13 at tt, 14 at ss_cold in those runs), and START_CODE is the lowest of them, 11.
