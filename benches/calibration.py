@@ -54,6 +54,8 @@ SMALL_VPP = 0.01
 ENABLE_AT = 2e-6
 ENABLE_TIME = 40e-6
 ENABLE_STEP = 10e-9
+# the end of the enable run, where boost's quiet supply current is read
+QUIET_WINDOW = 10e-6
 CLK_AON = 1e-6
 SYNC_CYCLES = 2
 TRIP_SAMPLES = 4
@@ -203,16 +205,8 @@ def deck_body(soc_bias=False):
 
 
 def ac_sweep(session, result):
-    """Small-signal Rn and load capacitance of every code, at f0, the DAC's headroom at rest at code 31, and the supply
-    current of every code with the squarer off, as in boost."""
+    """Small-signal Rn and load capacitance of every code, at f0, and the DAC's headroom at rest at code 31."""
     for code in range(31, 0, -1):
-        quiet = circuit.values(session.send("\n".join([
-            f"alterparam code={code}", "alterparam sqen=0", "reset", "op",
-            "let quiet = -i(vdd)", 'echo "quiet = $&quiet"', "alterparam sqen=1"])))
-        if not 0 < quiet.get("quiet", math.nan) < 1e-3:
-            raise circuit.SimulationError(f"with the squarer off the operating point at code {code} draws {quiet.get('quiet')} A")
-        result.quiet[code] = quiet["quiet"]
-
         found = circuit.values(session.send("\n".join([
             f"alterparam code={code}", "reset", "op",
             "let headroom = v(vdd) - v(xout)",
@@ -424,16 +418,30 @@ def ready_estimate(result):
 
 
 def bias_settle(session, result):
-    """Enable to the bias within 2% at code 31: XIN, the level shifter's output, VBN and the DAC's output current."""
+    """Enable to the bias within 2% at code 31, with the squarer off as in boost: XIN, the level shifter's output, VBN
+    and the DAC's output current. The supply current at the end of the run is boost's with XIN quiet, and every
+    other code's quiet current follows it by the operating points' differences from code 31.
+
+    The operating points are taken with the squarer on, because with it off they can land with its gate's latches
+    part-way and draw tens of microamps more; a transient from EN low cannot."""
     nodes = f"v(xin) v(xana.ls) v(xana.vbn) v({noise.PROBE_NODE})"
     session.send("\n".join([
-        "alterparam code=31", "alterparam drive=0", "alterparam level1=0", "alterparam level2=0", "alterparam enstep=1", "reset",
-        f"save {nodes}", f"tran {ENABLE_STEP} {ENABLE_TIME} 0 {ENABLE_STEP}",
-        f"wrdata enable.txt {nodes}", "alterparam enstep=0", "reset"]))
+        "alterparam code=31", "alterparam drive=0", "alterparam level1=0", "alterparam level2=0", "alterparam enstep=1",
+        "alterparam sqen=0", "reset", f"save {nodes} i(vdd)", f"tran {ENABLE_STEP} {ENABLE_TIME} 0 {ENABLE_STEP}",
+        f"wrdata enable.txt {nodes} i(vdd)", "alterparam enstep=0", "alterparam sqen=1", "reset"]))
     time, columns = circuit.table(session.folder / "enable.txt")
-    if columns.shape[1] != 4:
-        raise circuit.SimulationError(f"enable.txt holds {columns.shape[1]} signals, not 4")
-    result.bias_settle = measure.slowest_settling(time, columns.T, ENABLE_AT)
+    if columns.shape[1] != 5:
+        raise circuit.SimulationError(f"enable.txt holds {columns.shape[1]} signals, not 5")
+    result.bias_settle = measure.slowest_settling(time, columns[:, :4].T, ENABLE_AT)
+
+    halves = [-np.mean(columns[(time >= start) & (time < start + QUIET_WINDOW / 2), 4])
+              for start in (ENABLE_TIME - QUIET_WINDOW, ENABLE_TIME - QUIET_WINDOW / 2)]
+    if not all(0 < half < 1e-3 for half in halves) or abs(halves[1] / halves[0] - 1) > 0.02:
+        raise circuit.SimulationError(f"boost's quiet supply current is not settled at the end of the enable run: {halves} A")
+    missing = [code for code in range(1, TOP_CODE + 1) if code not in result.supply]
+    if missing:
+        raise circuit.SimulationError(f"no operating point at codes {missing}")
+    result.quiet = {code: halves[1] + result.supply[code] - result.supply[TOP_CODE] for code in result.supply}
 
 
 def detector_delay(session, result):
