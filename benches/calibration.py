@@ -91,6 +91,7 @@ BODY = """
 .param level2=0
 .param enstep=0
 .param sqen=1
+.param ready=0
 {macro}
 
 * Small-signal port and large-signal drive, both from XOUT into XIN with the crystal removed
@@ -139,6 +140,7 @@ class Settling:
     running: dict = field(default_factory=dict)
     drive_trough: dict = field(default_factory=dict)
     warm: dict = field(default_factory=dict)
+    gate_share: float = math.nan
 
     @property
     def settled_code(self):
@@ -188,13 +190,17 @@ def deck_body(soc_bias=False):
     l1, l2 = LEVEL_SWITCH, LEVEL_SWITCH + 1e-6 + LEVEL_TIME
     # EN steps up at ENABLE_AT when enstep is 1, and stays high otherwise
     enable = f"Ven ensrc 0 pwl(0 {{vdd*(1-enstep)}} {ENABLE_AT} {{vdd*(1-enstep)}} {ENABLE_AT + 20e-9} {{vdd}})"
-    # the squarer's enable from its own source, so that the supply of every code can be read with it off, as in boost
-    squarer = "Vsq sqsrc 0 {vdd*sqen}\nXsq sqsrc sq_en vbench 0 logic_driver"
+    # The squarer's enable and READY from sources of their own: the supply with the squarer off, as in boost, and
+    # CLK_OUT's gate closed in every drive but the one that reads its share of the current. Trap at T/30 steps over
+    # the gate's and the output driver's 0.1 ns edges at ff_cold, and with the gate open the drives took five times
+    # longer there; XIN's amplitude moved by 0.1% at that step and by nothing at a 50 ps step.
+    squarer = ("Vsq sqsrc 0 {vdd*sqen}\nXsq sqsrc sq_en vbench 0 logic_driver\n"
+               "Vready readysrc 0 {vdd*ready}\nXready readysrc ready vbench 0 logic_driver")
     macro = circuit.macro()
     if "Ven ensrc 0 {vdd}" not in macro or " xo_analog\n" not in macro or macro.count(" code0 en en det ") != 1:
         raise circuit.SimulationError("the macro's enable source or instance is not where the calibration expects it")
     macro = macro.replace("Ven ensrc 0 {vdd}", enable + "\n" + squarer).replace(" xo_analog\n", f" {noise.PROBED}\n")
-    macro = macro.replace(" code0 en en det ", " code0 sq_en en det ")
+    macro = macro.replace(" code0 en en det ", " code0 sq_en ready det ")
 
     # the gain current's probe, and the gain device alone for its own flicker
     analog = (circuit.ROOT / "spice/xo_analog.spice").read_text()
@@ -505,12 +511,15 @@ def nearest_driven(result, code):
 
 def supply_tables(result):
     """Supply current of every code (A) quiet, with the squarer off as in boost, and with it running. Each code's
-    running current is its quiet one plus the squarer's and the swing's share measured at the nearest driven code."""
+    running current is its quiet one plus the squarer's and the swing's share measured at the nearest driven code, with
+    CLK_OUT's gate closed, plus the share of the open gate and the output driver into 50 fF."""
     missing = [code for code in range(1, TOP_CODE + 1) if code not in result.quiet]
     if missing:
         raise ValueError(f"no quiet supply current at codes {missing}")
+    if not math.isfinite(result.gate_share):
+        raise ValueError("the open clock gate's share of the supply current was not measured")
     extra = {code: at_crossing(result, code)[0] - result.quiet[code] for code in result.direct if code in result.drive_points}
-    running = {code: result.quiet[code] + extra[nearest_driven(result, code)] for code in result.quiet}
+    running = {code: result.quiet[code] + extra[nearest_driven(result, code)] + result.gate_share for code in result.quiet}
     return {"quiet": dict(result.quiet), "running": running}
 
 
@@ -575,8 +584,8 @@ def walk(result, folder, name="walk", wakes=WAKES):
     """The RTL's wakes on the model from power-up, with DET from the measured levels and delays."""
     detector = Detector(result.trip, result.release, result.rise_delay, result.fall_delay)
     limit = BLANK_CYCLES + BOOST_LIMIT_CYCLES + 34 * DWELL_CYCLES
-    found, trace = loop.run(result.core, detector, folder, START_VPP, result.bias_settle, DWELL_CYCLES, limit,
-                            supply_tables(result), wakes, name=name)
+    found, trace = loop.run(result.core, detector, folder, START_VPP, result.bias_settle, DWELL_CYCLES, limit, wakes,
+                            name=name)
     for index, wake in enumerate(found):
         if wake["ready_s"] is None:
             raise circuit.SimulationError(f"READY never rose in {wake['cycles']} cycles of wake {index} on the model")
@@ -603,9 +612,27 @@ def measure_core(session):
     return result
 
 
-def calibrate(session, result, folder, r1=crystal.R1, name="walk"):
+def gate_share(session, result, code):
+    """The supply current (A) that CLK_OUT's open gate and its driver into 50 fF add at a driven code: its drive again
+    with READY high, against the same drive with the gate closed, both at the code's crossing."""
+    session.send("alterparam ready=1")
+    try:
+        _, levels = level_drive(session, code, result.direct[code], result.volts_per_amp)
+    finally:
+        session.send("alterparam ready=0")
+    amplitudes, supplies, _ = (np.array(column) for column in zip(*sorted(levels)))
+    share = float(np.interp(result.direct[code], amplitudes, supplies)) - at_crossing(result, code)[0]
+    # Trap at T/30 over the driver's edges leaves about a microamp of noise in each mean, so the share can read
+    # slightly negative: -0.86 uA at tt, where the running current summed to within 0.1 uA of the whole bench's.
+    if not -5e-6 < share < 50e-6:
+        raise circuit.SimulationError(f"the open clock gate adds {share:.4g} A at code {code}")
+    return share
+
+
+def calibrate(session, result, folder, r1=crystal.R1, name="walk", gate=True):
     """The walk on the model for a crystal of series loss r1. Codes near where it holds are driven on their own, and
-    the walk is rerun until the codes it turns on were all driven."""
+    the walk is rerun until the codes it turns on were all driven. With gate set, the settled code is driven once more
+    with CLK_OUT's gate open, for the supply current of the wakes' charge."""
     result.r1 = r1
     result.direct, result.scaled = {}, {}
     result.ready_estimate = ready_estimate(result)
@@ -625,6 +652,8 @@ def calibrate(session, result, folder, r1=crystal.R1, name="walk"):
         wanted = sorted({code for hold in holds for code in (hold, hold - 1)
                          if FLOOR_CODE <= code < TOP_CODE and code not in result.direct}, reverse=True)
         if not wanted:
+            if gate:
+                result.gate_share = gate_share(session, result, result.settled_code)
             return result
         for code in wanted:
             guess = result.core.settled(code)
@@ -775,13 +804,14 @@ def walk_codes(result):
 
 def wake_figures(result, wake, prefix):
     """Time, code, XIN's trough and charge of one wake, from EN rising to HOLD."""
+    supplies = supply_tables(result)
     return {
         f"{prefix}ready_ms": wake["ready_s"] * 1e3,
         f"{prefix}hold_ms": wake["hold_s"] * 1e3,
         f"{prefix}code": wake["hold_code"],
         f"{prefix}dwells": len(wake["codes"]) - 1,
         f"{prefix}xin_lowest_v": xin_lowest(result, wake),
-        f"{prefix}charge_nc": wake["charge_c"] * 1e9,
+        f"{prefix}charge_nc": loop.charge(wake, supplies) * 1e9,
     }
 
 
@@ -804,6 +834,7 @@ def figures(result):
         "quiet_boost_ua": supplies["quiet"][TOP_CODE] * 1e6,
         "quiet_settled_ua": supplies["quiet"][code] * 1e6,
         "running_settled_ua": supplies["running"][code] * 1e6,
+        "clock_gate_ua": result.gate_share * 1e6,
         "rn_settled_ohm": result.rn_ac[code],
         "amplitude_vpp": result.settled_amplitude,
         "model_hold_vpp": result.walk["final_vpp"],

@@ -44,7 +44,7 @@ def run_corner(name):
                                                   wakes=({"kind": "warm", "retained": retained},))
                     rows.append(f"{name:8s} {r1:5g} warm wake from code {retained}: holds code {wake['hold_code']} "
                                 f"({calibration.exit_kind(wake)}) after {len(wake['codes']) - 1} codes, HOLD at "
-                                f"{wake['hold_s'] * 1e3:.2f} ms, {wake['charge_c'] * 1e9:.1f} nC")
+                                f"{wake['hold_s'] * 1e3:.2f} ms, {loop.charge(wake, calibration.supply_tables(result)) * 1e9:.1f} nC")
     except (circuit.SimulationError, loop.WalkError, ValueError) as error:
         rows.append(f"{name:8s} failed: {error}")
     return "\n".join(rows)

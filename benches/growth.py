@@ -38,9 +38,18 @@ def kick_for(amplitude_vpp, load, pin_ratio=2 / 3):
     return port * (crystal.C0 + load) / crystal.C1
 
 
+def macro():
+    """The macro with CLK_OUT's gate closed, as READY is in boost; the squarer runs, as in the calibration's drives.
+    With the gate open, trap steps over its edges at ff_cold and the run takes several times longer."""
+    text = circuit.macro()
+    if text.count(" code0 en en det ") != 1:
+        raise circuit.SimulationError("the macro's instance is not where the growth bench expects it")
+    return text.replace(" code0 en en det ", " code0 en 0 det ")
+
+
 def main():
     try:
-        with circuit.Session("growth", BODY.format(macro=circuit.macro())) as session:
+        with circuit.Session("growth", BODY.format(macro=macro())) as session:
             session.send("alterparam motional=0\nreset")
             rn, load = circuit.port_ac(session)
             stop = SETTLE + (CYCLES + 2) * PERIOD

@@ -94,16 +94,17 @@ def timing(run, corner="tt"):
         running = ready_line > 0.5
         axes[5].fill_between(x, 0, 1, where=running, step="post", color="C1", alpha=0.5, lw=0)
         label = "cold wake" if index == 0 else "warm wake"
-        axes[0].text(shift + span / 2, 1.3, f"{label}: HOLD at code {found['hold_code']} after {found['hold_s'] * 1e3:.1f} ms",
-                     ha="center", fontsize=7)
+        axes[0].text((x[0] + x[-1]) / 2, 1.25, f"{label}: HOLD at code {found['hold_code']} after {found['hold_s'] * 1e3:.1f} ms",
+                     ha="center", va="bottom", fontsize=7)
     axes[0].step([-gap, -gap / 2, -gap / 2], [0, 0, 1], where="post", color="k")
     for axis, name in zip(axes, names):
         axis.set_ylabel(name, rotation=0, ha="right", va="center", fontsize=8)
         if name != "CODE":
             axis.set_yticks([])
-            axis.set_ylim(-0.2, 1.6)
+            axis.set_ylim(-0.2, 2.1 if name == "RST_N" else 1.6)
     axes[4].set_ylim(0, 34)
-    axes[5].set_xlabel("time from each wake's EN rising (ms); CLK_OUT is drawn as a band while it runs")
+    axes[5].set_xlabel("time (ms), each wake from its own EN rising, the sleep between them shortened; "
+                       "CLK_OUT drawn as a band while it runs", fontsize=8)
     fig.suptitle(f"Cold and warm wake, envelope model with the FSM's RTL, {corner}", fontsize=10)
     fig.tight_layout()
     fig.savefig(DOC / "wakes.png", dpi=90)

@@ -182,7 +182,7 @@ def calibrate(code=None):
     # this bench never reads
     with circuit.Session("calibration", calibration.deck_body()) as session:
         result = calibration.measure_core(session)
-        calibration.calibrate(session, result, session.folder)
+        calibration.calibrate(session, result, session.folder, gate=False)
         if code is None:
             code = result.settled_code
         if not 1 <= code <= 31:

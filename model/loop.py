@@ -28,11 +28,11 @@ def rtl_parameters(text=None):
     return found
 
 
-def run(core, detector, folder, start_vpp, bias_settle, hold_cycles, limit_cycles, supply, wakes=({},), parameters=None,
+def run(core, detector, folder, start_vpp, bias_settle, hold_cycles, limit_cycles, wakes=({},), parameters=None,
         name="walk"):
-    """Wakes from a power-up reset, each from EN rising, with the supply current per code (A) quiet and with the squarer
-    running. A wake's plan may give a retained code to preload. Returns each wake's result and the trace
-    (time, Vpp, DET, READY, code, wake, SETTLED, the squarer's enable)."""
+    """Wakes from a power-up reset, each from EN rising. A wake's plan may give a retained code to preload. Returns
+    each wake's result, with the CLK_AON cycles that it spent at each code with the squarer off and running up to HOLD
+    ("code:0" and "code:1"), and the trace (time, Vpp, DET, READY, code, wake, SETTLED, the squarer's enable)."""
     from cocotb_tools.runner import get_results, get_runner
 
     folder = Path(folder)
@@ -43,10 +43,7 @@ def run(core, detector, folder, start_vpp, bias_settle, hold_cycles, limit_cycle
         stale.unlink(missing_ok=True)
     inputs.write_text(json.dumps({"core": core.as_dict(), "detector": detector.as_dict(), "clock_period": CLOCK_PERIOD,
                                   "start_vpp": start_vpp, "bias_settle": bias_settle, "hold_cycles": int(hold_cycles),
-                                  "limit_cycles": int(limit_cycles),
-                                  "supply": {state: {str(code): float(value) for code, value in table.items()}
-                                             for state, table in supply.items()},
-                                  "wakes": list(wakes)}))
+                                  "limit_cycles": int(limit_cycles), "wakes": list(wakes)}))
 
     build = folder / f"{name}_build"
     runner = get_runner("icarus")
@@ -64,3 +61,16 @@ def run(core, detector, folder, start_vpp, bias_settle, hold_cycles, limit_cycle
     if tests != 1 or failed or not result_file.is_file() or not trace_file.is_file():
         raise WalkError(f"the walk failed ({tests} run, {failed} failed), see {folder / (name + '_test.log')}")
     return json.loads(result_file.read_text())["wakes"], np.load(trace_file)
+
+
+def charge(wake, supply, period=CLOCK_PERIOD):
+    """Charge (C) that a wake drew from EN to HOLD, from its cycles at each code with the squarer off and running and
+    the supply current (A) of each code in both states: {"quiet": {code: A}, "running": {code: A}}."""
+    total = 0.0
+    for key, cycles in wake["dwelt"].items():
+        code, running = (int(part) for part in key.split(":"))
+        table = supply["running" if running else "quiet"]
+        if code not in table:
+            raise ValueError(f"no supply current at code {code} with the squarer {'running' if running else 'off'}")
+        total += table[code] * cycles * period
+    return total

@@ -36,11 +36,6 @@ class Clock:
             self.dut.clk.value = 0
 
 
-def supply(table, code, running):
-    """Supply current (A) at a code, with the squarer running or not."""
-    return table["running" if running else "quiet"][str(code)]
-
-
 async def wake(dut, clock, core, inputs, offset, trace, index):
     """One wake from EN rising until HOLD and hold_cycles more. Returns what it did; times are from EN rising."""
     detector = Detector.from_dict(inputs["detector"])
@@ -50,14 +45,14 @@ async def wake(dut, clock, core, inputs, offset, trace, index):
     amplitude = inputs["start_vpp"]
     code = int(dut.code.value)
     found = {"ready_s": None, "hold_code": None, "hold_s": None, "codes": [[0.0, code]],
-             "charge_c": 0.0, "peaks": {}}
+             "dwelt": {}, "peaks": {}}
     hold_left = None
     time = 0.0
     for cycle in range(inputs["limit_cycles"]):
-        # the squarer's enable and the code as they stood over this period
-        running = int(dut.squarer_en.value)
+        # cycles spent at each code with the squarer off and running, up to HOLD, for the wake's charge
         if found["hold_s"] is None:
-            found["charge_c"] += supply(inputs["supply"], code, running) * period
+            key = f"{code}:{int(dut.squarer_en.value)}"
+            found["dwelt"][key] = found["dwelt"].get(key, 0) + 1
 
         await clock.half
         time += period

@@ -137,11 +137,14 @@ def test_xin_lowest_outside_the_ramp_fails():
 def test_supply_tables_add_the_squarer_at_the_nearest_driven_code():
     result = trough_settling()
     result.quiet = {code: code * 1e-6 for code in range(1, 32)}
+    with pytest.raises(ValueError):
+        calibration.supply_tables(result)
+    result.gate_share = 2e-6
     tables = calibration.supply_tables(result)
     assert tables["quiet"][20] == pytest.approx(20e-6)
-    assert tables["running"][12] == pytest.approx(31e-6)
-    assert tables["running"][20] == pytest.approx(20e-6 + 19e-6)
-    assert tables["running"][31] == pytest.approx(31e-6 + 19e-6)
+    assert tables["running"][12] == pytest.approx(31e-6 + 2e-6)
+    assert tables["running"][20] == pytest.approx(20e-6 + 19e-6 + 2e-6)
+    assert tables["running"][31] == pytest.approx(31e-6 + 19e-6 + 2e-6)
     del result.quiet[5]
     with pytest.raises(ValueError):
         calibration.supply_tables(result)

@@ -116,7 +116,7 @@ def run_walk(tmp_path, release, name, wakes=({}, {}), trip=0.6):
     # small-signal Rn grows it by 2% a clock cycle, as fast as a real core
     core = settling_core(lambda code: 0.05 * code, 200.0, most=2000.0)
     detector = Detector(trip, release, 1e-6, 1e-6)
-    found, trace = loop.run(core, detector, tmp_path, 20e-6, 5e-6, DWELL, BLANK + 5000 + 34 * DWELL, SUPPLY, wakes,
+    found, trace = loop.run(core, detector, tmp_path, 20e-6, 5e-6, DWELL, BLANK + 5000 + 34 * DWELL, wakes,
                             parameters={"DWELL_CYCLES": DWELL, "BLANK_CYCLES": BLANK, "FLOOR_CODE": FLOOR,
                                         "START_CODE": START}, name=name)
     return core, found, trace
@@ -169,12 +169,25 @@ def test_cold_and_warm_wake_hold_above_the_code_where_the_detector_released(tmp_
 
 def test_charge_adds_the_squarer_from_its_enable(tmp_path):
     _, (cold, warm), _ = run_walk(tmp_path, 0.47, "charge")
-    for wake in (cold, warm):
-        assert wake["charge_c"] == pytest.approx(expected_charge(wake), abs=3e-11)
+    charges = [loop.charge(wake, SUPPLY) for wake in (cold, warm)]
+    for wake, found in zip((cold, warm), charges):
+        assert found == pytest.approx(expected_charge(wake), abs=3e-11)
     # far from both halves of the sum: everything quiet, or the squarer running from EN
     quiet = sum(QUIET[code] * (stop - start) for (start, code), stop in
                 zip(cold["codes"], [time for time, _ in cold["codes"][1:]] + [cold["hold_s"]]))
-    assert cold["charge_c"] - quiet == pytest.approx(10e-6 * (cold["hold_s"] - cold["ready_s"] + 3e-6), abs=3e-11)
+    assert charges[0] - quiet == pytest.approx(10e-6 * (cold["hold_s"] - cold["ready_s"] + 3e-6), abs=3e-11)
+
+
+def test_charge_of_a_known_occupancy():
+    wake = {"dwelt": {"31:0": 1000, "31:1": 3, "11:1": 8192, "10:1": 8192}}
+    expected = (31e-6 * 1000 + 41e-6 * 3 + 21e-6 * 8192 + 20e-6 * 8192) * 1e-6
+    assert loop.charge(wake, SUPPLY) == pytest.approx(expected, rel=1e-12)
+    swapped = {"quiet": RUNNING, "running": QUIET}
+    assert loop.charge(wake, swapped) != pytest.approx(expected, rel=0.01)
+    with pytest.raises(ValueError):
+        loop.charge({"dwelt": {"32:1": 5}}, SUPPLY)
+    with pytest.raises(ValueError):
+        loop.charge({"dwelt": {"eleven:1": 5}}, SUPPLY)
 
 
 def test_warm_wake_from_a_code_above_walks_down(tmp_path):
