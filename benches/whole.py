@@ -13,9 +13,11 @@ from . import calibration, circuit, growth, measure
 F0 = crystal.F0
 PERIOD = 1 / F0
 # Fit window. The CI run of 2026-12-25, which ran 30 to 180 us at every corner, gave over 20 to 80 us the same
-# envelope rate within 2.5 1/s, and the same duty, current, amplitude and frequency within 0.1%, with DET high throughout
+# envelope rate within 2.5 1/s, and the CI run of acee4f2 gave over 20 to 60 us the rate within 3.2 1/s of its 20 to
+# 80 us figure at four corners, the current within 0.01 uA and the frequency within 0.4 ppm. The gated CLK_OUT makes
+# ff_cold's transient the longest run of CI, so the window is 40 us
 SETTLE = 20e-6
-FIT = 60e-6
+FIT = 40e-6
 # Trap at 50 points a cycle lost 2000 1/s of envelope to numerical damping in class C, and 100 points still 120 1/s; 150 points keep it under 15 1/s
 POINTS = 150
 COSIM_FAILURES = ("FATAL", "Unable to open", "mismatched XSPICE", "already run")

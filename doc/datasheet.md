@@ -116,13 +116,13 @@ The supply current limit applies at tt; the other corners are given for the inte
 | Supply current holding the settled code (uA) | 20.9 | 18.9 | 18.7 | 26.1 | 26.7 | extracted |
 | Envelope relaxation time, longest in the walk (ms) | 0.79 | 1.03 | 0.96 | 0.65 | 0.70 | model |
 
-The crystal's nominal is its series arm with C0 and a 3.2 pF load, 14.481461 MHz. The whole bench integrates at 150 points a cycle, where trap lowers an LC's frequency by about 140 ppm, and its reading is corrected for the steps it took (doc/verification.md). The load spreads from 2.81 to 3.55 pF over the corners and pulls the crystal from -45 to +54 ppm, and the macro has no trim. The supply pushing at tt over 1.62 to 1.98 V is -0.09 ppm/V: the corrected frequencies at 1.62, 1.8 and 1.98 V agree within 2 Hz (`make pushing`, run of 2026-12-26 on this revision, doc/verification.md).
+The crystal's nominal is its series arm with C0 and a 3.2 pF load, 14.481461 MHz. The whole bench integrates at 150 points a cycle, where trap lowers an LC's frequency by about 140 ppm, and its reading is corrected for the steps it took (doc/verification.md). The load spreads from 2.81 to 3.55 pF over the corners and pulls the crystal from -45 to +54 ppm, and the macro has no trim. The supply pushing at tt over 1.62 to 1.98 V is -0.09 ppm/V: the corrected frequencies at 1.62, 1.8 and 1.98 V agree within 2 Hz (`make pushing`, run of 2026-12-26 on revision 6004154, before the wake modes and the clock gate, doc/verification.md).
 
 The currents at rest and with EN low come from the quiet bench's transient: the first macro's VDD current over 170 to 220 us at code 31, a second macro's with its code lines driven to the floor code (8) over the same window, and the first macro's over 10 to 19.5 us with EN low, from a start at rest. With EN low the current is leakage, and it grows steeply with temperature at the fast corner (713 nA at ff_hot). The current during boost is that of code 31: with XIN quiet the macro draws 40 to 77 uA, of which the squarer's later stages take a large part while they sit near their trip points. Once the crystal runs, the squarer switches rail to rail and the total at the settled code falls to 18 to 27 uA. The dwell (8192 CLK_AON cycles) lasts about eight of the longest relaxation times at ss_cold and more at the other corners, so DET at the end of a dwell reflects the new code.
 
 ### IBIAS range
 
-The macro holds its rows for IBIAS from 0.8 to 1.2 uA. `make crossings` screens both ends of that range at every process, supply, temperature, resistor and capacitor corner on the calibration's AC sweep and the detector's offset (64 runs), then runs the calibration and every block's shortest bench at the seven crossings where a row bites hardest: four at 0.8 uA (ss, 1.62 V, resistors low) and three at 1.2 uA (ff, resistors high, capacitors low). The worst figure at each end, from the run of 2026-12-26 on this revision (doc/verification.md, Crossings, has every figure and why each crossing was chosen):
+The macro holds its rows for IBIAS from 0.8 to 1.2 uA. `make crossings` screens both ends of that range at every process, supply, temperature, resistor and capacitor corner on the calibration's AC sweep and the detector's offset (64 runs), then runs the calibration and every block's shortest bench at the seven crossings where a row bites hardest: four at 0.8 uA (ss, 1.62 V, resistors low) and three at 1.2 uA (ff, resistors high, capacitors low). The worst figure at each end, from the run of 2026-12-26 on revision 6004154, before the wake modes and the clock gate, and not rerun since (doc/verification.md, Crossings, has every figure and why each crossing was chosen):
 
 | Figure (row's limit) | 0.8 uA, worst of four | 1.2 uA, worst of three |
 |---|---|---|

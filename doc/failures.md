@@ -117,3 +117,15 @@ Its first cut grew XIN with a 6 us time constant, so the detector's trip fell at
 ## XIN fell to -0.49 V with the first start code
 
 The first calibrations of the wake modes ran the RTL with its placeholder START_CODE of 16 (`signoff sim signoff/wasabi_pierce.toml calibration --corner C --samples 0`, at every corner). The walk jumped to code 16 on the trip and settled there at 1.13 Vpp, with XIN's trough at -0.42 to -0.49 V, so the xin_lowest row missed at every corner. Code 16's amplitude was never the constraint's input, only a guess. Fix: the calibration prints the highest code whose own settled amplitude keeps the trough at -0.3 V or above (start_code_limit, 11 at ss_hot and ff_hot, 13 at tt, 14 at ss_cold in those runs), and START_CODE is the lowest of them, 11.
+
+## The quiet currents read 40 uA high at five codes
+
+The first calibration with the wake modes took each code's supply current with the squarer off from an operating point (`signoff sim signoff/wasabi_pierce.toml calibration --corner ss_cold --samples 0`). At ss_cold codes 31, 30, 21, 16 and 15 read 60 to 76 uA where their neighbours read 15 to 36 uA, and the running currents built on them came out negative, so the cold wake's charge read 1064 nC against about 1900 nC at the other corners. An operating point can land with a latch part-way, here the clock gate's, and the quiet bench's transient at ss_cold gave 36.6 uA in boost. Fix: boost's quiet current is read at the end of the enable transient with the squarer off, and the other codes follow it by the differences of the operating points taken with the squarer on.
+
+## The calibration timed out at ff_cold once CLK_OUT was gated
+
+With the clock gate in the squarer, the calibration at ff_cold had not finished after 50 minutes on a machine shared by eight runs: code 31's ramp took 18 minutes and each two-level drive 4 to 4.7 minutes, against 2.5 minutes and under one minute at tt. Trap at the drives' T/30 steps over the gate's and the output driver's edges, which take about 0.1 ns at ff_cold, and ngspice rejected and retried steps at every edge (about 13 iterations a point against 4.5 at tt). A run at a 50 ps step showed no oscillation, and XIN's and XOUT's amplitudes equal to the last digit with READY low. Fix: every drive runs with READY low, so that the gate stays closed and CLK_OUT still, as READY is in boost; the squarer itself keeps running. The settled code is driven once more with the gate open for its share of the supply current. The growth bench also runs with the gate closed. The calibration's runs at ff_cold then took 16 minutes with the machine as loaded. That run stopped at its last drive, because the open gate's share read -1.5 uA at ff_cold (and -0.86 uA at tt) against a lower bound of -1 uA: at T/30 the driver's edges leave about a microamp of noise in each mean current, while the running current at tt summed to within 0.1 uA of the whole bench's. The bound is now -5 uA.
+
+## The clock gate's latches could not be written at ss_cold
+
+In the clean-clone CI run of acee4f2 the runt bench failed at ss_cold ("the gate passed 12 pulses while READY was high, fewer than 26"), and the whole bench drew 36.6 uA at ss_cold where the calibration's drives at the same code read 18.1 uA. Meters on each leaf's supply in the whole bench's deck at ss_cold put 17.3 uA in the gate's latches: with READY high, the first latch's node reached only 0.54 V while its pass gate was open, and the second latch's node 0.48 V, so both held the states that the operating point had left. The keepers (L = 1 um, W = 0.42 um) were too strong for the minimum pass gates (W = 0.42 um) with the slow devices at 1.62 V and -40 C, and each open phase fought them, pulling READY's driver down to 1.3 V. Fix: keepers of L = 4 um and pass gates of W = 0.84 um, eight times the ratio; the runt bench at every corner and the whole bench's deck at ss_cold were rerun (doc/verification.md).

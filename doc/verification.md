@@ -51,7 +51,7 @@ These two tables are from the design of that time, before C1 and C2 were resized
 
 ## Crossings
 
-`make crossings` (benches/crossing.py) runs every block's shortest bench and the calibration at crossings of the specification's ranges that no sign-off corner covers, from the repository alone: it builds the kit's section with the passive corners swapped, as sign-off does, sets every IBIAS source of the decks to the crossing's current, and takes xo_core and gm_dac from `signoff extract`. The run below was made on 2026-12-26 on this revision's design (the design of the CI run named in the README, with the measurement fixes of this record) and wrote build/crossings.txt; the detector block bench's trip_vpp and release_vpp were read from the same run's logs after the bench runner learnt to parse a .measure's line with its points (tests/test_circuit.py), since the first pass of the record had dropped them.
+`make crossings` (benches/crossing.py) runs every block's shortest bench and the calibration at crossings of the specification's ranges that no sign-off corner covers, from the repository alone: it builds the kit's section with the passive corners swapped, as sign-off does, sets every IBIAS source of the decks to the crossing's current, and takes xo_core and gm_dac from `signoff extract`. The run below was made on 2026-12-26 on the design of revision 6004154, before the wake modes and the clock gate, and was not rerun after them and wrote build/crossings.txt; the detector block bench's trip_vpp and release_vpp were read from the same run's logs after the bench runner learnt to parse a .measure's line with its points (tests/test_circuit.py), since the first pass of the record had dropped them.
 
 Four crossings are fixed, at 1 uA:
 
@@ -186,7 +186,7 @@ Two rows bound the levels at every corner, each from a figure that the specifica
 - detector_release, at most 0.8 Vpp. The walk holds one code above the code where XIN fell below the release, and near the floor one code moves the amplitude by up to 1/8, so a release of 0.9 / 1.125 = 0.8 Vpp keeps the settled amplitude within 0.9 Vpp. This bench reads the release 5 to 13% above the calibration, where the core drives XIN (the crossings table), which errs on the safe side.
 - detector_trip, at most 1.05 Vpp. Code 31 settles at 1.27 Vpp or more (the least is ss, 1.62 V, 105 C, resistors low, capacitors high with IBIAS at 0.8 uA in `make crossings`), so the trip margin of 1.1 allows a trip of 1.15 Vpp in the calibration. This bench reads the trip 5 to 7% below the calibration (5% at tt), and 1.15 x 0.95 = 1.09 is rounded down to 1.05 Vpp.
 
-The clean design was run with `signoff sim signoff/wasabi_pierce.toml detector_block --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, and the fault in a copy of the project with the patch applied and `make cells` rerun, with the same command, both on 2026-12-26 on this revision. Both rows pass at every corner on the clean design and fail at every corner with the fault:
+The clean design was run with `signoff sim signoff/wasabi_pierce.toml detector_block --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, and the fault in a copy of the project with the patch applied and `make cells` rerun, with the same command, both on 2026-12-26 on revision 6004154 (the detector has not changed since). Both rows pass at every corner on the clean design and fail at every corner with the fault:
 
 | Figure (row's limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -204,7 +204,7 @@ The startup row takes quiet.settle_us: enable to the moment when the last of fiv
 
 The DAC's output current is read through a 0 V source between gm_dac and XOUT, with a CCVS that turns it into the node hprobe. `make cells` writes this copy of xo_analog to build/spice/xo_analog_probed.spice for the quiet deck, and the calibration builds the same copy in its own session; spice/xo_analog.spice itself carries no probe. ngspice's .probe was not used, because it adds its 0 V sources to top-level instances only, and gm_dac sits inside xo_analog. A small deck with the probed and the plain macro side by side at tt put XIN, XOUT and VBN within 1e-11 V of each other, and read 30.75 uA at code 31 and 15.88 uA at code 16, a ratio within 0.1% of 31/16.
 
-The figures below are from `signoff sim signoff/wasabi_pierce.toml quiet --samples 0` at each corner and `signoff sim signoff/wasabi_pierce.toml calibration --corner tt --samples 0`, on this revision after its CI run. The two IBIAS columns are from the quiet deck run through benches/crossing.py's functions at ss, 1.62 V, 105 C, resistors and capacitors high with 0.8 uA and at ff, 1.98 V, -40 C, resistors and capacitors low with 1.2 uA, before the screen chose the crossings; at the eleven crossings of the run of 2026-12-26 (Crossings, above) quiet.settle_us is 5.8 to 9.8 us.
+The figures below are from `signoff sim signoff/wasabi_pierce.toml quiet --samples 0` at each corner and `signoff sim signoff/wasabi_pierce.toml calibration --corner tt --samples 0`, on the design before the wake modes, when the squarer was enabled with EN. The two IBIAS columns are from the quiet deck run through benches/crossing.py's functions at ss, 1.62 V, 105 C, resistors and capacitors high with 0.8 uA and at ff, 1.98 V, -40 C, resistors and capacitors low with 1.2 uA, before the screen chose the crossings; at the eleven crossings of the run of 2026-12-26 (Crossings, above) quiet.settle_us is 5.8 to 9.8 us.
 
 | Figure (us) | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_hot, IBIAS 0.8 uA | ff_cold, IBIAS 1.2 uA |
 |---|---|---|---|---|---|---|---|
@@ -320,7 +320,7 @@ Before the change, .noise put 66% of the gain current's S_I / I^2 at ff_cold in 
 
 The whole bench reads the frequency from its transient at 150 points a cycle and corrects it for trap's dispersion over the steps that the run took (frequency_mhz, with frequency_raw_mhz and trap_correction_ppm beside it); tests/test_trap_correction.py runs an ideal LC tank at the bench's step and checks the corrected frequency against 1 / (2 pi sqrt(L C)). frequency_offset_ppm is the corrected frequency against the crystal's nominal, its series arm with C0 and the 3.2 pF load.
 
-`make pushing` (benches/pushing.py) runs the whole circuit at tt and 27 C at three supplies, each at the code that its own walk settles on, and with IBIAS 2% either side of 1 uA at 1.8 V, holding the code that the 1.8 V run settled on. It ran on 2026-12-26 on this revision and wrote build/pushing.txt:
+`make pushing` (benches/pushing.py) runs the whole circuit at tt and 27 C at three supplies, each at the code that its own walk settles on, and with IBIAS 2% either side of 1 uA at 1.8 V, holding the code that the 1.8 V run settled on. It ran on 2026-12-26 on revision 6004154, before the wake modes and the clock gate, and wrote build/pushing.txt:
 
 | Run | Held code | Frequency (MHz) | Raw (MHz) | Trap correction (ppm) | Offset from nominal (ppm) | XIN (Vpp) | Supply current (uA) | Calibration's df/d(ln I) (Hz) |
 |---|---|---|---|---|---|---|---|---|
