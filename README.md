@@ -27,39 +27,46 @@ xo_core and gm_dac are drawn in Magic (layout/), and every bench simulates their
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this revision's code with an empty HOME (2026-12-26, 43.8 minutes on 8 cores). It ended in SIGNOFF PASS for gm_dac and xo_core and in SIGNOFF OPEN for the macro, whose only open item is the project's row on the phase noise with an SoC-like IBIAS source at ff_cold, listed in signoff/pending; every row of the specification is met. In the macro's rows, xo_core and gm_dac are their extracted layouts (capacitance only) and the other four leaves are schematics with estimated wire loads ("extracted"). "Model" rows come from the envelope model, fed in the same run by those transistors' drive runs, with the FSM's RTL in the loop in Icarus. [doc/datasheet.md](doc/datasheet.md) gives every figure with its corner, the figures at each corner, the IBIAS range, the crystal ESR sweep and the plots.
+Every figure below comes from one run of `.ci/run` on a clean clone of this revision's code with an empty HOME (2026-12-26, revision 8fca086, 64.4 minutes on 8 cores). It ended in SIGNOFF PASS for gm_dac and xo_core and in SIGNOFF FAIL for the macro, with 30 of its 33 spec items met and its three planted faults caught. The three unmet items are the function and function_bounded rows at ff_cold, where the whole circuit's envelope decays at -207.8 /s with CLK_OUT's gate open, and the project's row on the phase noise with an SoC-like IBIAS source at ff_cold, which was already pending. The function rows were added to signoff/pending after that run with their figure, and CI has not been run again since. In the macro's rows, xo_core and gm_dac are their extracted layouts (capacitance only) and the other four leaves are schematics with estimated wire loads ("extracted"). "Model" rows come from the envelope model, fed in the same run by those transistors' drive runs, with the FSM's RTL in the loop in Icarus. [doc/datasheet.md](doc/datasheet.md) gives every figure with its corner, the figures at each corner, the wakes, the IBIAS range, the crystal ESR sweep and the plots.
 
 | Row | Limit | tt | Worst (where) | Source |
 |---|---|---|---|---|
-| rn_full: Rn at code 31 | at least 563 ohm | 1533 ohm | 1073 ohm (ss_hot) | extracted |
-| rn_settled: Rn at the settled code | at least 188 ohm | 399 ohm | 259 ohm (ss_hot); 393 ohm in mismatch | extracted |
-| amplitude: XIN at the settled code | 0.4 to 0.9 Vpp | 0.565 Vpp | 0.556 to 0.637 Vpp; 0.555 to 0.646 in mismatch | model |
-| start_up: enable to READY from 10 uV | at most 2.5 ms (stretch 1.5 ms) | 0.96 ms | 1.18 ms (ss_hot) | model |
+| rn_full: Rn at code 31, squarer off | at least 563 ohm | 1533 ohm | 1073 ohm (ss_hot) | extracted |
+| rn_settled: Rn at the settled code | at least 188 ohm | 399 ohm | 259 ohm (ss_hot); 389 ohm in mismatch | extracted |
+| amplitude: XIN at the settled code | 0.4 to 0.9 Vpp | 0.566 Vpp | 0.557 to 0.640 Vpp; 0.554 to 0.653 in mismatch | model |
+| start_up: enable to READY from 10 uV | at most 2.5 ms (stretch 1.5 ms) | 0.94 ms | 1.16 ms (ss_hot) | model |
 | phase_noise (stretch): Leeson's form at 1 kHz from this oscillator | at most -125 dBc/Hz | -134.1 dBc/Hz | -127.0 dBc/Hz (ff_cold) | model |
-| function: envelope rate holding the settled code | at least -100 /s | -21 /s | -25 /s (ff_hot) | extracted |
-| duty_cycle: CLK_OUT into 50 fF | 45 to 55% | 51.1% | 52.0% (ss_cold) | extracted |
-| supply_current at the settled code | at most 100 uA | 20.9 uA | | extracted |
+| function: envelope rate holding the settled code | at least -100 /s | -30 /s | -208 /s (ff_cold, missed, pending) | extracted |
+| duty_cycle: CLK_OUT into 50 fF | 45 to 55% | 49.0% | 47.9% (ss_cold) to 49.5% (ff_cold) | extracted |
+| supply_current at the settled code | at most 100 uA | 21.6 uA | | extracted |
 | model_agreement: growth at code 31 | at most 15% | 4.1% | 6.1% (ff_cold) | extracted against model |
-| stability, startup, core_bias_stability, squarer_stability | 0 edges, 50 us, 45 deg, 45 deg | 0, 7.4 us, 89 deg, 80 deg | 0, 8.8 us (ss_cold), 89 deg, 77 deg | extracted (squarer loop: schematic) |
+| stability, startup, core_bias_stability, squarer_stability | 0 edges, 50 us, 45 deg, 45 deg | 0, 7.4 us, 89 deg, 80 deg | 0, 8.6 us (ss_cold), 89 deg, 77 deg | extracted (squarer loop: schematic) |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | RTL in Icarus |
-| flow: violations, setup and hold slack | 0, at least 0 ns | 0, 0.737 ns, 0.246 ns | | OpenROAD flow, slow and fast |
-| trip_margin (project): code 31's amplitude over the trip | at least 1.1 | 2.12 | 1.97 (ss_hot); 2.04 in mismatch | model |
+| flow: violations, setup and hold slack | 0, at least 0 ns | 0, 0.718 ns, 0.252 ns | | OpenROAD flow, slow and fast |
+| trip_margin (project): code 31's amplitude over the trip | at least 1.1 | 2.13 | 1.97 (ss_hot); 1.98 in mismatch | model |
 | detector_release, detector_trip (project): the detector chain alone | at most 0.8 Vpp, at most 1.05 Vpp | 0.601 Vpp, 0.724 Vpp | 0.622 Vpp (ss_cold), 0.753 Vpp (ss_hot) | schematic |
-| phase_noise_soc_bias (project): the estimate with IBIAS from an SoC-like PMOS mirror | at most -125 dBc/Hz | -131.2 dBc/Hz | -124.0 dBc/Hz (ff_cold, pending); -129.2 dBc/Hz in mismatch | model |
+| phase_noise_soc_bias (project): the estimate with IBIAS from an SoC-like PMOS mirror | at most -125 dBc/Hz | -131.2 dBc/Hz | -124.0 dBc/Hz (ff_cold, pending); -128.9 dBc/Hz in mismatch | model |
+| xin_lowest (project): XIN's lowest voltage over the cold wake | at least -0.3 V | -0.175 V | -0.243 V (ss_hot); -0.228 V in mismatch | model |
+| warm_wake_code (project): the warm wake's code less the cold wake's | 0 | 0 | 0 at every corner and in mismatch | model |
+| clock_runts (project): CLK_OUT pulses under 40% of a period | 0 | 0 | 0 at every corner | schematic |
+
+A cold wake reaches HOLD 33.6 to 33.9 ms after EN and draws 727 to 1020 nC from VDD on the way; a warm wake, from the code that the cold wake left retained, reaches HOLD after 9.1 to 17.4 ms with 203 to 467 nC. The walk from 31 to the floor used to take 23 dwells, about 0.19 s, with XIN down to -0.79 V; the jump to START_CODE (11) leaves four or five dwells and keeps XIN at -0.24 V or above. The datasheet's Wakes table has each corner, and the timing diagram below draws both wakes at tt.
+
+![Cold and warm wake at tt](doc/wakes.png)
 
 The walk ends on the floor code (8) at tt, ss_hot and ff_hot and on the detector's release one code above it (9) at ss_cold and ff_cold. The detector's LVT replica is 2.5 um wide, which adds n UT ln 2.5 to its threshold, a part that neither IBIAS nor the resistor corner moves: with IBIAS at 0.8 uA and resistors low the release now holds the walk above a floor that would settle at 0.36 Vpp, and with 1.2 uA and resistors high it stays below the floor's own amplitude (doc/verification.md, Crossings, has the screen of both ends of the IBIAS range and the calibration where each row bites). In `make crossings` on revision 6004154 (2026-12-26, outside CI, before the wake modes and the clock gate, not rerun since) every row of the specification holds at all eleven crossings, with at least 236.9 ohm at the settled code, 0.458 to 0.829 Vpp and READY by 1.41 ms. The price is at ff_cold, where holding code 9 raises df/d(ln I) to 329 Hz and the estimate with the SoC-like source misses -125 dBc/Hz by 1.0 dB, as it does at two cold crossings (-123.8 and -124.1 dBc/Hz); three recorded attempts and the analysis are in doc/verification.md. The startup figure waits for bias_gen's VBN and the DAC's output current too, and the calibration prints the same figure under the same name. df/d(ln I) comes from a 2% step of IBIAS at the settled code.
 
-The load at tt is 3.18 pF, and the whole circuit's frequency, corrected for the integration step, is 2.9 ppm above the crystal's nominal at tt and -45 to +54 ppm from it over the corners. The four planted faults are caught: a range typo in bias_gen that starves the DAC (rn_full collapses), a typo in the DAC's column order (LVS), the dwell's floor compare written as >= in the FSM (failures in the FSM bench), and the detector's offset resistor typed 370 um long, for which the detector's block bench reads a release of 1.27 to 1.43 Vpp against its 0.8 Vpp limit. The phase-noise estimate takes its inputs from this oscillator: the flicker FM of the DAC's current (bias_gen's IBIAS diode and DAC sink, gm_dac's reference and units, and the SoC's IBIAS source where one is modelled) sets it at 1 kHz, not the gain device, whose flicker the bias loop holds out of the current; the datasheet gives every input.
+The load at tt is 3.18 pF, and the whole circuit's frequency, corrected for the integration step, is +2.9 ppm from the crystal's nominal at tt and -45 to +56 ppm from it over the corners. The four planted faults are caught: a range typo in bias_gen that starves the DAC (rn_full collapses), a typo in the DAC's column order (LVS), the dwell's floor compare written as >= in the FSM (failures in the FSM bench), and the detector's offset resistor typed 370 um long, for which the detector's block bench reads a release of 1.27 to 1.43 Vpp against its 0.8 Vpp limit. The phase-noise estimate takes its inputs from this oscillator: the flicker FM of the DAC's current (bias_gen's IBIAS diode and DAC sink, gm_dac's reference and units, and the SoC's IBIAS source where one is modelled) sets it at 1 kHz, not the gain device, whose flicker the bias loop holds out of the current; the datasheet gives every input.
 
 ![Start-up and walk on the model at ss_hot](doc/startup.png)
 
-The plot above is the model's start-up at ss_hot, the slowest corner, drawn by `make plots` from the CI run. The whole circuit holds its amplitude with the FSM co-simulated in HOLD and runs at 14.48081 to 14.48225 MHz over the corners, corrected for the integration step; the plot below is the CI run's whole bench at tt:
+The plot above is the model's start-up at ss_hot, the slowest corner, drawn by `make plots` from the CI run. The whole circuit holds its amplitude with the FSM co-simulated in HOLD and runs at 14.48081 to 14.48228 MHz over the corners, corrected for the integration step; the plot below is the CI run's whole bench at tt:
 
 ![XIN envelope, DET and CLK_OUT at tt](doc/whole_tt.png)
 
 In that plot DET falls 5 us after the bench's preset and stays low while the code is held, because XIN's amplitude at code 8 sits just under the detector's static release level at tt. The FSM ignores DET in HOLD. The calibration reads the release on a falling ramp (0.557 Vpp at tt), and the static level lies above it, so on the transistors the walk would hold code 9 at tt, ss_hot and ff_hot, where the model holds 8; code 9's rows are met at the two corners that hold it.
 
-The CI run took 43.8 minutes on 8 cores: installing and building 2 s, `make test` 16 s (306 tests), gm_dac's sign-off 6 s, the macro's 43.3 minutes (2228 s for its rows, 368 s for its three planted faults) and xo_core's 7 s. CI prints the start and length of every tool run after each sign-off. The longest run is the whole bench at ff_cold, which starts 12.3 minutes into the rows, once the calibrations at the corners and in the mismatch samples have freed workers, and runs 24.8 minutes (its own calibration, then 80 us of the whole circuit); it sets the rows' length. The longest run of each bench: whole 24.8 min (ff_cold), calibration 14.9 min (ff_cold; 5.4 to 7.0 min elsewhere), the detector fault's stage 6.1 min, quiet 4.6 min (ss_hot), detector_block 2.4 min, flow 2.1 min, growth 1.8 min, logic and the short decks under 0.3 min. A second clean-clone run, of 5a275f2 on 2026-12-26, ran on a machine that runs the same benches about twice as slowly (the calibration at tt 14 minutes, ff_cold 39): it ended in exit 0 with the same verdicts in 98.5 minutes, with the whole bench at ff_cold starting 33.2 minutes into the rows and running 53 minutes, over the 45-minute target. The first run on that machine timed out at ff_cold, and the calibration's and the whole bench's time-outs are now 50 and 80 minutes (doc/failures.md). The previous CI runs took 65 to 70 minutes, most of the difference being the detector fault, which reran the calibration at every corner and now reruns the detector's block bench; the calibration's ramp also falls fast to the top of its slow way down, both detector delays come from one run, and the whole bench leaves out the noise runs that it never reads.
+The CI run took 64.4 minutes on 8 cores: installing, building and `make test` (362 tests) 36 s, gm_dac's sign-off 8 s, the macro's 63.5 minutes (3378 s for its rows, 432 s for its three planted faults) and xo_core's 8 s. `make esr-sweep`, run in a working checkout, shared the machine for the first 17 minutes of it. CI prints the start and length of every tool run after each sign-off. The longest run is the whole bench at ff_cold, which starts 19.5 minutes into the rows, once the calibrations at the corners and in the mismatch samples have freed workers, and runs 36.7 minutes (its own calibration, then 60 us of the whole circuit with CLK_OUT's gate open); it sets the rows' length. The longest run of each bench: whole 36.7 min (ff_cold), calibration 27.0 min (ff_cold; 8.7 to 11.0 min elsewhere), the detector fault's stage 7.2 min, quiet 6.7 min (ff_cold), squarer_runts 5.2 min (ff_cold), detector_block 3.0 min, and the other benches under 2 min. This is over the 45-minute aim of the IBIAS issue and the 60-minute bound of the wake modes. With the gate open, trap at a fixed step steps over its 0.1 ns edges at ff_cold, so the calibration's drives now run with the gate closed, which took the calibration at ff_cold from over 50 minutes (a time-out) to 20 to 27 minutes; the whole bench's transient cannot close it, and at ff_cold it is the run to shorten next. The clean-clone run of acee4f2 before it took 64.4 minutes as well, and the run of 5a275f2, before the wake modes, 98.5 minutes on a machine that ran the same benches about twice as slowly.
 
 ## Getting started
 

@@ -129,3 +129,7 @@ With the clock gate in the squarer, the calibration at ff_cold had not finished 
 ## The clock gate's latches could not be written at ss_cold
 
 In the clean-clone CI run of acee4f2 the runt bench failed at ss_cold ("the gate passed 12 pulses while READY was high, fewer than 26"), and the whole bench drew 36.6 uA at ss_cold where the calibration's drives at the same code read 18.1 uA. Meters on each leaf's supply in the whole bench's deck at ss_cold put 17.3 uA in the gate's latches: with READY high, the first latch's node reached only 0.54 V while its pass gate was open, and the second latch's node 0.48 V, so both held the states that the operating point had left. The keepers (L = 1 um, W = 0.42 um) were too strong for the minimum pass gates (W = 0.42 um) with the slow devices at 1.62 V and -40 C, and each open phase fought them, pulling READY's driver down to 1.3 V. Fix: keepers of L = 4 um and pass gates of W = 0.84 um, eight times the ratio; the runt bench at every corner and the whole bench's deck at ss_cold were rerun (doc/verification.md).
+
+## The whole bench lost its envelope at ff_cold with CLK_OUT gated
+
+Both clean-clone CI runs with the clock gate (acee4f2 and 8fca086) failed the function rows at ff_cold: holding code 9 with the gate open, the whole circuit's envelope decayed at -174.7 and -207.8 1/s, where the limit is -100 1/s and the other corners read -33 to -27 1/s. The cause was not found in this revision (doc/verification.md, Open risks), and the two rows stand in signoff/pending with their figures.

@@ -169,13 +169,19 @@ START_CODE is the highest code whose own settled amplitude keeps that trough at 
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| start_code_limit | 13 | 14 | 11 | FFC_LIMIT | 11 |
-| start_code_limit_ibias_max | 10 | 11 | 9 | FFC_LIMIT_MAX | 9 |
-| XIN's lowest voltage over the cold walk from code 16 (V) | -0.490 | -0.419 | -0.492 | FFC_LOWEST | -0.479 |
+| start_code_limit | 13 | 14 | 11 | | 11 |
+| start_code_limit_ibias_max | 10 | 11 | 9 | | 9 |
+| XIN's lowest voltage over the cold walk from code 16 (V) | -0.490 | -0.419 | -0.492 | | -0.479 |
 
-START_CODE is therefore 11. The same bench at ss_hot and ff_hot with START_CODE 11 gave -0.235 and -0.234 V over the cold walk, HOLD at 33.9 and 33.7 ms, and the warm wake on the cold walk's code (8) after one dwell. At IBIAS 1.2 uA the limit falls to 9, so with 1.2 uA code 11's trough sits below -0.3 V by the model's estimate; that end of the range was not run on the transistors with the new start code.
+The run at ff_cold did not finish within its time-out (doc/failures.md, the calibration timed out at ff_cold once CLK_OUT was gated); the clean-clone CI run of acee4f2, with START_CODE 11, gave 14 and 11 there. START_CODE is therefore 11. The same bench at ss_hot and ff_hot with START_CODE 11 gave -0.235 and -0.234 V over the cold walk, HOLD at 33.9 and 33.7 ms, and the warm wake on the cold walk's code (8) after one dwell. At IBIAS 1.2 uA the limit falls to 9, so with 1.2 uA code 11's trough sits below -0.3 V by the model's estimate; that end of the range was not run on the transistors with the new start code.
 
 A warm wake's XIN trough is set by the boost's overshoot past the trip level at code 31 (-0.11 to -0.24 V over the corners with the start code of 16), because the retained code's own amplitude is lower.
+
+## Clock gate
+
+clock_squarer gates CLK_OUT with two latches and a NAND. The first latch takes READY while the squarer's own clock is high, the second passes it on while the clock is low, and CLK_OUT is the clock ANDed with the second latch's output, so that READY can change at any phase without a runt. A chain of five inverters delays the clock for the latches, so that the second latch opens only after the NAND has closed. The squarer's stages run while SQ_EN or the gate's output is high, so when SQ_EN falls with READY the gate closes on a whole pulse before the bias collapses.
+
+The runt bench (benches/squarer_runts.sp) drives eight gated squarers from one XIN that grows from 0.05 to 1.4 Vpp with a 4 us time constant, raises SQ_EN at 12 us, READY 3.5 us later at eight phases an eighth of a period apart, and drops READY 2 us after that, with SQ_EN falling too on the odd copies. benches/squarer_runts.py counts every excursion of CLK_OUT above 10% of VDD whose width at half VDD is under 40% of a period, or that never reaches half VDD, and the pulses before READY and after it falls; tests/test_squarer_runts.py checks the counting on clean and planted clocks. The first CI run with the gate (acee4f2) failed at ss_cold, where the latches' keepers held the states that the operating point had left (doc/failures.md). With keepers of L = 4 um and pass gates of W = 0.84 um, `signoff sim signoff/wasabi_pierce.toml squarer_runts --corner ss_cold,tt,ff_hot,ss_hot,ff_cold --samples 0` on this revision gave no runt and no pulse before READY or after it at any corner, with the first pulse 48.6 to 50.1% of a period wide and the last 48.5 to 50.1%. The whole bench's deck of that CI run at ss_cold, rerun for 6 us with a meter on each leaf's supply, put 20.4 uA in the squarer before the fix and 3.1 uA after it, for 18.7 uA in all.
 
 ## Detector's own rows
 
@@ -217,27 +223,39 @@ The DAC's current is the last to settle everywhere but at ss_cold, where LS is, 
 
 ## Crystal ESR sweep
 
-`make esr-sweep` runs the calibration on the model at every corner, once for each crystal series loss R1 = 5, 10 and 20 ohm (C0, L1, C1 and the load as the bench crystal). Each corner measures its transistors once in one ngspice session (the AC sweep, code 31's ramp, the detector's levels and delays, the bias's settling), then walks the FSM's RTL on the model for each R1 and drives the codes where the walk holds against that crystal's own Re. The run below is on this revision's design (2026-12-25, after its CI run), with xo_core and gm_dac from `signoff extract`, and wrote build/esr_sweep.txt.
+`make esr-sweep` runs the calibration on the model at every corner, once for each crystal series loss R1 = 5, 10 and 20 ohm (C0, L1, C1 and the load as the bench crystal). Each corner measures its transistors once in one ngspice session (the AC sweep, code 31's ramp, the detector's levels and delays, the bias's settling), then runs the cold and the warm wake of the FSM's RTL on the model for each R1 and drives the codes where they hold against that crystal's own Re. With R1 = 20 ohm it also runs two warm wakes from a retained code two below and two above the code that the cold wake held. The run below was made on 2026-12-26 on the code of acee4f2, with xo_core and gm_dac from `signoff extract`, and wrote build/esr_sweep.txt. It predates the clock gate's stronger pass gates (8fca086); the drives run with the gate closed, so the codes and amplitudes do not depend on them, while the charges include the open gate's share as acee4f2 measured it.
 
-| Corner | R1 (ohm) | Code | Exit | XIN (Vpp) | Rn (ohm) | Re (ohm) | Rn/Re | READY (ms) |
+| Corner | R1 (ohm) | Code, cold and warm | Exit | XIN (Vpp) | Rn (ohm) | Re (ohm) | Rn/Re | READY (ms) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 5 | 8 | floor | 0.655 | 399 | 18.9 | 21.18 | 0.849 |
-| tt | 10 | 8 | floor | 0.563 | 399 | 37.7 | 10.59 | 0.875 |
-| tt | 20 | 8 | floor | 0.432 | 399 | 75.4 | 5.29 | 0.920 |
-| ss_cold | 5 | 8 | floor | 0.669 | 382 | 17.0 | 22.42 | 0.888 |
-| ss_cold | 10 | 8 | floor | 0.564 | 382 | 34.0 | 11.21 | 0.897 |
-| ss_cold | 20 | 9 | release | 0.479 | 432 | 68.3 | 6.32 | 0.958 |
-| ss_hot | 5 | 8 | floor | 0.697 | 259 | 17.0 | 15.25 | 1.033 |
-| ss_hot | 10 | 8 | floor | 0.581 | 259 | 34.0 | 7.63 | 1.051 |
-| ss_hot | 20 | 8 | floor | 0.424 | 259 | 68.0 | 3.81 | 1.125 |
-| ff_cold | 5 | 8 | floor | 0.602 | 605 | 21.2 | 28.50 | 0.799 |
-| ff_cold | 10 | 8 | floor | 0.533 | 605 | 42.5 | 14.25 | 0.805 |
-| ff_cold | 20 | 9 | release | 0.481 | 686 | 85.4 | 8.04 | 0.838 |
-| ff_hot | 5 | 8 | floor | 0.642 | 385 | 21.0 | 18.33 | 0.879 |
-| ff_hot | 10 | 8 | floor | 0.557 | 385 | 42.0 | 9.17 | 0.882 |
-| ff_hot | 20 | 8 | floor | 0.434 | 385 | 84.1 | 4.58 | 0.911 |
+| tt | 5 | 8, 8 | floor | 0.660 | 399 | 18.9 | 21.18 | 0.918 |
+| tt | 10 | 8, 8 | floor | 0.566 | 399 | 37.7 | 10.59 | 0.939 |
+| tt | 20 | 11, 11 | release | 0.608 | 568 | 76.2 | 7.46 | 0.991 |
+| ss_cold | 5 | 8, 8 | floor | 0.674 | 382 | 17.0 | 22.42 | 0.964 |
+| ss_cold | 10 | 9, 9 | release | 0.640 | 432 | 34.2 | 12.64 | 0.989 |
+| ss_cold | 20 | 11, 11 | release | 0.593 | 530 | 68.8 | 7.70 | 1.047 |
+| ss_hot | 5 | 8, 8 | floor | 0.705 | 259 | 17.0 | 15.25 | 1.110 |
+| ss_hot | 10 | 8, 8 | floor | 0.586 | 259 | 34.0 | 7.63 | 1.158 |
+| ss_hot | 20 | 11, 11 | release | 0.608 | 375 | 68.4 | 5.48 | 1.259 |
+| ff_cold | 5 | 8, 8 | floor | 0.606 | 605 | 21.2 | 28.49 | 0.851 |
+| ff_cold | 10 | 9, 9 | release | 0.603 | 686 | 42.7 | 16.07 | 0.864 |
+| ff_cold | 20 | 11, 11 | release | 0.592 | 844 | 86.5 | 9.76 | 0.901 |
+| ff_hot | 5 | 8, 8 | floor | 0.639 | 385 | 21.0 | 18.33 | 0.923 |
+| ff_hot | 10 | 8, 8 | floor | 0.558 | 385 | 42.0 | 9.17 | 0.933 |
+| ff_hot | 20 | 10, 10 | release | 0.556 | 503 | 84.6 | 5.94 | 0.976 |
 
-With 5 and 10 ohm the walk ends on the floor code at every corner. With 20 ohm it ends on the detector's release at code 9 at ss_cold and ff_cold, and on the floor at tt, ss_hot and ff_hot, where code 8's own amplitude (0.424 to 0.434 Vpp) still sits just above the release level (0.406 to 0.431 Vpp). The amplitude stays within 0.42 to 0.70 Vpp and Rn at the settled code at 259 ohm or more over the whole range. Measured against each crystal's own Re, the margin is 7.6 times or more up to 10 ohm and falls to 3.8 times at ss_hot with 20 ohm. In the run before this revision the 20 ohm walks ended on the release at every corner, at 0.46 to 0.51 Vpp; the smaller C1 and C2 raised each code's Rn, so code 8 now holds 20 ohm at three corners with less amplitude.
+Warm wakes with R1 = 20 ohm from a retained code two below and two above the cold wake's:
+
+| Corner | From two below: code held, HOLD (ms), charge (nC) | From two above: code held, HOLD (ms), charge (nC) |
+|---|---|---|
+| tt | 9 to 14, 50.1, 1264 | 13 to 11, 33.8, 855 |
+| ss_cold | 9 to 15, 58.4, 1029 | 13 to 11, 33.8, 745 |
+| ss_hot | 9 to 15, 58.6, 1369 | 13 to 11, 34.0, 787 |
+| ff_cold | 9 to 14, 50.1, 1487 | 13 to 11, 33.7, 1003 |
+| ff_hot | 8 to 13, 50.1, 1556 | 12 to 10, 33.7, 1050 |
+
+The warm wake from the cold wake's own code holds it at every corner and loss. From two codes above it walks down and holds the same code as the cold wake. From two codes below, the amplitude starts under the release, DET stays low, and the walk climbs one code a dwell until the amplitude clears the trip level, so it holds three or four codes above the cold wake's, with more current, until the next cold wake. This is the hysteresis that the detector needs against chatter, and an SoC that sleeps through large changes of temperature or supply can pulse RST_N before EN to force a cold wake (datasheet, Operation).
+
+With 5 ohm the walk ends on the floor code at every corner. The amplitude stays within 0.556 to 0.705 Vpp and Rn at the settled code at 259 ohm or more over the whole range, and against each crystal's own Re the margin is 7.6 times or more up to 10 ohm and 5.5 times or more with 20 ohm. With 20 ohm every walk now ends on the release at code 10 or 11, where the run before the detector's replica was widened (2026-12-25) ended at 8 or 9 with 0.42 to 0.48 Vpp: the wider replica raised the release level, so the lossier crystal holds a higher code with more amplitude.
 
 ## Phase noise from the oscillator's physics
 
@@ -343,6 +361,8 @@ tests/test_crystal_decay.py runs the bench crystal alone with a 100 ohm total se
 ## Open risks
 
 These were seen while designing and are not covered by any row yet.
+
+- The function rows fail at ff_cold. In the clean-clone CI runs of acee4f2 and 8fca086 the whole bench, holding code 9 at ff_cold with CLK_OUT's gate open, read an envelope rate of -174.7 1/s over 20 to 80 us and -207.8 1/s over 20 to 60 us, against -33 to -27 1/s at the other four corners; the CI run before the gate (4fc0e16) met the row there. In the 8fca086 run XIN decays steadily, from 0.6097 to 0.6049 Vpp over 40 us, at the same rate in each half of the window, so it is not the start-up of the bench. The calibration's drives at ff_cold run with the gate closed, and scratch runs of the ramp outside CI showed that trap at T/30 over the gate's 0.1 ns edges at ff_cold leaves node voltages beyond the rails (4.9 V on the NAND's stack node at 1.98 V). Whether the whole bench's decay is such a numerical loss at its T/150 step or a real load of the gate on XIN was not settled in this revision; a run at a finer step and a run with READY low at ff_cold are the next checks. Both rows stand in signoff/pending.
 
 - With the bench crystal the walk ends on the floor code (8) at tt, ss_hot and ff_hot and on the release one code above it at ss_cold, ff_cold and three of the ten mismatch samples (the CI run named in the datasheet), so both exits now run in CI. The release sits within a few percent of code 8's amplitude at several corners, so which exit ends the walk there hangs on small differences.
 - In the whole bench, DET falls about 5 us after the detector's preset and stays low while the code is held at tt, ss_hot and ff_hot (det_high_pct 0), and it is high for 15% of the window at ff_cold. The detector's static release level therefore lies above the held amplitude there (0.576 Vpp at tt), a few percent above the release that the calibration reads on its falling ramp (0.557 Vpp at tt), which DET's delay lowers. On the transistors the walk would then hold code 9 where the model holds 8 at those corners. The FSM ignores DET in HOLD, and code 9 meets every row at the corners that hold it, but the model's settled code is not yet checked against a walk on the transistors.
