@@ -132,4 +132,4 @@ In the clean-clone CI run of acee4f2 the runt bench failed at ss_cold ("the gate
 
 ## The whole bench lost its envelope at ff_cold with CLK_OUT gated
 
-Both clean-clone CI runs with the clock gate (acee4f2 and 8fca086) failed the function rows at ff_cold: holding code 9 with the gate open, the whole circuit's envelope decayed at -174.7 and -207.8 1/s, where the limit is -100 1/s and the other corners read -33 to -27 1/s. The same deck with READY held low read -21.2 1/s, so the loss comes with the open gate's switching; whether it is numerical or real was not settled in this revision (doc/verification.md, Open risks), and the two rows stand in signoff/pending with their figures.
+Both clean-clone CI runs with the clock gate (acee4f2 and 8fca086) failed the function rows at ff_cold: holding code 9 with the gate open, the whole circuit's envelope decayed at -174.7 and -207.8 1/s, where the limit is -100 1/s and the other corners read -33 to -27 1/s. The same deck read -21.2 1/s with READY held low and -30.5 1/s with the gate open at half the step (T/300), so the loss is numerical: trap at T/150 steps over the gate's 0.1 ns edges at ff_cold. The bench's step is not yet changed (doc/verification.md, Open risks), and the two rows stand in signoff/pending with their figures.

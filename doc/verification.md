@@ -362,7 +362,7 @@ tests/test_crystal_decay.py runs the bench crystal alone with a 100 ohm total se
 
 These were seen while designing and are not covered by any row yet.
 
-- The function rows fail at ff_cold. In the clean-clone CI runs of acee4f2 and 8fca086 the whole bench, holding code 9 at ff_cold with CLK_OUT's gate open, read an envelope rate of -174.7 1/s over 20 to 80 us and -207.8 1/s over 20 to 60 us, against -33 to -27 1/s at the other four corners; the CI run before the gate (4fc0e16) met the row there. In the 8fca086 run XIN decays steadily, from 0.6097 to 0.6049 Vpp over 40 us, at the same rate in each half of the window, so it is not the start-up of the bench. The calibration's drives at ff_cold run with the gate closed, and scratch runs of the ramp outside CI showed that trap at T/30 over the gate's 0.1 ns edges at ff_cold leaves node voltages beyond the rails (4.9 V on the NAND's stack node at 1.98 V). The CI run's whole deck at ff_cold, rerun outside CI for 40 us with the macro's READY tied low (gate closed, squarer running), reads -21.2 1/s over 20 to 40 us, where the CI run read -207.1 1/s over the same window: the loss comes with the open gate's switching. Whether it is a numerical loss of trap at the bench's T/150 step over those edges or a real load of the gate on XIN, through the squarer's stages and its coupling capacitor, was not settled in this revision; a run at a finer step is the next check. Both rows stand in signoff/pending.
+- The function rows fail at ff_cold. In the clean-clone CI runs of acee4f2 and 8fca086 the whole bench, holding code 9 at ff_cold with CLK_OUT's gate open, read an envelope rate of -174.7 1/s over 20 to 80 us and -207.8 1/s over 20 to 60 us, against -33 to -27 1/s at the other four corners; the CI run before the gate (4fc0e16) met the row there. In the 8fca086 run XIN decays steadily, from 0.6097 to 0.6049 Vpp over 40 us, at the same rate in each half of the window, so it is not the start-up of the bench. The calibration's drives at ff_cold run with the gate closed, and scratch runs of the ramp outside CI showed that trap at T/30 over the gate's 0.1 ns edges at ff_cold leaves node voltages beyond the rails (4.9 V on the NAND's stack node at 1.98 V). The CI run's whole deck at ff_cold, rerun outside CI for 40 us with the macro's READY tied low (gate closed, squarer running), reads -21.2 1/s over 20 to 40 us, where the CI run read -207.1 1/s over the same window: the loss comes with the open gate's switching. The same deck with the gate open and the step halved to T/300 reads -30.5 1/s over 20 to 40 us, as at the other corners, so the loss is numerical: trap at the bench's T/150 step over the gate's edges at ff_cold, not a load of the gate on XIN. The bench itself was not changed in this revision (a finer step, or a step cap only around the gate's edges, would cost CI time at ff_cold), so both rows stand in signoff/pending with the CI run's figure.
 
 - With the bench crystal the walk ends on the floor code (8) at tt, ss_hot and ff_hot and on the release one code above it at ss_cold, ff_cold and three of the ten mismatch samples (the CI run named in the datasheet), so both exits now run in CI. The release sits within a few percent of code 8's amplitude at several corners, so which exit ends the walk there hangs on small differences.
 - In the whole bench, DET falls about 5 us after the detector's preset and stays low while the code is held at tt, ss_hot and ff_hot (det_high_pct 0), and it is high for 15% of the window at ff_cold. The detector's static release level therefore lies above the held amplitude there (0.576 Vpp at tt), a few percent above the release that the calibration reads on its falling ramp (0.557 Vpp at tt), which DET's delay lowers. On the transistors the walk would then hold code 9 where the model holds 8 at those corners. The FSM ignores DET in HOLD, and code 9 meets every row at the corners that hold it, but the model's settled code is not yet checked against a walk on the transistors.
