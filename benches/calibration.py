@@ -137,8 +137,6 @@ class Settling:
     ready_estimate: float = math.nan
     quiet: dict = field(default_factory=dict)
     drive_points: dict = field(default_factory=dict)
-    running: dict = field(default_factory=dict)
-    drive_trough: dict = field(default_factory=dict)
     warm: dict = field(default_factory=dict)
     gate_share: float = math.nan
 
@@ -802,9 +800,8 @@ def walk_codes(result):
     return sorted({code for _, code in result.walk["codes"][1:]}, reverse=True)
 
 
-def wake_figures(result, wake, prefix):
-    """Time, code, XIN's trough and charge of one wake, from EN rising to HOLD."""
-    supplies = supply_tables(result)
+def wake_figures(result, wake, prefix, supplies):
+    """Time, code, XIN's trough and charge of one wake, from EN rising to HOLD, with the supply tables of every code."""
     return {
         f"{prefix}ready_ms": wake["ready_s"] * 1e3,
         f"{prefix}hold_ms": wake["hold_s"] * 1e3,
@@ -828,8 +825,8 @@ def figures(result):
         "start_code": START_CODE,
         "start_code_limit": start_code_limit(result),
         "start_code_limit_ibias_max": start_code_limit(result, IBIAS_MAX / circuit.IBIAS),
-        **wake_figures(result, result.walk, "cold_"),
-        **wake_figures(result, result.warm, "warm_"),
+        **wake_figures(result, result.walk, "cold_", supplies),
+        **wake_figures(result, result.warm, "warm_", supplies),
         "warm_code_offset": result.warm["hold_code"] - code,
         "quiet_boost_ua": supplies["quiet"][TOP_CODE] * 1e6,
         "quiet_settled_ua": supplies["quiet"][code] * 1e6,
