@@ -2,7 +2,6 @@
 
 import json
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -54,11 +53,7 @@ def count_unknown(edges, expected):
 
 def parameters(text):
     """The defaults of the FSM's parameters, START_CODE among them."""
-    found = rtl_parameters(text)
-    match = re.search(r"parameter\s+int\s+START_CODE\s*=\s*(\d+)", text)
-    if not match:
-        raise ValueError(f"{SOURCE.name} has no parameter START_CODE")
-    return found | {"START_CODE": int(match[1])}
+    return rtl_parameters(text)
 
 
 def build_settings(build, values, results):
