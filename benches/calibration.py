@@ -26,6 +26,11 @@ PERIOD = 1 / F0
 # The drives carry no crystal, so a looser tolerance than the crystal benches' is enough
 STEP = PERIOD / 30
 DRIVE_OPTIONS = "option reltol=1e-3"
+# With the default of 10 fC, more than most of the squarer's and clock gate's nodes hold, trap stepped over their
+# edges: at tt one drive's two levels read 19.8 and 22.3 uA of supply with the gate closed and 22.1 and 21.6 uA with
+# it open, and Rn 4% high; at 0.1 fC they read 20.3 and 20.1 uA, and 21.9 and 21.7 uA. A drive then takes 1.6 times
+# as long at tt and the same at ff_cold
+CHGTOL = 1e-16
 
 # Ramp of the code-31 drive, in A of peak current: XIN goes from about 0.25 to 2 Vpp, past code 31's own amplitude
 RAMP_LOW = 60e-6
@@ -98,7 +103,8 @@ BODY = """
 Iport xout xin dc 0 ac 1
 Bramp xout xin I = {{drive}} * pwl(time, 0, 0, 2u, {{ramp_low}}, {t1}, {{ramp_low}}, {t2}, {{ramp_high}}, {t3}, {{ramp_high}}, {{knee_time}}, {{ramp_knee}}, {{ramp_end}}, {{ramp_low}}, 1, {{ramp_low}}) * sin(2*pi*{{f0}}*time)
 Blevel xout xin I = (1-{{drive}}) * pwl(time, 0, 0, 2u, {{level1}}, {l1}, {{level1}}, {l1b}, {{level2}}, {l2}, {{level2}}, {l2b}, {{level1}}, 1, {{level1}}) * sin(2*pi*{{f0}}*time)
-.options method=trap
+* Truncation error held on every node's charge down to 0.1 fC, as in the whole bench (benches/whole.py, CHGTOL)
+.options method=trap chgtol={chgtol}
 """
 
 
@@ -203,7 +209,7 @@ def deck_body(soc_bias=False):
     # the gain current's probe, and the gain device alone for its own flicker
     analog = (circuit.ROOT / "spice/xo_analog.spice").read_text()
     extra = "\n".join([noise.probed(analog), noise.gain_replica(circuit.corner()["netlist"]), noise.REPLICA])
-    body = BODY.format(f0=F0, ramp_low=RAMP_LOW, ramp_high=RAMP_HIGH, macro=macro,
+    body = BODY.format(f0=F0, chgtol=CHGTOL, ramp_low=RAMP_LOW, ramp_high=RAMP_HIGH, macro=macro,
                        t1=t1, t2=t2, t3=t3, knee_time=knee_time, t4=t4, l1=l1, l1b=l1 + 1e-6, l2=l2, l2b=l2 + 1e-6) + extra
     return soc_biased(body, circuit.IBIAS) if soc_bias else body
 
@@ -247,11 +253,12 @@ def windows(time, xin, xout, current, start, stop):
 
 
 def ramp(session, result):
-    """Code 31 driven by a slow up and down ramp of current: Rn(A), and XIN at DET's edges."""
+    """Code 31 driven by a slow up and down ramp of current: Rn(A), and XIN at DET's edges. The squarer is off, as in
+    boost, where code 31 grows to the trip: it is enabled only at DET's first sample."""
     for knee in (RAMP_KNEE, RAMP_HIGH):
         times, currents = ramp_profile(knee)
         session.send("\n".join([
-            "alterparam code=31", "alterparam drive=1", f"alterparam ramp_knee={knee}",
+            "alterparam code=31", "alterparam drive=1", "alterparam sqen=0", f"alterparam ramp_knee={knee}",
             f"alterparam knee_time={times[5]}", f"alterparam ramp_end={times[6]}", "reset",
             "save v(xin) v(xout) v(det)", DRIVE_OPTIONS,
             f"tran {STEP} {times[6]} 0 {STEP}",
@@ -275,6 +282,7 @@ def ramp(session, result):
             raise circuit.SimulationError(f"DET never fell on the ramp down to {rows[-1, 1]:.3f} Vpp at code 31")
         if time[downs[0]] >= times[5] + RELEASE_LEAD:
             break
+    session.send("alterparam sqen=1")
 
     rising = rows[rows[:, 0] < top - RAMP_TOP / 2]
     result.drive[31] = (rising[:, 1], rising[:, 2])
@@ -449,11 +457,15 @@ def bias_settle(session, result):
 
 
 def detector_delay(session, result):
-    """DET's delay after XIN steps past the trip level from below the release, and back, in one run."""
+    """DET's delay after XIN steps past the trip level from below the release, and back, in one run, with the squarer
+    off as in the ramp. At ff_cold the ramp read the trip and release within 0.1% and XIN's volts per amp of drive
+    within 0.3% of the same ramp with the squarer on, in a quarter of its time."""
     vdd = circuit.corner()["vdd"]
     below, above = result.release * (1 - OVERDRIVE), result.trip * (1 + OVERDRIVE)
     currents = [level / result.volts_per_amp for level in (below, above)]
+    session.send("alterparam sqen=0")
     time, (xin, det) = two_levels(session, 31, currents, "delays", ("xin", "det"), back=True)
+    session.send("alterparam sqen=1")
     high = det > vdd / 2
     delays = []
     for name, switch in (("rise", LEVEL_SWITCH + 0.5e-6), ("fall", LEVEL_SWITCH + 1.5e-6 + LEVEL_TIME)):

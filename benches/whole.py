@@ -13,13 +13,19 @@ from . import calibration, circuit, growth, measure
 F0 = crystal.F0
 PERIOD = 1 / F0
 # Fit window. The CI run of 2026-12-25, which ran 30 to 180 us at every corner, gave over 20 to 80 us the same
-# envelope rate within 2.5 1/s, and the CI run of acee4f2 gave over 20 to 60 us the rate within 3.2 1/s of its 20 to
-# 80 us figure at four corners, the current within 0.01 uA and the frequency within 0.4 ppm. The gated CLK_OUT makes
-# ff_cold's transient the longest run of CI, so the window is 40 us
+# envelope rate within 2.5 1/s; the CI run of 8fca086 gave over 20 to 40 us the rate within 8 1/s of its 20 to 60 us
+# figure at four corners (ss_hot the farthest), the current within 0.03 uA and the duty within 0.01%. Over 10 to 30 us
+# the bias and detector were still settling (-54 against -30 1/s at tt)
 SETTLE = 20e-6
-FIT = 40e-6
-# Trap at 50 points a cycle lost 2000 1/s of envelope to numerical damping in class C, and 100 points still 120 1/s; 150 points keep it under 15 1/s
+FIT = 20e-6
+# Trap at 50 points a cycle lost 2000 1/s of envelope to numerical damping in class C, and 100 points still 120 1/s
 POINTS = 150
+# ngspice never holds the truncation error on a capacitor's charge tighter than CHGTOL, 10 fC by default, which is
+# more than most of the clock gate's nodes ever hold, so trap stepped over their 0.1 ns edges at ff_cold and the
+# envelope decayed at -190 1/s with the gate open (-76 and -31 1/s at 200 and 300 points a cycle, -21 1/s with the gate
+# closed). At 0.1 fC the whole deck of the CI run of 8fca086 at ff_cold read +1.1 1/s over 17 to 22 us, and +6.5 1/s
+# at 0.01 fC; at tt -23 and -19 1/s against -41 1/s at 10 fC. It costs about 1.55 times the steps
+CHGTOL = 1e-16
 COSIM_FAILURES = ("FATAL", "Unable to open", "mismatched XSPICE", "already run")
 # The walk reaches HOLD from above the trip level, so the detector starts latched high: its hold capacitor
 # is set this far above the reference and then follows XIN's peaks
@@ -68,7 +74,7 @@ Lm m1 m2 11m
 Cm m2 m3 11f
 Vkick m3 xout pwl(0 0 1n {{kick}})
 C0 xin xout 3p
-.options method=trap
+.options method=trap chgtol={chgtol}
 
 .control
 if $?interp
@@ -205,7 +211,7 @@ def transient(result, code, amplitude):
     compile_fsm(folder, code)
     flips = {f"flip{bit}": (code >> bit) & 1 for bit in range(5)}
     body = BODY.format(code=code, kick=growth.kick_for(amplitude, result.load[code], result.pin_ratio), bridges=bridges(code),
-                       vpk=result.threshold[code] + DET_PRESET, ibias=f"{circuit.IBIAS:.6g}", step=PERIOD / POINTS,
+                       vpk=result.threshold[code] + DET_PRESET, ibias=f"{circuit.IBIAS:.6g}", step=PERIOD / POINTS, chgtol=CHGTOL,
                        stop=SETTLE + FIT, **flips)
     log, folder = circuit.simulate("whole", body, timeout=3000)
     if failed := [word for word in COSIM_FAILURES if word in log]:

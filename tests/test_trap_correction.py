@@ -34,7 +34,9 @@ def test_lc_tank_at_the_bench_step(tmp_path):
     exact = 1 / (2 * math.pi * math.sqrt(L1 * C1))
     raw = measure.frequency(time, voltage, whole.SETTLE, time[-1])
     corrected = measure.trap_corrected_frequency(time, raw, whole.SETTLE, time[-1])
-    assert (raw / exact - 1) * 1e6 == pytest.approx(-146, abs=3)
+    # trap turns by 2 atan(x / 2) a step of x = w h: -36.55 ppm at 300 points a cycle, -146.18 ppm at 150
+    x = 2 * math.pi / whole.POINTS
+    assert (raw / exact - 1) * 1e6 == pytest.approx((2 * math.atan(x / 2) / x - 1) * 1e6, abs=3)
     assert (corrected / exact - 1) * 1e6 == pytest.approx(0, abs=2)
 
 
