@@ -173,7 +173,18 @@ START_CODE is the highest code whose own settled amplitude keeps that trough at 
 | start_code_limit_ibias_max | 10 | 11 | 9 | | 9 |
 | XIN's lowest voltage over the cold walk from code 16 (V) | -0.490 | -0.419 | -0.492 | | -0.479 |
 
-The run at ff_cold did not finish within its time-out (doc/failures.md, the calibration timed out at ff_cold once CLK_OUT was gated); the clean-clone CI run of acee4f2, with START_CODE 11, gave 14 and 11 there. START_CODE is therefore 11. The same bench at ss_hot and ff_hot with START_CODE 11 gave -0.235 and -0.234 V over the cold walk, HOLD at 33.9 and 33.7 ms, and the warm wake on the cold walk's code (8) after one dwell. At IBIAS 1.2 uA the limit falls to 9, so with 1.2 uA code 11's trough sits below -0.3 V by the model's estimate; that end of the range was not run on the transistors with the new start code.
+The run at ff_cold did not finish within its time-out (doc/failures.md, the calibration timed out at ff_cold once CLK_OUT was gated); the clean-clone CI run of acee4f2, with START_CODE 11, gave 14 and 11 there. START_CODE was therefore 11. The same bench at ss_hot and ff_hot with START_CODE 11 gave -0.235 and -0.234 V over the cold walk, HOLD at 33.9 and 33.7 ms, and the warm wake on the cold walk's code (8) after one dwell.
+
+Once the drives held every node's charge to 0.1 fC (doc/failures.md, the whole bench lost its envelope at ff_cold), code 12's own amplitude came down below the trough's limit at the three corners that had set it. With START_CODE 11 still in the RTL, `signoff sim signoff/wasabi_pierce.toml calibration --corner C --samples 0` at each corner on that revision gave:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| start_code_limit | 12 | 14 | 12 | 14 | 12 |
+| start_code_limit_ibias_max | 10 | 11 | 10 | 11 | 10 |
+| XIN's lowest voltage over the cold walk from code 11 (V) | -0.171 | -0.105 | -0.230 | -0.101 | -0.225 |
+| Code held (walk's exit) | 9 (release) | 9 (release) | 8 (floor) | 9 (release) | 8 (floor) |
+
+START_CODE is now 12, the lowest of the limits. At IBIAS 1.2 uA the limit falls to 10, so with 1.2 uA code 12's trough sits below -0.3 V by the model's estimate; that end of the range was not run on the transistors with the new start code.
 
 A warm wake's XIN trough is set by the boost's overshoot past the trip level at code 31 (-0.11 to -0.24 V over the corners with the start code of 16), because the retained code's own amplitude is lower.
 
@@ -202,7 +213,7 @@ The clean design was run with `signoff sim signoff/wasabi_pierce.toml detector_b
 | trip_vpp with the fault | 1.526 | 1.524 | 1.620 | 1.391 | 1.445 |
 | Calibration's trip and release in the CI run, for comparison | 0.764, 0.557 | 0.777, 0.583 | 0.793, 0.553 | 0.733, 0.558 | 0.727, 0.530 |
 
-The clean figures equal those of the CI run named in the README (0.601 and 0.724 Vpp at tt). An earlier version of this table, made before the detector's replica was widened to 2.5 um, read about 0.12 Vpp lower; the limits were derived again for the wider replica, as above. At the crossings the bench read releases of 0.507 to 0.706 Vpp and trips of 0.642 to 0.815 Vpp (Crossings, above). A corner of this bench took at most 2.4 minutes in the CI run, where the calibration that caught the fault before took 3.6 to 11.5 minutes.
+The clean figures equal those of the CI run of 8fca086 (0.601 and 0.724 Vpp at tt). To shorten the faults' stage, the envelope now moves five times as fast outside the two bands where a level can lie (0.5 to 1.0 Vpp on the way up, 0.9 Vpp to the end on the way down), and the run is 236 us instead of 381 us. `signoff sim signoff/wasabi_pierce.toml detector_block --corner C --samples 0` then read every clean level within 0.5 mV of the table at all five corners, and with the fault at ss_hot a release of 1.314 Vpp and a trip of 1.786 Vpp, which the fast part of the envelope reads later than before (1.432 and 1.620 Vpp). An earlier version of this table, made before the detector's replica was widened to 2.5 um, read about 0.12 Vpp lower; the limits were derived again for the wider replica, as above. At the crossings the bench read releases of 0.507 to 0.706 Vpp and trips of 0.642 to 0.815 Vpp (Crossings, above). A corner of this bench took at most 2.4 minutes in the CI run, where the calibration that caught the fault before took 3.6 to 11.5 minutes.
 
 ## Bias settling
 
@@ -358,14 +369,38 @@ The first pass of this run failed and is kept in the record: each IBIAS run then
 
 tests/test_crystal_decay.py runs the bench crystal alone with a 100 ohm total series resistance under trap integration and checks that it decays at R/(2 L1) within 2%. It runs in CI. With the core attached, trap integration at 50 points a cycle still damped the crystal (doc/failures.md), so the crystal benches use 150 points a cycle.
 
+## Whole bench's truncation error
+
+The clean-clone CI runs of acee4f2 and 8fca086 failed the function rows at ff_cold (-174.7 and -207.8 1/s). The whole deck of the 8fca086 run at ff_cold was rerun outside CI for 40 us (22 us for the CHGTOL runs) with one change each, and XIN's envelope rate read by fitting each cycle's peak-to-peak swing:
+
+| Deck at ff_cold | Points a cycle | Rate over 20 to 40 us (1/s) | Rate over 17 to 22 us (1/s) |
+|---|---|---|---|
+| as in CI | 150 | -188.9 | -211.7 |
+| READY tied low (gate closed) | 150 | -20.6 | |
+| finer step | 200 | -76.0 | |
+| finer step | 250 | -63.5 | |
+| finer step | 300 | -30.3 | -28.4 |
+| ITL4 = 50, or TRTOL = 1 | 150 | -188.9, as in CI to the last digit | |
+| CHGTOL = 0.1 fC | 150 | | +1.1 |
+| CHGTOL = 0.01 fC | 150 | | +6.5 |
+
+The same two CHGTOL settings on the deck at tt read -23.2 and -18.8 1/s over 17 to 22 us against -40.9 1/s at the default, where the bias is still settling. At 0.1 fC ngspice took 1.55 times the steps at tt and 1.6 times at ff_cold. The whole bench now runs with CHGTOL at 0.1 fC over 20 to 40 us (benches/whole.py says why each), and `signoff sim signoff/wasabi_pierce.toml whole --corner C --samples 0` gave +3.0 1/s at ff_cold with the calibration still at the default, and with the calibration at 0.1 fC too:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Envelope rate (1/s) | +16.8 | +6.9 | -3.9 | +15.1 | +11.0 |
+| Code held | 9 | 9 | 8 | 9 | 8 |
+| XIN, whole bench, against the model's amplitude (Vpp) | 0.641 against 0.630 | 0.641 against 0.630 | 0.585 against 0.575 | 0.608 against 0.599 | 0.561 against 0.548 |
+| Supply current (uA) | 22.6 | 19.4 | 19.2 | 26.7 | 27.9 |
+
+The calibration's drives step over the same nodes at T/30: one drive of code 8 at tt read 19.8 and 22.3 uA of supply at its two levels with the gate closed and 22.1 and 21.6 uA with it open, and 20.3 and 20.1 uA, and 21.9 and 21.7 uA, at 0.1 fC, where Rn also read 4% lower. The open gate's share of the supply read -0.8 to +1.4 uA over the corners in the CI run of 8fca086 and reads 1.44 to 1.88 uA at 0.1 fC (the runs in Wakes, above). The drives take 1.6 times as long at tt and the same at ff_cold.
+
 ## Open risks
 
 These were seen while designing and are not covered by any row yet.
 
-- The function rows fail at ff_cold. In the clean-clone CI runs of acee4f2 and 8fca086 the whole bench, holding code 9 at ff_cold with CLK_OUT's gate open, read an envelope rate of -174.7 1/s over 20 to 80 us and -207.8 1/s over 20 to 60 us, against -33 to -27 1/s at the other four corners; the CI run before the gate (4fc0e16) met the row there. In the 8fca086 run XIN decays steadily, from 0.6097 to 0.6049 Vpp over 40 us, at the same rate in each half of the window, so it is not the start-up of the bench. The calibration's drives at ff_cold run with the gate closed, and scratch runs of the ramp outside CI showed that trap at T/30 over the gate's 0.1 ns edges at ff_cold leaves node voltages beyond the rails (4.9 V on the NAND's stack node at 1.98 V). The CI run's whole deck at ff_cold, rerun outside CI for 40 us with the macro's READY tied low (gate closed, squarer running), reads -21.2 1/s over 20 to 40 us, where the CI run read -207.1 1/s over the same window: the loss comes with the open gate's switching. The same deck with the gate open and the step halved to T/300 reads -30.5 1/s over 20 to 40 us, as at the other corners, so the loss is numerical: trap at the bench's T/150 step over the gate's edges at ff_cold, not a load of the gate on XIN. The bench itself was not changed in this revision (a finer step, or a step cap only around the gate's edges, would cost CI time at ff_cold), so both rows stand in signoff/pending with the CI run's figure.
-
-- With the bench crystal the walk ends on the floor code (8) at tt, ss_hot and ff_hot and on the release one code above it at ss_cold, ff_cold and three of the ten mismatch samples (the CI run named in the datasheet), so both exits now run in CI. The release sits within a few percent of code 8's amplitude at several corners, so which exit ends the walk there hangs on small differences.
-- In the whole bench, DET falls about 5 us after the detector's preset and stays low while the code is held at tt, ss_hot and ff_hot (det_high_pct 0), and it is high for 15% of the window at ff_cold. The detector's static release level therefore lies above the held amplitude there (0.576 Vpp at tt), a few percent above the release that the calibration reads on its falling ramp (0.557 Vpp at tt), which DET's delay lowers. On the transistors the walk would then hold code 9 where the model holds 8 at those corners. The FSM ignores DET in HOLD, and code 9 meets every row at the corners that hold it, but the model's settled code is not yet checked against a walk on the transistors.
+- With the bench crystal the walk ends on the floor code (8) at ss_hot and ff_hot and on the release one code above it at tt, ss_cold and ff_cold (the runs above; the mismatch samples are in the CI run named in the datasheet), so both exits run in CI. The release sits within a few percent of code 8's amplitude at several corners, so which exit ends the walk there hangs on small differences: tt moved from the floor to the release when the drives' truncation error was tightened.
+- In the whole bench, DET falls after the detector's preset and stays low while the code is held at ss_hot, ff_hot and ff_cold (det_high_pct 0; codes 8, 8 and 9), and stays high at tt and ss_cold (code 9), in the runs of the whole bench's truncation error above. The detector's static release level therefore lies above the held amplitude at those three corners, a few percent above the release that the calibration reads on its falling ramp (0.558 Vpp at ff_cold), which DET's delay lowers. On the transistors the walk would then hold one code higher than the model there (9 at ss_hot and ff_hot, 10 at ff_cold). The FSM ignores DET in HOLD, and code 9 meets every row at the corners that hold it (code 10 was not run at ff_cold), but the model's settled code is not yet checked against a walk on the transistors.
 - The comparator's hysteresis shrinks at low input common mode at ff, 105 C (1.7 mV at 0.35 V against 34 mV at 0.55 V, from its block deck). The detector's rest level was raised to keep the common mode at 0.51 to 0.67 V, and no margin study of that has been run.
 - A retained code is the one that held at the last wake's temperature, supply and IBIAS. A warm wake from a code below the right one climbs until DET rises at the trip level and holds there, with more current than a cold walk would settle on (`make esr-sweep` records warm wakes from two codes below and above). No run changes the temperature between wakes.
 - The clock gate's metastability, with READY asynchronous to the crystal's clock, is not simulated: the runt bench steps READY at eight phases and a scratch sweep in 100 ps steps across the clock edge at tt found no runt, but no run holds the latch at its balance point.
