@@ -225,10 +225,11 @@ the FSM taken through its mode changes in Icarus. These findings came out of it.
      - XIN swings 0.67 to 0.79 V below VSS for about 0.1 s after every enable, where a pad's ESD diode would clamp
        it and inject into the substrate.
      - Reliability
-     - On the trip the FSM jumps to START_CODE, the highest code whose own amplitude keeps XIN's trough at -0.3 V
-       or above at every corner with IBIAS up to 1.2 uA, from the model's settled amplitudes and the troughs that
-       the drives measure (calibration.start_code_limit and start_code_limit_ibias_max), and walks down or up from
-       there. The walk now takes a few dwells instead of 23.
+     - On the trip the FSM jumps to START_CODE (12), the highest code whose own amplitude keeps XIN's trough at
+       -0.3 V or above at every corner with IBIAS at 1 uA, from the model's settled amplitudes and the troughs that
+       the drives measure (calibration.start_code_limit), and walks down or up from there. The walk now takes a
+       few dwells instead of 23. At 1.2 uA the limit is two codes lower (start_code_limit_ibias_max), so that end
+       of the range is open.
      - calibration (cold_xin_lowest_v, project rows xin_lowest and xin_lowest_mismatch); logic_bench (jump, walk
        down and walk up cases)
    * - X3

@@ -11,7 +11,7 @@ module xo_cal_fsm #(
     parameter int DWELL_CYCLES = 8192,
     parameter int BLANK_CYCLES = 128,
     parameter int FLOOR_CODE   = 8,
-    parameter int START_CODE   = 11
+    parameter int START_CODE   = 12
 ) (
     input  logic       clk,
     input  logic       en,

@@ -38,7 +38,7 @@ RST_N must be low until VDD and CLK_AON run. It is the FSM's power-up reset, and
 
 A wake starts when EN rises. The bias settles in a few microseconds and the DAC drives the gain device at full code (31, about 31 uA). The FSM ignores DET for its first 128 CLK_AON cycles, because the bias step itself briefly trips the detector, and the crystal grows during that time. The squarer stays off, drawing only leakage, until the FSM sees DET high for the first time. It then enables the squarer, and READY rises three samples later, once DET has been high on four consecutive samples. By then the squarer's bias has settled (within 0.21 us of its enable, and its own clock is clean within 0.27 us, at every corner in the runt bench), and the clock gate inside the squarer lets CLK_OUT through from the next whole low phase of the crystal's clock.
 
-On the trip the code jumps to a start code: START_CODE (11) on a cold wake, the retained code on a warm one. At the end of each dwell of 8192 cycles (8.2 ms) the FSM steps down one code while DET is high and up one code while DET is low. It holds where the direction turns (down and then DET low steps back up one code and holds; up and then DET high holds), at the floor code (8) with DET still high, and at 31 with DET still low. SETTLED is high while it holds, CODE[4:0] then gives the settled code, and that code is retained for the next wake.
+On the trip the code jumps to a start code: START_CODE (12) on a cold wake, the retained code on a warm one. At the end of each dwell of 8192 cycles (8.2 ms) the FSM steps down one code while DET is high and up one code while DET is low. It holds where the direction turns (down and then DET low steps back up one code and holds; up and then DET high holds), at the floor code (8) with DET still high, and at 31 with DET still low. SETTLED is high while it holds, CODE[4:0] then gives the settled code, and that code is retained for the next wake.
 
 START_CODE is the highest code whose own settled amplitude keeps XIN's trough at -0.3 V or above at every corner, where a pad's ESD diode to VSS would start to conduct. The calibration prints that limit at each corner (start_code_limit: 11 to 14) and again with IBIAS at 1.2 uA, where every unit carries 20% more current (start_code_limit_ibias_max: 9 to 11). With IBIAS at 1.2 uA the model therefore puts XIN's trough below -0.3 V for a while after the jump at ss_hot and ff_hot; that end of the range was not run with the start code. Over the walk XIN's lowest voltage is now set by the start code's own amplitude, or by the boost's overshoot past the trip level at full code.
 
