@@ -308,5 +308,8 @@ the FSM taken through its mode changes in Icarus. These findings came out of it.
      - Blocks landing
      - The detector fault is caught by detector_release on the detector's block bench. The code-31 ramp falls fast to
        240 uA before its slow way down, both detector delays come from one run, and the whole bench leaves out the
-       noise runs it never reads. CI prints every tool run's start and length after each sign-off.
+       noise runs it never reads. CI prints every tool run's start and length after each sign-off. With the wake
+       modes, code 31's ramp and the detector's delays run with the squarer off, as in boost, the whole bench fits
+       40 us, and the detector's bench ramps fast outside the bands where its levels lie: the clean-clone run of
+       dfae28e took 46.5 minutes, 1.5 over the aim of 45, with the whole bench at ff_cold starting 17.5 minutes in.
      - .ci/run's timing lines; the README's record of the clean-clone run

@@ -27,52 +27,52 @@ xo_core and gm_dac are drawn in Magic (layout/), and every bench simulates their
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this revision's code with an empty HOME (2026-12-26, revision 8fca086, 64.4 minutes on 8 cores). It ended in SIGNOFF PASS for gm_dac and xo_core and in SIGNOFF FAIL for the macro, with 30 of its 33 spec items met and its three planted faults caught. The three unmet items are the function and function_bounded rows at ff_cold, where the whole circuit's envelope decays at -207.8 /s with CLK_OUT's gate open, and the project's row on the phase noise with an SoC-like IBIAS source at ff_cold, which was already pending. The function rows were added to signoff/pending after that run with their figure, and CI has not been run again since. In the macro's rows, xo_core and gm_dac are their extracted layouts (capacitance only) and the other four leaves are schematics with estimated wire loads ("extracted"). "Model" rows come from the envelope model, fed in the same run by those transistors' drive runs, with the FSM's RTL in the loop in Icarus. [doc/datasheet.md](doc/datasheet.md) gives every figure with its corner, the figures at each corner, the wakes, the IBIAS range, the crystal ESR sweep and the plots.
+Every figure below comes from one run of `.ci/run` on a clean clone of this revision's code with an empty HOME (2026-12-26, revision dfae28e, 46.5 minutes on 8 cores). It ended in SIGNOFF PASS for gm_dac and xo_core and in SIGNOFF OPEN for the macro, with 32 of its 33 spec items met and its three planted faults caught. The one unmet item is the project's row on the phase noise with an SoC-like IBIAS source at ff_cold, which stands in signoff/pending. In the macro's rows, xo_core and gm_dac are their extracted layouts (capacitance only) and the other four leaves are schematics with estimated wire loads ("extracted"). "Model" rows come from the envelope model, fed in the same run by those transistors' drive runs, with the FSM's RTL in the loop in Icarus. [doc/datasheet.md](doc/datasheet.md) gives every figure with its corner, the figures at each corner, the wakes, the IBIAS range, the crystal ESR sweep and the plots.
 
 | Row | Limit | tt | Worst (where) | Source |
 |---|---|---|---|---|
 | rn_full: Rn at code 31, squarer off | at least 563 ohm | 1533 ohm | 1073 ohm (ss_hot) | extracted |
 | rn_settled: Rn at the settled code | at least 188 ohm | 399 ohm | 259 ohm (ss_hot); 389 ohm in mismatch | extracted |
-| amplitude: XIN at the settled code | 0.4 to 0.9 Vpp | 0.566 Vpp | 0.557 to 0.640 Vpp; 0.554 to 0.653 in mismatch | model |
-| start_up: enable to READY from 10 uV | at most 2.5 ms (stretch 1.5 ms) | 0.94 ms | 1.16 ms (ss_hot) | model |
+| amplitude: XIN at the settled code | 0.4 to 0.9 Vpp | 0.557 Vpp | 0.549 to 0.631 Vpp; 0.545 to 0.643 in mismatch | model |
+| start_up: enable to READY from 10 uV | at most 2.5 ms (stretch 1.5 ms) | 0.94 ms | 1.14 ms (ss_hot) | model |
 | phase_noise (stretch): Leeson's form at 1 kHz from this oscillator | at most -125 dBc/Hz | -134.1 dBc/Hz | -127.0 dBc/Hz (ff_cold) | model |
-| function: envelope rate holding the settled code | at least -100 /s | -30 /s | -208 /s (ff_cold, missed, pending) | extracted |
-| duty_cycle: CLK_OUT into 50 fF | 45 to 55% | 49.0% | 47.9% (ss_cold) to 49.5% (ff_cold) | extracted |
-| supply_current at the settled code | at most 100 uA | 21.6 uA | | extracted |
+| function: envelope rate holding the settled code | -100 to +100 /s | +13.7 /s | -4.9 /s (ss_hot) to +13.7 /s (tt) | extracted |
+| duty_cycle: CLK_OUT into 50 fF | 45 to 55% | 48.9% | 47.9% (ss_cold) to 49.5% (ff_cold) | extracted |
+| supply_current at the settled code | at most 100 uA | 21.5 uA | | extracted |
 | model_agreement: growth at code 31 | at most 15% | 4.1% | 6.1% (ff_cold) | extracted against model |
 | stability, startup, core_bias_stability, squarer_stability | 0 edges, 50 us, 45 deg, 45 deg | 0, 7.4 us, 89 deg, 80 deg | 0, 8.6 us (ss_cold), 89 deg, 77 deg | extracted (squarer loop: schematic) |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | RTL in Icarus |
-| flow: violations, setup and hold slack | 0, at least 0 ns | 0, 0.718 ns, 0.252 ns | | OpenROAD flow, slow and fast |
-| trip_margin (project): code 31's amplitude over the trip | at least 1.1 | 2.13 | 1.97 (ss_hot); 1.98 in mismatch | model |
+| flow: violations, setup and hold slack | 0, at least 0 ns | 0, 0.725 ns, 0.243 ns | | OpenROAD flow, slow and fast |
+| trip_margin (project): code 31's amplitude over the trip | at least 1.1 | 2.13 | 1.99 (ss_hot); 1.98 in mismatch | model |
 | detector_release, detector_trip (project): the detector chain alone | at most 0.8 Vpp, at most 1.05 Vpp | 0.601 Vpp, 0.724 Vpp | 0.622 Vpp (ss_cold), 0.753 Vpp (ss_hot) | schematic |
 | phase_noise_soc_bias (project): the estimate with IBIAS from an SoC-like PMOS mirror | at most -125 dBc/Hz | -131.2 dBc/Hz | -124.0 dBc/Hz (ff_cold, pending); -128.9 dBc/Hz in mismatch | model |
-| xin_lowest (project): XIN's lowest voltage over the cold wake | at least -0.3 V | -0.175 V | -0.243 V (ss_hot); -0.228 V in mismatch | model |
+| xin_lowest (project): XIN's lowest voltage over the cold wake | at least -0.3 V | -0.226 V | -0.289 V (ss_hot); -0.245 V in mismatch | model |
 | warm_wake_code (project): the warm wake's code less the cold wake's | 0 | 0 | 0 at every corner and in mismatch | model |
 | clock_runts (project): CLK_OUT pulses under 40% of a period | 0 | 0 | 0 at every corner | schematic |
 
-A cold wake reaches HOLD 33.6 to 33.9 ms after EN and draws 727 to 1020 nC from VDD on the way; a warm wake, from the code that the cold wake left retained, reaches HOLD after 9.1 to 17.4 ms with 203 to 467 nC. The walk from 31 to the floor used to take 23 dwells, about 0.19 s, with XIN down to -0.79 V; the jump to START_CODE (11) leaves four or five dwells and keeps XIN at -0.24 V or above. The datasheet's Wakes table has each corner, and the timing diagram below draws both wakes at tt.
+A cold wake reaches HOLD 41.8 to 42.1 ms after EN and draws 919 to 1281 nC from VDD on the way; a warm wake, from the code that the cold wake left retained, reaches HOLD after 9.1 to 17.4 ms with 202 to 468 nC. The walk from 31 to the floor used to take 23 dwells, about 0.19 s, with XIN down to -0.79 V; the jump to START_CODE (12) leaves five or six dwells and keeps XIN at -0.29 V or above. The datasheet's Wakes table has each corner, and the timing diagram below draws both wakes at tt.
 
 ![Cold and warm wake at tt](doc/wakes.png)
 
 The walk ends on the floor code (8) at tt, ss_hot and ff_hot and on the detector's release one code above it (9) at ss_cold and ff_cold. The detector's LVT replica is 2.5 um wide, which adds n UT ln 2.5 to its threshold, a part that neither IBIAS nor the resistor corner moves: with IBIAS at 0.8 uA and resistors low the release now holds the walk above a floor that would settle at 0.36 Vpp, and with 1.2 uA and resistors high it stays below the floor's own amplitude (doc/verification.md, Crossings, has the screen of both ends of the IBIAS range and the calibration where each row bites). In `make crossings` on revision 6004154 (2026-12-26, outside CI, before the wake modes and the clock gate, not rerun since) every row of the specification holds at all eleven crossings, with at least 236.9 ohm at the settled code, 0.458 to 0.829 Vpp and READY by 1.41 ms. The price is at ff_cold, where holding code 9 raises df/d(ln I) to 329 Hz and the estimate with the SoC-like source misses -125 dBc/Hz by 1.0 dB, as it does at two cold crossings (-123.8 and -124.1 dBc/Hz); three recorded attempts and the analysis are in doc/verification.md. The startup figure waits for bias_gen's VBN and the DAC's output current too, and the calibration prints the same figure under the same name. df/d(ln I) comes from a 2% step of IBIAS at the settled code.
 
-The load at tt is 3.18 pF, and the whole circuit's frequency, corrected for the integration step, is +2.9 ppm from the crystal's nominal at tt and -45 to +56 ppm from it over the corners. The four planted faults are caught: a range typo in bias_gen that starves the DAC (rn_full collapses), a typo in the DAC's column order (LVS), the dwell's floor compare written as >= in the FSM (failures in the FSM bench), and the detector's offset resistor typed 370 um long, for which the detector's block bench reads a release of 1.27 to 1.43 Vpp against its 0.8 Vpp limit. The phase-noise estimate takes its inputs from this oscillator: the flicker FM of the DAC's current (bias_gen's IBIAS diode and DAC sink, gm_dac's reference and units, and the SoC's IBIAS source where one is modelled) sets it at 1 kHz, not the gain device, whose flicker the bias loop holds out of the current; the datasheet gives every input.
+The load at tt is 3.18 pF, and the whole circuit's frequency, corrected for the integration step, is +2.5 ppm from the crystal's nominal at tt and -44 to +54 ppm from it over the corners. The four planted faults are caught: a range typo in bias_gen that starves the DAC (rn_full collapses), a typo in the DAC's column order (LVS), the dwell's floor compare written as >= in the FSM (failures in the FSM bench), and the detector's offset resistor typed 370 um long, for which the detector's block bench reads a release of 1.22 to 1.31 Vpp against its 0.8 Vpp limit. The phase-noise estimate takes its inputs from this oscillator: the flicker FM of the DAC's current (bias_gen's IBIAS diode and DAC sink, gm_dac's reference and units, and the SoC's IBIAS source where one is modelled) sets it at 1 kHz, not the gain device, whose flicker the bias loop holds out of the current; the datasheet gives every input.
 
 ![Start-up and walk on the model at ss_hot](doc/startup.png)
 
-The plot above is the model's start-up at ss_hot, the slowest corner, drawn by `make plots` from the CI run. The whole circuit holds its amplitude with the FSM co-simulated in HOLD and runs at 14.48081 to 14.48228 MHz over the corners, corrected for the integration step; the plot below is the CI run's whole bench at tt:
+The plot above is the model's start-up at ss_hot, the slowest corner, drawn by `make plots` from the CI run. The whole circuit holds its amplitude with the FSM co-simulated in HOLD and runs at 14.48082 to 14.48225 MHz over the corners, corrected for the integration step; the plot below is the CI run's whole bench at tt:
 
 ![XIN envelope, DET and CLK_OUT at tt](doc/whole_tt.png)
 
-In that plot DET falls 5 us after the bench's preset and stays low while the code is held, because XIN's amplitude at code 8 sits just under the detector's static release level at tt. The FSM ignores DET in HOLD. The calibration reads the release on a falling ramp (0.557 Vpp at tt), and the static level lies above it, so on the transistors the walk would hold code 9 at tt, ss_hot and ff_hot, where the model holds 8; code 9's rows are met at the two corners that hold it.
+In that plot DET falls after the bench's preset and stays low while the code is held, because XIN's amplitude at code 8 sits just under the detector's static release level at tt. The FSM ignores DET in HOLD. The calibration reads the release on a falling ramp (0.556 Vpp at tt), and the static level lies above it, so on the transistors the walk would hold code 9 at tt, ss_hot and ff_hot, where the model holds 8, and code 10 at ff_cold, where it holds 9 (DET stays high only at ss_cold). Code 9's rows are met at the corners that hold it; code 10 was not run at ff_cold.
 
-The CI run took 64.4 minutes on 8 cores: installing, building and `make test` (362 tests) 36 s, gm_dac's sign-off 8 s, the macro's 63.5 minutes (3378 s for its rows, 432 s for its three planted faults) and xo_core's 8 s. `make esr-sweep`, run in a working checkout, shared the machine for the first 17 minutes of it. CI prints the start and length of every tool run after each sign-off. The longest run is the whole bench at ff_cold, which starts 19.5 minutes into the rows, once the calibrations at the corners and in the mismatch samples have freed workers, and runs 36.7 minutes (its own calibration, then 60 us of the whole circuit with CLK_OUT's gate open); it sets the rows' length. The longest run of each bench: whole 36.7 min (ff_cold), calibration 27.0 min (ff_cold; 8.7 to 11.0 min elsewhere), the detector fault's stage 7.2 min, quiet 6.7 min (ff_cold), squarer_runts 5.2 min (ff_cold), detector_block 3.0 min, and the other benches under 2 min. This is over the 45-minute aim of the IBIAS issue and the 60-minute bound of the wake modes. With the gate open, trap at a fixed step steps over its 0.1 ns edges at ff_cold, so the calibration's drives now run with the gate closed, which took the calibration at ff_cold from over 50 minutes (a time-out) to 20 to 27 minutes; the whole bench's transient cannot close it, and at ff_cold it is the run to shorten next. The clean-clone run of acee4f2 before it took 64.4 minutes as well, and the run of 5a275f2, before the wake modes, 98.5 minutes on a machine that ran the same benches about twice as slowly.
+The CI run took 46.5 minutes on 8 cores: installing, building and `make test` (362 tests) 31 s, gm_dac's sign-off 7 s, the macro's 45.7 minutes (2483 s for its rows, 258 s for its three planted faults) and xo_core's 7 s. CI prints the start and length of every tool run after each sign-off. The longest run is the whole bench at ff_cold, which starts 17.5 minutes into the rows, once the calibrations at the corners and in the mismatch samples have freed workers, and runs 23.9 minutes (its own calibration, then 40 us of the whole circuit with CLK_OUT's gate open); it sets the rows' length. The longest run of each bench: whole 23.9 min (ff_cold; 16.0 to 21.8 min elsewhere), calibration 18.0 min (ff_cold; 7.3 to 10.2 min elsewhere and in the samples), quiet 5.5 min (ff_cold), squarer_runts 4.4 min (ff_cold), the detector fault's stage 4.3 min, growth 1.7 min, detector_block 1.6 min, flow 2.0 min, and the other benches under 1 min. That is within the 60-minute bound of the wake modes and 1.5 minutes over the 45-minute aim of the IBIAS issue. Against the run of 8fca086 (64.4 minutes), code 31's ramp and the detector's delays now run with the squarer off, as in boost, the whole bench fits 40 us instead of 60 us with every node's charge under truncation-error control, and the detector's block bench ramps five times as fast outside the bands where its levels lie.
 
 ## Getting started
 
 The project needs the machine's EDA tools on PATH (ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD, make), OpenROAD-flow-scripts under `$FLOW_HOME` and the SKY130 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command that judges every row of the specification, the drawn blocks' DRC and LVS, and the planted faults. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
-On a fresh machine, the main job (the whole circuit on transistors at typical with its figures and plot, 15 minutes on a fresh clone while the machine ran other simulations) is:
+On a fresh machine, the main job (the whole circuit on transistors at typical with its figures and plot; the same bench at tt took 19.7 minutes in the CI run above, with every core busy) is:
 
 ```
 make whole

@@ -184,7 +184,7 @@ Once the drives held every node's charge to 0.1 fC (doc/failures.md, the whole b
 | XIN's lowest voltage over the cold walk from code 11 (V) | -0.171 | -0.105 | -0.230 | -0.101 | -0.225 |
 | Code held (walk's exit) | 9 (release) | 9 (release) | 8 (floor) | 9 (release) | 8 (floor) |
 
-START_CODE is now 12, the lowest of the limits. At IBIAS 1.2 uA the limit falls to 10, so with 1.2 uA code 12's trough sits below -0.3 V by the model's estimate; that end of the range was not run on the transistors with the new start code.
+START_CODE is now 12, the lowest of the limits. In the clean-clone CI run of dfae28e, with code 12 driven on its own, the limits read 13, 14, 12, 14 and 12 (tt, ss_cold, ss_hot, ff_cold, ff_hot), and XIN's lowest voltage over the cold walk -0.226, -0.158, -0.289, -0.146 and -0.288 V, and -0.193 to -0.245 V in the ten mismatch samples. At IBIAS 1.2 uA the limit falls to 10, so with 1.2 uA code 12's trough sits below -0.3 V by the model's estimate; that end of the range was not run on the transistors with the new start code.
 
 A warm wake's XIN trough is set by the boost's overshoot past the trip level at code 31 (-0.11 to -0.24 V over the corners with the start code of 16), because the retained code's own amplitude is lower.
 
@@ -213,7 +213,7 @@ The clean design was run with `signoff sim signoff/wasabi_pierce.toml detector_b
 | trip_vpp with the fault | 1.526 | 1.524 | 1.620 | 1.391 | 1.445 |
 | Calibration's trip and release in the CI run, for comparison | 0.764, 0.557 | 0.777, 0.583 | 0.793, 0.553 | 0.733, 0.558 | 0.727, 0.530 |
 
-The clean figures equal those of the CI run of 8fca086 (0.601 and 0.724 Vpp at tt). To shorten the faults' stage, the envelope now moves five times as fast outside the two bands where a level can lie (0.5 to 1.0 Vpp on the way up, 0.9 Vpp to the end on the way down), and the run is 236 us instead of 381 us. `signoff sim signoff/wasabi_pierce.toml detector_block --corner C --samples 0` then read every clean level within 0.5 mV of the table at all five corners, and with the fault at ss_hot a release of 1.314 Vpp and a trip of 1.786 Vpp, which the fast part of the envelope reads later than before (1.432 and 1.620 Vpp). An earlier version of this table, made before the detector's replica was widened to 2.5 um, read about 0.12 Vpp lower; the limits were derived again for the wider replica, as above. At the crossings the bench read releases of 0.507 to 0.706 Vpp and trips of 0.642 to 0.815 Vpp (Crossings, above). A corner of this bench took at most 2.4 minutes in the CI run, where the calibration that caught the fault before took 3.6 to 11.5 minutes.
+The clean figures equal those of the CI run of 8fca086 (0.601 and 0.724 Vpp at tt). To shorten the faults' stage, the envelope now moves five times as fast outside the two bands where a level can lie (0.5 to 1.0 Vpp on the way up, 0.9 Vpp to the end on the way down), and the run is 236 us instead of 381 us. `signoff sim signoff/wasabi_pierce.toml detector_block --corner C --samples 0` then read every clean level within 0.5 mV of the table at all five corners, and with the fault at ss_hot a release of 1.314 Vpp and a trip of 1.786 Vpp, which the fast part of the envelope reads later than before (1.432 and 1.620 Vpp). The faults' stage of the clean-clone CI run of dfae28e read releases of 1.22 to 1.31 Vpp and trips of 1.50 to 1.79 Vpp over the five corners with the fault, and took 4.3 minutes against 7.2 before. An earlier version of this table, made before the detector's replica was widened to 2.5 um, read about 0.12 Vpp lower; the limits were derived again for the wider replica, as above. At the crossings the bench read releases of 0.507 to 0.706 Vpp and trips of 0.642 to 0.815 Vpp (Crossings, above). A corner of this bench took at most 2.4 minutes in the CI run, where the calibration that caught the fault before took 3.6 to 11.5 minutes.
 
 ## Bias settling
 
@@ -234,7 +234,7 @@ The DAC's current is the last to settle everywhere but at ss_cold, where LS is, 
 
 ## Crystal ESR sweep
 
-`make esr-sweep` runs the calibration on the model at every corner, once for each crystal series loss R1 = 5, 10 and 20 ohm (C0, L1, C1 and the load as the bench crystal). Each corner measures its transistors once in one ngspice session (the AC sweep, code 31's ramp, the detector's levels and delays, the bias's settling), then runs the cold and the warm wake of the FSM's RTL on the model for each R1 and drives the codes where they hold against that crystal's own Re. With R1 = 20 ohm it also runs two warm wakes from a retained code two below and two above the code that the cold wake held. The run below was made on 2026-12-26 on the code of acee4f2, with xo_core and gm_dac from `signoff extract`, and wrote build/esr_sweep.txt. It predates the clock gate's stronger pass gates (8fca086); the drives run with the gate closed, so the codes and amplitudes do not depend on them, while the charges include the open gate's share as acee4f2 measured it.
+`make esr-sweep` runs the calibration on the model at every corner, once for each crystal series loss R1 = 5, 10 and 20 ohm (C0, L1, C1 and the load as the bench crystal). Each corner measures its transistors once in one ngspice session (the AC sweep, code 31's ramp, the detector's levels and delays, the bias's settling), then runs the cold and the warm wake of the FSM's RTL on the model for each R1 and drives the codes where they hold against that crystal's own Re. With R1 = 20 ohm it also runs two warm wakes from a retained code two below and two above the code that the cold wake held. The run below was made on 2026-12-26 on the code of acee4f2, with xo_core and gm_dac from `signoff extract`, and wrote build/esr_sweep.txt. It predates the clock gate's stronger pass gates (8fca086); the drives run with the gate closed, so the codes and amplitudes do not depend on them, while the charges include the open gate's share as acee4f2 measured it. It also predates START_CODE 12 and the drives' charge tolerance of 0.1 fC (dfae28e), which moved the amplitudes by up to 1.5% and the start code's limit by one code; it was not rerun.
 
 | Corner | R1 (ohm) | Code, cold and warm | Exit | XIN (Vpp) | Rn (ohm) | Re (ohm) | Rn/Re | READY (ms) |
 |---|---|---|---|---|---|---|---|---|
