@@ -4,6 +4,7 @@ import json
 import math
 import sys
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -705,10 +706,11 @@ def ibias_steps(session, result, code):
     result.ibias_points = points
 
 
-def settle(session, r1=crystal.R1):
-    """Everything that the calibration bench measures and the walk on the model, in one ngspice session."""
+def settle(session, r1=crystal.R1, gate=True):
+    """Everything that the calibration bench measures and the walk on the model, in one ngspice session; with gate
+    unset, all but the drive with CLK_OUT's gate open, and so the supply currents and charges."""
     result = measure_core(session)
-    calibrate(session, result, session.folder, r1)
+    calibrate(session, result, session.folder, r1, gate=gate)
     ibias_steps(session, result, result.settled_code)
     result.noise = noise.port_noise(session, result.settled_code)
     result.gain_noise = noise.gain_current(session, result.settled_code, NOISE_OFFSET)
@@ -812,23 +814,36 @@ def walk_codes(result):
     return sorted({code for _, code in result.walk["codes"][1:]}, reverse=True)
 
 
-def wake_figures(result, wake, prefix, supplies):
-    """Time, code, XIN's trough and charge of one wake, from EN rising to HOLD, with the supply tables of every code."""
+def wake_figures(result, wake, prefix):
+    """Time, code and XIN's trough of one wake, from EN rising to HOLD."""
     return {
         f"{prefix}ready_ms": wake["ready_s"] * 1e3,
         f"{prefix}hold_ms": wake["hold_s"] * 1e3,
         f"{prefix}code": wake["hold_code"],
         f"{prefix}dwells": len(wake["codes"]) - 1,
         f"{prefix}xin_lowest_v": xin_lowest(result, wake),
-        f"{prefix}charge_nc": loop.charge(wake, supplies) * 1e9,
     }
 
 
-def figures(result):
+def supply_figures(result):
+    """The wakes' charges and the supply currents, which need the open clock gate's share."""
+    code = result.settled_code
+    supplies = supply_tables(result)
+    return {
+        "cold_charge_nc": loop.charge(result.walk, supplies) * 1e9,
+        "warm_charge_nc": loop.charge(result.warm, supplies) * 1e9,
+        "quiet_boost_ua": supplies["quiet"][TOP_CODE] * 1e6,
+        "quiet_settled_ua": supplies["quiet"][code] * 1e6,
+        "running_settled_ua": supplies["running"][code] * 1e6,
+        "clock_gate_ua": result.gate_share * 1e6,
+    }
+
+
+def figures(result, supplies=True):
+    """Every figure that the bench prints; with supplies unset, none of the supply currents and charges."""
     code = result.settled_code
     relaxation = {step: result.core.relaxation_time(step) for step in walk_codes(result)}
     scaled = result.scaled.get(code, math.nan)
-    supplies = supply_tables(result)
     return {
         "ready_ms": result.walk["ready_s"] * 1e3,
         "ready_estimate_ms": result.ready_estimate * 1e3,
@@ -837,13 +852,10 @@ def figures(result):
         "start_code": START_CODE,
         "start_code_limit": start_code_limit(result),
         "start_code_limit_ibias_max": start_code_limit(result, IBIAS_MAX / circuit.IBIAS),
-        **wake_figures(result, result.walk, "cold_", supplies),
-        **wake_figures(result, result.warm, "warm_", supplies),
+        **wake_figures(result, result.walk, "cold_"),
+        **wake_figures(result, result.warm, "warm_"),
         "warm_code_offset": result.warm["hold_code"] - code,
-        "quiet_boost_ua": supplies["quiet"][TOP_CODE] * 1e6,
-        "quiet_settled_ua": supplies["quiet"][code] * 1e6,
-        "running_settled_ua": supplies["running"][code] * 1e6,
-        "clock_gate_ua": result.gate_share * 1e6,
+        **(supply_figures(result) if supplies else {}),
         "rn_settled_ohm": result.rn_ac[code],
         "amplitude_vpp": result.settled_amplitude,
         "model_hold_vpp": result.walk["final_vpp"],
@@ -867,8 +879,8 @@ def figures(result):
     }
 
 
-def report(result):
-    for name, value in figures(result).items():
+def report(result, supplies=True):
+    for name, value in figures(result, supplies).items():
         print(f"{name} = {value:.6g}")
 
 
@@ -892,10 +904,14 @@ def record(result, folder):
 
 def main():
     try:
+        # A mismatch sample judges the amplitude, the margins, the noise, XIN's trough and the warm wake's code, not the
+        # supply currents or the wakes' charges, so it leaves out the drive with CLK_OUT's gate open (a minute of its
+        # eight at tt in CI) and prints none of them
+        sample = circuit.mismatch_sample(Path(circuit.corner()["header"]).read_text())
         with circuit.Session("calibration", deck_body()) as session:
-            result = settle(session)
+            result = settle(session, gate=not sample)
         soc_bias_noise(result)
-        report(result)
+        report(result, supplies=not sample)
         record(result, circuit.corner()["folder"])
     except (circuit.SimulationError, loop.WalkError, ValueError) as error:
         print(f"calibration failed: {error}", file=sys.stderr)

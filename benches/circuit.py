@@ -36,6 +36,15 @@ def corner():
         raise SimulationError(f"run this through signoff: {missing} is not set") from None
 
 
+def mismatch_sample(header):
+    """Whether a model header (its text) turns the kit's mismatch on, as sign-off's header does for a mismatch sample,
+    or off, as for a corner."""
+    found = re.findall(r"(?mi)^[ \t]*\.param[ \t]+MC_MM_SWITCH[ \t]*=[ \t]*(\S+)[ \t]*$", header)
+    if len(found) != 1 or found[0] not in ("0", "1"):
+        raise SimulationError(f"the model header sets MC_MM_SWITCH {len(found)} times ({found}), not once to 0 or 1")
+    return found[0] == "1"
+
+
 def simulate(name, body, timeout=1500):
     """Write and run one deck in the run folder. Returns ngspice's output and the folder."""
     here = corner()

@@ -5,9 +5,10 @@ Detector chain trip and release on a slowly ramped XIN
 
 * Envelope from 0.25 Vpp, below the lowest release met at any crossing, to 2.0 Vpp, above the trip even with ROFF
 * five times too long. Where a level can lie it moves 1.2% a microsecond either way, so DET's 1 to 3 us of delay moves
-* a level by about 2%: from 0.5 to 1.0 Vpp on the way up (trips of 0.64 to 0.82 Vpp at the crossings) and from 0.9 Vpp
-* down to the end on the way down (releases of 0.51 to 0.71 Vpp), each band starting 20 us before the nearest level.
-* Outside those bands it moves five times as fast, which shortens the run by 40%.
+* a level by about 2%: from 0.5 to 1.0 Vpp on the way up (trips of 0.64 to 0.82 Vpp at the crossings) and from 0.9 to
+* 0.45 Vpp on the way down (releases of 0.51 to 0.71 Vpp), each band starting about 20 us before the first level it
+* can meet and ending 10 to 17 us after the last.
+* Outside those bands it moves five times as fast, which shortens the run by half.
 .param low=0.25
 .param top=2.0
 .param rate=12e3
@@ -15,6 +16,7 @@ Detector chain trip and release on a slowly ramped XIN
 .param up_from=0.5
 .param up_to=1.0
 .param down_from=0.9
+.param down_to=0.45
 .param start=20u
 .param hold=5u
 .param t1={start + ln(up_from/low)/fast}
@@ -22,7 +24,8 @@ Detector chain trip and release on a slowly ramped XIN
 .param t3={t2 + ln(top/up_to)/fast}
 .param t4={t3 + hold}
 .param t5={t4 + ln(top/down_from)/fast}
-.param t6={t5 + ln(down_from/low)/rate}
+.param t6={t5 + ln(down_from/down_to)/rate}
+.param t7={t6 + ln(down_to/low)/fast}
 
 * supplies, one a block
 VBG vddbg 0 {vdd}
@@ -50,7 +53,7 @@ XSYNP detb det vddx vddx sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as
 * 1.6 Vpp near the -0.73 V that the calibration reads as XIN's lowest at tt.
 VSTART on 0 PWL(0 {acpoint} 1u {acpoint} 5u 1)
 * the envelope's logarithm, straight between the band edges, so that each piece is exponential
-BLOG lenv 0 V = pwl(time, 0, {ln(low)}, {start}, {ln(low)}, {t1}, {ln(up_from)}, {t2}, {ln(up_to)}, {t3}, {ln(top)}, {t4}, {ln(top)}, {t5}, {ln(down_from)}, {t6}, {ln(low)}, 1, {ln(low)})
+BLOG lenv 0 V = pwl(time, 0, {ln(low)}, {start}, {ln(low)}, {t1}, {ln(up_from)}, {t2}, {ln(up_to)}, {t3}, {ln(top)}, {t4}, {ln(top)}, {t5}, {ln(down_from)}, {t6}, {ln(down_to)}, {t7}, {ln(low)}, 1, {ln(low)})
 BENV env 0 V = v(on) * exp(v(lenv))
 BLEVEL level 0 V = 0.45 * v(on) - 0.3 * (v(env) - 0.40 * v(on))
 BSRC src 0 V = v(level) + 0.5 * v(env) * sqrt(1 + (2 * pi * fxo * 1e3 * 5e-12)^2) * sin(2 * pi * fxo * time)
@@ -61,7 +64,7 @@ XCXIN2 pin 0 sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1
 * The detector's input current, for its admittance with EN high at the start of the ramp
 VPROBE pin xin DC 0 AC 1
 
-.tran 2n {t6 + 10u}
+.tran 2n {t7 + 10u}
 
 .control
 alterparam acpoint=1

@@ -69,3 +69,27 @@ def test_corner_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     with pytest.raises(circuit.SimulationError):
         circuit.corner()
+
+
+# The opening of sign-off's model header for a corner and for a mismatch sample
+CORNER_HEADER = "* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 method=trap\n"
+SAMPLE_HEADER = "* tt sample 4\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n.option seed=4 method=trap\n"
+
+
+def test_mismatch_sample_reads_the_switch_either_way():
+    assert circuit.mismatch_sample(CORNER_HEADER) is False
+    assert circuit.mismatch_sample(SAMPLE_HEADER) is True
+    assert circuit.mismatch_sample(".PARAM mc_mm_switch = 1\n") is True
+
+
+@pytest.mark.parametrize("header", [
+    "",
+    ".param MC_PR_SWITCH=1\n",
+    ".param MC_MM_SWITCH=2\n",
+    ".param MC_MM_SWITCH={x}\n",
+    ".param MC_MM_SWITCH=0\n.param MC_MM_SWITCH=1\n",
+    "* .param MC_MM_SWITCH=1\n",
+])
+def test_mismatch_sample_refuses_a_missing_or_garbled_switch(header):
+    with pytest.raises(circuit.SimulationError):
+        circuit.mismatch_sample(header)

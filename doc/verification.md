@@ -161,7 +161,7 @@ The planted detector fault (tests/faults/detector_offset_resistor.patch) moves t
 
 The calibration now runs two wakes of the FSM's RTL on the model after a power-up reset with RST_N low: a cold wake, and after eight CLK_AON cycles with EN low a warm wake from the code that the cold wake left retained. Each starts from 10 uV at XIN and ends one dwell after HOLD. For each the bench prints the time to READY (cold_ready_ms, warm_ready_ms), the time from EN to HOLD, the code held, how many codes the walk visited, XIN's lowest voltage over the walk and the charge drawn from EN to HOLD.
 
-The charge is the sum over CLK_AON cycles of the supply current at the code that the RTL drives, with the squarer off until the FSM raises its enable and running after it. Boost's current with the squarer off comes from the end of the enable transient at code 31, and every other code's quiet current follows it by the difference of the operating points (squarer on) from code 31. The running current adds what each driven code's drive levels draw with the squarer running and CLK_OUT toggling into 50 fF, taken at the nearest driven code. The first cut took the quiet currents from operating points with the squarer off, and at ss_cold five of the 31 codes landed about 40 uA high, with the gate's latches part-way (the run named in doc/failures.md); the transient cannot land there.
+The charge is the sum over CLK_AON cycles of the supply current at the code that the RTL drives, with the squarer off until the FSM raises its enable and running after it. Boost's current with the squarer off comes from the end of the enable transient at code 31, and every other code's quiet current follows it by the difference of the operating points (squarer on) from code 31. The running current adds what each driven code's drive levels draw with the squarer running and CLK_OUT toggling into 50 fF, taken at the nearest driven code. The first cut took the quiet currents from operating points with the squarer off, and at ss_cold five of the 31 codes landed about 40 uA high, with the gate's latches part-way (the run named in doc/failures.md); the transient cannot land there. The mismatch samples print no supply currents or charges: their rows judge the amplitude, the margins, the noise, XIN's trough and the warm wake's code, so they leave out the drive with the gate open, which took about a minute of a sample's eight in the clean-clone CI run of dfae28e.
 
 XIN's lowest voltage over a wake is the trough at the largest amplitude that each code reached on the model. Code 31's trough comes from its ramp; every other code's is the ramp's moved by what the nearest driven code's own drive showed at its crossing, because XIN's DC level falls with the code. The start code is now driven on its own, beside code 31 and the codes where the walks hold.
 
@@ -213,7 +213,7 @@ The clean design was run with `signoff sim signoff/wasabi_pierce.toml detector_b
 | trip_vpp with the fault | 1.526 | 1.524 | 1.620 | 1.391 | 1.445 |
 | Calibration's trip and release in the CI run, for comparison | 0.764, 0.557 | 0.777, 0.583 | 0.793, 0.553 | 0.733, 0.558 | 0.727, 0.530 |
 
-The clean figures equal those of the CI run of 8fca086 (0.601 and 0.724 Vpp at tt). To shorten the faults' stage, the envelope now moves five times as fast outside the two bands where a level can lie (0.5 to 1.0 Vpp on the way up, 0.9 Vpp to the end on the way down), and the run is 236 us instead of 381 us. `signoff sim signoff/wasabi_pierce.toml detector_block --corner C --samples 0` then read every clean level within 0.5 mV of the table at all five corners, and with the fault at ss_hot a release of 1.314 Vpp and a trip of 1.786 Vpp, which the fast part of the envelope reads later than before (1.432 and 1.620 Vpp). The faults' stage of the clean-clone CI run of dfae28e read releases of 1.22 to 1.31 Vpp and trips of 1.50 to 1.79 Vpp over the five corners with the fault, and took 4.3 minutes against 7.2 before. An earlier version of this table, made before the detector's replica was widened to 2.5 um, read about 0.12 Vpp lower; the limits were derived again for the wider replica, as above. At the crossings the bench read releases of 0.507 to 0.706 Vpp and trips of 0.642 to 0.815 Vpp (Crossings, above). A corner of this bench took at most 2.4 minutes in the CI run, where the calibration that caught the fault before took 3.6 to 11.5 minutes.
+The clean figures equal those of the CI run of 8fca086 (0.601 and 0.724 Vpp at tt). To shorten the faults' stage, the envelope now moves five times as fast outside the two bands where a level can lie (0.5 to 1.0 Vpp on the way up, 0.9 Vpp to the end on the way down), and the run is 236 us instead of 381 us; since dfae28e the way down's band ends at 0.45 Vpp, 10 us past the lowest release met at any crossing, and the run is 197 us, with every clean level the same to the last printed digit at all five corners. `signoff sim signoff/wasabi_pierce.toml detector_block --corner C --samples 0` then read every clean level within 0.5 mV of the table at all five corners, and with the fault at ss_hot a release of 1.314 Vpp and a trip of 1.786 Vpp, which the fast part of the envelope reads later than before (1.432 and 1.620 Vpp). The faults' stage of the clean-clone CI run of dfae28e read releases of 1.22 to 1.31 Vpp and trips of 1.50 to 1.79 Vpp over the five corners with the fault, and took 4.3 minutes against 7.2 before. An earlier version of this table, made before the detector's replica was widened to 2.5 um, read about 0.12 Vpp lower; the limits were derived again for the wider replica, as above. At the crossings the bench read releases of 0.507 to 0.706 Vpp and trips of 0.642 to 0.815 Vpp (Crossings, above). A corner of this bench took at most 2.4 minutes in the CI run, where the calibration that caught the fault before took 3.6 to 11.5 minutes.
 
 ## Bias settling
 
