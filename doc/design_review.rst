@@ -310,6 +310,7 @@ the FSM taken through its mode changes in Icarus. These findings came out of it.
        240 uA before its slow way down, both detector delays come from one run, and the whole bench leaves out the
        noise runs it never reads. CI prints every tool run's start and length after each sign-off. With the wake
        modes, code 31's ramp and the detector's delays run with the squarer off, as in boost, the whole bench fits
-       40 us, and the detector's bench ramps fast outside the bands where its levels lie: the clean-clone run of
-       dfae28e took 46.5 minutes, 1.5 over the aim of 45, with the whole bench at ff_cold starting 17.5 minutes in.
+       40 us, the detector's bench ramps fast outside the bands where its levels lie, and the mismatch samples
+       leave out the drive with CLK_OUT's gate open: the clean-clone run of 220a4df took 44.4 minutes, with the
+       whole bench at ff_cold starting 16.1 minutes in (46.5 minutes for dfae28e, without the last two).
      - .ci/run's timing lines; the README's record of the clean-clone run

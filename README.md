@@ -27,7 +27,7 @@ xo_core and gm_dac are drawn in Magic (layout/), and every bench simulates their
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this revision's code with an empty HOME (2026-12-26, revision dfae28e, 46.5 minutes on 8 cores). It ended in SIGNOFF PASS for gm_dac and xo_core and in SIGNOFF OPEN for the macro, with 32 of its 33 spec items met and its three planted faults caught. The one unmet item is the project's row on the phase noise with an SoC-like IBIAS source at ff_cold, which stands in signoff/pending. In the macro's rows, xo_core and gm_dac are their extracted layouts (capacitance only) and the other four leaves are schematics with estimated wire loads ("extracted"). "Model" rows come from the envelope model, fed in the same run by those transistors' drive runs, with the FSM's RTL in the loop in Icarus. [doc/datasheet.md](doc/datasheet.md) gives every figure with its corner, the figures at each corner, the wakes, the IBIAS range, the crystal ESR sweep and the plots.
+Every figure below comes from one run of `.ci/run` on a clean clone of this revision's code with an empty HOME (2026-12-26, revision 220a4df, 44.4 minutes on 8 cores; every figure of the macro's rows equal to the last digit to those of the run of dfae28e before it). It ended in SIGNOFF PASS for gm_dac and xo_core and in SIGNOFF OPEN for the macro, with 32 of its 33 spec items met and its three planted faults caught. The one unmet item is the project's row on the phase noise with an SoC-like IBIAS source at ff_cold, which stands in signoff/pending. In the macro's rows, xo_core and gm_dac are their extracted layouts (capacitance only) and the other four leaves are schematics with estimated wire loads ("extracted"). "Model" rows come from the envelope model, fed in the same run by those transistors' drive runs, with the FSM's RTL in the loop in Icarus. [doc/datasheet.md](doc/datasheet.md) gives every figure with its corner, the figures at each corner, the wakes, the IBIAS range, the crystal ESR sweep and the plots.
 
 | Row | Limit | tt | Worst (where) | Source |
 |---|---|---|---|---|
@@ -66,7 +66,7 @@ The plot above is the model's start-up at ss_hot, the slowest corner, drawn by `
 
 In that plot DET falls after the bench's preset and stays low while the code is held, because XIN's amplitude at code 8 sits just under the detector's static release level at tt. The FSM ignores DET in HOLD. The calibration reads the release on a falling ramp (0.556 Vpp at tt), and the static level lies above it, so on the transistors the walk would hold code 9 at tt, ss_hot and ff_hot, where the model holds 8, and code 10 at ff_cold, where it holds 9 (DET stays high only at ss_cold). Code 9's rows are met at the corners that hold it; code 10 was not run at ff_cold.
 
-The CI run took 46.5 minutes on 8 cores: installing, building and `make test` (362 tests) 31 s, gm_dac's sign-off 7 s, the macro's 45.7 minutes (2483 s for its rows, 258 s for its three planted faults) and xo_core's 7 s. CI prints the start and length of every tool run after each sign-off. The longest run is the whole bench at ff_cold, which starts 17.5 minutes into the rows, once the calibrations at the corners and in the mismatch samples have freed workers, and runs 23.9 minutes (its own calibration, then 40 us of the whole circuit with CLK_OUT's gate open); it sets the rows' length. The longest run of each bench: whole 23.9 min (ff_cold; 16.0 to 21.8 min elsewhere), calibration 18.0 min (ff_cold; 7.3 to 10.2 min elsewhere and in the samples), quiet 5.5 min (ff_cold), squarer_runts 4.4 min (ff_cold), the detector fault's stage 4.3 min, growth 1.7 min, detector_block 1.6 min, flow 2.0 min, and the other benches under 1 min. That is within the 60-minute bound of the wake modes and 1.5 minutes over the 45-minute aim of the IBIAS issue. Against the run of 8fca086 (64.4 minutes), code 31's ramp and the detector's delays now run with the squarer off, as in boost, the whole bench fits 40 us instead of 60 us with every node's charge under truncation-error control, and the detector's block bench ramps five times as fast outside the bands where its levels lie.
+The CI run took 44.4 minutes on 8 cores: installing, building and `make test` (369 tests) 31 s, gm_dac's sign-off 7 s, the macro's 43.6 minutes (2400 s for its rows, 217 s for its three planted faults) and xo_core's 7 s. CI prints the start and length of every tool run after each sign-off. The longest run is the whole bench at ff_cold, which starts 16.1 minutes into the rows, once the calibrations at the corners and in the mismatch samples have freed workers, and runs 23.9 minutes (its own calibration, then 40 us of the whole circuit with CLK_OUT's gate open); it sets the rows' length. The longest run of each bench: whole 23.9 min (ff_cold; 16.8 to 18.7 min elsewhere), calibration 17.7 min (ff_cold; 7.3 to 9.4 min at the other corners, 6.8 to 8.9 min in the samples), quiet 4.8 min (ff_cold), squarer_runts 4.1 min (ff_cold), the detector fault's stage 3.6 min, flow 1.9 min, growth 1.7 min, detector_block 1.4 min, and the other benches under 1 min. That is within the 60-minute bound of the wake modes and the 45-minute aim of the IBIAS issue, by 37 seconds for the latter. Against the run of 8fca086 (64.4 minutes), code 31's ramp and the detector's delays now run with the squarer off, as in boost, the whole bench fits 40 us instead of 60 us with every node's charge under truncation-error control, the detector's block bench ramps five times as fast outside the bands where its levels lie, and the mismatch samples leave out the calibration's drive with the gate open, whose supply figures no sample row reads. The run of dfae28e, without the last two, took 46.5 minutes.
 
 ## Getting started
 

@@ -52,7 +52,7 @@ CLK_OUT is gated inside the macro. It is low while READY is low, its first pulse
 
 ## Characteristics
 
-Every figure below is from one CI run of this revision: `.ci/run` on a clean clone, with `signoff run signoff/wasabi_pierce.toml` inside it (2026-12-26, revision dfae28e, 46.5 minutes on 8 cores; the macro's sign-off ended in SIGNOFF OPEN, with only the pending row on the phase noise with an SoC-like IBIAS source unmet). The source column says what was simulated:
+Every figure below is from one CI run of this revision: `.ci/run` on a clean clone, with `signoff run signoff/wasabi_pierce.toml` inside it (2026-12-26, revision 220a4df, 44.4 minutes on 8 cores; the macro's sign-off ended in SIGNOFF OPEN, with only the pending row on the phase noise with an SoC-like IBIAS source unmet; the run of dfae28e before it gave every figure the same). The source column says what was simulated:
 
 - extracted: xo_core and gm_dac from their layouts (capacitance only), the other four leaves as schematics with estimated wire loads, all on transistors in ngspice;
 - model: the envelope model, with Rn(V), the load, the detector's levels and delays and the bias's settling all measured in the same run on the extracted netlists, and the FSM's RTL in the loop in Icarus;

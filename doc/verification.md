@@ -213,7 +213,7 @@ The clean design was run with `signoff sim signoff/wasabi_pierce.toml detector_b
 | trip_vpp with the fault | 1.526 | 1.524 | 1.620 | 1.391 | 1.445 |
 | Calibration's trip and release in the CI run, for comparison | 0.764, 0.557 | 0.777, 0.583 | 0.793, 0.553 | 0.733, 0.558 | 0.727, 0.530 |
 
-The clean figures equal those of the CI run of 8fca086 (0.601 and 0.724 Vpp at tt). To shorten the faults' stage, the envelope now moves five times as fast outside the two bands where a level can lie (0.5 to 1.0 Vpp on the way up, 0.9 Vpp to the end on the way down), and the run is 236 us instead of 381 us; since dfae28e the way down's band ends at 0.45 Vpp, 10 us past the lowest release met at any crossing, and the run is 197 us, with every clean level the same to the last printed digit at all five corners. `signoff sim signoff/wasabi_pierce.toml detector_block --corner C --samples 0` then read every clean level within 0.5 mV of the table at all five corners, and with the fault at ss_hot a release of 1.314 Vpp and a trip of 1.786 Vpp, which the fast part of the envelope reads later than before (1.432 and 1.620 Vpp). The faults' stage of the clean-clone CI run of dfae28e read releases of 1.22 to 1.31 Vpp and trips of 1.50 to 1.79 Vpp over the five corners with the fault, and took 4.3 minutes against 7.2 before. An earlier version of this table, made before the detector's replica was widened to 2.5 um, read about 0.12 Vpp lower; the limits were derived again for the wider replica, as above. At the crossings the bench read releases of 0.507 to 0.706 Vpp and trips of 0.642 to 0.815 Vpp (Crossings, above). A corner of this bench took at most 2.4 minutes in the CI run, where the calibration that caught the fault before took 3.6 to 11.5 minutes.
+The clean figures equal those of the CI run of 8fca086 (0.601 and 0.724 Vpp at tt). To shorten the faults' stage, the envelope now moves five times as fast outside the two bands where a level can lie (0.5 to 1.0 Vpp on the way up, 0.9 Vpp to the end on the way down), and the run is 236 us instead of 381 us; since dfae28e the way down's band ends at 0.45 Vpp, 10 us past the lowest release met at any crossing, and the run is 197 us, with every clean level the same to the last printed digit at all five corners. `signoff sim signoff/wasabi_pierce.toml detector_block --corner C --samples 0` then read every clean level within 0.5 mV of the table at all five corners, and with the fault at ss_hot a release of 1.314 Vpp and a trip of 1.786 Vpp, which the fast part of the envelope reads later than before (1.432 and 1.620 Vpp). The faults' stage of the clean-clone CI run of dfae28e read releases of 1.22 to 1.31 Vpp and trips of 1.50 to 1.79 Vpp over the five corners with the fault, and took 4.3 minutes against 7.2 before; with the shorter way down (220a4df) it took 3.6 minutes. An earlier version of this table, made before the detector's replica was widened to 2.5 um, read about 0.12 Vpp lower; the limits were derived again for the wider replica, as above. At the crossings the bench read releases of 0.507 to 0.706 Vpp and trips of 0.642 to 0.815 Vpp (Crossings, above). A corner of this bench took at most 2.4 minutes in the CI run, where the calibration that caught the fault before took 3.6 to 11.5 minutes.
 
 ## Bias settling
 
