@@ -27,11 +27,6 @@ PERIOD = 1 / F0
 # The drives carry no crystal, so a looser tolerance than the crystal benches' is enough
 STEP = PERIOD / 30
 DRIVE_OPTIONS = "option reltol=1e-3"
-# With the default of 10 fC, more than most of the squarer's and clock gate's nodes hold, trap stepped over their
-# edges: at tt one drive's two levels read 19.8 and 22.3 uA of supply with the gate closed and 22.1 and 21.6 uA with
-# it open, and Rn 4% high; at 0.1 fC they read 20.3 and 20.1 uA, and 21.9 and 21.7 uA. A drive then takes 1.6 times
-# as long at tt and the same at ff_cold
-CHGTOL = 1e-16
 
 # Ramp of the code-31 drive, in A of peak current: XIN goes from about 0.25 to 2 Vpp, past code 31's own amplitude
 RAMP_LOW = 60e-6
@@ -104,7 +99,7 @@ BODY = """
 Iport xout xin dc 0 ac 1
 Bramp xout xin I = {{drive}} * pwl(time, 0, 0, 2u, {{ramp_low}}, {t1}, {{ramp_low}}, {t2}, {{ramp_high}}, {t3}, {{ramp_high}}, {{knee_time}}, {{ramp_knee}}, {{ramp_end}}, {{ramp_low}}, 1, {{ramp_low}}) * sin(2*pi*{{f0}}*time)
 Blevel xout xin I = (1-{{drive}}) * pwl(time, 0, 0, 2u, {{level1}}, {l1}, {{level1}}, {l1b}, {{level2}}, {l2}, {{level2}}, {l2b}, {{level1}}, 1, {{level1}}) * sin(2*pi*{{f0}}*time)
-* Truncation error held on every node's charge down to 0.1 fC, as in the whole bench (benches/whole.py, CHGTOL)
+* Truncation error held on every node's charge down to circuit.CHGTOL, as in the whole bench
 .options method=trap chgtol={chgtol}
 """
 
@@ -210,7 +205,7 @@ def deck_body(soc_bias=False):
     # the gain current's probe, and the gain device alone for its own flicker
     analog = (circuit.ROOT / "spice/xo_analog.spice").read_text()
     extra = "\n".join([noise.probed(analog), noise.gain_replica(circuit.corner()["netlist"]), noise.REPLICA])
-    body = BODY.format(f0=F0, chgtol=CHGTOL, ramp_low=RAMP_LOW, ramp_high=RAMP_HIGH, macro=macro,
+    body = BODY.format(f0=F0, chgtol=circuit.CHGTOL, ramp_low=RAMP_LOW, ramp_high=RAMP_HIGH, macro=macro,
                        t1=t1, t2=t2, t3=t3, knee_time=knee_time, t4=t4, l1=l1, l1b=l1 + 1e-6, l2=l2, l2b=l2 + 1e-6) + extra
     return soc_biased(body, circuit.IBIAS) if soc_bias else body
 

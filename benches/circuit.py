@@ -20,6 +20,16 @@ VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan)((\s+(from|to|at|
 # IBIAS into the macro, A. Sign-off always runs at 1 uA; only standalone() moves it, for runs outside sign-off
 IBIAS = 1e-6
 
+# Charge tolerance of the transient benches with the squarer (.options chgtol). ngspice never holds the truncation error
+# on a capacitor's charge tighter than CHGTOL, 10 fC by default, which is more than most of the squarer's and clock
+# gate's nodes ever hold, so trap stepped over their 0.1 ns edges: the whole bench's envelope decayed at -190 1/s at
+# ff_cold with the gate open (-76 and -31 1/s at 200 and 300 points a cycle, -21 1/s with the gate closed), and one
+# calibration drive at tt read 19.8 and 22.3 uA of supply at its two levels with the gate closed, 22.1 and 21.6 uA with
+# it open, and Rn 4% high. At 0.1 fC the whole deck of the CI run of 8fca086 at ff_cold read +1.1 1/s over 17 to 22 us
+# (+6.5 1/s at 0.01 fC; at tt -23 and -19 1/s against -41 1/s at 10 fC), and the drive 20.3 and 20.1 uA, and 21.9 and
+# 21.7 uA. The whole bench takes about 1.55 times the steps, a drive 1.6 times as long at tt and the same at ff_cold
+CHGTOL = 1e-16
+
 
 class SimulationError(RuntimeError):
     pass

@@ -20,12 +20,6 @@ SETTLE = 20e-6
 FIT = 20e-6
 # Trap at 50 points a cycle lost 2000 1/s of envelope to numerical damping in class C, and 100 points still 120 1/s
 POINTS = 150
-# ngspice never holds the truncation error on a capacitor's charge tighter than CHGTOL, 10 fC by default, which is
-# more than most of the clock gate's nodes ever hold, so trap stepped over their 0.1 ns edges at ff_cold and the
-# envelope decayed at -190 1/s with the gate open (-76 and -31 1/s at 200 and 300 points a cycle, -21 1/s with the gate
-# closed). At 0.1 fC the whole deck of the CI run of 8fca086 at ff_cold read +1.1 1/s over 17 to 22 us, and +6.5 1/s
-# at 0.01 fC; at tt -23 and -19 1/s against -41 1/s at 10 fC. It costs about 1.55 times the steps
-CHGTOL = 1e-16
 COSIM_FAILURES = ("FATAL", "Unable to open", "mismatched XSPICE", "already run")
 # The walk reaches HOLD from above the trip level, so the detector starts latched high: its hold capacitor
 # is set this far above the reference and then follows XIN's peaks
@@ -74,6 +68,7 @@ Lm m1 m2 11m
 Cm m2 m3 11f
 Vkick m3 xout pwl(0 0 1n {{kick}})
 C0 xin xout 3p
+* every node's charge under truncation-error control (circuit.CHGTOL)
 .options method=trap chgtol={chgtol}
 
 .control
@@ -211,7 +206,7 @@ def transient(result, code, amplitude):
     compile_fsm(folder, code)
     flips = {f"flip{bit}": (code >> bit) & 1 for bit in range(5)}
     body = BODY.format(code=code, kick=growth.kick_for(amplitude, result.load[code], result.pin_ratio), bridges=bridges(code),
-                       vpk=result.threshold[code] + DET_PRESET, ibias=f"{circuit.IBIAS:.6g}", step=PERIOD / POINTS, chgtol=CHGTOL,
+                       vpk=result.threshold[code] + DET_PRESET, ibias=f"{circuit.IBIAS:.6g}", step=PERIOD / POINTS, chgtol=circuit.CHGTOL,
                        stop=SETTLE + FIT, **flips)
     log, folder = circuit.simulate("whole", body, timeout=3000)
     if failed := [word for word in COSIM_FAILURES if word in log]:
