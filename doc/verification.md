@@ -175,7 +175,7 @@ START_CODE is the highest code whose own settled amplitude keeps that trough at 
 
 The run at ff_cold did not finish within its time-out (doc/failures.md, the calibration timed out at ff_cold once CLK_OUT was gated); the clean-clone CI run of acee4f2, with START_CODE 11, gave 14 and 11 there. START_CODE was therefore 11. The same bench at ss_hot and ff_hot with START_CODE 11 gave -0.235 and -0.234 V over the cold walk, HOLD at 33.9 and 33.7 ms, and the warm wake on the cold walk's code (8) after one dwell.
 
-Once the drives held every node's charge to 0.1 fC (doc/failures.md, the whole bench lost its envelope at ff_cold), code 12's own amplitude came down below the trough's limit at the three corners that had set it. With START_CODE 11 still in the RTL, `signoff sim signoff/wasabi_pierce.toml calibration --corner C --samples 0` at each corner on that revision gave:
+Once the drives held every node's charge to 0.1 fC (doc/failures.md, the whole bench lost its envelope at ff_cold), code 12's own amplitude fell enough to keep the trough at -0.3 V or above at the three corners that had set the limit at 11. With START_CODE 11 still in the RTL, `signoff sim signoff/wasabi_pierce.toml calibration --corner C --samples 0` at each corner on the code of 9551171 (model, fed by the extracted xo_core and gm_dac and the other leaves' schematics, as in CI) gave:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -384,7 +384,7 @@ The clean-clone CI runs of acee4f2 and 8fca086 failed the function rows at ff_co
 | CHGTOL = 0.1 fC | 150 | | +1.1 |
 | CHGTOL = 0.01 fC | 150 | | +6.5 |
 
-The same two CHGTOL settings on the deck at tt read -23.2 and -18.8 1/s over 17 to 22 us against -40.9 1/s at the default, where the bias is still settling. At 0.1 fC ngspice took 1.55 times the steps at tt and 1.6 times at ff_cold. The whole bench now runs with CHGTOL at 0.1 fC over 20 to 40 us (benches/whole.py says why each), and `signoff sim signoff/wasabi_pierce.toml whole --corner C --samples 0` gave +3.0 1/s at ff_cold with the calibration still at the default, and with the calibration at 0.1 fC too:
+The same two CHGTOL settings on the deck at tt read -23.2 and -18.8 1/s over 17 to 22 us against -40.9 1/s at the default, where the bias is still settling. At 0.1 fC ngspice took 1.55 times the steps at tt and 1.6 times at ff_cold. The whole bench now runs with CHGTOL at 0.1 fC over 20 to 40 us (benches/whole.py and benches/circuit.py say why), and `signoff sim signoff/wasabi_pierce.toml whole --corner C --samples 0` on the code of 9551171 (extracted, as in CI) gave +3.0 1/s at ff_cold with the calibration still at the default, and with the calibration at 0.1 fC too:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -399,8 +399,8 @@ The calibration's drives step over the same nodes at T/30: one drive of code 8 a
 
 These were seen while designing and are not covered by any row yet.
 
-- With the bench crystal the walk ends on the floor code (8) at ss_hot and ff_hot and on the release one code above it at tt, ss_cold and ff_cold (the runs above; the mismatch samples are in the CI run named in the datasheet), so both exits run in CI. The release sits within a few percent of code 8's amplitude at several corners, so which exit ends the walk there hangs on small differences: tt moved from the floor to the release when the drives' truncation error was tightened.
-- In the whole bench, DET falls after the detector's preset and stays low while the code is held at ss_hot, ff_hot and ff_cold (det_high_pct 0; codes 8, 8 and 9), and stays high at tt and ss_cold (code 9), in the runs of the whole bench's truncation error above. The detector's static release level therefore lies above the held amplitude at those three corners, a few percent above the release that the calibration reads on its falling ramp (0.558 Vpp at ff_cold), which DET's delay lowers. On the transistors the walk would then hold one code higher than the model there (9 at ss_hot and ff_hot, 10 at ff_cold). The FSM ignores DET in HOLD, and code 9 meets every row at the corners that hold it (code 10 was not run at ff_cold), but the model's settled code is not yet checked against a walk on the transistors.
+- With the bench crystal the walk ends on the floor code (8) at tt, ss_hot and ff_hot and on the release one code above it at ss_cold, ff_cold and three of the ten mismatch samples (the CI run named in the datasheet), so both exits run in CI. The release sits within a few percent of code 8's amplitude at several corners, so which exit ends the walk there hangs on small differences: at tt the walk from START_CODE 11 ended on the release at code 9 in the runs above, and the walk from 12 ends on the floor.
+- In the whole bench of the CI run named in the datasheet, DET falls after the detector's preset and stays low while the code is held at tt, ss_hot, ff_hot and ff_cold (det_high_pct 0; codes 8, 8, 8 and 9), and stays high only at ss_cold (code 9). The detector's static release level therefore lies above the held amplitude at those four corners, a few percent above the release that the calibration reads on its falling ramp (0.556 Vpp at tt), which DET's delay lowers. On the transistors the walk would then hold one code higher than the model there (9 at tt, ss_hot and ff_hot, 10 at ff_cold). The FSM ignores DET in HOLD, and code 9 meets every row at the corners that hold it (code 10 was not run at ff_cold), but the model's settled code is not yet checked against a walk on the transistors.
 - The comparator's hysteresis shrinks at low input common mode at ff, 105 C (1.7 mV at 0.35 V against 34 mV at 0.55 V, from its block deck). The detector's rest level was raised to keep the common mode at 0.51 to 0.67 V, and no margin study of that has been run.
 - A retained code is the one that held at the last wake's temperature, supply and IBIAS. A warm wake from a code below the right one climbs until DET rises at the trip level and holds there, with more current than a cold walk would settle on (`make esr-sweep` records warm wakes from two codes below and above). No run changes the temperature between wakes.
 - The clock gate's metastability, with READY asynchronous to the crystal's clock, is not simulated: the runt bench steps READY at eight phases and a scratch sweep in 100 ps steps across the clock edge at tt found no runt, but no run holds the latch at its balance point.
