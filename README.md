@@ -66,13 +66,13 @@ The plot above is the model's start-up at ss_hot, the slowest corner, drawn by `
 
 In that plot DET falls after the bench's preset and stays low while the code is held, because XIN's amplitude at code 8 sits just under the detector's static release level at tt. The FSM ignores DET in HOLD. The calibration reads the release on a falling ramp (0.556 Vpp at tt), and the static level lies above it, so on the transistors the walk would hold code 9 at tt, ss_hot and ff_hot, where the model holds 8, and code 10 at ff_cold, where it holds 9 (DET stays high only at ss_cold). Code 9's rows are met at the corners that hold it; code 10 was not run at ff_cold.
 
-The CI run took 44.4 minutes on 8 cores: installing, building and `make test` (369 tests) 31 s, gm_dac's sign-off 7 s, the macro's 43.6 minutes (2400 s for its rows, 217 s for its three planted faults) and xo_core's 7 s. CI prints the start and length of every tool run after each sign-off. The longest run is the whole bench at ff_cold, which starts 16.1 minutes into the rows, once the calibrations at the corners and in the mismatch samples have freed workers, and runs 23.9 minutes (its own calibration, then 40 us of the whole circuit with CLK_OUT's gate open); it sets the rows' length. The longest run of each bench: whole 23.9 min (ff_cold; 16.8 to 18.7 min elsewhere), calibration 17.7 min (ff_cold; 7.3 to 9.4 min at the other corners, 6.8 to 8.9 min in the samples), quiet 4.8 min (ff_cold), squarer_runts 4.1 min (ff_cold), the detector fault's stage 3.6 min, flow 1.9 min, growth 1.7 min, detector_block 1.4 min, and the other benches under 1 min. That is within the 60-minute bound of the wake modes and the 45-minute aim of the IBIAS issue, by 37 seconds for the latter. Against the run of 8fca086 (64.4 minutes), code 31's ramp and the detector's delays now run with the squarer off, as in boost, the whole bench fits 40 us instead of 60 us with every node's charge under truncation-error control, the detector's block bench ramps five times as fast outside the bands where its levels lie, and the mismatch samples leave out the calibration's drive with the gate open, whose supply figures no sample row reads. The run of dfae28e, without the last two, took 46.5 minutes.
+The CI run took 44.4 minutes on 8 cores: installing, building and `make test` (369 tests) 31 s, gm_dac's sign-off 7 s, the macro's 43.6 minutes (2400 s for its rows, 217 s for its three planted faults) and xo_core's 7 s. CI prints the start and length of every tool run after each sign-off. The longest run is the whole bench at ff_cold, which starts 16.1 minutes into the rows, once the calibrations at the corners and in the mismatch samples have freed workers, and runs 23.9 minutes (its own calibration, then 40 us of the whole circuit with CLK_OUT's gate open); it sets the rows' length. The longest run of each bench: whole 23.9 min (ff_cold; 16.8 to 18.7 min elsewhere), calibration 17.7 min (ff_cold; 7.3 to 9.4 min at the other corners, 6.8 to 8.9 min in the samples), quiet 4.8 min (ff_cold), squarer_runts 4.1 min (ff_cold), the detector fault's stage 3.6 min, flow 1.9 min, growth 1.7 min, detector_block 1.4 min, and the other benches under 1 min. That is within the 60-minute bound of the wake modes and the 45-minute aim of the IBIAS issue, by 37 seconds for the latter. Against the run of 8fca086 (64.4 minutes), code 31's ramp and the detector's delays now run with the squarer off, as in boost, the whole bench fits 40 us instead of 60 us with every node's charge under truncation-error control, the detector's block bench ramps five times as fast outside the bands where its levels lie, and the mismatch samples leave out the calibration's drive with the gate open, whose supply figures no sample row reads. The run of dfae28e, without the last two, took 46.5 minutes. A clean-clone rerun of 965f244, whose benches differ from 220a4df only in where the charge tolerance is defined, ended with the same verdicts and every row's figure equal, in 47.2 minutes, while `make whole` on another fresh clone shared the machine for its first 22 minutes.
 
 ## Getting started
 
 The project needs the machine's EDA tools on PATH (ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD, make), OpenROAD-flow-scripts under `$FLOW_HOME` and the SKY130 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command that judges every row of the specification, the drawn blocks' DRC and LVS, and the planted faults. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
-On a fresh machine, the main job (the whole circuit on transistors at typical with its figures and plot; the same bench at tt took 19.7 minutes in the CI run above, with every core busy) is:
+On a fresh machine, the main job (the whole circuit on transistors at typical with its figures and plot; the same bench at tt took 17.7 minutes in the CI run above, and `make whole` on a fresh clone of 965f244 with an empty HOME took 22.2 minutes while a CI run shared the machine) is:
 
 ```
 make whole
