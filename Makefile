@@ -30,9 +30,11 @@ build/rtl/xo_cal_fsm.vvp: rtl/xo_cal_fsm.sv
 # Drawn leaves: Magic places the kit's devices and draws the wires
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/xo_core.gds build/layout/gm_dac.gds
+DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 
-build/layout/%.gds: layout/%.tcl
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
@@ -96,6 +98,6 @@ plots: deps
 # The datasheet's layout pictures (doc/*_layout.png), drawn by KLayout with the kit's layer colours
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 layout-plots: layout
-	for cell in xo_core gm_dac; do \
+	for cell in $(DRAWN); do \
 	  $(KLAYOUT_PYTHON) layout/snapshot.py build/layout/$$cell.gds doc/$${cell}_layout.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp || exit 1; \
 	done
