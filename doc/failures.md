@@ -133,3 +133,7 @@ In the clean-clone CI run of acee4f2 the runt bench failed at ss_cold ("the gate
 ## The whole bench lost its envelope at ff_cold with CLK_OUT gated
 
 Both clean-clone CI runs with the clock gate (acee4f2 and 8fca086) failed the function rows at ff_cold: holding code 9 with the gate open, the whole circuit's envelope decayed at -174.7 and -207.8 1/s, where the limit is -100 1/s and the other corners read -33 to -27 1/s. The same deck read -21.2 1/s with READY held low, and with the gate open -76, -64 and -31 1/s at 200, 250 and 300 points a cycle over 20 to 40 us, so the loss was numerical. ngspice never holds the truncation error on a capacitor's charge tighter than CHGTOL, 10 fC by default, and most of the clock gate's nodes hold less than that, so trap stepped over their 0.1 ns edges at the bench's T/150 step wherever Newton converged; tighter TRTOL and ITL4 changed nothing. With CHGTOL at 0.1 fC, at T/150, the deck read +1.1 1/s over 17 to 22 us at ff_cold (+6.5 1/s at 0.01 fC) and -23 1/s at tt, where the default read -41 1/s, for about 1.55 times the steps. Fix: the whole bench runs with CHGTOL at 0.1 fC and fits 20 to 40 us, which costs what 20 to 60 us cost at the default. The calibration's drives were stepping over the same edges: at tt one drive's two levels read 19.8 and 22.3 uA of supply with the gate closed, against 20.3 and 20.1 uA at 0.1 fC, which was the microamp of noise in the open gate's share (above), and Rn 4% high; they now run at 0.1 fC too.
+
+## bias_gen's switch vias were too close on met1
+
+The first layout of bias_gen put the via1 of each enable switch's source and drain at the centre of its contact strip, 0.22 um either side of the gate (`signoff run signoff/bias_gen.toml --only drc,lvs`). Both of Magic's and KLayout's decks flagged met1 spacing on MGATEN and MGATEP, the two switches with a stub on each strip. A via1 carries a met1 pad of 0.32 um across its long side, so the two pads stood 0.12 um apart against a minimum of 0.14 um. The vias now sit 0.3 um either side of the gate, still on their strips, which leaves 0.28 um between the pads.
