@@ -15,17 +15,18 @@ set row_pitch 3.6
 set row_y0 2.0
 set cascode_pitch 2.25
 set cascode_x0 13.25
-set switch_y 53.0
-set vdd_rail {60.0 61.5}
+set switch_y 46.4
+set vdd_rail {49.3 50.8}
 set rail_end 145.1
 set stack_x 144.9
+set line_end 145.4
 
 # Left buses on met3, and the VBN riser over the first unit column
 array set bus {REFC 2.0 DACC 3.2 VBP 4.4}
 set vbn_x [expr {$unit_x0 + $unit_pitch}]
 
-# Port lines on met3, bottom to top, each running out to the right edge
-array set line {IBIAS 44.7 EN 47.2 IDAC 49.7 ENB 51.2 VBN 55.2 VBP 57.7}
+# Lines on met4 over the array and the switches, bottom to top. All but ENB end on a met3 port.
+array set line {IBIAS 37.0 EN 39.5 ENB 40.75 IDAC 42.0 VBN 44.5 VBP 47.0}
 
 proc unit_x {column} {
     global unit_x0 unit_pitch
@@ -49,17 +50,18 @@ proc riser {x y} {
     via via2 $x $y 0.28 0.28
 }
 
-# met2 stub from a via1 at (x, y1) to a met3 line at y2
-proc stub {x y1 y2} {
-    via via1 $x $y1
-    rect m2 [expr {$x - 0.14}] [expr {min($y1, $y2) - 0.14}] [expr {$x + 0.14}] [expr {max($y1, $y2) + 0.14}]
-    via via2 $x $y2 0.28 0.28
+# met3 drop from a via2 at (x, y1) to a met4 line at y2
+proc drop {x y1 y2} {
+    via via2 $x $y1 0.28 0.28
+    rect m3 [expr {$x - 0.21}] [expr {min($y1, $y2) - 0.21}] [expr {$x + 0.21}] [expr {max($y1, $y2) + 0.21}]
+    via via3 $x $y2 0.32 0.32
 }
 
-proc port_line {name x1} {
-    global line right_edge
-    set y $line($name)
-    rect m3 $x1 [expr {$y - 0.3}] $right_edge [expr {$y + 0.3}]
+# met1 terminal at (x, y) to a met4 line at y2, through a via1 there and a via2 at (x2, y)
+proc terminal {x x2 y y2} {
+    via via1 $x $y
+    rect m2 [expr {min($x, $x2) - 0.14}] [expr {$y - 0.14}] [expr {max($x, $x2) + 0.14}] [expr {$y + 0.14}]
+    drop $x2 $y $y2
 }
 
 # Mirror array, REF (R), DAC (D) and PSINK (P) units of W = 2, L = 16 between dummy columns.
@@ -135,7 +137,7 @@ box [um [expr {[cascode_x 0] - 0.9}]] [um $tap_lo] [um [expr {[cascode_x $last_c
 sky130::subconn_draw
 mcon [expr {[cascode_x 0] - 0.9}] $tap_lo [expr {[cascode_x $last_cascode] + 0.9}] $tap_hi
 set cascode_rail [list [expr {$cascode_y - 2.935}] [expr {$cascode_y - 2.525}]]
-rect m1 0.0 [lindex $cascode_rail 0] 103.0 [lindex $cascode_rail 1]
+rect m1 0.0 [lindex $cascode_rail 0] 100.0 [lindex $cascode_rail 1]
 
 array set track_ends {}
 for {set index 0} {$index <= $last_cascode} {incr index} {
@@ -170,9 +172,8 @@ foreach net {REFC DACC} {
 }
 foreach {net x} [list IBIAS $ibias_x IDAC $idac_x] {
     set track_y [expr {$cascode_y + $cascode_track($net)}]
-    rect m2 [expr {$track_ends($net) - 0.2}] [expr {$track_y - 0.18}] [expr {$x + 0.14}] [expr {$track_y + 0.18}]
-    rect m2 [expr {$x - 0.14}] [expr {min($track_y, $line($net)) - 0.14}] [expr {$x + 0.14}] [expr {max($track_y, $line($net)) + 0.14}]
-    via via2 $x $line($net) 0.28 0.28
+    rect m2 [expr {$track_ends($net) - 0.2}] [expr {$track_y - 0.18}] [expr {$x + 0.2}] [expr {$track_y + 0.18}]
+    drop $x $track_y $line($net)
 }
 
 # Buses and the VBN riser on met3
@@ -180,24 +181,26 @@ set bottom_track [expr {[row_y 0] - 0.65}]
 rect m3 [expr {$bus(REFC) - 0.3}] $bottom_track [expr {$bus(REFC) + 0.3}] [expr {$cascode_y + $cascode_track(REFC) + 0.2}]
 rect m3 [expr {$bus(DACC) - 0.3}] [expr {[row_y 0] + 0.15}] [expr {$bus(DACC) + 0.3}] [expr {$cascode_y + $cascode_track(DACC) + 0.2}]
 rect m3 [expr {$bus(VBP) - 0.3}] [expr {[row_y 1] - 0.85}] [expr {$bus(VBP) + 0.3}] [expr {$line(VBP) + 0.3}]
-rect m3 [expr {$vbn_x - 0.3}] [expr {[row_y 0] + 0.9}] [expr {$vbn_x + 0.3}] [expr {$line(VBN) + 0.3}]
+via via3 $bus(VBP) $line(VBP) 0.32 0.32
+rect m3 [expr {$vbn_x - 0.3}] [expr {[row_y 0] + 0.9}] [expr {$vbn_x + 0.3}] [expr {$cascode_y + 2.3}]
+via via3 $vbn_x $line(VBN) 0.32 0.32
 
 # VSS strap down the left side, and the bottom rail
 rect m1 0.0 0.0 1.0 [lindex $cascode_rail 1]
 rect m1 0.0 0.0 $rail_end [expr {[row_y 0] - 1.44}]
 
-# Enable switches in one row with guard rings, NMOS on the left and the PMOS n-wells abutting.
-# The gate leaves to the right on met1, so the gate's and both strips' met2 stubs each get
-# their own x and can run up or down to any port line. A left strip marked "-" is tied to
-# the ring in li.
-#   name     type  W     x       gate  left   right
+# Enable switches in one row beside the cascodes, with guard rings, NMOS on the left and
+# the PMOS in one n-well. The gate leaves to the right on met1 and the left strip's via2
+# steps left on met2, so every terminal gets its own met3 drop to its line. A left strip
+# marked "-" is tied to the ring in li.
+#   name     type  W     x      gate  left   right
 set switches {
-    MENN     nfet  0.42  95.0    EN    -      ENB
-    MGATEN   nfet  0.42  98.0    EN    IBIAS  VBN
-    MVBNOFF  nfet  0.42  101.0   ENB   -      VBN
-    MENP     pfet  0.84  104.5   EN    -      ENB
-    MGATEP   pfet  0.42  106.61  ENB   IBIAS  VBN
-    MVBPOFF  pfet  0.42  108.72  EN    -      VBP
+    MENN     nfet  0.42  93.0   EN    -      ENB
+    MGATEN   nfet  0.42  96.0   EN    IBIAS  VBN
+    MVBNOFF  nfet  0.42  99.0   ENB   -      VBN
+    MENP     pfet  0.84  103.0  EN    -      ENB
+    MGATEP   pfet  0.42  106.0  ENB   IBIAS  VBN
+    MVBPOFF  pfet  0.42  109.0  EN    -      VBP
 }
 
 # Gate pad centre and ring edge above each generated cell's centre
@@ -206,22 +209,23 @@ array set ring_y {nfet0.42 1.08 pfet0.42 1.125 pfet0.84 1.335}
 
 set y $switch_y
 foreach {name type width x gate left right} $switches {
+    set switch_x($name) $x
     device sky130_fd_pr__${type}_01v8 $x $y w $width l 0.15 nf 1 guard 1
     set key $type$width
     set pad $pad_y($key)
     set ring $ring_y($key)
 
     # gate out to the right, spare gate contact padded to met1's minimum area
-    rect m1 [expr {$x - 0.145}] [expr {$y + $pad - 0.115}] [expr {$x + 1.14}] [expr {$y + $pad + 0.115}]
-    stub [expr {$x + 1.0}] [expr {$y + $pad}] $line($gate)
+    rect m1 [expr {$x - 0.145}] [expr {$y + $pad - 0.115}] [expr {$x + 1.34}] [expr {$y + $pad + 0.115}]
+    terminal [expr {$x + 1.2}] [expr {$x + 1.2}] [expr {$y + $pad}] $line($gate)
     rect m1 [expr {$x - 0.145}] [expr {$y - $pad - 0.215}] [expr {$x + 0.145}] [expr {$y - $pad + 0.115}]
 
     if {$left eq "-"} {
         rect li [expr {$x - 0.8}] [expr {$y - 0.1}] [expr {$x - 0.2}] [expr {$y + 0.1}]
     } else {
-        stub [expr {$x - 0.3}] $y $line($left)
+        terminal [expr {$x - 0.3}] [expr {$x - 1.0}] $y $line($left)
     }
-    stub [expr {$x + 0.3}] $y $line($right)
+    terminal [expr {$x + 0.3}] [expr {$x + 0.3}] $y $line($right)
 
     # ring to its rail
     if {$type eq "nfet"} {
@@ -237,7 +241,7 @@ foreach {name type width x gate left right} $switches {
 
 # PMOS reference diode, two fingers side by side with the VDD strips outside and the gates
 # joined to the drain on met1
-set pref_x 114.9
+set pref_x 115.5
 device sky130_fd_pr__pfet_01v8 $pref_x $y w 2 l 4 nf 2 guard 1
 foreach side {-1 1} {
     set strip [expr {$pref_x + $side * 4.29}]
@@ -245,21 +249,25 @@ foreach side {-1 1} {
 }
 rect m1 [expr {$pref_x - 4.125}] [expr {$y + 1.205}] [expr {$pref_x + 4.125}] [expr {$y + 1.435}]
 rect m1 [expr {$pref_x - 0.115}] [expr {$y + 0.9}] [expr {$pref_x + 0.115}] [expr {$y + 1.3}]
-stub $pref_x [expr {$y + 0.3}] $line(VBP)
+terminal $pref_x $pref_x [expr {$y + 0.3}] $line(VBP)
 set edge [expr {$y + 1.915}]
 mcon [expr {$pref_x - 3.0}] [expr {$edge - 0.17}] [expr {$pref_x + 3.0}] $edge
 rect m1 [expr {$pref_x - 3.06}] [expr {$edge - 0.2}] [expr {$pref_x + 3.06}] [lindex $vdd_rail 1]
 
-# VDD rail
-rect m1 103.5 [lindex $vdd_rail 0] $rail_end [lindex $vdd_rail 1]
+# One n-well over the PMOS, whose own wells stand apart
+rect nwell [expr {$switch_x(MENP) - 1.055}] [expr {$y - 2.095}] [expr {$pref_x + 5.125}] [expr {$y + 2.095}]
 
-# Port lines
-port_line IBIAS [expr {$ibias_x - 0.3}]
-port_line EN 94.5
-port_line IDAC [expr {$idac_x - 0.3}]
-port_line VBN [expr {$vbn_x - 0.3}]
-port_line VBP [expr {$bus(VBP) - 0.3}]
-rect m3 94.5 [expr {$line(ENB) - 0.3}] 108.0 [expr {$line(ENB) + 0.3}]
+# VDD rail
+rect m1 [expr {$switch_x(MENP) - 0.6}] [lindex $vdd_rail 0] $rail_end [lindex $vdd_rail 1]
+
+# Lines on met4, and the ports on met3 where they meet the right edge
+foreach {name x1} [list IBIAS [expr {$ibias_x - 0.3}] EN [expr {$switch_x(MENN) + 0.9}] IDAC [expr {$idac_x - 0.3}] VBN [expr {$vbn_x - 0.3}] VBP [expr {$bus(VBP) - 0.3}]] {
+    set y $line($name)
+    rect m4 $x1 [expr {$y - 0.3}] $line_end [expr {$y + 0.3}]
+    via via3 [expr {$line_end - 0.4}] $y 0.32 0.32
+    rect m3 [expr {$line_end - 0.8}] [expr {$y - 0.3}] $right_edge [expr {$y + 0.3}]
+}
+rect m4 $switch_x(MENN) [expr {$line(ENB) - 0.3}] [expr {$switch_x(MGATEP) + 1.5}] [expr {$line(ENB) + 0.3}]
 
 # Supply ports, stacked up from the rails
 foreach {name y0 y1} [list VSS 0.0 2.0 VDD [expr {[lindex $vdd_rail 1] - 2.0}] [lindex $vdd_rail 1]] {

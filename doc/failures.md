@@ -137,3 +137,7 @@ Both clean-clone CI runs with the clock gate (acee4f2 and 8fca086) failed the fu
 ## bias_gen's switch vias were too close on met1
 
 The first layout of bias_gen put the via1 of each enable switch's source and drain at the centre of its contact strip, 0.22 um either side of the gate (`signoff run signoff/bias_gen.toml --only drc,lvs`). Both of Magic's and KLayout's decks flagged met1 spacing on MGATEN and MGATEP, the two switches with a stub on each strip. A via1 carries a met1 pad of 0.32 um across its long side, so the two pads stood 0.12 um apart against a minimum of 0.14 um. The vias now sit 0.3 um either side of the gate, still on their strips, which leaves 0.28 um between the pads.
+
+## bias_gen's switch row failed DRC again once it moved beside the cascodes
+
+To save 10.7 um of height, the enable switches moved into the row of the cascodes, and their terminals reach the port lines through met3 drops onto met4 (`signoff run signoff/bias_gen.toml --only drc,lvs` on that draft). Two rules failed. The PMOS switches had been spaced 3 um apart so that their drops stayed 0.3 um apart on met3, and the one n-well painted over them covered only their common height, so the taller wells of MENP and the reference diode left notches narrower than the 1.27 um n-well spacing. The well now covers the whole group. On MVBPOFF the drop from its drain to the VBP line is 0.6 um long, and the via2 and via3 pads, each wider than the 0.34 um drop, left a notch of 0.275 um on each side against met3's 0.3 um spacing. Every drop is now 0.42 um wide, which holds both pads.
