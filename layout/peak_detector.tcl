@@ -46,8 +46,8 @@ set col2 25.5
 set col3 67.5
 
 # Port lines on met3, bottom to top
-set vbn_y 3.5
-set en_y 6.05
+set vbn_y 3.6
+set en_y 6.15
 set vdd_lines {7.6 9.8}
 set vbp_y 11.3
 set g_y 16.5
