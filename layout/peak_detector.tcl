@@ -46,8 +46,8 @@ set col2 25.5
 set col3 67.5
 
 # Port lines on met3, bottom to top
-set vbn_y 3.6
-set en_y 6.15
+set en_y 3.7
+set vbn_y 6.25
 set vdd_lines {7.6 9.8}
 set vbp_y 11.3
 set g_y 16.5
@@ -366,14 +366,23 @@ via via1 $pad_x 0.7
 via via2 $pad_x 0.7 0.28 0.28
 port VSS 0 2.0
 
-hwire m3 [expr {$sink_x - 0.3}] $right_edge $vbn_y 0.6
-port VBN [expr {$vbn_y - 0.3}] [expr {$vbn_y + 0.3}]
 hwire m3 [expr {$enp_x - 0.3}] $right_edge $en_y 0.6
 port EN [expr {$en_y - 0.3}] [expr {$en_y + 0.3}]
-rect m3 [expr {$pvb_x - 8.9}] [lindex $vdd_lines 0] $right_edge [lindex $vdd_lines 1]
-port VDD {*}$vdd_lines
+hwire m3 [expr {$sink_x - 0.3}] $right_edge $vbn_y 0.6
+port VBN [expr {$vbn_y - 0.3}] [expr {$vbn_y + 0.3}]
 hwire m3 [expr {$vbp_x - 0.3}] $right_edge $vbp_y 0.6
 port VBP [expr {$vbp_y - 0.3}] [expr {$vbp_y + 0.3}]
+
+# VDD from the device rows up the gap to a bar over the capacitors
+set vdd_riser 66.3
+set vdd_top [expr {$cref_y + 11.2 + 1.4}]
+set vdd_y [expr {$vdd_top + 1.0}]
+rect m3 [expr {$pvb_x - 8.9}] [lindex $vdd_lines 0] [expr {$vdd_riser + 0.3}] [lindex $vdd_lines 1]
+set vdd_line_y [expr {([lindex $vdd_lines 0] + [lindex $vdd_lines 1]) / 2.0}]
+via via2 $vdd_riser $vdd_line_y 0.28 0.28
+vwire m2 $vdd_riser [expr {$vdd_line_y - 0.2}] [expr {$vdd_y + 0.2}] 0.4
+via via2 $vdd_riser $vdd_y 0.28 0.28
+rect m3 [expr {$vdd_riser - 0.3}] $vdd_top $right_edge [expr {$vdd_top + 2.0}]
 
 # XIN, VPK and VTH from their top plates: met4 out to a via, met3 on to the edge
 set plate_right [expr {$cap_x + 11.535}]
@@ -383,6 +392,8 @@ foreach name {XIN VPK VTH} y [list $cin_y $chold_y $cref_y] {
     via via3 $via_x $y 0.32 0.32
     port $name [expr {$y - 0.4}] [expr {$y + 0.4}] [expr {$cap_x + 13.33}]
 }
+
+port VDD $vdd_top [expr {$vdd_top + 2.0}]
 
 # Write
 select top cell

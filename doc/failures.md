@@ -133,3 +133,11 @@ In the clean-clone CI run of acee4f2 the runt bench failed at ss_cold ("the gate
 ## The whole bench lost its envelope at ff_cold with CLK_OUT gated
 
 Both clean-clone CI runs with the clock gate (acee4f2 and 8fca086) failed the function rows at ff_cold: holding code 9 with the gate open, the whole circuit's envelope decayed at -174.7 and -207.8 1/s, where the limit is -100 1/s and the other corners read -33 to -27 1/s. The same deck read -21.2 1/s with READY held low, and with the gate open -76, -64 and -31 1/s at 200, 250 and 300 points a cycle over 20 to 40 us, so the loss was numerical. ngspice never holds the truncation error on a capacitor's charge tighter than CHGTOL, 10 fC by default, and most of the clock gate's nodes hold less than that, so trap stepped over their 0.1 ns edges at the bench's T/150 step wherever Newton converged; tighter TRTOL and ITL4 changed nothing. With CHGTOL at 0.1 fC, at T/150, the deck read +1.1 1/s over 17 to 22 us at ff_cold (+6.5 1/s at 0.01 fC) and -23 1/s at tt, where the default read -41 1/s, for about 1.55 times the steps. Fix: the whole bench runs with CHGTOL at 0.1 fC and fits 20 to 40 us, which costs what 20 to 60 us cost at the default. The calibration's drives were stepping over the same edges: at tt one drive's two levels read 19.8 and 22.3 uA of supply with the gate closed, against 20.3 and 20.1 uA at 0.1 fC, which was the microamp of noise in the open gate's share (above), and Rn 4% high; they now run at 0.1 fC too.
+
+## The detector's ports came too close to its MIM plates
+
+The first layout of peak_detector started the met3 ports of XIN, VPK and VTH 0.3 um beyond the bottom plates of their capacitors, and the VBP port line passed 0.7 um below CIN. KLayout's deck asks for 1.2 um between a MIM bottom plate and other met3 (capm.2b_a) and Magic's rules for 1.34 um (capm.11), so DRC failed at all four places (`signoff run signoff/peak_detector.toml --only drc,lvs`). The same run found met1 notches under 0.14 um where the small switches' drains were brought out sideways, because the jog was shorter than the drain strip. The ports now start 1.4 um from the plates, CIN sits 0.8 um higher, the jogs cover the strip's full height, and DRC and LVS pass.
+
+## The detector's levels rose 2% once drawn
+
+With its extracted layout in place of the schematic, the detector alone (`signoff sim signoff/peak_detector.toml peak_detector_cross --corner tt`, with and without `--schematic`) crossed at 0.742 Vpp instead of 0.724 Vpp, and the detector chain's bench at tt (`signoff sim signoff/wasabi_pierce.toml detector_block --corner tt --samples 0`) read a trip of 0.741 against 0.724 Vpp and a release of 0.614 against 0.601 Vpp. The schematic puts CIN's bottom plate on G, and Magic extracts 6.9 fF from that plate to the substrate, so the 0.2 pF coupling delivers about 2% less of XIN's swing to MFOL's gate. Both macro rows keep their margin (1.05 and 0.8 Vpp), so the layout stays as drawn. Swapping CIN's plates would move that capacitance onto XIN and needs a schematic change.
