@@ -209,7 +209,7 @@ foreach x [list [expr {$rs_x - [res_term $rs_n]}] [expr {$rs_x + [res_term $rs_n
 
 # RVBS: VSS to its ring, VBS down to MVBD's sources
 set x [expr {$rs_x - [res_term $rs_n]}]
-rect m1 [expr {$col2 + 0.0}] [expr {$term_lo + 0.25}] [expr {$x + 0.15}] [expr {$term_lo + 0.65}]
+rect m1 $col2 [expr {$term_lo + 0.25}] [expr {$x + 0.15}] [expr {$term_lo + 0.65}]
 ring_contact [expr {$col2 + 0.085}] [expr {$term_lo + 0.45}]
 set x [expr {$rs_x + [res_term $rs_n]}]
 via via1 $x [expr {$term_lo + 0.3}]
