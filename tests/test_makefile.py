@@ -57,7 +57,7 @@ def test_target_without_layout_is_caught(tmp_path):
     planted = re.sub(r"(?m)^whole:(.*) layout$", r"whole:\1", text)
     assert planted != text
     (tmp_path / "Makefile").write_text(planted)
-    drawn = ["bias_gen", "gm_dac", "hyst_comparator", "xo_core"]
+    drawn = ["bias_gen", "gm_dac", "hyst_comparator", "peak_detector", "xo_core"]
     assert missing(tmp_path / "Makefile", "whole") == [f"build/layout/{cell}.gds" for cell in drawn]
 
 

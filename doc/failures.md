@@ -145,3 +145,11 @@ The first layout of bias_gen put the via1 of each enable switch's source and dra
 ## bias_gen's switch row failed DRC again once it moved beside the cascodes
 
 To save 10.7 um of height, the enable switches moved into the row of the cascodes, and their terminals reach the port lines through met3 drops onto met4 (`signoff run signoff/bias_gen.toml --only drc,lvs` on that draft). Two rules failed. The PMOS switches had been spaced 3 um apart so that their drops stayed 0.3 um apart on met3, and the one n-well painted over them covered only their common height, so the taller wells of MENP and the reference diode left notches narrower than the 1.27 um n-well spacing. The well now covers the whole group. On MVBPOFF the drop from its drain to the VBP line is 0.6 um long, and the via2 and via3 pads, each wider than the 0.34 um drop, left a notch of 0.275 um on each side against met3's 0.3 um spacing. Every drop is now 0.42 um wide, which holds both pads.
+
+## The detector's ports came too close to its MIM plates
+
+The first layout of peak_detector started the met3 ports of XIN, VPK and VTH 0.3 um beyond the bottom plates of their capacitors, and the VBP port line passed 0.7 um below CIN. KLayout's deck asks for 1.2 um between a MIM bottom plate and other met3 (capm.2b_a) and Magic's rules for 1.34 um (capm.11), so DRC failed at all four places (`signoff run signoff/peak_detector.toml --only drc,lvs`). The same run found met1 notches under 0.14 um where the small switches' drains were brought out sideways, because the jog was shorter than the drain strip. The ports now start 1.4 um from the plates, CIN sits 0.8 um higher, the jogs cover the strip's full height, and DRC and LVS pass.
+
+## The detector's levels rose 2% once drawn
+
+With its extracted layout in place of the schematic, the detector alone (`signoff sim signoff/peak_detector.toml peak_detector_cross --corner tt`, with and without `--schematic`) crossed at 0.742 Vpp instead of 0.724 Vpp, and the detector chain's bench at tt (`signoff sim signoff/wasabi_pierce.toml detector_block --corner tt --samples 0`) read a trip of 0.741 against 0.724 Vpp and a release of 0.614 against 0.601 Vpp. The schematic puts CIN's bottom plate on G, and Magic extracts 6.9 fF from that plate to the substrate, so the 0.2 pF coupling delivers about 2% less of XIN's swing to MFOL's gate. Both macro rows keep their margin (1.05 and 0.8 Vpp), so the layout stays as drawn. Swapping CIN's plates would move that capacitance onto XIN and needs a schematic change.
