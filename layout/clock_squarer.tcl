@@ -197,7 +197,8 @@ sky130::subconn_draw
 mcon [expr {$row_left - 0.17}] [expr {$ptap_y - 0.17}] [expr {$row_right - 0.43}] [expr {$ptap_y + 0.17}]
 rect m1 0 [expr {$ptap_y - 0.2}] [expr {$row_right - 0.2}] [expr {$ptap_y + 0.2}]
 
-# Bias resistor beside the rows, a 22-segment snake
+# Bias resistor beside the rows, a 22-segment snake. Magic extracts a snake about 3.4 um shorter
+# than the sum of its segments, so the segments are lengthened to land on the schematic's L.
 proc segment {length count} { return [format %.3f [expr {($length + 3.68 - 0.086 * ($count - 1)) / $count}]] }
 proc res_term {count} { return [expr {($count - 1) / 2.0 * 0.83}] }
 proc res_ring {count} { return [expr {[res_term $count] + 0.175 + 0.65}] }
@@ -260,7 +261,7 @@ foreach side {top bottom} {
     }
 }
 
-# Tracks
+# Track metal
 foreach key [array names reach] {
     lassign [split $key ,] side net
     set xs [lsort -real $reach($key)]
