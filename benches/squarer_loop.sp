@@ -24,9 +24,8 @@ vinjb xb.gate_rep xb.bias dc 0
 iinjb 0 xb.bias dc 0 ac 1
 
 .control
-* The replica's own tie is opened, so the loop closes only through the injection source.
-alter r.xa.xrtie.rbody resistance=1e15
-alter r.xb.xrtie.rbody resistance=1e15
+* The replica's own tie stays in. It sits across each injection source, so it takes no part in
+* either injection, and the extracted netlist keeps no instance name to alter it by.
 ac dec 40 1k 10g
 
 * Middlebrook's double injection
