@@ -57,7 +57,8 @@ def test_target_without_layout_is_caught(tmp_path):
     planted = re.sub(r"(?m)^whole:(.*) layout$", r"whole:\1", text)
     assert planted != text
     (tmp_path / "Makefile").write_text(planted)
-    assert missing(tmp_path / "Makefile", "whole") == ["build/layout/gm_dac.gds", "build/layout/xo_core.gds"]
+    assert missing(tmp_path / "Makefile", "whole") == [
+        "build/layout/clock_squarer.gds", "build/layout/gm_dac.gds", "build/layout/xo_core.gds"]
 
 
 def test_unknown_target_fails(tmp_path):
