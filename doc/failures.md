@@ -133,3 +133,15 @@ In the clean-clone CI run of acee4f2 the runt bench failed at ss_cold ("the gate
 ## The whole bench lost its envelope at ff_cold with CLK_OUT gated
 
 Both clean-clone CI runs with the clock gate (acee4f2 and 8fca086) failed the function rows at ff_cold: holding code 9 with the gate open, the whole circuit's envelope decayed at -174.7 and -207.8 1/s, where the limit is -100 1/s and the other corners read -33 to -27 1/s. The same deck read -21.2 1/s with READY held low, and with the gate open -76, -64 and -31 1/s at 200, 250 and 300 points a cycle over 20 to 40 us, so the loss was numerical. ngspice never holds the truncation error on a capacitor's charge tighter than CHGTOL, 10 fC by default, and most of the clock gate's nodes hold less than that, so trap stepped over their 0.1 ns edges at the bench's T/150 step wherever Newton converged; tighter TRTOL and ITL4 changed nothing. With CHGTOL at 0.1 fC, at T/150, the deck read +1.1 1/s over 17 to 22 us at ff_cold (+6.5 1/s at 0.01 fC) and -23 1/s at tt, where the default read -41 1/s, for about 1.55 times the steps. Fix: the whole bench runs with CHGTOL at 0.1 fC and fits 20 to 40 us, which costs what 20 to 60 us cost at the default. The calibration's drives were stepping over the same edges: at tt one drive's two levels read 19.8 and 22.3 uA of supply with the gate closed, against 20.3 and 20.1 uA at 0.1 fC, which was the microamp of noise in the open gate's share (above), and Rn 4% high; they now run at 0.1 fC too.
+
+## The squarer's coupling capacitor sat too close to its port tracks
+
+The first drawing of clock_squarer failed DRC on two MIM rules (capm.11 in Magic, capm.2b_a in KLayout). SQ_EN's track ran 0.7 um under the coupling capacitor's bottom plate on its way to the right edge, and XIN's met3 port sat 0.4 um above the plate. Unrelated met3 must keep 1.2 um from a MIM's bottom plate and 1.34 um from its capm. Fix: the capacitor moved up by 0.6 um, and XIN's port moved to the right of the plate, 1.3 um from it, reached on met4 over the plate's side strap.
+
+## RTIE as a two-segment snake broke the poly resistor rules
+
+RTIE (L = 1 um) was first drawn as two segments, so that both terminals would land at the bottom as RBIAS's do. With the length correction for Magic's extraction each segment came to 2.3 um, about one contact head long, and the generator drew a broken snake that Magic flagged (licon.1c, P+poly.1a). Fix: one straight segment of L = 1 um standing across the gate_rep and bias tracks, with one terminal below them and one above. Magic extracts it at l = 1.
+
+## The squarer's loop bench could not run on the extracted netlist
+
+With the squarer's layout key in place, squarer_loop stopped at tt with "no such device or model name r.xa.xrtie.rbody", because the bench opened the replica's tie by its schematic instance name and the extracted netlist numbers its devices. The tie sits across the injection source in both copies, so it takes no part in either injection. Fix: the bench leaves the tie in. On the schematic the phase margin is 79.96 deg with the tie opened and with it left in.
