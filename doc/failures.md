@@ -153,3 +153,15 @@ The first layout of peak_detector started the met3 ports of XIN, VPK and VTH 0.3
 ## The detector's levels rose 2% once drawn
 
 With its extracted layout in place of the schematic, the detector alone (`signoff sim signoff/peak_detector.toml peak_detector_cross --corner tt`, with and without `--schematic`) crossed at 0.742 Vpp instead of 0.724 Vpp, and the detector chain's bench at tt (`signoff sim signoff/wasabi_pierce.toml detector_block --corner tt --samples 0`) read a trip of 0.741 against 0.724 Vpp and a release of 0.614 against 0.601 Vpp. The schematic puts CIN's bottom plate on G, and Magic extracts 6.9 fF from that plate to the substrate, so the 0.2 pF coupling delivers about 2% less of XIN's swing to MFOL's gate. Both macro rows keep their margin (1.05 and 0.8 Vpp), so the layout stays as drawn. Swapping CIN's plates would move that capacitance onto XIN and needs a schematic change.
+
+## The squarer's coupling capacitor sat too close to its port tracks
+
+The first drawing of clock_squarer failed DRC on two MIM rules (capm.11 in Magic, capm.2b_a in KLayout). SQ_EN's track ran 0.7 um under the coupling capacitor's bottom plate on its way to the right edge, and XIN's met3 port sat 0.4 um above the plate. Unrelated met3 must keep 1.2 um from a MIM's bottom plate and 1.34 um from its capm. Fix: the capacitor moved up by 0.6 um, and XIN's port moved to the right of the plate, 1.3 um from it, reached on met4 over the plate's side strap.
+
+## RTIE as a two-segment snake broke the poly resistor rules
+
+RTIE (L = 1 um) was first drawn as two segments, so that both terminals would land at the bottom as RBIAS's do. With the length correction for Magic's extraction each segment came to 2.3 um, about one contact head long, and the generator drew a broken snake that Magic flagged (licon.1c, P+poly.1a). Fix: one straight segment of L = 1 um standing across the gate_rep and bias tracks, with one terminal below them and one above. Magic extracts it at l = 1.
+
+## The squarer's loop bench could not run on the extracted netlist
+
+With the squarer's layout key in place, squarer_loop stopped at tt with "no such device or model name r.xa.xrtie.rbody", because the bench opened the replica's tie by its schematic instance name and the extracted netlist numbers its devices. The tie sits across the injection source in both copies, so it takes no part in either injection. Fix: the bench leaves the tie in. On the schematic the phase margin is 79.96 deg with the tie opened and with it left in.
