@@ -4,18 +4,25 @@ CELLS := xo_core gm_dac bias_gen peak_detector hyst_comparator clock_squarer
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all cells rtl layout deps test signoff whole rm-search crossings esr-sweep pushing plots clean logic flow layout-plots
+.PHONY: all cells rtl layout deps test signoff whole wiring rm-search crossings esr-sweep pushing plots clean logic flow layout-plots
 
 all: cells rtl layout
 
 # Leaves are drawn in xschem and netlisted here, and the top gets a probe on the DAC's output for plain decks
-cells: $(CELLS:%=build/cells/%.spice) build/spice/xo_analog_probed.spice
+cells: $(CELLS:%=build/cells/%.spice) build/cells/xo_analog.spice build/spice/xo_analog_probed.spice
 
 build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(CURDIR)/build/cells -N $*.spice $< > build/cells/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/cells/$*.log; exit 1; }
+
+# The top cell's LVS netlist: the level above without its wires, with the leaves it places
+build/cells/xo_analog.spice: spice/xo_analog.spice $(CELLS:%=build/cells/%.spice)
+	@mkdir -p build/cells
+	cat $(CELLS:%=build/cells/%.spice) > $@
+	sed -e '/^\*/d' -e '/^Xwiring /,/^+ xo_analog_wiring/d' $< >> $@
+	@grep -q '^\.subckt xo_analog ' $@ && ! grep -q xo_analog_wiring $@ || { echo "xo_analog's LVS netlist kept its wiring"; exit 1; }
 
 build/spice/xo_analog_probed.spice: spice/xo_analog.spice benches/noise.py
 	@mkdir -p build/spice
@@ -34,11 +41,20 @@ DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
+# The top cell reads every leaf's GDS
+build/layout/xo_analog.gds: $(CELLS:%=build/layout/%.gds)
+
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
 	@test -s $@ || { echo "Magic wrote no GDS for $*"; cat build/layout/$*.log; exit 1; }
+
+# The top cell's wires between the leaves, rewritten into spice/ from the extracted top cell and leaves
+wiring: cells layout
+	signoff extract signoff/wasabi_pierce.toml $(CELLS)
+	signoff extract signoff/xo_analog.toml xo_analog
+	$(PYTHON) layout/wiring.py
 
 # Python packages that the benches and tests import
 deps: build/.deps

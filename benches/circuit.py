@@ -145,6 +145,7 @@ def deck_text(name, body):
         f".include {here['header']}",
         f".include {here['netlist']}",
         f".include {ROOT}/spice/xo_analog.spice",
+        f".include {ROOT}/spice/xo_analog_wiring.spice",
         f".include {ROOT}/benches/drivers.spice",
         body, ".end", ""])
 

@@ -1,5 +1,6 @@
 Loop gain of the core's bias loop, broken between the level shifter and RBIAS, crystal replaced by C0
 .include drivers.spice
+.include ../spice/xo_analog_wiring.spice
 
 .param code=31
 
@@ -26,8 +27,7 @@ Xbias vdd 0 en ibias idac vbn vbp bias_gen
 Xdet vdd 0 en xin vbp vbn vpk vth peak_detector
 Xcmp vdd 0 en vpk vth vbp det hyst_comparator
 Xsq vdd 0 en en xin clk_out clock_squarer
-Cw_xin xin 0 30f
-Cw_xout xout 0 30f
+Xwiring vdd 0 en ibias xin xout code4 code3 code2 code1 code0 en en det clk_out idac vbn vbp vpk vth ls xo_analog_wiring
 Cclk clk_out 0 50f
 Xsync det vdd 0 sync_load
 

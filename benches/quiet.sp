@@ -1,5 +1,6 @@
 Enable from rest with the crystal's motional arm removed, FSM co-simulated from reset, and a second macro held at the floor code
 .include ../spice/xo_analog.spice
+.include ../spice/xo_analog_wiring.spice
 .include $ROOT/build/spice/xo_analog_probed.spice
 .include drivers.spice
 

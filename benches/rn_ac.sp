@@ -1,5 +1,6 @@
 Small-signal Rn at full code, crystal removed, xo_analog with all its loads
 .include ../spice/xo_analog.spice
+.include ../spice/xo_analog_wiring.spice
 .include drivers.spice
 
 .param f0=14.481e6
