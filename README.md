@@ -19,11 +19,18 @@ The main figure is the oscillation margin: the negative resistance Rn that the c
                           bias_gen <-- IBIAS (0.8 to 1.2 uA), EN
 ```
 
-xo_core and gm_dac are drawn in Magic (layout/), and every bench simulates their extracted netlists. The other four leaves are xschem schematics with estimated wire loads.
+All six leaves are drawn in Magic (layout/), each from a short script with the matching that it needs, and the top cell xo_analog (325 x 173 um) places them and wires them in a channel between the leaves' column and the core. Every bench simulates the leaves' extracted netlists with the top cell's extracted wires between them (spice/xo_analog_wiring.spice, written by `make wiring`). Magic writes xo_analog's LEF into build/layout/; its pins are in the datasheet (Layout).
 
-| xo_core (156 x 93 um) | gm_dac (130 x 16 um) |
-|---|---|
-| ![xo_core layout](doc/xo_core_layout.png) | ![gm_dac layout](doc/gm_dac_layout.png) |
+![xo_analog, the drawn analog macro](doc/xo_analog_layout.png)
+
+| Leaf | Size | Matching |
+|---|---|---|
+| xo_core | 156 x 93 um | gain device of 32 fingers, C1 and C2 arrays of equal units |
+| gm_dac | 130 x 16 um | 31 units and the reference in one common-centroid row with dummies |
+| bias_gen | 147 x 51 um | the VBN mirror's 72 units in common-centroid rows with dummies, its cascodes interleaved |
+| peak_detector | 95 x 74 um | follower and replica side by side, their 20 sink units common-centroid with dummies |
+| hyst_comparator | 63 x 19 um | input pair A B B A in its own well between dummies, latch and diodes interleaved about the row's centre |
+| clock_squarer | 98 x 23 um | first stage and its replica side by side between dummies |
 
 ## Results
 
@@ -84,19 +91,19 @@ and the tests pass with:
 make test
 ```
 
-Both install the Python packages they import (pytest, numpy, matplotlib, cocotb) with pip. CI runs `.ci/run`, which builds everything from source (the xschem netlists, the FSM and both layouts), runs `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending. `make logic` and `make flow` run the FSM's bench and its flow alone. `make esr-sweep`, `make crossings` (with IBIAS at both ends of its range), `make pushing` (supply pushing and df/d(ln I) of the whole circuit) and `make rm-search` run outside CI, and their results are in doc/verification.md; `make plots RUN=<run folder>` draws the datasheet's plots from a finished sign-off run, and `make layout-plots` the layout pictures.
+Both install the Python packages they import (pytest, numpy, matplotlib, cocotb) with pip. CI runs `.ci/run`, which builds everything from source (the xschem netlists, the FSM, the six leaves' layouts and the top cell), runs `make test`, then `signoff run` on each configuration in signoff/ (the macro's in the background, the leaves' and the top cell's beside it), and prints signoff/pending. `make wiring` extracts the top cell and its leaves again and rewrites spice/xo_analog_wiring.spice, and a test fails when the committed file differs from what it would write. `make logic` and `make flow` run the FSM's bench and its flow alone. `make esr-sweep`, `make crossings` (with IBIAS at both ends of its range), `make pushing` (supply pushing and df/d(ln I) of the whole circuit) and `make rm-search` run outside CI, and their results are in doc/verification.md; `make plots RUN=<run folder>` draws the datasheet's plots from a finished sign-off run, and `make layout-plots` the layout pictures.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | xschem schematics of the six leaves |
-| layout/ | Magic scripts that draw xo_core and gm_dac |
-| spice/ | xo_analog, the level above the leaves, with the wire loads between blocks |
+| layout/ | Magic scripts that draw the six leaves and the top cell xo_analog, the shared drawing helpers, and the generator of the top cell's wiring |
+| spice/ | xo_analog, the level above the leaves, and its wiring as extracted from the top cell (generated) |
 | rtl/ | the calibration FSM |
 | flow/ | the FSM's configuration and constraints for the stock OpenROAD flow |
 | benches/ | ngspice decks, the command benches (calibration, whole, growth, quiet, logic, flow) with their ngspice runner and measurements, the FSM's reference model and cocotb checks, the co-simulation wrapper, the ESR, crossing and series-loss runs, and the plots |
 | model/ | the envelope model: its equations, the Rn(V) table, the detector, the crystal, Leeson's equation, and the walk that runs the FSM's RTL under cocotb |
-| signoff/ | the sign-off configurations (the macro, xo_core and gm_dac), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the macro, each of the six leaves and the top cell), the locked limits and the pending list |
 | tests/ | pytest known-answer tests, and the planted faults in tests/faults |
 | doc/ | the datasheet, design review, design failures, verification records and plots |

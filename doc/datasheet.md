@@ -225,8 +225,32 @@ The plots are drawn by `make plots RUN=<run folder>` (benches/plots.py) from the
 
 ## Layout
 
-xo_core (156 x 93 um) and gm_dac (130 x 16 um) are drawn in Magic and pass DRC (KLayout and Magic) and LVS in the same CI run. The pictures are drawn from the built GDS by `make layout-plots` (layout/snapshot.py, KLayout with the kit's layer colours). The other four leaves and the FSM are not drawn yet; the FSM has been placed and routed alone by the stock flow.
+The analog part is one hard macro, xo_analog, of 324.9 x 173.2 um (56,273 um2), drawn in Magic from layout/xo_analog.tcl. The four smaller leaves stand in a column on the left with their ports on their right edges, the core sits over the DAC on the right, and their wires run in a 21 um channel between them on met2 (vertical) and met3, with XIN on met4. Magic writes its LEF (build/layout/xo_analog.lef, CLASS BLOCK); the FSM is a separate block from the OpenROAD flow, which gives its own LEF and GDS. Each pin is labelled on the cell's boundary:
 
-| xo_core | gm_dac |
-|---|---|
-| ![xo_core layout](xo_core_layout.png) | ![gm_dac layout](gm_dac_layout.png) |
+| Pin | Side | Layer | Position (um) |
+|---|---|---|---|
+| VSS | bottom | met2 | x 148.5 to 150.5 |
+| VDD | bottom | met2 | x 151.0 to 153.0 |
+| IBIAS | bottom | met2 | x 154.2 to 154.6 |
+| EN | bottom | met2 | x 159.0 to 159.4 |
+| DET | bottom | met2 | x 162.6 to 163.0 |
+| SQ_EN | bottom | met2 | x 163.8 to 164.2 |
+| READY | bottom | met2 | x 165.0 to 165.4 |
+| CLK_OUT | bottom | met2 | x 166.2 to 166.6 |
+| XIN | bottom | met4 | x 168.5 to 170.0 |
+| XOUT | bottom | met4 | x 211.0 to 212.0 |
+| CODE0 to CODE4 | right | met3 | y 16.8 to 17.2, then 1.2 um apart up to 21.6 to 22.0 |
+
+XIN and XOUT go to the crystal's pads; keep their routes short and away from CLK_OUT, because every femtofarad on them is part of the crystal's load. Inside the macro XIN carries 8.2 fF of wiring and 0.55 fF of coupling to CLK_OUT (spice/xo_analog_wiring.spice).
+
+Every leaf and the top cell pass DRC (the KLayout deck on one thread and Magic's full rules) and LVS in CI, each in its own configuration with one row on that block alone (doc/verification.md, The other four leaves and the top cell drawn). The pictures are drawn from the built GDS by `make layout-plots` (layout/snapshot.py, KLayout with the kit's layer colours).
+
+![xo_analog](xo_analog_layout.png)
+
+| xo_core | gm_dac | bias_gen |
+|---|---|---|
+| ![xo_core layout](xo_core_layout.png) | ![gm_dac layout](gm_dac_layout.png) | ![bias_gen layout](bias_gen_layout.png) |
+
+| peak_detector | hyst_comparator | clock_squarer |
+|---|---|---|
+| ![peak_detector layout](peak_detector_layout.png) | ![hyst_comparator layout](hyst_comparator_layout.png) | ![clock_squarer layout](clock_squarer_layout.png) |

@@ -165,3 +165,7 @@ RTIE (L = 1 um) was first drawn as two segments, so that both terminals would la
 ## The squarer's loop bench could not run on the extracted netlist
 
 With the squarer's layout key in place, squarer_loop stopped at tt with "no such device or model name r.xa.xrtie.rbody", because the bench opened the replica's tie by its schematic instance name and the extracted netlist numbers its devices. The tie sits across the injection source in both copies, so it takes no part in either injection. Fix: the bench leaves the tie in. On the schematic the phase margin is 79.96 deg with the tie opened and with it left in.
+
+## The top cell's first vias missed three of the core's pins
+
+The first drawing of xo_analog (`signoff run signoff/xo_analog.toml`) failed LVS: XOUT, LS and the core's VDD each came out as two nets, because the vias that were to reach them from below landed on bare space inside the core. Their places had been read off a dump of xo_core's met2 merged into regions, where a region's outline spans the gaps between the net's own pieces. The same run failed met3's minimum area at the two via stacks of the RB to LS link, where a via2 under a via3 leaves only a small met3 pad. Fix: the vias sit on the met2 pieces themselves, read from the unmerged shapes (XOUT at 8.5 um, LS at 65.6 um, VDD at 8.21 um in the core's own frame), and each stack carries a 0.7 um met3 pad.

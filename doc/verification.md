@@ -1,6 +1,6 @@
 # Verification records
 
-These are the runs made outside CI, each with the command that made it. xo_core and gm_dac are drawn, and unless a row says otherwise their figures come from the netlists that signoff extracts from the layout (capacitance only). The other four leaves are schematics in xo_analog with the wire loads between blocks estimated from the floorplan. Amplitudes and the start-up estimate are the model's, solved on the transistors' drive runs.
+These are the runs made outside CI, each with the command that made it. Since the top cell was drawn (issue 13), all six leaves are drawn and the decks simulate the netlists that signoff extracts from their layouts (capacitance only), with the wires between them from the top cell's extraction (spice/xo_analog_wiring.spice). The records below that name an earlier revision were made with xo_core and gm_dac drawn and the other four leaves as schematics in xo_analog, with the wire loads between blocks estimated from the floorplan. Amplitudes and the start-up estimate are the model's, solved on the transistors' drive runs.
 
 ## Schematics redrawn
 
@@ -48,6 +48,21 @@ These two tables are from the design of that time, before C1 and C2 were resized
 ## Drawn blocks
 
 `signoff run signoff/xo_core.toml` and `signoff run signoff/gm_dac.toml` take the two layouts through the KLayout deck and Magic's full rules, LVS against the xschem netlists, and their block rows at tt, ss_hot and ff_cold. xo_core is 156.4 by 92.8 um since its C1 and C2 units went from 19.5 to 18.3 um (163.0 by 94.6 um before), and gm_dac 129.6 by 15.9 um. gm_dac's block rows now also run at ss_cold with OUT 0.30 V below VDD, the headroom that the macro leaves it at code 31 at ss_cold (dac_headroom_v 0.308 V): `signoff run signoff/gm_dac.toml` gave SIGNOFF PASS with 29.74 uA at full scale and a smallest step of 0.959 uA there, the worst of its four corners. Drawn wiring took about 10% of the core's Rn at tt (1093 ohm on the schematic against 985 ohm extracted, both at 21 uA, before the DAC grew). The figures of the final design are in the README.
+
+## The other four leaves and the top cell drawn
+
+Each leaf's own configuration takes it through the KLayout deck and Magic's full rules, LVS against its xschem netlist and its one row at tt and the two corners where the row bites; `signoff run signoff/NAME.toml` gave SIGNOFF PASS for each on the merged revision (f031a3d):
+
+| Leaf | Size | Row | Figures |
+|---|---|---|---|
+| bias_gen | 147.0 x 50.8 um | IDAC from 1 uA into the DAC's reference diode, 2.71 to 3.3 uA | 3.001 uA at tt, 2.991 uA at ss_cold, 3.009 uA at ff_hot |
+| peak_detector | 94.5 x 74.3 um | XIN amplitude where VPK meets VTH, at most 1.05 Vpp | 0.742 Vpp at tt, 0.811 Vpp at ff, -40 C with resistors high, 0.677 Vpp at ss, 105 C with resistors low |
+| hyst_comparator | 62.5 x 19.2 um | hysteresis at INN = 0.51 V, at least 5 mV | 28.0 mV at tt, 11.0 mV at ff_hot, 27.6 mV at ss_cold |
+| clock_squarer | 98.4 x 22.8 um | duty cycle into 50 fF, 45 to 55% | 49.29% at tt, 48.64% at ss_hot, 49.75% at ff_cold |
+
+Each leaf was also run in the macro's block benches at tt with its layout key and without it (`signoff sim signoff/wasabi_pierce.toml BENCH --corner tt --samples 0`, with `--schematic` or on the branch before the key). bias_gen changed rn_full from 1533.2 to 1533.9 ohm and left the detector chain's levels to the last digit. The drawn detector raised the chain's trip from 0.7244 to 0.7414 Vpp and its release from 0.6006 to 0.6142 Vpp, because its coupling capacitor's bottom plate adds 6.9 fF to the follower's gate (doc/failures.md). The drawn comparator moved them by -0.2% and +0.2% (trip 0.7257, release 0.5983 Vpp). The drawn squarer moved its duty cycle into 50 fF from 49.19 to 49.29%, its supply from 6.67 to 8.41 uA, its input capacitance from 42.0 to 48.1 fF and its loop's phase margin from 80.0 to 83.3 deg, and it gave no runt in squarer_runts at tt. Its extracted netlist runs squarer_runts 1.5 to 1.7 times slower (311 s against 185 s at tt, 723 s against 469 s at ff_cold, the pairs run side by side), and the squarer block 1.28 times slower at ff_cold; merging its 67 coupling capacitors under 0.1 fF into ground changed that by nothing, so the cost is in the capacitance that the fast nodes now carry.
+
+The top cell (324.9 x 173.2 um) passes the same DRC and LVS against xo_analog without its wires in `signoff run signoff/xo_analog.toml`, where Rn at full code on its own flat extraction, every leaf and the wires between them together, reads 1534 ohm at tt and 1073.9 ohm at ss_hot, as the macro's rn_full reads on the leaves' netlists with the generated wiring. The wiring (make wiring) puts 8.2 fF on XIN, 5.1 fF on XOUT, 8.6 fF on IDAC, 7.5 fF on VBN and 17.2 fF on VBP, against the floorplan's estimates of 20, 6, 20, 10 and 10 fF. The largest couplings are between neighbouring tracks of the channel: 3.6 fF from CLK_OUT to READY, 2.7 fF from SQ_EN to DET, about 2 fF between neighbouring CODE bits, and 0.55 fF from CLK_OUT to XIN.
 
 ## Crossings
 
@@ -401,7 +416,7 @@ These were seen while designing and are not covered by any row yet.
 
 - With the bench crystal the walk ends on the floor code (8) at tt, ss_hot and ff_hot and on the release one code above it at ss_cold, ff_cold and three of the ten mismatch samples (the CI run named in the datasheet), so both exits run in CI. The release sits within a few percent of code 8's amplitude at several corners, so which exit ends the walk there hangs on small differences: at tt the walk from START_CODE 11 ended on the release at code 9 in the runs above, and the walk from 12 ends on the floor.
 - In the whole bench of the CI run named in the datasheet, DET falls after the detector's preset and stays low while the code is held at tt, ss_hot, ff_hot and ff_cold (det_high_pct 0; codes 8, 8, 8 and 9), and stays high only at ss_cold (code 9). The detector's static release level therefore lies above the held amplitude at those four corners, a few percent above the release that the calibration reads on its falling ramp (0.556 Vpp at tt), which DET's delay lowers. On the transistors the walk would then hold one code higher than the model there (9 at tt, ss_hot and ff_hot, 10 at ff_cold). The FSM ignores DET in HOLD, and code 9 meets every row at the corners that hold it (code 10 was not run at ff_cold), but the model's settled code is not yet checked against a walk on the transistors.
-- The comparator's hysteresis shrinks at low input common mode at ff, 105 C (1.7 mV at 0.35 V against 34 mV at 0.55 V, from its block deck). The detector's rest level was raised to keep the common mode at 0.51 to 0.67 V, and no margin study of that has been run.
+- The comparator's hysteresis shrinks at low input common mode at ff, 105 C (1.7 mV at 0.35 V against 34 mV at 0.55 V, from its block deck). The detector's rest level was raised to keep the common mode at 0.51 to 0.67 V. The comparator's own row now holds at least 5 mV at 0.51 V at tt, ff_hot and ss_cold (11.0 mV at ff_hot on the drawn layout), but no run moves the detector's rest level with mismatch.
 - A retained code is the one that held at the last wake's temperature, supply and IBIAS. A warm wake from a code below the right one climbs until DET rises at the trip level and holds there, with more current than a cold walk would settle on (`make esr-sweep` records warm wakes from two codes below and above). No run changes the temperature between wakes.
 - The clock gate's metastability, with READY asynchronous to the crystal's clock, is not simulated: the runt bench steps READY at eight phases and a scratch sweep in 100 ps steps across the clock edge at tt found no runt, but no run holds the latch at its balance point.
 - The detector's trip margin at ff, 105 C with the resistors high was not run with mismatch.
