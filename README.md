@@ -19,9 +19,15 @@ The main figure is the oscillation margin: the negative resistance Rn that the c
                           bias_gen <-- IBIAS (0.8 to 1.2 uA), EN
 ```
 
-All six leaves are drawn in Magic (layout/), each from a short script with the matching that it needs, and the top cell xo_analog (325 x 173 um) places them and wires them in a channel between the leaves' column and the core. Every bench simulates the leaves' extracted netlists with the top cell's extracted wires between them (spice/xo_analog_wiring.spice, written by `make wiring`). Magic writes xo_analog's LEF into build/layout/; its pins are in the datasheet (Layout).
+All six leaves are drawn in Magic (layout/), each from a short script with the matching that it needs, and the top cell xo_analog (325 x 173 um) places them and wires them in a channel between the leaves' column and the core. Every bench simulates the leaves' extracted netlists with the top cell's extracted wires between them (spice/xo_analog_wiring.spice, written by `make wiring`). Magic writes xo_analog's LEF into build/layout/; its pins are below, and with their places in the datasheet (Layout).
 
 ![xo_analog, the drawn analog macro](doc/xo_analog_layout.png)
+
+| Pins of xo_analog | Side | Layer |
+|---|---|---|
+| VSS, VDD (2 um wide), IBIAS, EN, DET, SQ_EN, READY, CLK_OUT | bottom, x 148.5 to 166.6 um | met2 |
+| XIN, XOUT | bottom, x 168.5 to 170.0 and 211.0 to 212.0 um | met4 |
+| CODE0 to CODE4 | right, y 16.8 to 22.0 um | met3 |
 
 | Leaf | Size | Matching |
 |---|---|---|
@@ -34,52 +40,64 @@ All six leaves are drawn in Magic (layout/), each from a short script with the m
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this revision's code with an empty HOME (2026-12-26, revision 220a4df, 44.4 minutes on 8 cores; every figure of the macro's rows equal to the last digit to those of the run of dfae28e before it). It ended in SIGNOFF PASS for gm_dac and xo_core and in SIGNOFF OPEN for the macro, with 32 of its 33 spec items met and its three planted faults caught. The one unmet item is the project's row on the phase noise with an SoC-like IBIAS source at ff_cold, which stands in signoff/pending. In the macro's rows, xo_core and gm_dac are their extracted layouts (capacitance only) and the other four leaves are schematics with estimated wire loads ("extracted"). "Model" rows come from the envelope model, fed in the same run by those transistors' drive runs, with the FSM's RTL in the loop in Icarus. [doc/datasheet.md](doc/datasheet.md) gives every figure with its corner, the figures at each corner, the wakes, the IBIAS range, the crystal ESR sweep and the plots.
+Every figure below comes from one run of `.ci/run` on a clean clone of this revision's code with an empty HOME (2026-12-27, revision 903765f, 90.9 minutes on 8 cores; see below for the time). It ended in SIGNOFF PASS for each of the six leaves and for the top cell xo_analog, and in SIGNOFF OPEN for the macro, with 32 of its 33 spec items met and its three planted faults caught. The one unmet item is the project's row on the phase noise with an SoC-like IBIAS source at ff_cold, which stands in signoff/pending. In the macro's rows all six leaves are their extracted layouts (capacitance only), with the wires between them from the top cell's extraction ("extracted"). "Model" rows come from the envelope model, fed in the same run by those transistors' drive runs, with the FSM's RTL in the loop in Icarus. [doc/datasheet.md](doc/datasheet.md) gives every figure with its corner, the figures at each corner, the wakes, the IBIAS range, the crystal ESR sweep and the plots.
 
 | Row | Limit | tt | Worst (where) | Source |
 |---|---|---|---|---|
-| rn_full: Rn at code 31, squarer off | at least 563 ohm | 1533 ohm | 1073 ohm (ss_hot) | extracted |
-| rn_settled: Rn at the settled code | at least 188 ohm | 399 ohm | 259 ohm (ss_hot); 389 ohm in mismatch | extracted |
-| amplitude: XIN at the settled code | 0.4 to 0.9 Vpp | 0.557 Vpp | 0.549 to 0.631 Vpp; 0.545 to 0.643 in mismatch | model |
-| start_up: enable to READY from 10 uV | at most 2.5 ms (stretch 1.5 ms) | 0.94 ms | 1.14 ms (ss_hot) | model |
-| phase_noise (stretch): Leeson's form at 1 kHz from this oscillator | at most -125 dBc/Hz | -134.1 dBc/Hz | -127.0 dBc/Hz (ff_cold) | model |
-| function: envelope rate holding the settled code | -100 to +100 /s | +13.7 /s | -4.9 /s (ss_hot) to +13.7 /s (tt) | extracted |
-| duty_cycle: CLK_OUT into 50 fF | 45 to 55% | 48.9% | 47.9% (ss_cold) to 49.5% (ff_cold) | extracted |
-| supply_current at the settled code | at most 100 uA | 21.5 uA | | extracted |
+| rn_full: Rn at code 31, squarer off | at least 563 ohm | 1534 ohm | 1074 ohm (ss_hot) | extracted |
+| rn_settled: Rn at the settled code | at least 188 ohm | 457 ohm | 260 ohm (ss_hot); 398 ohm in mismatch | extracted |
+| amplitude: XIN at the settled code | 0.4 to 0.9 Vpp | 0.633 Vpp | 0.552 to 0.638 Vpp; 0.558 to 0.638 in mismatch | model |
+| start_up: enable to READY from 10 uV | at most 2.5 ms (stretch 1.5 ms) | 0.95 ms | 1.17 ms (ss_hot) | model |
+| phase_noise (stretch): Leeson's form at 1 kHz from this oscillator | at most -125 dBc/Hz | -132.3 dBc/Hz | -127.0 dBc/Hz (ff_cold) | model |
+| function: envelope rate holding the settled code | -100 to +100 /s | -0.3 /s | -22.7 /s (ss_hot) to +3.8 /s (ff_cold) | extracted |
+| duty_cycle: CLK_OUT into 50 fF | 45 to 55% | 49.3% | 47.7% (ss_cold) to 49.6% (ff_cold) | extracted |
+| supply_current at the settled code | at most 100 uA | 24.6 uA | | extracted |
 | model_agreement: growth at code 31 | at most 15% | 4.1% | 6.1% (ff_cold) | extracted against model |
-| stability, startup, core_bias_stability, squarer_stability | 0 edges, 50 us, 45 deg, 45 deg | 0, 7.4 us, 89 deg, 80 deg | 0, 8.6 us (ss_cold), 89 deg, 77 deg | extracted (squarer loop: schematic) |
+| stability, startup, core_bias_stability, squarer_stability | 0 edges, 50 us, 45 deg, 45 deg | 0, 7.8 us, 91 deg, 83 deg | 0, 8.9 us (ss_cold), 89 deg, 81 deg | extracted |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | RTL in Icarus |
 | flow: violations, setup and hold slack | 0, at least 0 ns | 0, 0.725 ns, 0.243 ns | | OpenROAD flow, slow and fast |
-| trip_margin (project): code 31's amplitude over the trip | at least 1.1 | 2.13 | 1.99 (ss_hot); 1.98 in mismatch | model |
-| detector_release, detector_trip (project): the detector chain alone | at most 0.8 Vpp, at most 1.05 Vpp | 0.601 Vpp, 0.724 Vpp | 0.622 Vpp (ss_cold), 0.753 Vpp (ss_hot) | schematic |
-| phase_noise_soc_bias (project): the estimate with IBIAS from an SoC-like PMOS mirror | at most -125 dBc/Hz | -131.2 dBc/Hz | -124.0 dBc/Hz (ff_cold, pending); -128.9 dBc/Hz in mismatch | model |
-| xin_lowest (project): XIN's lowest voltage over the cold wake | at least -0.3 V | -0.226 V | -0.289 V (ss_hot); -0.245 V in mismatch | model |
+| trip_margin (project): code 31's amplitude over the trip | at least 1.1 | 2.07 | 1.93 (ss_hot); 1.98 in mismatch | model |
+| detector_release, detector_trip (project): the detector chain alone | at most 0.8 Vpp, at most 1.05 Vpp | 0.612 Vpp, 0.744 Vpp | 0.634 Vpp (ss_cold), 0.772 Vpp (ss_hot) | extracted |
+| phase_noise_soc_bias (project): the estimate with IBIAS from an SoC-like PMOS mirror | at most -125 dBc/Hz | -129.3 dBc/Hz | -124.0 dBc/Hz (ff_cold, pending); -129.2 dBc/Hz in mismatch | model |
+| xin_lowest (project): XIN's lowest voltage over the cold wake | at least -0.3 V | -0.231 V | -0.297 V (ss_hot); -0.249 V in mismatch | model |
 | warm_wake_code (project): the warm wake's code less the cold wake's | 0 | 0 | 0 at every corner and in mismatch | model |
-| clock_runts (project): CLK_OUT pulses under 40% of a period | 0 | 0 | 0 at every corner | schematic |
+| clock_runts (project): CLK_OUT pulses under 40% of a period | 0 | 0 | 0 at every corner | extracted |
 
-A cold wake reaches HOLD 41.8 to 42.1 ms after EN and draws 919 to 1281 nC from VDD on the way; a warm wake, from the code that the cold wake left retained, reaches HOLD after 9.1 to 17.4 ms with 202 to 468 nC. The walk from 31 to the floor used to take 23 dwells, about 0.19 s, with XIN down to -0.79 V; the jump to START_CODE (12) leaves five or six dwells and keeps XIN at -0.29 V or above. The datasheet's Wakes table has each corner, and the timing diagram below draws both wakes at tt.
+Each drawn block also has its own configuration with one row on that block alone (tt and the two corners where the row bites), and the top cell one on the whole drawn macro:
+
+| Block: row | Limit | tt | Worst (where) |
+|---|---|---|---|
+| bias_gen: IDAC from 1 uA | 2.71 to 3.3 uA | 3.001 uA | 2.991 uA (ss_cold), 3.009 uA (ff_hot) |
+| peak_detector: XIN amplitude where VPK meets VTH | at most 1.05 Vpp | 0.742 Vpp | 0.811 Vpp (ff, -40 C, resistors high) |
+| hyst_comparator: hysteresis at 0.51 V common mode | at least 5 mV | 28.0 mV | 11.0 mV (ff_hot) |
+| clock_squarer: duty cycle into 50 fF | 45 to 55% | 49.3% | 48.6% (ss_hot) |
+| xo_analog: Rn at code 31 on the top cell's own flat extraction | at least 563 ohm | 1534 ohm | 1074 ohm (ss_hot) |
+| gm_dac: full scale, smallest step | at least 28 uA, at least 0.1 uA | 30.34 uA, 0.979 uA | 29.74 uA, 0.959 uA (ss_cold) |
+| xo_core: Rn of the core alone at full code | at least 563 ohm | 1593 ohm | 1102 ohm (ss_hot) |
+
+A cold wake reaches HOLD 41.8 to 42.1 ms after EN and draws 942 to 1433 nC from VDD on the way; a warm wake, from the code that the cold wake left retained, reaches HOLD after 9.1 to 17.4 ms with 219 to 509 nC. The walk from 31 to the floor used to take 23 dwells, about 0.19 s, with XIN down to -0.79 V; the jump to START_CODE (12) leaves five or six dwells and keeps XIN at -0.297 V or above, 3 mV inside its row at ss_hot. The datasheet's Wakes table has each corner, and the timing diagram below draws both wakes at tt.
 
 ![Cold and warm wake at tt](doc/wakes.png)
 
-The walk ends on the floor code (8) at tt, ss_hot and ff_hot and on the detector's release one code above it (9) at ss_cold and ff_cold. The detector's LVT replica is 2.5 um wide, which adds n UT ln 2.5 to its threshold, a part that neither IBIAS nor the resistor corner moves: with IBIAS at 0.8 uA and resistors low the release now holds the walk above a floor that would settle at 0.36 Vpp, and with 1.2 uA and resistors high it stays below the floor's own amplitude (doc/verification.md, Crossings, has the screen of both ends of the IBIAS range and the calibration where each row bites). In `make crossings` on revision 6004154 (2026-12-26, outside CI, before the wake modes and the clock gate, not rerun since) every row of the specification holds at all eleven crossings, with at least 236.9 ohm at the settled code, 0.458 to 0.829 Vpp and READY by 1.41 ms. The price is at ff_cold, where holding code 9 raises df/d(ln I) to 329 Hz and the estimate with the SoC-like source misses -125 dBc/Hz by 1.0 dB, as it does at two cold crossings (-123.8 and -124.1 dBc/Hz); three recorded attempts and the analysis are in doc/verification.md. The startup figure waits for bias_gen's VBN and the DAC's output current too, and the calibration prints the same figure under the same name. df/d(ln I) comes from a 2% step of IBIAS at the settled code.
+The walk ends on the floor code (8) at ss_hot and ff_hot and on the detector's release one code above it (9) at tt, ss_cold and ff_cold; with the drawn detector the chain's levels sit about 2% higher than on its schematic, which moved tt from the floor to the release. The detector's LVT replica is 2.5 um wide, which adds n UT ln 2.5 to its threshold, a part that neither IBIAS nor the resistor corner moves: with IBIAS at 0.8 uA and resistors low the release now holds the walk above a floor that would settle at 0.36 Vpp, and with 1.2 uA and resistors high it stays below the floor's own amplitude (doc/verification.md, Crossings, has the screen of both ends of the IBIAS range and the calibration where each row bites). In `make crossings` on revision 6004154 (2026-12-26, outside CI, before the wake modes and the clock gate, not rerun since) every row of the specification holds at all eleven crossings, with at least 236.9 ohm at the settled code, 0.458 to 0.829 Vpp and READY by 1.41 ms. The price is at ff_cold, where holding code 9 raises df/d(ln I) to 329 Hz and the estimate with the SoC-like source misses -125 dBc/Hz by 1.0 dB, as it does at two cold crossings (-123.8 and -124.1 dBc/Hz); three recorded attempts and the analysis are in doc/verification.md. The startup figure waits for bias_gen's VBN and the DAC's output current too, and the calibration prints the same figure under the same name. df/d(ln I) comes from a 2% step of IBIAS at the settled code.
 
-The load at tt is 3.18 pF, and the whole circuit's frequency, corrected for the integration step, is +2.5 ppm from the crystal's nominal at tt and -44 to +54 ppm from it over the corners. The four planted faults are caught: a range typo in bias_gen that starves the DAC (rn_full collapses), a typo in the DAC's column order (LVS), the dwell's floor compare written as >= in the FSM (failures in the FSM bench), and the detector's offset resistor typed 370 um long, for which the detector's block bench reads a release of 1.22 to 1.31 Vpp against its 0.8 Vpp limit. The phase-noise estimate takes its inputs from this oscillator: the flicker FM of the DAC's current (bias_gen's IBIAS diode and DAC sink, gm_dac's reference and units, and the SoC's IBIAS source where one is modelled) sets it at 1 kHz, not the gain device, whose flicker the bias loop holds out of the current; the datasheet gives every input.
+The load at tt is 3.18 pF, and the whole circuit's frequency, corrected for the integration step, is +2.9 ppm from the crystal's nominal at tt and -44 to +54 ppm from it over the corners. The planted faults are caught in CI: a slip in bias_gen's layout script that leaves 36 of the 48 DAC mirror units off the DAC's cascodes (rn_full falls to 254 to 591 ohm, under its limit at four corners, and bias_gen's own IDAC row fails), a typo in the DAC's column order (LVS), the dwell's floor compare written as >= in the FSM (failures in the FSM bench), the detector's offset resistor drawn 370 um long (the detector's block bench reads a release of 1.23 to 1.32 Vpp against its 0.8 Vpp limit), and the comparator's cross-coupled NMOS drawn with its gate on its own drain (LVS). The phase-noise estimate takes its inputs from this oscillator: the flicker FM of the DAC's current (bias_gen's IBIAS diode and DAC sink, gm_dac's reference and units, and the SoC's IBIAS source where one is modelled) sets it at 1 kHz, not the gain device, whose flicker the bias loop holds out of the current; the datasheet gives every input.
 
 ![Start-up and walk on the model at ss_hot](doc/startup.png)
 
-The plot above is the model's start-up at ss_hot, the slowest corner, drawn by `make plots` from the CI run. The whole circuit holds its amplitude with the FSM co-simulated in HOLD and runs at 14.48082 to 14.48225 MHz over the corners, corrected for the integration step; the plot below is the CI run's whole bench at tt:
+The plot above is the model's start-up at ss_hot, the slowest corner, drawn by `make plots` from the CI run. The whole circuit holds its amplitude with the FSM co-simulated in HOLD and runs at 14.48082 to 14.48224 MHz over the corners, corrected for the integration step; the plot below is the CI run's whole bench at tt:
 
 ![XIN envelope, DET and CLK_OUT at tt](doc/whole_tt.png)
 
-In that plot DET falls after the bench's preset and stays low while the code is held, because XIN's amplitude at code 8 sits just under the detector's static release level at tt. The FSM ignores DET in HOLD. The calibration reads the release on a falling ramp (0.556 Vpp at tt), and the static level lies above it, so on the transistors the walk would hold code 9 at tt, ss_hot and ff_hot, where the model holds 8, and code 10 at ff_cold, where it holds 9 (DET stays high only at ss_cold). Code 9's rows are met at the corners that hold it; code 10 was not run at ff_cold.
+In that plot DET stays high while code 9 is held at tt, as the model expects. At the other four corners DET falls after the bench's preset and stays low, because XIN's amplitude at the held code sits just under the detector's static release level there. The FSM ignores DET in HOLD. The calibration reads the release on a falling ramp (0.562 Vpp at tt), and the static level lies above it, so on the transistors the walk would hold one code more than the model at ss_cold, ss_hot, ff_cold and ff_hot (10, 9, 10 and 9). Code 9's rows are met where the model holds it; code 10 was not run at ss_cold or ff_cold.
 
-The CI run took 44.4 minutes on 8 cores: installing, building and `make test` (369 tests) 31 s, gm_dac's sign-off 7 s, the macro's 43.6 minutes (2400 s for its rows, 217 s for its three planted faults) and xo_core's 7 s. CI prints the start and length of every tool run after each sign-off. The longest run is the whole bench at ff_cold, which starts 16.1 minutes into the rows, once the calibrations at the corners and in the mismatch samples have freed workers, and runs 23.9 minutes (its own calibration, then 40 us of the whole circuit with CLK_OUT's gate open); it sets the rows' length. The longest run of each bench: whole 23.9 min (ff_cold; 16.8 to 18.7 min elsewhere), calibration 17.7 min (ff_cold; 7.3 to 9.4 min at the other corners, 6.8 to 8.9 min in the samples), quiet 4.8 min (ff_cold), squarer_runts 4.1 min (ff_cold), the detector fault's stage 3.6 min, flow 1.9 min, growth 1.7 min, detector_block 1.4 min, and the other benches under 1 min. That is within the 60-minute bound of the wake modes and the 45-minute aim of the IBIAS issue, by 37 seconds for the latter. Against the run of 8fca086 (64.4 minutes), code 31's ramp and the detector's delays now run with the squarer off, as in boost, the whole bench fits 40 us instead of 60 us with every node's charge under truncation-error control, the detector's block bench ramps five times as fast outside the bands where its levels lie, and the mismatch samples leave out the calibration's drive with the gate open, whose supply figures no sample row reads. The run of dfae28e, without the last two, took 46.5 minutes. A clean-clone rerun of 965f244, whose benches differ from 220a4df only in where the charge tolerance is defined, ended with the same verdicts and every row's figure equal, in 47.2 minutes, while `make whole` on another fresh clone shared the machine for its first 22 minutes.
+The CI run took 90.9 minutes on 8 cores, over the 60 minutes that drawing the macro allowed and the 45-minute aim: installing and building 19 s, `make test` (380 tests, with the extractions that check the committed wiring) 53 s, then the macro's sign-off in 89.7 minutes (4984 s for its rows, 395 s for its three planted faults), with the leaves', the top cell's, gm_dac's and xo_core's sign-offs beside it in its first 5 minutes. The machine ran slowly for the run's first hour: the calibrations at the corners took 32.9 to 51.7 minutes, against 7.3 to 17.7 in the run of 220a4df, and the same calibration at tt on the unchanged revision b96acd6 took 24.4 minutes alone (`signoff sim ... calibration --corner tt --samples 0 -j 1`, with three other runs on the machine) against 8.9 minutes in that CI run. In the run's second hour the flow bench, which nothing here changed, took 1.6 minutes against 1.9, and the benches that simulate the drawn leaves took 1.2 to 1.3 times as long as before (growth 1.8 to 2.1 minutes against 1.4 to 1.7, detector_block 1.7 against 1.4, the whole bench 22.7 to 30.3 minutes against 16.8 to 23.9). The longest run is the whole bench at ff_cold, which starts once the first calibrations have freed workers (52.7 minutes in) and runs 30.3 minutes; it sets the rows' length. The longest run of each bench: calibration 51.7 min (ff_cold; 14.6 to 20.0 min in the samples), whole 30.3 min (ff_cold), quiet 6.6 min (ff_cold), the detector fault's stage 6.4 min, squarer_runts 6.1 min (ss_cold), growth 2.1 min, detector_block 1.7 min, flow 1.6 min, and the other benches under 1 min. On a machine as fast as the run of 220a4df's, the same queue would put the whole bench's start near 21 minutes and the run near 58 minutes, which is not a measurement and leaves no margin on 60; the drawn squarer's extracted netlist makes every bench that runs it about 1.2 to 1.7 times slower (doc/verification.md).
 
 ## Getting started
 
 The project needs the machine's EDA tools on PATH (ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD, make), OpenROAD-flow-scripts under `$FLOW_HOME` and the SKY130 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command that judges every row of the specification, the drawn blocks' DRC and LVS, and the planted faults. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
-On a fresh machine, the main job (the whole circuit on transistors at typical with its figures and plot; the same bench at tt took 17.7 minutes in the CI run above, and `make whole` on a fresh clone of 965f244 with an empty HOME took 22.2 minutes while a CI run shared the machine) is:
+On a fresh machine, the main job (the whole circuit on transistors at typical with its figures and plot; the same bench at tt took 25.0 minutes in the CI run above with the machine full; `make whole` was last run on a fresh clone of 965f244, before the leaves were drawn, where it took 22.2 minutes while a CI run shared the machine) is:
 
 ```
 make whole

@@ -52,43 +52,42 @@ CLK_OUT is gated inside the macro. It is low while READY is low, its first pulse
 
 ## Characteristics
 
-Every figure below is from one CI run of this revision: `.ci/run` on a clean clone, with `signoff run signoff/wasabi_pierce.toml` inside it (2026-12-26, revision 220a4df, 44.4 minutes on 8 cores; the macro's sign-off ended in SIGNOFF OPEN, with only the pending row on the phase noise with an SoC-like IBIAS source unmet; the run of dfae28e before it gave every figure the same). The source column says what was simulated:
+Every figure below is from one CI run of this revision: `.ci/run` on a clean clone, with `signoff run signoff/wasabi_pierce.toml` inside it (2026-12-27, revision 903765f, 90.9 minutes on 8 cores; the macro's sign-off ended in SIGNOFF OPEN, with only the pending row on the phase noise with an SoC-like IBIAS source unmet, and every leaf's and the top cell's in SIGNOFF PASS). The source column says what was simulated:
 
-- extracted: xo_core and gm_dac from their layouts (capacitance only), the other four leaves as schematics with estimated wire loads, all on transistors in ngspice;
+- extracted: the six leaves from their layouts (capacitance only), with the wires between them from the top cell's extraction, all on transistors in ngspice;
 - model: the envelope model, with Rn(V), the load, the detector's levels and delays and the bias's settling all measured in the same run on the extracted netlists, and the FSM's RTL in the loop in Icarus;
-- schematic: the block's schematic alone;
 - RTL and flow: Icarus, and the stock OpenROAD flow on sky130hd.
 
 Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 105 C), with the resistors and MIM capacitors high at ss and low at ff. Mismatch rows are ten fixed-seed samples at tt.
 
 | Parameter | Limit | Typical (tt) | Worst | At | Source |
 |---|---|---|---|---|---|
-| Rn at full code (31), squarer off as in boost | at least 563 ohm | 1533 ohm | 1073 ohm | ss_hot | extracted |
-| Rn at the settled code | at least 188 ohm | 399 ohm | 259 ohm | ss_hot | extracted |
-| Rn at the settled code, mismatch | at least 188 ohm | | 389 ohm | sample 3 | extracted |
-| XIN amplitude at the settled code | 0.4 to 0.9 Vpp | 0.557 Vpp | 0.549 and 0.631 Vpp | ff_hot, ss_cold | model |
-| XIN amplitude, mismatch | 0.4 to 0.9 Vpp | | 0.545 and 0.643 Vpp | sample 3, sample 10 | model |
-| Enable to READY, from 10 uV at XIN | at most 2.5 ms (stretch 1.5 ms) | 0.94 ms | 1.14 ms | ss_hot | model |
-| Phase noise at 1 kHz, Leeson's form from this oscillator | stretch: at most -125 dBc/Hz | -134.1 dBc/Hz | -127.0 dBc/Hz | ff_cold | model |
-| The same, with IBIAS from an SoC-like PMOS mirror | project row: at most -125 dBc/Hz | -131.2 dBc/Hz | -124.0 dBc/Hz (missed, pending) | ff_cold | model |
-| The same, SoC-like mirror, mismatch | project row: at most -125 dBc/Hz | | -128.9 dBc/Hz | sample 10 | model |
-| XIN envelope rate holding the settled code | -100 to +100 /s | +13.7 /s | -4.9 and +13.7 /s | ss_hot, tt | extracted |
-| CLK_OUT duty cycle into 50 fF | 45 to 55% | 48.9% | 47.9 and 49.5% | ss_cold, ff_cold | extracted |
-| CLK_OUT duty cycle, squarer alone, mismatch | 45 to 55% | | 47.7 and 49.5% | sample 7, sample 9 | schematic |
-| Supply current, holding the settled code | at most 100 uA at tt | 21.5 uA | 27.9 uA | ff_hot | extracted |
+| Rn at full code (31), squarer off as in boost | at least 563 ohm | 1534 ohm | 1074 ohm | ss_hot | extracted |
+| Rn at the settled code | at least 188 ohm | 457 ohm | 260 ohm | ss_hot | extracted |
+| Rn at the settled code, mismatch | at least 188 ohm | | 398 ohm | sample 5 | extracted |
+| XIN amplitude at the settled code | 0.4 to 0.9 Vpp | 0.633 Vpp | 0.552 and 0.638 Vpp | ff_hot, ss_cold | model |
+| XIN amplitude, mismatch | 0.4 to 0.9 Vpp | | 0.558 and 0.638 Vpp | sample 5, sample 6 | model |
+| Enable to READY, from 10 uV at XIN | at most 2.5 ms (stretch 1.5 ms) | 0.95 ms | 1.17 ms | ss_hot | model |
+| Phase noise at 1 kHz, Leeson's form from this oscillator | stretch: at most -125 dBc/Hz | -132.3 dBc/Hz | -127.0 dBc/Hz | ff_cold | model |
+| The same, with IBIAS from an SoC-like PMOS mirror | project row: at most -125 dBc/Hz | -129.3 dBc/Hz | -124.0 dBc/Hz (missed, pending) | ff_cold | model |
+| The same, SoC-like mirror, mismatch | project row: at most -125 dBc/Hz | | -129.2 dBc/Hz | sample 2 | model |
+| XIN envelope rate holding the settled code | -100 to +100 /s | -0.3 /s | -22.7 and +3.8 /s | ss_hot, ff_cold | extracted |
+| CLK_OUT duty cycle into 50 fF | 45 to 55% | 49.3% | 47.7 and 49.6% | ss_cold, ff_cold | extracted |
+| CLK_OUT duty cycle, squarer alone, mismatch | 45 to 55% | | 48.5 and 49.6% | sample 1, sample 7 | extracted |
+| Supply current, holding the settled code | at most 100 uA at tt | 24.6 uA | 30.7 uA | ff_hot | extracted |
 | Model growth rate against a transistor transient at full code | at most 15% | 4.1% | 6.1% | ff_cold | extracted and model |
 | CLK_OUT, the squarer's own clock and READY edges with the crystal reduced to C0 | 0 | 0 | 0 | every corner | extracted |
-| Bias settling after enable, to 2% (XIN, LS, the squarer's bias, VBN, the DAC's current), with 2 pF on IBIAS | at most 50 us | 7.4 us | 8.6 us | ss_cold | extracted |
-| Phase margin of the core's bias loop | at least 45 deg | 89 deg | 89 deg | ss_cold | extracted |
-| Phase margin of the squarer's bias loop | at least 45 deg | 80 deg | 77 deg | ff_cold | schematic |
-| Code 31's own amplitude over the trip level | at least 1.1 | 2.13 | 1.99 | ss_hot | model |
-| The same, mismatch | at least 1.1 | | 1.98 | sample 10 | model |
-| Detector release level, detector chain alone | at most 0.8 Vpp | 0.601 Vpp | 0.622 Vpp | ss_cold | schematic |
-| Detector trip level, detector chain alone | at most 1.05 Vpp | 0.724 Vpp | 0.753 Vpp | ss_hot | schematic |
-| XIN's lowest voltage over the cold wake's walk | project row: at least -0.3 V | -0.226 V | -0.289 V | ss_hot | model |
-| The same, mismatch | project row: at least -0.3 V | | -0.245 V | sample 8 | model |
+| Bias settling after enable, to 2% (XIN, LS, the squarer's bias, VBN, the DAC's current), with 2 pF on IBIAS | at most 50 us | 7.8 us | 8.9 us | ss_cold | extracted |
+| Phase margin of the core's bias loop | at least 45 deg | 91 deg | 89 deg | ss_cold | extracted |
+| Phase margin of the squarer's bias loop | at least 45 deg | 83 deg | 81 deg | ff_cold | extracted |
+| Code 31's own amplitude over the trip level | at least 1.1 | 2.07 | 1.93 | ss_hot | model |
+| The same, mismatch | at least 1.1 | | 1.98 | sample 2 | model |
+| Detector release level, detector chain alone | at most 0.8 Vpp | 0.612 Vpp | 0.634 Vpp | ss_cold | extracted |
+| Detector trip level, detector chain alone | at most 1.05 Vpp | 0.744 Vpp | 0.772 Vpp | ss_hot | extracted |
+| XIN's lowest voltage over the cold wake's walk | project row: at least -0.3 V | -0.231 V | -0.297 V | ss_hot | model |
+| The same, mismatch | project row: at least -0.3 V | | -0.249 V | sample 8 | model |
 | Warm wake's code less the cold wake's | project row: 0 | 0 | 0 | every corner and sample | model |
-| CLK_OUT pulses under 40% of a period, READY at eight phases | project row: 0 | 0 | 0 | every corner | schematic |
+| CLK_OUT pulses under 40% of a period, READY at eight phases | project row: 0 | 0 | 0 | every corner | extracted |
 | FSM against its reference model | 0 failures | 0 | | 185 cases in six builds | RTL |
 | X or Z on CODE, READY, SETTLED and the squarer's enable after reset | 0 | 0 | | | RTL |
 | Routing violations of the FSM | 0 | 0 | | | flow |
@@ -96,29 +95,29 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C), f
 
 The detector's two levels (detector_block) are read on the detector chain alone, with XIN driven from an ideal envelope that ramps slowly from 0.25 to 2.0 Vpp and back. Their limits come from the amplitude window and the trip margin: a release of 0.8 Vpp lets one code near the floor (1/8 of the amplitude) reach 0.9 Vpp, and code 31's least settled amplitude (1.27 Vpp, at the low end of the IBIAS range with resistors low) over 1.1 allows a trip of 1.15 Vpp, which this bench reads about 5% lower. The calibration's own levels, with the core driving XIN, are under Figures at each corner. Bias settling now waits for bias_gen's VBN and the DAC's output current as well as XIN, the level shifter's output and the squarer's bias; the calibration prints the same figure under the same name (settle_us, 9.3 to 10.1 us over the corners, without the 2 pF and with the squarer off), and the quiet bench's value is the one the row holds.
 
-The supply current limit applies at tt; the other corners are given for the integrator. Every row of the specification is met, the two stretch goals included. Holding the settled code with CLK_OUT's gate open, the whole circuit's envelope moves at -4.9 to +13.7 /s over the corners; the whole bench starts XIN at the model's amplitude, 1.5 to 2.3% under the mean that it then reads, so the rate is slightly positive at four corners. The clean-clone runs of acee4f2 and 8fca086 read -175 and -208 /s at ff_cold, a numerical loss of the integration over the gate's edges that the bench no longer has (doc/verification.md, Whole bench's truncation error). The project's row on the phase noise with an SoC-like IBIAS source misses at ff_cold and stands in signoff/pending (see IBIAS noise).
+The supply current limit applies at tt; the other corners are given for the integrator. Every row of the specification is met, the two stretch goals included. Holding the settled code with CLK_OUT's gate open, the whole circuit's envelope moves at -22.7 to +3.8 /s over the corners; the whole bench starts XIN at the model's amplitude, 1.4 to 2.2% under the mean that it then reads. The clean-clone runs of acee4f2 and 8fca086 read -175 and -208 /s at ff_cold, a numerical loss of the integration over the gate's edges that the bench no longer has (doc/verification.md, Whole bench's truncation error). The project's row on the phase noise with an SoC-like IBIAS source misses at ff_cold and stands in signoff/pending (see IBIAS noise).
 
 ### Figures at each corner
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Oscillation frequency, corrected for the integration step (MHz) | 14.481497 | 14.480817 | 14.480832 | 14.482245 | 14.482217 | extracted |
-| Offset from the crystal's nominal at 3.2 pF (ppm) | +2.5 | -44.5 | -43.4 | +54.2 | +52.2 | extracted |
+| Oscillation frequency, corrected for the integration step (MHz) | 14.481503 | 14.480819 | 14.480834 | 14.482243 | 14.482217 | extracted |
+| Offset from the crystal's nominal at 3.2 pF (ppm) | +2.9 | -44.3 | -43.3 | +54.0 | +52.2 | extracted |
 | Load capacitance at the settled code (pF) | 3.18 | 3.54 | 3.55 | 2.81 | 2.86 | extracted |
-| Settled code | 8 | 9 | 8 | 9 | 8 | model |
-| Enable to READY (ms) | 0.94 | 0.99 | 1.14 | 0.86 | 0.93 | model |
-| Trip and release levels (Vpp) | 0.763, 0.556 | 0.776, 0.583 | 0.792, 0.553 | 0.733, 0.558 | 0.726, 0.529 | extracted |
-| Code 31's own amplitude (Vpp) | 1.62 | 1.67 | 1.58 | 1.59 | 1.52 | model |
-| Highest start code for XIN at -0.3 V or above, at 1 uA and at 1.2 uA | 13, 10 | 14, 11 | 12, 9 | 14, 11 | 12, 9 | model |
-| Phase noise at 1 kHz (dBc/Hz) | -134.1 | -133.4 | -139.8 | -127.0 | -135.0 | model |
-| Phase noise at 1 kHz, SoC-like IBIAS mirror (dBc/Hz) | -131.2 | -130.3 | -137.2 | -124.0 | -132.3 | model |
-| df/d(ln I) at the settled code, IBIAS stepped 2% (Hz) | 147 | 160 | 72 | 329 | 133 | extracted |
-| Bias settling in the calibration, no capacitance on IBIAS, squarer off (us) | 9.7 | 9.5 | 10.1 | 9.3 | 9.9 | extracted |
-| Supply current with EN low (nA) | 3.78 | 0.343 | 30.8 | 1.14 | 1.13e+03 | extracted |
+| Settled code | 9 | 9 | 8 | 9 | 8 | model |
+| Enable to READY (ms) | 0.95 | 1.01 | 1.17 | 0.87 | 0.95 | model |
+| Trip and release levels (Vpp) | 0.787, 0.562 | 0.796, 0.590 | 0.815, 0.557 | 0.755, 0.565 | 0.748, 0.540 | extracted |
+| Code 31's own amplitude (Vpp) | 1.63 | 1.68 | 1.57 | 1.59 | 1.52 | model |
+| Highest start code for XIN at -0.3 V or above, at 1 uA and at 1.2 uA | 12, 10 | 14, 11 | 12, 9 | 14, 11 | 12, 9 | model |
+| Phase noise at 1 kHz (dBc/Hz) | -132.3 | -133.2 | -139.8 | -127.0 | -135.0 | model |
+| Phase noise at 1 kHz, SoC-like IBIAS mirror (dBc/Hz) | -129.3 | -130.1 | -137.3 | -124.0 | -132.3 | model |
+| df/d(ln I) at the settled code, IBIAS stepped 2% (Hz) | 186 | 163 | 72 | 329 | 133 | extracted |
+| Bias settling in the calibration, no capacitance on IBIAS, squarer off (us) | 10.1 | 9.8 | 10.5 | 9.7 | 10.2 | extracted |
+| Supply current with EN low (nA) | 3.78 | 0.344 | 30.8 | 1.15 | 1128 | extracted |
 | Supply current in boost, XIN quiet, squarer off, code 31 (uA) | 37.1 | 36.6 | 36.6 | 38.0 | 38.7 | extracted |
-| Supply current at rest, XIN quiet, squarer on, floor code (uA) | 24.4 | 17.1 | 19.7 | 34.0 | 46.9 | extracted |
-| Supply current holding the settled code (uA) | 21.5 | 19.4 | 19.2 | 26.7 | 27.9 | extracted |
-| Envelope relaxation time, longest in the walk (ms) | 0.73 | 0.85 | 0.87 | 0.63 | 0.69 | model |
+| Supply current at rest, XIN quiet, squarer on, floor code (uA) | 24.5 | 17.1 | 19.7 | 34.1 | 46.9 | extracted |
+| Supply current holding the settled code (uA) | 24.6 | 20.9 | 21.0 | 29.0 | 30.7 | extracted |
+| Envelope relaxation time, longest in the walk (ms) | 0.73 | 0.96 | 0.87 | 0.66 | 0.69 | model |
 
 ### Wakes
 
@@ -126,23 +125,23 @@ Each wake starts from 10 uV at XIN with EN rising, and ends when the FSM enters 
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Cold wake: code held | 8 | 9 | 8 | 9 | 8 |
-| Cold wake: EN to READY (ms) | 0.94 | 0.99 | 1.14 | 0.86 | 0.93 |
+| Cold wake: code held | 9 | 9 | 8 | 9 | 8 |
+| Cold wake: EN to READY (ms) | 0.95 | 1.01 | 1.17 | 0.87 | 0.95 |
 | Cold wake: EN to HOLD (ms) | 41.9 | 42.0 | 42.1 | 41.8 | 41.9 |
-| Cold wake: XIN's lowest voltage (V) | -0.226 | -0.158 | -0.289 | -0.146 | -0.288 |
-| Cold wake: charge from EN to HOLD (nC) | 1002 | 946 | 919 | 1172 | 1281 |
-| Warm wake: code held | 8 | 9 | 8 | 9 | 8 |
-| Warm wake: EN to HOLD (ms) | 9.1 | 17.4 | 9.3 | 17.2 | 9.1 |
-| Warm wake: XIN's lowest voltage (V) | -0.179 | -0.113 | -0.243 | -0.108 | -0.220 |
-| Warm wake: charge from EN to HOLD (nC) | 213 | 345 | 202 | 468 | 272 |
+| Cold wake: XIN's lowest voltage (V) | -0.231 | -0.163 | -0.297 | -0.146 | -0.293 |
+| Cold wake: charge from EN to HOLD (nC) | 1094 | 942 | 1000 | 1274 | 1433 |
+| Warm wake: code held | 9 | 9 | 8 | 9 | 8 |
+| Warm wake: EN to HOLD (ms) | 17.3 | 17.4 | 9.4 | 17.3 | 9.1 |
+| Warm wake: XIN's lowest voltage (V) | -0.196 | -0.132 | -0.264 | -0.128 | -0.240 |
+| Warm wake: charge from EN to HOLD (nC) | 436 | 375 | 219 | 509 | 303 |
 | Supply current in boost, squarer off (uA) | 38.1 | 37.7 | 37.6 | 39.0 | 40.1 |
-| Supply current at the settled code, squarer running (uA) | 21.7 | 19.2 | 19.4 | 26.9 | 28.6 |
+| Supply current at the settled code, squarer running (uA) | 24.8 | 21.0 | 21.4 | 29.4 | 32.3 |
 
-The running current at the settled code is the calibration's sum of the parts measured on its drives; the whole bench's current at the same code, with the crystal and the FSM, is in the table above. The open clock gate's own share of it reads 1.42 to 1.71 uA over the corners (clock_gate_ua), where CLK_OUT's 50 fF alone takes about 1.4 uA at 1.8 V. The drives hold every node's charge to 0.1 fC of truncation error; at ngspice's default of 10 fC the gate's and driver's edges left about a microamp of numerical noise in each mean, and the share read -0.8 to 1.4 uA (doc/verification.md, Whole bench's truncation error). The warm wake holds the cold wake's code at every corner and in every mismatch sample, and where the walk ended on the release it takes two more dwells than at the floor.
+The running current at the settled code is the calibration's sum of the parts measured on its drives; the whole bench's current at the same code, with the crystal and the FSM, is in the table above. The open clock gate's own share of it reads 2.02 to 3.30 uA over the corners (clock_gate_ua), where CLK_OUT's 50 fF alone takes about 1.4 uA at 1.8 V; the drawn squarer's wiring and the top cell's 10.7 fF on CLK_OUT add the rest (1.42 to 1.71 uA in the run of 220a4df, with the squarer's schematic and estimated loads). The drives hold every node's charge to 0.1 fC of truncation error; at ngspice's default of 10 fC the gate's and driver's edges left about a microamp of numerical noise in each mean, and the share read -0.8 to 1.4 uA (doc/verification.md, Whole bench's truncation error). The warm wake holds the cold wake's code at every corner and in every mismatch sample, and where the walk ended on the release it takes two more dwells than at the floor.
 
 The crystal's nominal is its series arm with C0 and a 3.2 pF load, 14.481461 MHz. The whole bench integrates at 150 points a cycle, where trap lowers an LC's frequency by about 140 ppm, and its reading is corrected for the steps it took (doc/verification.md). The load spreads from 2.81 to 3.55 pF over the corners and pulls the crystal from -45 to +56 ppm, and the macro has no trim. The supply pushing at tt over 1.62 to 1.98 V is -0.09 ppm/V: the corrected frequencies at 1.62, 1.8 and 1.98 V agree within 2 Hz (`make pushing`, run of 2026-12-26 on revision 6004154, before the wake modes and the clock gate, doc/verification.md).
 
-The currents at rest and with EN low come from the quiet bench's transient: the first macro's VDD current over 170 to 220 us in boost at code 31, with the FSM co-simulated and driving READY and the squarer's enable as in the SoC (with no crystal DET never trips, so the squarer stays off), a second macro's with its code lines driven to the floor code (8) and its squarer enabled with EN, over the same window, and the first macro's over 10 to 19.5 us with EN low, from a start at rest. With EN low the current is leakage, and it grows steeply with temperature at the fast corner (1127 nA at ff_hot). With the squarer off, boost draws 37 to 39 uA over the corners, most of it the DAC's 31 units. The squarer alone, enabled with XIN quiet, draws 2.9 to 32.3 uA while its stages sit near their trip points, and 0.041 to 655 nA when off (runt bench). Once the crystal runs, the squarer switches rail to rail and the total at the settled code is 19.2 to 27.9 uA. The dwell (8192 CLK_AON cycles) lasts 9 or more of the longest relaxation times in the walk, so DET at the end of a dwell reflects the new code.
+The currents at rest and with EN low come from the quiet bench's transient: the first macro's VDD current over 170 to 220 us in boost at code 31, with the FSM co-simulated and driving READY and the squarer's enable as in the SoC (with no crystal DET never trips, so the squarer stays off), a second macro's with its code lines driven to the floor code (8) and its squarer enabled with EN, over the same window, and the first macro's over 10 to 19.5 us with EN low, from a start at rest. With EN low the current is leakage, and it grows steeply with temperature at the fast corner (1128 nA at ff_hot). With the squarer off, boost draws 37 to 39 uA over the corners, most of it the DAC's 31 units. The squarer alone, enabled with XIN quiet, draws 2.9 to 32.3 uA while its stages sit near their trip points, and 0.041 to 655 nA when off (runt bench). Once the crystal runs, the squarer switches rail to rail and the total at the settled code is 20.9 to 30.7 uA. The dwell (8192 CLK_AON cycles) lasts 9 or more of the longest relaxation times in the walk, so DET at the end of a dwell reflects the new code.
 
 ### IBIAS range
 
@@ -179,19 +178,19 @@ The phase noise is an estimate in Leeson's form with its inputs taken from this 
 
 L(fm) = L_white(fm) + L_I(fm), with L_white(fm) = (2 F k T / Ps) (f0 / (2 Q fm))^2 and L_I(fm) = (df/d(ln I))^2 (S_I / I^2) / (2 fm^2)
 
-- F, the noise factor of the circuit across the pins referred into the crystal's motional arm, against R1: every device and poly resistor from .noise at the settled code with the crystal removed (17.6 to 39.4 over the corners, 25.0 at tt).
-- Ps, the power dissipated in R1 at the settled amplitude (0.28 to 0.44 uW), and Q = 2 pi f0 L1 / R1, the crystal's own (100000); the loss on the pins enters through F.
-- L_I, the FM of the gain current's noise. S_I / I^2 is the relative noise of the current that the DAC delivers to the gain device at 1 kHz, from .noise in the closed circuit (3.0e-12 to 3.6e-12 per Hz, 3.3e-12 at tt, 71 to 81% of it flicker, with the ideal IBIAS). df/d(ln I) is the slope of the loaded crystal's frequency against the log of that current, with IBIAS stepped 2% either way at the settled code, as the bias chain's flicker moves every unit's current at once.
+- F, the noise factor of the circuit across the pins referred into the crystal's motional arm, against R1: every device and poly resistor from .noise at the settled code with the crystal removed (17.3 to 38.6 over the corners, 27.6 at tt).
+- Ps, the power dissipated in R1 at the settled amplitude (0.28 to 0.45 uW), and Q = 2 pi f0 L1 / R1, the crystal's own (100000); the loss on the pins enters through F.
+- L_I, the FM of the gain current's noise. S_I / I^2 is the relative noise of the current that the DAC delivers to the gain device at 1 kHz, from .noise in the closed circuit (3.0e-12 to 3.6e-12 per Hz, 3.2e-12 at tt, 71 to 81% of it flicker, with the ideal IBIAS). df/d(ln I) is the slope of the loaded crystal's frequency against the log of that current, with IBIAS stepped 2% either way at the settled code, as the bias chain's flicker moves every unit's current at once.
 
 The white part of S_I adds to the 1 / fm^2 floor, and its flicker part makes L(fm) turn to 1 / fm^3 below the corner fc, where the two meet. The figures below come from the CI run named under Characteristics (the verification records, Phase noise from the oscillator's physics, have every input):
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Settled code | 8 | 9 | 8 | 9 | 8 |
-| Phase noise at 1 kHz, ideal IBIAS (dBc/Hz) | -134.1 | -133.4 | -139.8 | -127.0 | -135.0 |
-| Phase noise at 1 kHz, SoC-like IBIAS source (dBc/Hz) | -131.2 | -130.3 | -137.2 | -124.0 | -132.3 |
-| df/d(ln I) (Hz) | 147 | 160 | 72 | 329 | 133 |
-| fc, ideal and SoC-like source (kHz) | 2.2, 3.9 | 3.2, 5.4 | 1.1, 2.2 | 3.7, 6.0 | 1.5, 2.9 |
+| Settled code | 9 | 9 | 8 | 9 | 8 |
+| Phase noise at 1 kHz, ideal IBIAS (dBc/Hz) | -132.3 | -133.2 | -139.8 | -127.0 | -135.0 |
+| Phase noise at 1 kHz, SoC-like IBIAS source (dBc/Hz) | -129.3 | -130.1 | -137.3 | -124.0 | -132.3 |
+| df/d(ln I) (Hz) | 186 | 163 | 72 | 329 | 133 |
+| fc, ideal and SoC-like source (kHz) | 2.5, 4.3 | 3.3, 5.5 | 1.2, 2.3 | 3.7, 6.0 | 1.6, 2.9 |
 
 The gain device's own flicker does not set fc: the bias loop holds its current to the DAC's with 34 to 36 dB of gain at 1 kHz at code 31 (core_loop), and its flicker reaches the gain current -62 to -55 dB from its own at the settled code. What modulates the frequency is the bias chain's current noise: at tt, bias_gen's IBIAS diode and DAC sink give 45% of S_I / I^2, gm_dac's reference diode 40% and its active units 15%. bias_gen's VBN mirrors carry 16 units of W = 2, L = 16 um in the diode and 48 in the DAC sink for that reason (doc/verification.md has the three attempts that got there from -121.9 dBc/Hz at ff_cold). At 1 kHz the current's FM is 5 to 17 dB above L_white. df/d(ln I) comes from the small-signal load, and it rises with the code: where the walk ends on the release one code above the floor (ss_cold and ff_cold), the figure is 1 to 2 dB worse than at the floor. In the whole circuit at tt, IBIAS stepped 2% each way at code 8 (`make pushing`, run of 2026-12-26) moves the corrected frequency by a slope of 72 Hz (97 Hz from the raw readings), against 147 Hz from the small-signal load in the same run, so L_I may read about 6 dB high. The step moves the whole circuit's frequency by only about 1.5 Hz each way, close to the 2 Hz spread of its readings over the supply, so that ratio is known to within a factor of about 2.
 
@@ -201,7 +200,7 @@ The same circuit with the older convention, Leeson's floor term referred to R1 a
 
 The bench of the specification feeds IBIAS from an ideal source, and the phase_noise row uses that figure. An SoC's bias output has noise of its own, and IBIAS's relative noise reaches the gain current one for one (ibias_transfer 0.99 to 1.00). The calibration therefore also runs its noise analyses with IBIAS from an SoC-like source, a 1:1 PMOS mirror of W = 4, L = 4 um on a supply of its own, fed by an ideal current equal to the bench's IBIAS (calibration.phase_noise_soc_bias_1k_dbc, in the table above). That mirror puts 1.85e-6 of the current per sqrt(Hz) at 1 kHz into the gain current at tt, half of S_I / I^2, so L_I rises by 3 dB. The project's rows hold that figure to -125 dBc/Hz at every corner and in the mismatch samples. The mismatch samples meet it (-128.9 dBc/Hz at worst); ff_cold, where the walk holds code 9, misses it at -124.0 dBc/Hz, and so do two crossings of `make crossings`, ff, 1.98 V, -40 C with 1.2 uA (-123.8 dBc/Hz) and ss, 1.98 V, -40 C at 1 uA (-124.1 dBc/Hz); that row stands in signoff/pending after three recorded attempts (doc/verification.md): a low-pass on the DAC sink's gates would remove the mirror's share, but it needs a pseudo-resistor of some 1e11 ohm, a bypass timed from EN and a bound on its leakage at 105 C, which this revision does not have. An SoC that needs -125 dBc/Hz at ff_cold must keep the relative noise density of IBIAS at 1 kHz to about three quarters of that mirror's (1.4e-6 per sqrt(Hz)) or less, and at every crossing to about 0.7 of it (1.3e-6 per sqrt(Hz)).
 
-For the estimate with an ideal source to rise by at most 1 dB, the relative current noise of IBIAS at 1 kHz must stay below 0.86e-6 per sqrt(Hz), which is about half the macro's own relative noise density. The calibration prints that limit as calibration.ibias_noise_limit_ppm_rthz: 0.97 to 1.02e-6 over the corners at 1 uA in the CI run, and 0.87 to 1.10e-6 over the eleven crossings of `make crossings` (run of 2026-12-26), the lowest at ff, 1.98 V, 105 C, resistors high and capacitors low with 1.2 uA. In absolute terms 0.86e-6 is 0.69 pA/sqrt(Hz) at 0.8 uA, 0.86 pA/sqrt(Hz) at 1 uA and 1.03 pA/sqrt(Hz) at 1.2 uA. The SoC-like mirror above gives about twice the limit.
+For the estimate with an ideal source to rise by at most 1 dB, the relative current noise of IBIAS at 1 kHz must stay below 0.86e-6 per sqrt(Hz), which is about half the macro's own relative noise density. The calibration prints that limit as calibration.ibias_noise_limit_ppm_rthz: 0.94 to 1.02e-6 over the corners at 1 uA in the CI run, and 0.87 to 1.10e-6 over the eleven crossings of `make crossings` (run of 2026-12-26), the lowest at ff, 1.98 V, 105 C, resistors high and capacitors low with 1.2 uA. In absolute terms 0.86e-6 is 0.69 pA/sqrt(Hz) at 0.8 uA, 0.86 pA/sqrt(Hz) at 1 uA and 1.03 pA/sqrt(Hz) at 1.2 uA. The SoC-like mirror above gives about twice the limit.
 
 ## Plots
 

@@ -64,6 +64,10 @@ Each leaf was also run in the macro's block benches at tt with its layout key an
 
 The top cell (324.9 x 173.2 um) passes the same DRC and LVS against xo_analog without its wires in `signoff run signoff/xo_analog.toml`, where Rn at full code on its own flat extraction, every leaf and the wires between them together, reads 1534 ohm at tt and 1073.9 ohm at ss_hot, as the macro's rn_full reads on the leaves' netlists with the generated wiring. The wiring (make wiring) puts 8.2 fF on XIN, 5.1 fF on XOUT, 8.6 fF on IDAC, 7.5 fF on VBN and 17.2 fF on VBP, against the floorplan's estimates of 20, 6, 20, 10 and 10 fF. The largest couplings are between neighbouring tracks of the channel: 3.6 fF from CLK_OUT to READY, 2.7 fF from SQ_EN to DET, about 2 fF between neighbouring CODE bits, and 0.55 fF from CLK_OUT to XIN.
 
+In the clean-clone CI run of 903765f (2026-12-27, all six leaves extracted and the generated wiring in every deck) every row of the macro that was met before is still met, and the macro ended in SIGNOFF OPEN on the one pending row, as before. Against the run of 220a4df, with four leaves as schematics: the walk at tt now ends on the release at code 9 instead of the floor (the drawn detector's levels sit about 2% higher), so Rn at the settled code reads 457 against 399 ohm at tt and the supply while holding it 24.6 against 21.5 uA; the other corners hold the same codes. XIN's lowest voltage over the cold wake reads -0.297 V at ss_hot (-0.289 V before), 3 mV inside its row. The function rows read -22.7 to +3.8 /s (-4.9 to +13.7 before), the duty cycle 47.7 to 49.6%, the open clock gate's share of the supply 2.02 to 3.30 uA (1.42 to 1.71 before) and the start-code limit 12 to 14, so START_CODE 12 still holds. The figures are in the README and the datasheet.
+
+The same CI run took 90.9 minutes. To tell the machine from the circuit, the calibration at tt ran once on the unchanged revision b96acd6 and once on f031a3d, side by side with two runs of the whole bench at ff_cold (`signoff sim signoff/wasabi_pierce.toml calibration --corner tt --samples 0 -j 1` in each checkout, 2026-12-27 from 01:26): the old revision took 24.4 minutes, against 8.9 minutes for the same run in the CI run of 220a4df, and the drawn revision reached the same point of its walk 1.14 times later. The whole-bench runs were stopped before they finished. In the CI run's second hour, when the flow bench ran as fast as before, the benches with the drawn leaves took 1.2 to 1.3 times as long as in the run of 220a4df.
+
 ## Crossings
 
 `make crossings` (benches/crossing.py) runs every block's shortest bench and the calibration at crossings of the specification's ranges that no sign-off corner covers, from the repository alone: it builds the kit's section with the passive corners swapped, as sign-off does, sets every IBIAS source of the decks to the crossing's current, and takes xo_core and gm_dac from `signoff extract`. The run below was made on 2026-12-26 on the design of revision 6004154, before the wake modes and the clock gate, and was not rerun after them and wrote build/crossings.txt; the detector block bench's trip_vpp and release_vpp were read from the same run's logs after the bench runner learnt to parse a .measure's line with its points (tests/test_circuit.py), since the first pass of the record had dropped them.
@@ -414,10 +418,12 @@ The calibration's drives step over the same nodes at T/30: one drive of code 8 a
 
 These were seen while designing and are not covered by any row yet.
 
-- With the bench crystal the walk ends on the floor code (8) at tt, ss_hot and ff_hot and on the release one code above it at ss_cold, ff_cold and three of the ten mismatch samples (the CI run named in the datasheet), so both exits run in CI. The release sits within a few percent of code 8's amplitude at several corners, so which exit ends the walk there hangs on small differences: at tt the walk from START_CODE 11 ended on the release at code 9 in the runs above, and the walk from 12 ends on the floor.
-- In the whole bench of the CI run named in the datasheet, DET falls after the detector's preset and stays low while the code is held at tt, ss_hot, ff_hot and ff_cold (det_high_pct 0; codes 8, 8, 8 and 9), and stays high only at ss_cold (code 9). The detector's static release level therefore lies above the held amplitude at those four corners, a few percent above the release that the calibration reads on its falling ramp (0.556 Vpp at tt), which DET's delay lowers. On the transistors the walk would then hold one code higher than the model there (9 at tt, ss_hot and ff_hot, 10 at ff_cold). The FSM ignores DET in HOLD, and code 9 meets every row at the corners that hold it (code 10 was not run at ff_cold), but the model's settled code is not yet checked against a walk on the transistors.
+- With the bench crystal the walk ends on the floor code (8) at ss_hot and ff_hot and on the release one code above it at tt, ss_cold and ff_cold (the CI run of 903765f), so both exits run in CI. The release sits within a few percent of code 8's amplitude at several corners, so which exit ends the walk there hangs on small differences: at tt the walk from START_CODE 12 ended on the floor with four leaves as schematics and ends on the release with all six drawn.
+- In the whole bench of the CI run of 903765f, DET falls after the detector's preset and stays low while the code is held at ss_cold, ss_hot, ff_cold and ff_hot (det_high_pct 0; codes 9, 8, 9 and 8), and stays high only at tt (code 9). The detector's static release level therefore lies above the held amplitude at those four corners, a few percent above the release that the calibration reads on its falling ramp (0.562 Vpp at tt), which DET's delay lowers. On the transistors the walk would then hold one code higher than the model there (10 at ss_cold and ff_cold, 9 at ss_hot and ff_hot). The FSM ignores DET in HOLD, and code 9 meets every row at the corners where the model holds it (code 10 was not run at ss_cold or ff_cold), but the model's settled code is not yet checked against a walk on the transistors.
 - The comparator's hysteresis shrinks at low input common mode at ff, 105 C (1.7 mV at 0.35 V against 34 mV at 0.55 V, from its block deck). The detector's rest level was raised to keep the common mode at 0.51 to 0.67 V. The comparator's own row now holds at least 5 mV at 0.51 V at tt, ff_hot and ss_cold (11.0 mV at ff_hot on the drawn layout), but no run moves the detector's rest level with mismatch.
 - A retained code is the one that held at the last wake's temperature, supply and IBIAS. A warm wake from a code below the right one climbs until DET rises at the trip level and holds there, with more current than a cold walk would settle on (`make esr-sweep` records warm wakes from two codes below and above). No run changes the temperature between wakes.
 - The clock gate's metastability, with READY asynchronous to the crystal's clock, is not simulated: the runt bench steps READY at eight phases and a scratch sweep in 100 ps steps across the clock edge at tt found no runt, but no run holds the latch at its balance point.
 - The detector's trip margin at ff, 105 C with the resistors high was not run with mismatch.
+- XIN's lowest voltage over the cold wake reads -0.297 V at ss_hot in the CI run of 903765f, 3 mV inside its -0.3 V row, with START_CODE at 12, the lowest start_code_limit over the corners (12 at tt, ss_hot and ff_hot).
+- CI took 90.9 minutes in the run of 903765f, over the 60-minute bound of the drawing issue; the run's first hour ran on a slow machine (above), and the estimate for a machine as fast as the one of 220a4df's run is about 58 minutes, with no margin. The whole bench at ff_cold, which starts only when the first calibrations end, sets it.
 - The start-up time is the envelope model's, with the FSM's RTL in the loop. No transistor transient runs from 10 uV to READY, because it would take the crystal's millisecond time constant at 150 points a cycle.
