@@ -97,7 +97,7 @@ The CI run took 90.9 minutes on 8 cores, over the 60 minutes that drawing the ma
 
 The project needs the machine's EDA tools on PATH (ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD, make), OpenROAD-flow-scripts under `$FLOW_HOME` and the SKY130 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command that judges every row of the specification, the drawn blocks' DRC and LVS, and the planted faults. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
-On a fresh machine, the main job (the whole circuit on transistors at typical with its figures and plot; the same bench at tt took 25.0 minutes in the CI run above with the machine full; `make whole` was last run on a fresh clone of 965f244, before the leaves were drawn, where it took 22.2 minutes while a CI run shared the machine) is:
+On a fresh machine, the main job (the whole circuit on transistors at typical with its figures and plot; `make whole` on a fresh clone of 903765f with an empty HOME took 25.8 minutes alone on the machine, with the same figures at tt as the CI run above, where the same bench took 25.0 minutes with the machine full) is:
 
 ```
 make whole
