@@ -33,6 +33,14 @@ proc unit_x {column} {
     return [expr {$unit_x0 + $column * $unit_pitch}]
 }
 
+# Dummy with gate, source and drain on VSS: its source and drain strips from the rail up to
+# the gate contact's top, and a bar across that contact
+proc dummy_strap {x offset bottom top} {
+    rect m1 [expr {$x - $offset - 0.115}] $bottom [expr {$x - $offset + 0.115}] $top
+    rect m1 [expr {$x + $offset - 0.115}] $bottom [expr {$x + $offset + 0.115}] $top
+    rect m1 [expr {$x - $offset - 0.115}] [expr {$top - 0.23}] [expr {$x + $offset + 0.115}] $top
+}
+
 proc row_y {row} {
     global row_y0 row_pitch
     return [expr {$row_y0 + $row * $row_pitch}]
@@ -96,10 +104,7 @@ for {set row 0} {$row < [llength $rows]} {incr row} {
         set source_x [expr {$x - 8.145}]
         set drain_x [expr {$x + 8.145}]
         if {$kind eq "X"} {
-            # dummy with gate, source and drain on VSS
-            rect m1 [expr {$source_x - 0.115}] [expr {$y - 1.85}] [expr {$source_x + 0.115}] [expr {$y + 1.235}]
-            rect m1 [expr {$drain_x - 0.115}] [expr {$y - 1.85}] [expr {$drain_x + 0.115}] [expr {$y + 1.235}]
-            rect m1 [expr {$x - 8.26}] [expr {$y + 1.005}] [expr {$x + 8.26}] [expr {$y + 1.235}]
+            dummy_strap $x 8.145 [expr {$y - 1.85}] [expr {$y + 1.235}]
             continue
         }
         rect m1 [expr {$source_x - 0.115}] [expr {$y - 1.85}] [expr {$source_x + 0.115}] [expr {$y - 1.1}]
@@ -147,9 +152,7 @@ for {set index 0} {$index <= $last_cascode} {incr index} {
     set source_x [expr {$x - 0.645}]
     set drain_x [expr {$x + 0.645}]
     if {$kind eq "X"} {
-        rect m1 [expr {$source_x - 0.115}] [lindex $cascode_rail 0] [expr {$source_x + 0.115}] [expr {$cascode_y + 2.235}]
-        rect m1 [expr {$drain_x - 0.115}] [lindex $cascode_rail 0] [expr {$drain_x + 0.115}] [expr {$cascode_y + 2.235}]
-        rect m1 [expr {$x - 0.76}] [expr {$cascode_y + 2.005}] [expr {$x + 0.76}] [expr {$cascode_y + 2.235}]
+        dummy_strap $x 0.645 [lindex $cascode_rail 0] [expr {$cascode_y + 2.235}]
         continue
     }
     set source $cascode_source($kind)

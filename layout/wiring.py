@@ -19,7 +19,7 @@ def logical_lines(text):
 
 
 def instances(level):
-    """Each X line of xo_analog as (name, nodes, cell); the wiring's own instance comes last in the list it returns."""
+    """The leaves that xo_analog places, each as (name, nodes, cell), and the nets of its one xo_analog_wiring."""
     body = re.search(r"(?msi)^\.subckt\s+xo_analog\s.*?^\.ends", level)
     if not body:
         raise SystemExit(f"{LEVEL} holds no xo_analog")
@@ -63,6 +63,11 @@ def totals(pairs, name):
     return summed
 
 
+def net_totals(nets, wires):
+    """Each net's capacitance to everything else."""
+    return {net: sum(value for key, value in wires.items() if net in key) for net in nets}
+
+
 def wiring(level_text, top_path, leaf_path):
     leaves, nets = instances(level_text)
     upper = {net.upper(): net for net in nets}
@@ -99,8 +104,7 @@ def wiring(level_text, top_path, leaf_path):
                 wires[tuple(sorted((outside, "VSS")))] += difference
 
     # No net's total may be negative
-    short = {net: sum(value for key, value in wires.items() if net in key) for net in nets}
-    short = {net: total for net, total in short.items() if total < -FLOOR}
+    short = {net: total for net, total in net_totals(nets, wires).items() if total < -FLOOR}
     if short:
         listed = ", ".join(f"{net} {total * 1e15:.3f} fF" for net, total in short.items())
         raise SystemExit(f"the wiring gives less than nothing in all: {listed}")
@@ -120,9 +124,8 @@ def main(argv):
     output = Path(argv[1]) if len(argv) > 1 else OUTPUT
     nets, wires = wiring(LEVEL.read_text(), EXTRACTED / "xo_analog.spice", lambda cell: EXTRACTED / f"{cell}.spice")
     write(nets, wires, output)
-    for net in nets:
-        ground = sum(value for key, value in wires.items() if net in key)
-        print(f"{net:8s} {ground * 1e15:9.2f} fF")
+    for net, total in net_totals(nets, wires).items():
+        print(f"{net:8s} {total * 1e15:9.2f} fF")
 
 
 if __name__ == "__main__":

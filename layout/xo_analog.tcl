@@ -63,12 +63,21 @@ proc to_track {net y} {
     reach $net $y
 }
 
+# A leaf's width, from its bounding box (the column's leaves have their origin at the lower left)
+proc width {cell} {
+    global top
+    load $cell
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    load $top
+    return [expr {($x2 - $x1) * [cif scale out]}]
+}
+
 # Placement
 place xo_core $core_x $core_y
 place gm_dac $dac_x $dac_y
 foreach cell {bias_gen clock_squarer peak_detector hyst_comparator} {
-    set width [dict get {bias_gen 147.0 clock_squarer 98.37 peak_detector 94.5 hyst_comparator 62.5} $cell]
-    place $cell [expr {$column_right - $width}] $column_y($cell)
+    place $cell [expr {$column_right - [width $cell]}] $column_y($cell)
 }
 
 # Leaf ports into the channel (the comparator's inputs are VPK and VTH)

@@ -73,7 +73,8 @@ def test_committed_wiring_is_current(tmp_path):
     signoff = shutil.which("signoff")
     if signoff is None:
         pytest.fail("signoff is not on PATH")
-    cells = ["xo_core", "gm_dac", "bias_gen", "peak_detector", "hyst_comparator", "clock_squarer"]
+    leaves, _ = wiring.instances(wiring.LEVEL.read_text())
+    cells = [cell for _, _, cell in leaves]
     for command in ([signoff, "extract", "signoff/wasabi_pierce.toml", *cells],
                     [signoff, "extract", "signoff/xo_analog.toml", "xo_analog"]):
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
