@@ -79,7 +79,7 @@ A cold wake reaches HOLD 41.8 to 42.1 ms after EN and draws 942 to 1433 nC from 
 
 ![Cold and warm wake at tt](doc/wakes.png)
 
-The walk ends on the floor code (8) at ss_hot and ff_hot and on the detector's release one code above it (9) at tt, ss_cold and ff_cold; with the drawn detector the chain's levels sit about 2% higher than on its schematic, which moved tt from the floor to the release. The detector's LVT replica is 2.5 um wide, which adds n UT ln 2.5 to its threshold, a part that neither IBIAS nor the resistor corner moves: with IBIAS at 0.8 uA and resistors low the release now holds the walk above a floor that would settle at 0.36 Vpp, and with 1.2 uA and resistors high it stays below the floor's own amplitude (doc/verification.md, Crossings, has the screen of both ends of the IBIAS range and the calibration where each row bites). In `make crossings` on revision 6004154 (2026-12-26, outside CI, before the wake modes and the clock gate, not rerun since) every row of the specification holds at all eleven crossings, with at least 236.9 ohm at the settled code, 0.458 to 0.829 Vpp and READY by 1.41 ms. The price is at ff_cold, where holding code 9 raises df/d(ln I) to 329 Hz and the estimate with the SoC-like source misses -125 dBc/Hz by 1.0 dB, as it does at two cold crossings (-123.8 and -124.1 dBc/Hz); three recorded attempts and the analysis are in doc/verification.md. The startup figure waits for bias_gen's VBN and the DAC's output current too, and the calibration prints the same figure under the same name. df/d(ln I) comes from a 2% step of IBIAS at the settled code.
+On the model, the walk ends on the floor code (8) at ss_hot and ff_hot and on the detector's release one code above it (9) at tt, ss_cold and ff_cold; with the drawn detector the chain's levels sit about 2% higher than on its schematic, which moved tt from the floor to the release. The detector's LVT replica is 2.5 um wide, which adds n UT ln 2.5 to its threshold, a part that neither IBIAS nor the resistor corner moves: with IBIAS at 0.8 uA and resistors low the release now holds the walk above a floor that would settle at 0.36 Vpp, and with 1.2 uA and resistors high it stays below the floor's own amplitude (doc/verification.md, Crossings, has the screen of both ends of the IBIAS range and the calibration where each row bites). In `make crossings` on revision 6004154 (2026-12-26, outside CI, before the wake modes and the clock gate, not rerun since) every row of the specification holds at all eleven crossings, with at least 236.9 ohm at the settled code, 0.458 to 0.829 Vpp and READY by 1.41 ms. The price is at ff_cold, where holding code 9 raises df/d(ln I) to 329 Hz and the estimate with the SoC-like source misses -125 dBc/Hz by 1.0 dB, as it does at two cold crossings (-123.8 and -124.1 dBc/Hz); three recorded attempts and the analysis are in doc/verification.md. The startup figure waits for bias_gen's VBN and the DAC's output current too, and the calibration prints the same figure under the same name. df/d(ln I) comes from a 2% step of IBIAS at the settled code.
 
 The load at tt is 3.18 pF, and the whole circuit's frequency, corrected for the integration step, is +2.9 ppm from the crystal's nominal at tt and -44 to +54 ppm from it over the corners. The planted faults are caught in CI: a slip in bias_gen's layout script that leaves 36 of the 48 DAC mirror units off the DAC's cascodes (rn_full falls to 254 to 591 ohm, under its limit at four corners, and bias_gen's own IDAC row fails), a typo in the DAC's column order (LVS), the dwell's floor compare written as >= in the FSM (failures in the FSM bench), the detector's offset resistor drawn 370 um long (the detector's block bench reads a release of 1.23 to 1.32 Vpp against its 0.8 Vpp limit), and the comparator's cross-coupled NMOS drawn with its gate on its own drain (LVS). The phase-noise estimate takes its inputs from this oscillator: the flicker FM of the DAC's current (bias_gen's IBIAS diode and DAC sink, gm_dac's reference and units, and the SoC's IBIAS source where one is modelled) sets it at 1 kHz, not the gain device, whose flicker the bias loop holds out of the current; the datasheet gives every input.
 

@@ -42,7 +42,7 @@ On the trip the code jumps to a start code: START_CODE (12) on a cold wake, the 
 
 START_CODE is the highest code whose own settled amplitude keeps XIN's trough at -0.3 V or above at every corner, where a pad's ESD diode to VSS would start to conduct. The calibration prints that limit at each corner (start_code_limit: 12 to 14, with code 12 driven on its own) and again with IBIAS at 1.2 uA, where every unit carries 20% more current (start_code_limit_ibias_max: 9 to 11). At ss_hot and ff_hot code 12 is the limit, and XIN's lowest voltage over the cold walk is -0.289 and -0.288 V there. With IBIAS at 1.2 uA the model therefore puts XIN's trough below -0.3 V for a while after the jump at every corner; that end of the range was not run with the start code. Against START_CODE 11, the start code of 12 adds one dwell (8.2 ms) and about 200 nC to a cold wake. Over the walk XIN's lowest voltage is now set by the start code's own amplitude, or by the boost's overshoot past the trip level at full code.
 
-A warm wake repeats the boost, since the crystal has decayed while EN was low, then jumps straight to the retained code and holds it after one dwell at the floor, or after two when the walk ended on the release. It therefore reaches HOLD 9.1 to 17.4 ms after EN instead of the cold wake's 41.8 to 42.1 ms, with 202 to 468 nC against 919 to 1281 nC (see Wakes). A retained code is only as good as the conditions it was found in. If the SoC changes temperature or supply while asleep, the code that held before may now sit above or below the right one. From above, the walk simply steps down as on a cold wake. From below, the amplitude may start under the release level, and the walk then climbs one code a dwell until DET rises at the trip level, so it holds a code whose amplitude clears the trip rather than the release. That costs more current until the next cold wake, and `make esr-sweep` records what warm wakes from two codes below and above the right one hold. An SoC that sleeps through large changes can pulse RST_N before EN to force a cold wake.
+A warm wake repeats the boost, then jumps straight to the retained code and holds it after one dwell at the floor, or after two when the walk ended on the release. It therefore reaches HOLD 9.1 to 17.4 ms after EN instead of the cold wake's 41.8 to 42.1 ms, with 219 to 509 nC against 942 to 1433 nC (see Wakes). Those figures are for a crystal that has died away to 10 uV while EN was low, which takes milliseconds. After a shorter time with EN low the crystal still rings near its held amplitude, and the boost takes XIN from there toward code 31's own amplitude before READY and the jump, so the warm wake's trough then lies below the one under Wakes. A retained code is only as good as the conditions it was found in. If the SoC changes temperature or supply while asleep, the code that held before may now sit above or below the right one. From above, the walk simply steps down as on a cold wake. From below, the amplitude may start under the release level, and the walk then climbs one code a dwell until DET rises at the trip level, so it holds a code whose amplitude clears the trip rather than the release. That costs more current until the next cold wake, and `make esr-sweep` records what warm wakes from two codes below and above the right one hold. An SoC that sleeps through large changes can pulse RST_N before EN to force a cold wake.
 
 If CLK_AON stops, the FSM stops where it is: CODE, READY, SETTLED and the walk's state hold, and the analog part goes on running at the held code (at code 31, with the boost current, if the clock stops before the walk begins). When the clock comes back the walk carries on from where it stopped. EN low still resets the walk without a clock (code 31, READY low, bias off), and after EN rises the FSM stays in reset until CLK_AON has given two rising edges. The FSM bench checks this against the reference model with the clock held high and held low in each state (clock-stop cases) and with EN and RST_N pulsed low while the clock is stopped.
 
@@ -104,9 +104,9 @@ The supply current limit applies at tt; the other corners are given for the inte
 | Oscillation frequency, corrected for the integration step (MHz) | 14.481503 | 14.480819 | 14.480834 | 14.482243 | 14.482217 | extracted |
 | Offset from the crystal's nominal at 3.2 pF (ppm) | +2.9 | -44.3 | -43.3 | +54.0 | +52.2 | extracted |
 | Load capacitance at the settled code (pF) | 3.18 | 3.54 | 3.55 | 2.81 | 2.86 | extracted |
-| Settled code | 9 | 9 | 8 | 9 | 8 | model |
+| Settled code on the model (on the transistors) | 9 | 9 (10) | 8 (9) | 9 (10) | 8 (9) | model |
 | Enable to READY (ms) | 0.95 | 1.01 | 1.17 | 0.87 | 0.95 | model |
-| Trip and release levels (Vpp) | 0.787, 0.562 | 0.796, 0.590 | 0.815, 0.557 | 0.755, 0.565 | 0.748, 0.540 | extracted |
+| Trip and release levels, read on the calibration's ramps (Vpp) | 0.787, 0.562 | 0.796, 0.590 | 0.815, 0.557 | 0.755, 0.565 | 0.748, 0.540 | extracted |
 | Code 31's own amplitude (Vpp) | 1.63 | 1.68 | 1.57 | 1.59 | 1.52 | model |
 | Highest start code for XIN at -0.3 V or above, at 1 uA and at 1.2 uA | 12, 10 | 14, 11 | 12, 9 | 14, 11 | 12, 9 | model |
 | Phase noise at 1 kHz (dBc/Hz) | -132.3 | -133.2 | -139.8 | -127.0 | -135.0 | model |
@@ -119,25 +119,31 @@ The supply current limit applies at tt; the other corners are given for the inte
 | Supply current holding the settled code (uA) | 24.6 | 20.9 | 21.0 | 29.0 | 30.7 | extracted |
 | Envelope relaxation time, longest in the walk (ms) | 0.73 | 0.96 | 0.87 | 0.66 | 0.69 | model |
 
+The trip and release levels are read on the calibration's ramps with the core driving XIN, where DET's delay raises the trip and lowers the release. The detector chain's own levels (the detector rows under Characteristics), read on a slower ramp, lie nearer the static ones.
+
+The settled code is the envelope model's, and the figures at the settled code in this table, in Wakes and in Phase noise are at the model's code. The model takes the release read on the falling ramp, but the FSM decides at the end of an 8.2 ms dwell with XIN at the code's own amplitude, where the detector's static release decides. In the whole bench DET falls and stays low while the model's code is held at ss_cold, ss_hot, ff_cold and ff_hot, because the static release lies above that code's amplitude there. On the transistors the walk therefore holds one code higher at those four corners (10, 9, 10 and 9), and the model's code (9) at tt. One code higher gives more amplitude, Rn and supply current, and 1 to 2 dB more phase noise (Phase noise). At ss_cold and ff_cold the cold wake's walk then turns at code 9 instead of 8 and reaches HOLD one dwell sooner. At ss_hot and ff_hot the walk then ends on the release instead of the floor, and the warm wake takes one dwell more.
+
 ### Wakes
 
-Each wake starts from 10 uV at XIN with EN rising, and ends when the FSM enters HOLD. The cold wake follows RST_N, and the warm wake follows eight CLK_AON cycles with EN low after the cold one. The charge is drawn from VDD over that time, from the calibration's supply currents per code measured on the transistors in the same run, with the squarer off until the FSM enables it (doc/verification.md, Wakes). All figures are from the envelope model with the FSM's RTL in the loop.
+Each wake starts from 10 uV at XIN with EN rising, and ends when the FSM enters HOLD. The cold wake follows RST_N, and the warm wake follows eight CLK_AON cycles with EN low after the cold one. The charge is drawn from VDD over that time, from the calibration's supply currents per code measured on the transistors in the same run, with the squarer off until the FSM enables it (doc/verification.md, Wakes). All figures are from the envelope model with the FSM's RTL in the loop, at the model's settled code. On the transistors the walk holds one code higher at ss_cold, ss_hot, ff_cold and ff_hot (Figures at each corner), with more amplitude and supply current, one dwell less to the cold wake's HOLD at ss_cold and ff_cold, and one dwell more to the warm wake's at ss_hot and ff_hot.
+
+The warm wake's figures are for a crystal that has died away to 10 uV while EN was low, which takes milliseconds. After a shorter time with EN low the boost starts from the amplitude that is still there and takes XIN toward code 31's own amplitude (Figures at each corner), so the warm wake's trough then lies below the table's.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Cold wake: code held | 9 | 9 | 8 | 9 | 8 |
+| Cold wake: code held, model | 9 | 9 | 8 | 9 | 8 |
 | Cold wake: EN to READY (ms) | 0.95 | 1.01 | 1.17 | 0.87 | 0.95 |
 | Cold wake: EN to HOLD (ms) | 41.9 | 42.0 | 42.1 | 41.8 | 41.9 |
 | Cold wake: XIN's lowest voltage (V) | -0.231 | -0.163 | -0.297 | -0.146 | -0.293 |
 | Cold wake: charge from EN to HOLD (nC) | 1094 | 942 | 1000 | 1274 | 1433 |
-| Warm wake: code held | 9 | 9 | 8 | 9 | 8 |
+| Warm wake: code held, model | 9 | 9 | 8 | 9 | 8 |
 | Warm wake: EN to HOLD (ms) | 17.3 | 17.4 | 9.4 | 17.3 | 9.1 |
 | Warm wake: XIN's lowest voltage (V) | -0.196 | -0.132 | -0.264 | -0.128 | -0.240 |
 | Warm wake: charge from EN to HOLD (nC) | 436 | 375 | 219 | 509 | 303 |
 | Supply current in boost, squarer off (uA) | 38.1 | 37.7 | 37.6 | 39.0 | 40.1 |
 | Supply current at the settled code, squarer running (uA) | 24.8 | 21.0 | 21.4 | 29.4 | 32.3 |
 
-The running current at the settled code is the calibration's sum of the parts measured on its drives; the whole bench's current at the same code, with the crystal and the FSM, is in the table above. The open clock gate's own share of it reads 2.02 to 3.30 uA over the corners (clock_gate_ua), where CLK_OUT's 50 fF alone takes about 1.4 uA at 1.8 V; the drawn squarer's wiring and the top cell's 10.7 fF on CLK_OUT add the rest (1.42 to 1.71 uA in the run of 220a4df, with the squarer's schematic and estimated loads). The drives hold every node's charge to 0.1 fC of truncation error; at ngspice's default of 10 fC the gate's and driver's edges left about a microamp of numerical noise in each mean, and the share read -0.8 to 1.4 uA (doc/verification.md, Whole bench's truncation error). The warm wake holds the cold wake's code at every corner and in every mismatch sample, and where the walk ended on the release it takes two more dwells than at the floor.
+The running current at the settled code is the calibration's sum of the parts measured on its drives; the whole bench's current at the same code, with the crystal and the FSM, is in the table above. The open clock gate's own share of it reads 2.02 to 3.30 uA over the corners (clock_gate_ua), where CLK_OUT's 50 fF alone takes about 1.4 uA at 1.8 V; the drawn squarer's wiring and the top cell's 10.7 fF on CLK_OUT add the rest (1.42 to 1.71 uA in the run of 220a4df, with the squarer's schematic and estimated loads). The drives hold every node's charge to 0.1 fC of truncation error; at ngspice's default of 10 fC the gate's and driver's edges left about a microamp of numerical noise in each mean, and the share read -0.8 to 1.4 uA (doc/verification.md, Whole bench's truncation error). The warm wake holds the cold wake's code at every corner and in every mismatch sample, and where the walk ended on the release it takes one dwell more than at the floor.
 
 The crystal's nominal is its series arm with C0 and a 3.2 pF load, 14.481461 MHz. The whole bench integrates at 150 points a cycle, where trap lowers an LC's frequency by about 140 ppm, and its reading is corrected for the steps it took (doc/verification.md). The load spreads from 2.81 to 3.55 pF over the corners and pulls the crystal from -45 to +56 ppm, and the macro has no trim. The supply pushing at tt over 1.62 to 1.98 V is -0.09 ppm/V: the corrected frequencies at 1.62, 1.8 and 1.98 V agree within 2 Hz (`make pushing`, run of 2026-12-26 on revision 6004154, before the wake modes and the clock gate, doc/verification.md).
 
@@ -186,7 +192,7 @@ The white part of S_I adds to the 1 / fm^2 floor, and its flicker part makes L(f
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Settled code | 9 | 9 | 8 | 9 | 8 |
+| Settled code, model | 9 | 9 | 8 | 9 | 8 |
 | Phase noise at 1 kHz, ideal IBIAS (dBc/Hz) | -132.3 | -133.2 | -139.8 | -127.0 | -135.0 |
 | Phase noise at 1 kHz, SoC-like IBIAS source (dBc/Hz) | -129.3 | -130.1 | -137.3 | -124.0 | -132.3 |
 | df/d(ln I) (Hz) | 186 | 163 | 72 | 329 | 133 |
